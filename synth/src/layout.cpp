@@ -1,0 +1,154 @@
+// -----------------------------------------------------------------------------
+// layout.cpp   Shapes of a solved cell, per layer
+// -----------------------------------------------------------------------------
+#include "layout.hpp"
+
+#include <algorithm>
+#include <set>
+
+namespace onset {
+
+namespace {
+
+void add_rect(PolygonSet& set, long x0, long y0, long x1, long y1) {
+    if (x1 <= x0 || y1 <= y0) throw Error("empty rectangle in the layout");
+    set.insert(Rectangle(x0, y0, x1, y1));
+}
+
+}  // namespace
+
+CellLayout draw(const Model& model, const Solution& s) {
+    const Geometry& g = model.geometry();
+    const Row& row = model.row();
+    const CellSource& cell = model.cell();
+    CellLayout out;
+    out.name = cell.name;
+    out.width = s.width;
+    out.height = row.height;
+    const long w = s.width;
+    const long h = row.height;
+    const long rail_half = row.rail_width / 2;
+    auto& layers = out.layers;
+    auto metal = [&](const std::string& net, long x0, long y0, long x1, long y1) {
+        add_rect(out.metal1_nets[net], x0, y0, x1, y1);
+    };
+
+    // ---- Row layers ----------------------------------------------------------
+
+    add_rect(layers[layer::digibnd], 0, 0, w, h);
+    add_rect(layers[layer::boundary], 0, 0, w, h);
+    add_rect(layers[layer::thickgateox], 0, row.tgo_bottom, w, row.tgo_top);
+    add_rect(layers[layer::nwell], 0, row.nwell_edge, w, row.nwell_top);
+    metal("VSS", 0, -rail_half, w, rail_half);
+    metal("VDD", 0, h - rail_half, w, h + rail_half);
+
+    if (cell.kind == "tap") {
+        out.lef_class = "CORE WELLTAP";
+        const long x0 = s.tie_left;
+        const long x1 = x0 + g.tie_width;
+        const long cx = x0 + g.cont_active;
+        for (char type : {'p', 'n'}) {
+            Span tie = model.tie_span(type);
+            add_rect(layers[layer::activ], x0, tie.lo, x1, tie.hi);
+            auto stack = model.tie_contacts(type);
+            for (long y : stack) add_rect(layers[layer::cont], cx, y, cx + g.cont, y + g.cont);
+            if (type == 'p') {
+                metal("VSS", cx, 0, cx + g.cont, stack.back() + g.cont + g.m1_endcap);
+                add_rect(layers[layer::psd], g.psd_margin, g.tie_psd_low, w - g.psd_margin,
+                         tie.hi + g.psd_enclosure);
+            } else {
+                metal("VDD", cx, stack.front() - g.m1_endcap, cx + g.cont, h);
+            }
+        }
+    } else {
+        out.lef_class = "CORE";
+        add_rect(layers[layer::psd], 0, row.psd_edge, w, h);
+
+        std::map<std::string, const TrunkPlace*> trunk;
+        for (const auto& t : s.trunks) trunk[t.net] = &t;
+        auto trunk_lo = [&](const std::string& net) { return row.track_y(trunk.at(net)->track) - g.m1_width / 2; };
+        auto trunk_hi = [&](const std::string& net) { return row.track_y(trunk.at(net)->track) + g.m1_width / 2; };
+
+        for (size_t i = 0; i < cell.devices.size(); ++i) {
+            const Device& d = cell.devices[i];
+            const FingerPlace& f = s.fingers[i];
+            const FingerFrame& frame = model.frames()[i];
+
+            // diffusion, contacts and straps
+            add_rect(layers[layer::activ], f.active_left, frame.active.lo, f.active_right, frame.active.hi);
+            const std::string& left = f.flip ? d.drain : d.source;
+            const std::string& right = f.flip ? d.source : d.drain;
+            for (int side = 0; side < 2; ++side) {
+                const std::string& net = side == 0 ? left : right;
+                long x = side == 0 ? f.contact_left : f.contact_right;
+                for (long y : frame.contacts.at(net)) add_rect(layers[layer::cont], x, y, x + g.cont, y + g.cont);
+                Span strap = model.strap_span(i, net);
+                if (!model.is_supply(net)) {
+                    strap.lo = std::min(strap.lo, trunk_lo(net));
+                    strap.hi = std::max(strap.hi, trunk_hi(net));
+                }
+                metal(net, x, strap.lo, x + g.cont, strap.hi);
+            }
+
+            // poly column
+            const long top_cap = g.p_top + g.endcap;
+            const long bottom_cap = g.n_bottom - g.endcap;
+            const long reach = g.cont / 2 + g.cont_poly_enclosure;
+            if (f.aligned >= 0)
+                add_rect(layers[layer::gatpoly], f.gate_x, d.type == 'n' ? bottom_cap : row.psd_edge,
+                         f.gate_x + d.length, d.type == 'n' ? row.psd_edge : top_cap);
+            else if (d.type == 'n')
+                add_rect(layers[layer::gatpoly], f.gate_x, bottom_cap, f.gate_x + d.length,
+                         row.track_y(f.gate_track) + reach);
+            else
+                add_rect(layers[layer::gatpoly], f.gate_x, row.track_y(f.gate_track) - reach, f.gate_x + d.length,
+                         top_cap);
+
+            // gate contact
+            if (f.gate_contact) {
+                long y = row.track_y(f.gate_track);
+                add_rect(layers[layer::cont], f.gate_contact_x, y - g.cont / 2, f.gate_contact_x + g.cont,
+                         y + g.cont / 2);
+                metal(d.gate, f.gate_contact_x, y - g.cont / 2 - g.m1_endcap, f.gate_contact_x + g.cont,
+                      y + g.cont / 2 + g.m1_endcap);
+            }
+        }
+
+        // trunks and pin landings
+        for (const auto& t : s.trunks) {
+            long y = row.track_y(t.track);
+            metal(t.net, t.left, y - g.m1_width / 2, t.right, y + g.m1_width / 2);
+            if (t.pin) {
+                long x = t.landing_site * row.site_width + row.m2_offset;
+                metal(t.net, x - g.landing_half_x, y - g.landing_half_y, x + g.landing_half_x, y + g.landing_half_y);
+                out.labels.push_back({t.net, x, y});
+            }
+        }
+    }
+
+    // ---- Metal1 and pins -----------------------------------------------------
+
+    for (auto& [net, set] : out.metal1_nets) {
+        set.clean();
+        layers[layer::metal1].insert(set);
+    }
+    std::set<std::string> driven;
+    for (const auto& d : cell.devices) {
+        driven.insert(d.drain);
+        driven.insert(d.source);
+    }
+    for (const auto& pin : cell.pins) {
+        out.pins.push_back({pin, driven.count(pin) ? "OUTPUT" : "INPUT", "SIGNAL"});
+        layers[layer::metal1_pin].insert(out.metal1_nets.at(pin));
+    }
+    out.pins.push_back({"VDD", "INOUT", "POWER"});
+    out.pins.push_back({"VSS", "INOUT", "GROUND"});
+    add_rect(layers[layer::metal1_pin], 0, h - rail_half, w, h + rail_half);
+    add_rect(layers[layer::metal1_pin], 0, -rail_half, w, rail_half);
+    out.labels.push_back({"VDD", w / 2, h});
+    out.labels.push_back({"VSS", w / 2, 0});
+    for (auto& [key, set] : layers) set.clean();
+    return out;
+}
+
+}  // namespace onset

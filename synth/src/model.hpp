@@ -1,0 +1,109 @@
+// -----------------------------------------------------------------------------
+// model.hpp   z3 placement and routing model of one cell
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "row.hpp"
+#include "rules.hpp"
+#include "source.hpp"
+
+namespace onset {
+
+// Rule values used by the model and the layout writer, in nanometres.
+struct Geometry {
+    long grid;
+    long act_space, act_ext, act_side_n, act_side_p;
+    long gate_space, gate_space_active, endcap, poly_active;
+    long cont, cont_space, cont_active, cont_poly_enclosure, cont_poly_active, cont_to_gate;
+    long m1_width, m1_space, m1_endcap;
+    long m1_area;
+    long via, via_side, via_endcap;
+    long tgo_over_active;
+    long nwell_tie_enclosure, nwell_to_substrate_tie;
+    long psd_enclosure, psd_space, psd_space_nwell;
+    long psd_area, psd_margin, psd_tie_enclosure;
+    long tie_width, tie_height, tie_side, tie_psd_low;
+    long n_bottom, p_top, n_top_limit, p_bottom_limit;
+    long landing_half_x, landing_half_y;
+    long trunk_min_length;
+
+    Geometry(const Rules& rules, const Row& row);
+};
+
+struct Span {
+    long lo = 0;
+    long hi = 0;
+};
+
+struct FingerFrame {
+    Span active;                          // y
+    std::map<std::string, std::vector<long>> contacts;  // net -> lower y of each contact
+};
+
+struct FingerPlace {
+    int position = 0;
+    bool flip = false;
+    long gate_x = 0, active_left = 0, active_right = 0, contact_left = 0, contact_right = 0;
+    bool gate_contact = false;
+    int gate_track = 0;
+    long gate_contact_x = 0;
+    int aligned = -1;  // index of the finger in the other row that shares the poly column
+};
+
+struct TrunkPlace {
+    std::string net;
+    int track = 0;
+    long left = 0, right = 0;
+    bool pin = false;
+    int landing_site = 0;
+};
+
+struct Solution {
+    long width = 0;
+    long tie_left = 0;  // tap cells
+    std::vector<FingerPlace> fingers;
+    std::vector<TrunkPlace> trunks;
+    unsigned long rlimit_used = 0;
+    unsigned long rlimit_limit = 0;
+};
+
+struct SolveOptions {
+    unsigned long rlimit = 20000000;
+    unsigned seed = 1;
+    int max_sites = 64;
+};
+
+class Model {
+public:
+    Model(const Rules& rules, const Row& row, const CellSource& cell);
+
+    Solution solve(const SolveOptions& options);
+
+    const Geometry& geometry() const { return geometry_; }
+    const std::vector<FingerFrame>& frames() const { return frames_; }
+    const CellSource& cell() const { return cell_; }
+    const Row& row() const { return row_; }
+    bool is_supply(const std::string& net) const { return net == "VDD" || net == "VSS"; }
+    Span strap_span(size_t finger, const std::string& net) const;
+    long gate_track_low() const { return gate_track_low_; }
+    long gate_track_high() const { return gate_track_high_; }
+    Span tie_span(char type) const;
+    std::vector<long> tie_contacts(char type) const;
+
+private:
+    Solution solve_tap(const SolveOptions& options);
+
+    const Rules& rules_;
+    const Row& row_;
+    const CellSource& cell_;
+    Geometry geometry_;
+    std::vector<FingerFrame> frames_;
+    int gate_track_low_ = 0;
+    int gate_track_high_ = -1;
+};
+
+}  // namespace onset

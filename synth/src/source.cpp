@@ -1,0 +1,277 @@
+// -----------------------------------------------------------------------------
+// source.cpp   Layout source of one cell
+// -----------------------------------------------------------------------------
+#include "source.hpp"
+
+#include <cctype>
+#include <memory>
+#include <set>
+
+#include <toml++/toml.hpp>
+
+namespace onset {
+
+namespace {
+
+// ---- Network expressions -----------------------------------------------------
+
+struct Node {
+    char op = 0;  // 0 literal, '&' series, '|' parallel
+    std::string net;
+    std::vector<std::unique_ptr<Node>> parts;
+};
+
+class Parser {
+public:
+    explicit Parser(const std::string& text) : text_(text) {}
+
+    std::unique_ptr<Node> parse() {
+        auto node = parse_or();
+        skip();
+        if (at_ < text_.size()) fail("unexpected '" + std::string(1, text_[at_]) + "'");
+        return node;
+    }
+
+private:
+    void skip() {
+        while (at_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[at_]))) ++at_;
+    }
+
+    [[noreturn]] void fail(const std::string& why) const {
+        throw Error("network \"" + text_ + "\" at column " + std::to_string(at_ + 1) + ": " + why);
+    }
+
+    std::unique_ptr<Node> parse_or() {
+        auto first = parse_and();
+        skip();
+        if (at_ >= text_.size() || text_[at_] != '|') return first;
+        auto node = std::make_unique<Node>();
+        node->op = '|';
+        node->parts.push_back(std::move(first));
+        while (at_ < text_.size() && text_[at_] == '|') {
+            ++at_;
+            node->parts.push_back(parse_and());
+            skip();
+        }
+        return node;
+    }
+
+    std::unique_ptr<Node> parse_and() {
+        auto first = parse_atom();
+        skip();
+        if (at_ >= text_.size() || text_[at_] != '&') return first;
+        auto node = std::make_unique<Node>();
+        node->op = '&';
+        node->parts.push_back(std::move(first));
+        while (at_ < text_.size() && text_[at_] == '&') {
+            ++at_;
+            node->parts.push_back(parse_atom());
+            skip();
+        }
+        return node;
+    }
+
+    std::unique_ptr<Node> parse_atom() {
+        skip();
+        if (at_ >= text_.size()) fail("expression ends early");
+        if (text_[at_] == '(') {
+            ++at_;
+            auto node = parse_or();
+            skip();
+            if (at_ >= text_.size() || text_[at_] != ')') fail("missing ')'");
+            ++at_;
+            return node;
+        }
+        size_t start = at_;
+        while (at_ < text_.size() &&
+               (std::isalnum(static_cast<unsigned char>(text_[at_])) || text_[at_] == '_'))
+            ++at_;
+        if (at_ == start) fail("expected a net name");
+        if (std::isdigit(static_cast<unsigned char>(text_[start]))) fail("a net name starts with a letter");
+        auto node = std::make_unique<Node>();
+        node->net = text_.substr(start, at_ - start);
+        return node;
+    }
+
+    const std::string& text_;
+    size_t at_ = 0;
+};
+
+void emit(const Node& node, char type, const std::string& supply_side, const std::string& output_side,
+          long width, long length, const std::string& prefix, int& counter, std::vector<Device>& out) {
+    if (node.op == 0) {
+        Device device;
+        device.name = std::string(type == 'n' ? "MN" : "MP") + std::to_string(counter++);
+        device.type = type;
+        device.gate = node.net;
+        device.source = supply_side;
+        device.drain = output_side;
+        device.width = width;
+        device.length = length;
+        out.push_back(device);
+        return;
+    }
+    if (node.op == '|') {
+        for (const auto& part : node.parts)
+            emit(*part, type, supply_side, output_side, width, length, prefix, counter, out);
+        return;
+    }
+    std::string lower = supply_side;
+    for (size_t i = 0; i < node.parts.size(); ++i) {
+        std::string upper = i + 1 == node.parts.size()
+                                ? output_side
+                                : prefix + "_" + std::to_string(counter) + "_" + std::to_string(i);
+        emit(*node.parts[i], type, lower, upper, width, length, prefix, counter, out);
+        lower = upper;
+    }
+}
+
+// ---- Layout source fields ----------------------------------------------------
+
+const toml::node& need(const toml::table& table, const std::string& key, const std::string& where) {
+    auto node = table.get(key);
+    if (!node) throw Error(where + " has no " + key);
+    return *node;
+}
+
+std::string text(const toml::table& table, const std::string& key, const std::string& where) {
+    if (auto v = need(table, key, where).value<std::string>()) return *v;
+    throw Error(where + ": " + key + " is not a string");
+}
+
+double number(const toml::table& table, const std::string& key, const std::string& where) {
+    if (auto v = need(table, key, where).value<double>()) return *v;
+    throw Error(where + ": " + key + " is not a number");
+}
+
+bool is_name(const std::string& name) {
+    if (name.empty() || !std::isalpha(static_cast<unsigned char>(name[0]))) return false;
+    for (char c : name)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_') return false;
+    return true;
+}
+
+}  // namespace
+
+std::vector<Device> expand_network(const std::string& expression, char type, const std::string& supply,
+                                   const std::string& output, long width, long length,
+                                   const std::string& prefix, int& counter) {
+    Parser parser(expression);
+    auto tree = parser.parse();
+    std::vector<Device> out;
+    emit(*tree, type, supply, output, width, length, prefix, counter, out);
+    return out;
+}
+
+CellSource CellSource::load(const std::string& path, const Rules& rules) {
+    toml::table doc;
+    try {
+        doc = toml::parse_file(path);
+    } catch (const toml::parse_error& e) {
+        std::string where = e.source().begin ? " line " + std::to_string(e.source().begin.line) : "";
+        throw Error("layout source " + path + where + ": " + std::string(e.description()));
+    }
+
+    CellSource cell;
+    cell.path = path;
+    auto* head = doc["cell"].as_table();
+    if (!head) throw Error("layout source " + path + " has no [cell] table");
+    std::string where = "layout source " + path + " [cell]";
+    cell.name = text(*head, "name", where);
+    cell.kind = text(*head, "kind", where);
+    if (cell.kind != "logic" && cell.kind != "tap")
+        throw Error(where + ": kind must be \"logic\" or \"tap\", not \"" + cell.kind + "\"");
+    if (!is_name(cell.name)) throw Error(where + ": \"" + cell.name + "\" is not a cell name");
+
+    if (auto* pins = head->get_as<toml::array>("pins")) {
+        for (const auto& pin : *pins) {
+            auto name = pin.value<std::string>();
+            if (!name || !is_name(*name)) throw Error(where + ": every pin must be a net name");
+            if (*name == "VDD" || *name == "VSS") throw Error(where + ": " + *name + " is a rail, not a pin");
+            cell.pins.push_back(*name);
+        }
+    } else if (head->contains("pins")) {
+        throw Error(where + ": pins is not an array");
+    }
+
+    const long length_n = rules.nm("Gat_a3");
+    const long length_p = rules.nm("Gat_a4");
+    const long grid = rules.grid_nm();
+    int count_n = 0;
+    int count_p = 0;
+
+    if (auto* stages = doc["stage"].as_array()) {
+        int index = 0;
+        for (const auto& entry : *stages) {
+            auto* stage = entry.as_table();
+            std::string at = "layout source " + path + " stage " + std::to_string(index++);
+            if (!stage) throw Error(at + " is not a table");
+            std::string output = text(*stage, "output", at);
+            if (!is_name(output)) throw Error(at + ": output \"" + output + "\" is not a net name");
+            long wn = to_nm(number(*stage, "wn_um", at), grid, at + " wn_um");
+            long wp = to_nm(number(*stage, "wp_um", at), grid, at + " wp_um");
+            auto down = expand_network(text(*stage, "pulldown", at), 'n', "VSS", output, wn, length_n,
+                                       output + "n", count_n);
+            auto up = expand_network(text(*stage, "pullup", at), 'p', "VDD", output, wp, length_p,
+                                     output + "p", count_p);
+            cell.devices.insert(cell.devices.end(), down.begin(), down.end());
+            cell.devices.insert(cell.devices.end(), up.begin(), up.end());
+        }
+    } else if (doc.contains("stage")) {
+        throw Error("layout source " + path + ": stage must be an array of tables");
+    }
+
+    if (auto* devices = doc["device"].as_array()) {
+        int index = 0;
+        for (const auto& entry : *devices) {
+            auto* table = entry.as_table();
+            std::string at = "layout source " + path + " device " + std::to_string(index++);
+            if (!table) throw Error(at + " is not a table");
+            Device device;
+            std::string type = text(*table, "type", at);
+            if (type != "sg13_hv_nmos" && type != "sg13_hv_pmos")
+                throw Error(at + ": type must be sg13_hv_nmos or sg13_hv_pmos, not " + type);
+            device.type = type == "sg13_hv_nmos" ? 'n' : 'p';
+            device.name = device.type == 'n' ? "MN" + std::to_string(count_n++) : "MP" + std::to_string(count_p++);
+            device.gate = text(*table, "gate", at);
+            device.source = text(*table, "source", at);
+            device.drain = text(*table, "drain", at);
+            device.width = to_nm(number(*table, "w_um", at), grid, at + " w_um");
+            device.length = device.type == 'n' ? length_n : length_p;
+            cell.devices.push_back(device);
+        }
+    } else if (doc.contains("device")) {
+        throw Error("layout source " + path + ": device must be an array of tables");
+    }
+
+    // ---- Consistency ---------------------------------------------------------
+
+    std::set<std::string> known(cell.pins.begin(), cell.pins.end());
+    known.insert("VDD");
+    known.insert("VSS");
+    for (const auto& d : cell.devices) {
+        known.insert(d.drain);
+        known.insert(d.source);
+    }
+    for (const auto& d : cell.devices) {
+        if (!is_name(d.gate)) throw Error("layout source " + path + ": gate \"" + d.gate + "\" is not a net name");
+        if (!known.count(d.gate))
+            throw Error("layout source " + path + ": gate net " + d.gate + " of " + d.name +
+                        " is neither a pin nor driven inside the cell");
+        if (d.width < rules.nm("Act_a"))
+            throw Error("layout source " + path + ": " + d.name + " is narrower than Act.a");
+    }
+    if (cell.kind == "tap" && !cell.devices.empty())
+        throw Error("layout source " + path + ": a tap cell holds no transistors");
+    if (cell.kind == "logic" && cell.devices.empty())
+        throw Error("layout source " + path + ": a logic cell needs transistors");
+    for (const auto& pin : cell.pins) {
+        bool used = false;
+        for (const auto& d : cell.devices)
+            used = used || d.gate == pin || d.drain == pin || d.source == pin;
+        if (!used) throw Error("layout source " + path + ": pin " + pin + " has no net in the cell");
+    }
+    return cell;
+}
+
+}  // namespace onset
