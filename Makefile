@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------------------
+# Makefile   Build and check of the ONSET library
+# ------------------------------------------------------------------------------
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+PYTHON      ?= python3
+PYTHON_EXE  ?= python3
+BUILD       := build
+CELLS       := hvinv_x1 hvtap
+
+# z3 releases differ in rlimit use and in which of two equal layouts they
+# return, so the wheel is pinned and a second one serves the refusal test
+Z3_PIN      := 4.13.3.0
+Z3_OTHER    := 4.13.4.0
+Z3_VENV     := $(BUILD)/venv-z3
+Z3_OTHER_VENV := $(BUILD)/venv-z3-other
+Z3_DIR       = $(shell $(Z3_VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
+Z3_OTHER_DIR = $(shell $(Z3_OTHER_VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
+
+SYNTH       := $(BUILD)/synth/onset-synth
+ROW         := tech/row.toml
+
+# step NAME, COMMAND: run and print the elapsed time
+define step
+	@echo "==> $(1)"; start=$$(date +%s); $(2); echo "==> $(1): $$(( $$(date +%s) - start )) s"
+endef
+
+.PHONY: all synth site cells views test signoff check clean
+
+# ---- Library -----------------------------------------------------------------
+
+all: cells site
+
+$(Z3_VENV)/.done:
+	$(call step,z3 wheel $(Z3_PIN),$(PYTHON) -m venv $(Z3_VENV) && $(Z3_VENV)/bin/pip install -q z3-solver==$(Z3_PIN))
+	@touch $@
+
+$(Z3_OTHER_VENV)/.done:
+	$(call step,z3 wheel $(Z3_OTHER) for tests,$(PYTHON) -m venv $(Z3_OTHER_VENV) && $(Z3_OTHER_VENV)/bin/pip install -q z3-solver==$(Z3_OTHER))
+	@touch $@
+
+synth: $(Z3_VENV)/.done $(Z3_OTHER_VENV)/.done
+	$(call step,build onset-synth,cmake -S synth -B $(BUILD)/synth -Wno-dev -DZ3_WHEEL_DIR=$(Z3_DIR) -DZ3_OTHER_WHEEL_DIR=$(Z3_OTHER_DIR) > /dev/null && cmake --build $(BUILD)/synth -j2)
+
+site: synth
+	@mkdir -p $(BUILD)/tech
+	$(call step,site LEF and tracks,$(SYNTH) --row $(ROW) --site-lef $(BUILD)/tech/onset_site.lef --tracks $(BUILD)/tech/tracks.tcl)
+
+cells: synth
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef
+	$(call step,synthesis of $(words $(CELLS)) cells,for cell in $(CELLS); do $(SYNTH) --row $(ROW) --cell cells/$$cell/$$cell.layout.toml --gds $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef; done)
+
+# refresh the committed generated views from the build
+views: all
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/tech/onset_site.lef $(BUILD)/tech/tracks.tcl tech/
+
+# ---- Checks ------------------------------------------------------------------
+
+test: all
+	$(call step,unit tests,PYTHON_EXE=$(PYTHON_EXE) ctest --test-dir $(BUILD)/synth --output-on-failure -j2)
+
+signoff: all
+	$(call step,signoff run,signoff run signoff/onset.toml)
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)/synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/signoff

@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------------------
+# row11.toml   Trial row template of 11 tracks
+# ------------------------------------------------------------------------------
+
+# ---- Site and tracks ---------------------------------------------------------
+
+[site]
+name            = "onset_hv"
+width_um        = 0.48
+tracks          = 11
+symmetry        = "X Y"
+
+[metal1]
+pitch_um        = 0.42
+first_track     = 2
+last_track      = 9
+
+[metal2]
+pitch_um        = 0.48
+offset_um       = 0.24
+
+# ---- Rails -------------------------------------------------------------------
+
+[rails]
+layer           = "Metal1"
+width_um        = 0.48
+
+# ---- Wells and implants ------------------------------------------------------
+
+[wells]
+nwell_edge_um   = 1.67
+nwell_top_um    = 4.86
+psd_edge_um     = 1.67
+tgo_bottom_um   = -0.24
+tgo_top_um      = 4.86
+
+# ---- Taps --------------------------------------------------------------------
+
+[taps]
+cell            = "hvtap"
+max_spacing_um  = 36.0
+end_cell        = true
