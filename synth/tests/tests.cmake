@@ -1,1 +1,96 @@
+# ------------------------------------------------------------------------------
+# tests.cmake   ctest registration of the onset-synth tests
+# ------------------------------------------------------------------------------
 
+find_package(Python3 REQUIRED COMPONENTS Interpreter)
+
+set(KLAYOUT_PYTHON     "$ENV{PYTHON_EXE}" CACHE FILEPATH "Python with the klayout module")
+set(PDK_ROOT           "$ENV{PDK_ROOT}"   CACHE PATH     "Folder holding ihp-sg13g2")
+set(Z3_OTHER_WHEEL_DIR ""                 CACHE PATH     "z3 folder of a second z3-solver wheel")
+
+set(klayout_python "${KLAYOUT_PYTHON}")
+if(NOT klayout_python)
+  set(klayout_python "${Python3_EXECUTABLE}")
+endif()
+
+cmake_path(GET PROJECT_SOURCE_DIR PARENT_PATH onset_root)
+set(rule_decks   "${PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
+set(scripts      "${CMAKE_CURRENT_LIST_DIR}")
+set(scratch      "${CMAKE_CURRENT_BINARY_DIR}/scratch")
+
+set(tap_layers   "1/0,6/0,8/0,8/2,8/25,14/0,16/0,31/0,44/0,189/4")
+set(logic_layers "1/0,5/0,6/0,8/0,8/2,8/25,14/0,16/0,31/0,44/0,189/4")
+
+# synth_test(NAME PYTHON SCRIPT ARGS...): one run of SCRIPT in its own scratch folder
+function(synth_test name python script)
+  add_test(NAME ${name}
+    COMMAND ${python} -B ${scripts}/${script}
+      --synth   $<TARGET_FILE:onset-synth>
+      --root    ${onset_root}
+      --rules   ${rule_decks}/sg13g2_tech_default.json
+      --deck    ${rule_decks}/sg13g2_maximal.drc
+      --scratch ${scratch}/${name}
+      ${ARGN})
+  set_tests_properties(${name} PROPERTIES TIMEOUT 40 LABELS synth)
+endfunction()
+
+# ---- Read-back ---------------------------------------------------------------
+
+synth_test(gds_readback.hvinv_x1 ${klayout_python} gds_readback.py
+  --cell hvinv_x1 --labels A,Z,VDD,VSS --layers ${logic_layers})
+synth_test(gds_readback.hvtap ${klayout_python} gds_readback.py
+  --cell hvtap --labels VDD,VSS --layers ${tap_layers})
+
+# ---- Bad inputs --------------------------------------------------------------
+
+set(inverter cells/hvinv_x1/hvinv_x1.layout.toml)
+
+synth_test(bad_input.truncated ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/truncated.layout.toml
+  --expect "truncated.layout.toml line 13" --expect "end-of-file")
+synth_test(bad_input.garbled ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/garbled.layout.toml
+  --expect "network \"A & & B\" at column 5" --expect "expected a net name")
+synth_test(bad_input.missing_rules ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --rules ${scratch}/bad_input.missing_rules/absent.json
+  --expect "cannot read rule file" --expect "absent.json")
+synth_test(bad_input.rules_without_cnt_f ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --drop-rule Cnt_f
+  --expect "has no numeric value for Cnt_f")
+synth_test(bad_input.deck_without_nw_c1_dig ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --drop-deck-rule NW.c1.dig
+  --expect "states no value for NW.c1.dig")
+synth_test(bad_input.pin_without_net ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/pin_without_net.layout.toml
+  --expect "pin B has no net in the cell")
+synth_test(bad_input.undriven_gate ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/undriven_gate.layout.toml
+  --expect "gate net EN of MN0 is neither a pin nor driven")
+
+# ---- Solver limits -----------------------------------------------------------
+
+synth_test(unsat.too_wide ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/too_wide.layout.toml
+  --expect "cell too_wide: model is unsat" --core-group row.nband)
+synth_test(rlimit.hvinv_x1 ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --rlimit 1000
+  --expect "cell hvinv_x1: " --expect "undecided")
+
+# ---- Determinism -------------------------------------------------------------
+
+synth_test(determinism.hvinv_x1 ${Python3_EXECUTABLE} determinism.py --cell hvinv_x1)
+synth_test(determinism.hvtap    ${Python3_EXECUTABLE} determinism.py --cell hvtap)
+
+# ---- libz3 version -----------------------------------------------------------
+
+add_test(NAME z3_version.pinned
+  COMMAND ${Python3_EXECUTABLE} -B ${scripts}/z3_version.py
+    --synth $<TARGET_FILE:onset-synth> --pinned ${Z3_PINNED_VERSION})
+
+# An empty or missing Z3_OTHER_WHEEL_DIR fails this test rather than skipping
+# it, so that the refusal of another libz3 is never left untested.
+add_test(NAME z3_version.other
+  COMMAND ${Python3_EXECUTABLE} -B ${scripts}/z3_version.py
+    --synth $<TARGET_FILE:onset-synth> --pinned ${Z3_PINNED_VERSION}
+    "--other-wheel=${Z3_OTHER_WHEEL_DIR}")
+set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LABELS synth)

@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# harness.py   Shared steps of the onset-synth tests
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+
+TIMEOUT = 30
+
+
+def fail(message):
+    print("FAIL: " + message, file=sys.stderr)
+    sys.exit(1)
+
+
+def parser(description):
+    result = argparse.ArgumentParser(description=description)
+    result.add_argument("--synth", required=True, help="onset-synth binary")
+    result.add_argument("--root", required=True, help="project root")
+    result.add_argument("--rules", required=True, help="kit rule file (JSON)")
+    result.add_argument("--deck", required=True, help="kit maximal DRC deck")
+    result.add_argument("--scratch", required=True, help="scratch folder of this test")
+    return result
+
+
+# Stale outputs of an earlier run must never pass for new ones, so the
+# scratch folder is emptied first.
+def fresh(path):
+    shutil.rmtree(path, ignore_errors=True)
+    os.makedirs(path)
+    return path
+
+
+def cell_source(root, cell):
+    return os.path.join(root, "cells", cell, cell + ".layout.toml")
+
+
+def run(command, folder, environment=None):
+    try:
+        return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        fail("no answer within %d s: %s" % (TIMEOUT, " ".join(command)))
+
+
+def synthesise(arguments, source, folder, rules=None, deck=None, extra=()):
+    command = [arguments.synth,
+               "--row",   os.path.join(arguments.root, "tech", "row.toml"),
+               "--cell",  source,
+               "--gds",   os.path.join(folder, "out.gds"),
+               "--lef",   os.path.join(folder, "out.lef"),
+               "--rules", rules or arguments.rules,
+               "--deck",  deck or arguments.deck]
+    command += list(extra)
+    return run(command, folder)
+
+
+def show(result):
+    return "exit %d\n--- stdout\n%s--- stderr\n%s" % (result.returncode, result.stdout, result.stderr)
