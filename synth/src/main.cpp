@@ -27,6 +27,14 @@ std::string loaded_z3() {
     return std::to_string(major) + "." + std::to_string(minor) + "." + std::to_string(build);
 }
 
+// z3 takes its rlimit and seed as unsigned int
+unsigned long count(const std::string& text, const std::string& option) {
+    bool digits = !text.empty() && text.find_first_not_of("0123456789") == std::string::npos;
+    if (!digits || text.size() > 10 || std::stoull(text) > 4294967295ULL || std::stoull(text) == 0)
+        throw onset::Error(option + " takes a whole number from 1 to 4294967295, not \"" + text + "\"");
+    return std::stoul(text);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -79,8 +87,8 @@ int main(int argc, char** argv) {
         onset::CellSource cell = onset::CellSource::load(args["--cell"], rules);
         onset::Model model(rules, row, cell);
         onset::SolveOptions options;
-        if (args.count("--rlimit")) options.rlimit = std::stoul(args["--rlimit"]);
-        if (args.count("--seed")) options.seed = static_cast<unsigned>(std::stoul(args["--seed"]));
+        if (args.count("--rlimit")) options.rlimit = count(args["--rlimit"], "--rlimit");
+        if (args.count("--seed")) options.seed = static_cast<unsigned>(count(args["--seed"], "--seed"));
         onset::Solution solution = model.solve(options);
         onset::CellLayout layout = onset::draw(model, solution);
         onset::write_gds(layout, args["--gds"]);

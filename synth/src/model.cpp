@@ -155,6 +155,11 @@ std::vector<long> Model::tie_contacts(char type) const {
 
 namespace {
 
+void seed_solvers(unsigned seed) {
+    z3::set_param("smt.random_seed", static_cast<int>(seed));
+    z3::set_param("sat.random_seed", static_cast<int>(seed));
+}
+
 unsigned long rlimit_count(const z3::stats& stats) {
     for (unsigned i = 0; i < stats.size(); ++i)
         if (stats.key(i) == "rlimit count")
@@ -220,8 +225,7 @@ Solution Model::solve_tap(const SolveOptions& options) {
     const Geometry& g = geometry_;
     const long grid = g.grid;
     auto u = [grid](long nm) { return static_cast<int>(nm / grid); };
-    z3::set_param("smt.random_seed", static_cast<int>(options.seed));
-    z3::set_param("sat.random_seed", static_cast<int>(options.seed));
+    seed_solvers(options.seed);
     z3::context ctx;
 
     std::vector<std::pair<std::string, z3::expr>> hard;
@@ -262,8 +266,7 @@ Solution Model::solve(const SolveOptions& options) {
     const long grid = g.grid;
     auto u = [grid](long nm) { return static_cast<int>(nm / grid); };
 
-    z3::set_param("smt.random_seed", static_cast<int>(options.seed));
-    z3::set_param("sat.random_seed", static_cast<int>(options.seed));
+    seed_solvers(options.seed);
     z3::context ctx;
 
     std::vector<std::pair<std::string, z3::expr>> hard;

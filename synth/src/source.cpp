@@ -210,10 +210,15 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
             if (!is_name(output)) throw Error(at + ": output \"" + output + "\" is not a net name");
             long wn = to_nm(number(*stage, "wn_um", at), grid, at + " wn_um");
             long wp = to_nm(number(*stage, "wp_um", at), grid, at + " wp_um");
-            auto down = expand_network(text(*stage, "pulldown", at), 'n', "VSS", output, wn, length_n,
-                                       output + "n", count_n);
-            auto up = expand_network(text(*stage, "pullup", at), 'p', "VDD", output, wp, length_p,
-                                     output + "p", count_p);
+            std::vector<Device> down, up;
+            try {
+                down = expand_network(text(*stage, "pulldown", at), 'n', "VSS", output, wn, length_n,
+                                      output + "n", count_n);
+                up = expand_network(text(*stage, "pullup", at), 'p', "VDD", output, wp, length_p,
+                                    output + "p", count_p);
+            } catch (const Error& e) {
+                throw Error(at + ": " + e.what());
+            }
             cell.devices.insert(cell.devices.end(), down.begin(), down.end());
             cell.devices.insert(cell.devices.end(), up.begin(), up.end());
         }

@@ -50,7 +50,8 @@ synth_test(bad_input.truncated ${Python3_EXECUTABLE} check_failure.py
   --expect "truncated.layout.toml line 13" --expect "end-of-file")
 synth_test(bad_input.garbled ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/garbled.layout.toml
-  --expect "network \"A & & B\" at column 5" --expect "expected a net name")
+  --expect "garbled.layout.toml stage 0" --expect "network \"A & & B\" at column 5"
+  --expect "expected a net name")
 synth_test(bad_input.missing_rules ${Python3_EXECUTABLE} check_failure.py
   --cell ${inverter} --rules ${scratch}/bad_input.missing_rules/absent.json
   --expect "cannot read rule file" --expect "absent.json")
@@ -75,6 +76,12 @@ synth_test(unsat.too_wide ${Python3_EXECUTABLE} check_failure.py
 synth_test(rlimit.hvinv_x1 ${Python3_EXECUTABLE} check_failure.py
   --cell ${inverter} --rlimit 1000
   --expect "cell hvinv_x1: " --expect "undecided")
+synth_test(rlimit.not_a_number ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --rlimit abc
+  "--expect=--rlimit takes a whole number from 1 to 4294967295, not \"abc\"")
+synth_test(rlimit.too_large ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --rlimit 4294967296
+  "--expect=--rlimit takes a whole number from 1 to 4294967295, not \"4294967296\"")
 
 # ---- Determinism -------------------------------------------------------------
 
