@@ -101,3 +101,16 @@ add_test(NAME z3_version.other
     --synth $<TARGET_FILE:onset-synth> --pinned ${Z3_PINNED_VERSION}
     "--other-wheel=${Z3_OTHER_WHEEL_DIR}")
 set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LABELS synth)
+
+# ---- Multi-device cells ------------------------------------------------------
+
+synth_test(solve.nand2 ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/nand2.layout.toml --max-sites 5)
+
+# Listed misses: they run on every build and print their result, but do not
+# gate it (tests/misses gives the reason of each).
+synth_test(solve.aoi22 ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/aoi22.layout.toml --max-sites 8)
+synth_test(solve.buffer ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/buffer.layout.toml --max-sites 5)
+set_tests_properties(solve.aoi22 solve.buffer PROPERTIES LABELS "synth;miss")

@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------------------
+# solve.py   A layout source must solve within its width
+# ------------------------------------------------------------------------------
+
+import os
+import re
+
+import harness
+
+arguments = harness.parser("A layout source must solve within its width")
+arguments.add_argument("--cell", required=True, help="layout source, relative to the root")
+arguments.add_argument("--max-sites", required=True, type=int, help="widest acceptable result")
+arguments = arguments.parse_args()
+folder = harness.fresh(arguments.scratch)
+
+result = harness.synthesise(arguments, os.path.join(arguments.root, arguments.cell), folder)
+if result.returncode != 0:
+    harness.fail("onset-synth refused the cell\n" + harness.show(result))
+
+# ---- Report line -------------------------------------------------------------
+
+match = re.fullmatch(r"(\w+): (\d+) sites, rlimit (\d+) of (\d+)", result.stdout.strip())
+if not match:
+    harness.fail("unparsed report\n" + harness.show(result))
+sites, used, limit = (int(match.group(index)) for index in (2, 3, 4))
+if used > limit:
+    harness.fail("rlimit use %d over its limit %d" % (used, limit))
+if sites > arguments.max_sites:
+    harness.fail("%s is %d sites wide, more than %d" % (match.group(1), sites, arguments.max_sites))
+print("%s: %d sites (at most %d), rlimit %d of %d" % (match.group(1), sites, arguments.max_sites, used, limit))
