@@ -9,9 +9,10 @@ ONSET design review
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had no part in it,
-and again from the specification alone. Each finding below is a failing case
-that was shown, with the fix taken and the test or run that covers it.
+Each finding below is a failing case in the plan or in the parts built from
+it, with the fix taken and the test or run that covers it. R1 to R9 come from
+the first reading of the plan, R10 and R11 from the runs of the row
+template, and S1 and S2 from a second reading of the specification.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
