@@ -17,8 +17,9 @@ is measured once per issue under ``taskset -c 0,1``.
 ==============
 
 The run below was made for the issue that built the row template, the
-synthesiser, hvinv_x1 and hvtap. It ran ``.ci/run`` on a fresh clone under
-``taskset -c 0,1`` with an empty HOME. The Debian packages were already on
+synthesiser, hvinv_x1 and hvtap. It ran ``.ci/run`` on a fresh clone, with a
+copy of the shared folder beside it, under ``taskset -c 0,1`` and with an
+empty HOME. The Debian packages were already on
 the machine, so a new machine spends longer on installs.
 
 .. list-table:: Step times on 2 cores
@@ -27,9 +28,9 @@ the machine, so a new machine spends longer on installs.
    * - Step
      - Time
    * - Installs (Debian packages)
-     - 6 s
+     - 3 s
    * - z3-solver 4.13.3.0 wheel
-     - 8 s
+     - 9 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
      - 8 s
    * - Build of onset-synth
@@ -38,12 +39,14 @@ the machine, so a new machine spends longer on installs.
      - 1 s
    * - Site LEF and track script
      - 0 s
-   * - Unit tests (17 ctest cases)
-     - 5 s
+   * - Listed misses (2 ctest cases)
+     - 7 s
+   * - Unit tests (18 ctest cases)
+     - 11 s
    * - ``signoff run``
      - 22 s
    * - Whole run
-     - 77 s
+     - 88 s
 
 3 Plan
 ======
