@@ -114,3 +114,12 @@ synth_test(solve.aoi22 ${Python3_EXECUTABLE} solve.py
 synth_test(solve.buffer ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/buffer.layout.toml --max-sites 5)
 set_tests_properties(solve.aoi22 solve.buffer PROPERTIES LABELS "synth;miss")
+
+# ---- Site and tracks in OpenROAD ---------------------------------------------
+
+find_program(OPENROAD openroad REQUIRED)
+add_test(NAME openroad_site
+  COMMAND ${CMAKE_COMMAND} -E env ONSET_ROOT=${onset_root} ONSET_SCRATCH=${scratch}/openroad_site
+    PDK_ROOT=${PDK_ROOT} ${OPENROAD} -no_init -no_splash -exit ${scripts}/openroad_site.tcl)
+set_tests_properties(openroad_site PROPERTIES TIMEOUT 60 LABELS synth
+  PASS_REGULAR_EXPRESSION "PASS: 2 rows" FAIL_REGULAR_EXPRESSION "FAIL:|ERROR")
