@@ -12,7 +12,9 @@ ONSET design review
 Each finding below is a failing case in the plan or in the parts built from
 it, with the fix taken and the test or run that covers it. R1 to R9 come from
 the first reading of the plan, R10 and R11 from the runs of the row
-template, and S1 and S2 from a second reading of the specification.
+template, R12 to R15 from a second reading of the row template by a reader
+who had no part in it, with trial arrays run through the kit's DRC, and S1
+and S2 from a second reading of the specification.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -105,6 +107,35 @@ A finding whose part is not built yet is open, and its part is a row of
      - medium
      - The tap's pSD keeps half of pSD.b (0.155 um) from every edge
      - signoff abutment in CI
+   * - R12
+     - A fill cell without pSD beside a tap in the row above leaves pSD
+       corners touching across the VDD rail, and so do two taps in
+       neighbouring rows with aligned side edges (pSD.a and pSD.b at
+       (2.40, 5.04) in a trial array)
+     - medium
+     - Every cell except hvtap draws full-width pSD; taps in neighbouring
+       rows never align their side edges (``doc/row_template.rst``
+       section 6)
+     - open: hvfill and the block flow test (``library:cell:hvfill``,
+       ``library:die:onset_core``)
+   * - R13
+     - Only track 5 holds gate contacts at every width. An AND2 at Wn 1.2 um
+       and Wp 2.05 um, and an AND3 at Wn 1.0 um and Wp 2.0 um, are unsat
+     - medium
+     - Finger widths are to be capped so that the tracks a cell needs stay
+       open, or gate contacts are to leave the tracks
+     - listed miss ``solve.and3``; open: ``library:synth:gate_contacts``
+   * - R14
+     - Two row ends 0.48 um apart break NW.b and TGO.e
+     - low
+     - Row ends abut or keep 0.96 um; the block flow sets its halos to match
+     - open: the block flow is not built
+   * - R15
+     - The row template document gave the tap's pSD 0.155 um from every
+       edge, but it lies 0.24 um from the bottom edge
+     - low
+     - Document corrected
+     - ``doc/row_template.rst`` section 3
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

@@ -106,9 +106,12 @@ The margins below are what the synthesiser enforces.
    * - Tap ties, sides
      - 0.27 um
      - TGO.a, because a tap ends a row and ThickGateOx ends with it
-   * - Tap pSD, every side
+   * - Tap pSD, sides
      - 0.155 um
      - half of pSD.b, so that mirrored taps leave no sliver or notch
+   * - Tap pSD, bottom
+     - 0.24 um
+     - half the rail width, and more than half of pSD.b
 
 4 Vertical stack
 ================
@@ -137,8 +140,60 @@ this issue). The template stays at 12 tracks, because the threshold gates
 need the extra 0.42 um before folding, and an 11-track row has one signal
 track fewer.
 
-5 Taps
-======
+5 Gate contacts
+===============
+
+Gate contacts sit on Metal1 tracks between the rows, and each keeps Cnt.e
+(0.14 um) from every active of the cell. The table below gives the widest
+fingers that leave each track open. Only track 5 is open at every width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - y
+     - Open while
+   * - 3
+     - 1.26 um
+     - every NMOS finger is at most 0.77 um wide
+   * - 4
+     - 1.68 um
+     - every NMOS finger is at most 1.19 um wide
+   * - 5
+     - 2.10 um
+     - always
+   * - 6
+     - 2.52 um
+     - every PMOS finger is at most 1.90 um wide
+   * - 7
+     - 2.94 um
+     - every PMOS finger is at most 1.48 um wide
+
+A cell with several gate nets needs several open tracks, so its fingers must
+be capped to these widths (the sizing rule of the ONSET architecture,
+section 3, allows 20%), or its
+gate contacts must leave the tracks. A three-input AND at the x1 inverter
+widths is unsat today (listed miss ``solve.and3``).
+
+6 Placement rules
+=================
+
+The rules below follow from the template and bind every cell and the block
+flow.
+
+* Every cell except ``hvtap`` draws pSD over its whole width from the pSD
+  edge to the top edge, fill cells included. A cell without it leaves pSD
+  corners touching across the VDD rail, which breaks pSD.a and pSD.b.
+* Taps in neighbouring rows never face each other with side edges at the
+  same x, because their pSD-free upper halves then leave the neighbours' pSD
+  meeting at one corner. The tap checkerboard of the block flow keeps them
+  18 um apart.
+* Row ends either abut or keep at least 0.96 um from another row end or
+  block. NWell and ThickGateOx stop at a row-end tap's side, and a gap of one
+  site breaks NW.b (0.62 um) and TGO.e (0.86 um).
+
+7 Taps
+=======
 
 ``hvtap`` holds an N+ tie to VDD inside NWell and a P+ tie to VSS inside its
 own pSD. Each tie is 0.30 um by 0.64 um with two contacts, which meets Act.d

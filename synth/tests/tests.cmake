@@ -113,7 +113,9 @@ synth_test(solve.aoi22 ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/aoi22.layout.toml --max-sites 8)
 synth_test(solve.buffer ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/buffer.layout.toml --max-sites 5)
-set_tests_properties(solve.aoi22 solve.buffer PROPERTIES LABELS "synth;miss")
+synth_test(solve.and3 ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/and3.layout.toml --max-sites 10)
+set_tests_properties(solve.aoi22 solve.buffer solve.and3 PROPERTIES LABELS "synth;miss")
 
 # ---- Site and tracks in OpenROAD ---------------------------------------------
 
