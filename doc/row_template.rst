@@ -171,8 +171,7 @@ fingers that leave each track open. Only track 5 is open at every width.
 
 A cell with several gate nets needs several open tracks, so its fingers must
 be capped to these widths (the sizing rule of the ONSET architecture,
-section 3, allows 20%), or its
-gate contacts must leave the tracks. A three-input AND at the x1 inverter
+section 3, allows 20%), or its gate contacts must leave the tracks. A three-input AND at the x1 inverter
 widths is unsat today (listed miss ``solve.and3``).
 
 6 Placement rules
