@@ -28,25 +28,25 @@ the machine, so a new machine spends longer on installs.
    * - Step
      - Time
    * - Installs (Debian packages)
-     - 3 s
+     - 4 s
    * - z3-solver 4.13.3.0 wheel
      - 9 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
      - 8 s
    * - Build of onset-synth
-     - 27 s
+     - 25 s
    * - Synthesis of 2 cells
      - 1 s
    * - Site LEF and track script
      - 0 s
-   * - Listed misses (2 ctest cases)
-     - 7 s
-   * - Unit tests (18 ctest cases)
-     - 11 s
+   * - Listed misses (3 ctest cases)
+     - 4 s
+   * - Unit tests (19 ctest cases)
+     - 13 s
    * - ``signoff run``
-     - 22 s
+     - 19 s
    * - Whole run
-     - 88 s
+     - 83 s
 
 3 Plan
 ======
