@@ -3,12 +3,16 @@
 # ------------------------------------------------------------------------------
 
 SHELL       := /bin/bash
+,           := ,
 .SHELLFLAGS := -eo pipefail -c
 
 PYTHON      ?= python3
 PYTHON_EXE  ?= python3
 BUILD       := build
 CELLS       := hvinv_x1 hvtap
+# test cases of the synthesiser that solve within their goal (tests/misses
+# lists the others, which only the tests run)
+CASES       := nand2 nor2 buffer and3 th12_probe th22_probe
 
 # z3 releases differ in rlimit use and in which of two equal layouts they
 # return, so the wheel is pinned and a second one serves the refusal test
@@ -27,11 +31,11 @@ define step
 	@echo "==> $(1)"; start=$$(date +%s); $(2); echo "==> $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all synth site cells views test signoff check clean
+.PHONY: all synth site cells cases views test signoff cases-signoff check clean
 
 # ---- Library -----------------------------------------------------------------
 
-all: cells site
+all: cells site cases
 
 $(Z3_VENV)/.done:
 	$(call step,z3 wheel $(Z3_PIN),$(PYTHON) -m venv $(Z3_VENV) && $(Z3_VENV)/bin/pip install -q z3-solver==$(Z3_PIN))
@@ -52,6 +56,14 @@ cells: synth
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	$(call step,synthesis of $(words $(CELLS)) cells,for cell in $(CELLS); do $(SYNTH) --row $(ROW) --cell cells/$$cell/$$cell.layout.toml --gds $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef; done)
 
+cases: synth
+	@mkdir -p $(BUILD)/cases/gds $(BUILD)/cases/lef
+	@for case in $(CASES); do \
+	  echo "==> case $$case"; start=$$(date +%s); \
+	  $(SYNTH) --row $(ROW) --cell tests/cases/$$case.layout.toml --gds $(BUILD)/cases/gds/$$case.gds --lef $(BUILD)/cases/lef/$$case.lef; \
+	  echo "==> case $$case: $$(( $$(date +%s) - start )) s"; \
+	done
+
 # refresh the committed generated views from the build
 views: all
 	cp $(BUILD)/lef/*.lef lef/
@@ -67,7 +79,11 @@ test: all
 signoff: all
 	$(call step,signoff run,signoff run signoff/onset.toml)
 
-check: test signoff
+# the kit's DRC and LVS, abutment and LEF of the synthesiser's test cases
+cases-signoff: all
+	$(call step,signoff of the test cases,signoff run signoff/cases.toml --only drc$(,)lvs$(,)abutment$(,)lef)
+
+check: test signoff cases-signoff
 
 clean:
-	rm -rf $(BUILD)/synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/signoff
+	rm -rf $(BUILD)/synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/cases $(BUILD)/signoff

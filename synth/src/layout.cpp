@@ -58,6 +58,9 @@ CellLayout draw(const Model& model, const Solution& s) {
                          tie.hi + g.psd_enclosure);
             } else {
                 metal("VDD", cx, stack.front() - g.m1_endcap, cx + g.cont, h);
+                // pSD along the top edge, as in every other cell, so that no
+                // two cells' pSD meet at one corner across the VDD rail
+                add_rect(layers[layer::psd], 0, h - g.psd_strip, w, h);
             }
         }
     } else {
@@ -69,6 +72,19 @@ CellLayout draw(const Model& model, const Solution& s) {
         auto trunk_lo = [&](const std::string& net) { return row.track_y(trunk.at(net)->track) - g.m1_width / 2; };
         auto trunk_hi = [&](const std::string& net) { return row.track_y(trunk.at(net)->track) + g.m1_width / 2; };
 
+        // a diffusion column shared by two fingers takes the contacts of the
+        // wider one, drawn once
+        std::map<std::pair<char, long>, size_t> column_owner;
+        for (size_t i = 0; i < cell.devices.size(); ++i) {
+            const FingerPlace& f = s.fingers[i];
+            for (long x : {f.contact_left, f.contact_right}) {
+                auto key = std::make_pair(cell.devices[i].type, x);
+                auto it = column_owner.find(key);
+                if (it == column_owner.end() || cell.devices[it->second].width < cell.devices[i].width)
+                    column_owner[key] = i;
+            }
+        }
+
         for (size_t i = 0; i < cell.devices.size(); ++i) {
             const Device& d = cell.devices[i];
             const FingerPlace& f = s.fingers[i];
@@ -79,9 +95,11 @@ CellLayout draw(const Model& model, const Solution& s) {
             const std::string& left = f.flip ? d.drain : d.source;
             const std::string& right = f.flip ? d.source : d.drain;
             for (int side = 0; side < 2; ++side) {
+                if (!(side == 0 ? f.left_contacted : f.right_contacted)) continue;
                 const std::string& net = side == 0 ? left : right;
                 long x = side == 0 ? f.contact_left : f.contact_right;
-                for (long y : frame.contacts.at(net)) add_rect(layers[layer::cont], x, y, x + g.cont, y + g.cont);
+                if (column_owner.at({d.type, x}) == i)
+                    for (long y : frame.contacts.at(net)) add_rect(layers[layer::cont], x, y, x + g.cont, y + g.cont);
                 Span strap = model.strap_span(i, net);
                 if (!model.is_supply(net)) {
                     strap.lo = std::min(strap.lo, trunk_lo(net));
@@ -90,32 +108,30 @@ CellLayout draw(const Model& model, const Solution& s) {
                 metal(net, x, strap.lo, x + g.cont, strap.hi);
             }
 
-            // poly column
+            // poly column, through the gap to its partner or to its gate contact
             const long top_cap = g.p_top + g.endcap;
             const long bottom_cap = g.n_bottom - g.endcap;
-            const long reach = g.cont / 2 + g.cont_poly_enclosure;
+            const long cy = f.gate_contact_y;
             if (f.aligned >= 0)
                 add_rect(layers[layer::gatpoly], f.gate_x, d.type == 'n' ? bottom_cap : row.psd_edge,
                          f.gate_x + d.length, d.type == 'n' ? row.psd_edge : top_cap);
             else if (d.type == 'n')
                 add_rect(layers[layer::gatpoly], f.gate_x, bottom_cap, f.gate_x + d.length,
-                         row.track_y(f.gate_track) + reach);
+                         cy + g.cont + g.cont_poly_enclosure);
             else
-                add_rect(layers[layer::gatpoly], f.gate_x, row.track_y(f.gate_track) - reach, f.gate_x + d.length,
-                         top_cap);
+                add_rect(layers[layer::gatpoly], f.gate_x, cy - g.cont_poly_enclosure, f.gate_x + d.length, top_cap);
 
-            // gate contact
+            // gate contact, joined to the trunk in y
             if (f.gate_contact) {
-                long y = row.track_y(f.gate_track);
-                add_rect(layers[layer::cont], f.gate_contact_x, y - g.cont / 2, f.gate_contact_x + g.cont,
-                         y + g.cont / 2);
-                metal(d.gate, f.gate_contact_x, y - g.cont / 2 - g.m1_endcap, f.gate_contact_x + g.cont,
-                      y + g.cont / 2 + g.m1_endcap);
+                add_rect(layers[layer::cont], f.gate_contact_x, cy, f.gate_contact_x + g.cont, cy + g.cont);
+                metal(d.gate, f.gate_contact_x, std::min(cy - g.m1_endcap, trunk_lo(d.gate)),
+                      f.gate_contact_x + g.cont, std::max(cy + g.cont + g.m1_endcap, trunk_hi(d.gate)));
             }
         }
 
         // trunks and pin landings
         for (const auto& t : s.trunks) {
+            if (!t.present) continue;
             long y = row.track_y(t.track);
             metal(t.net, t.left, y - g.m1_width / 2, t.right, y + g.m1_width / 2);
             if (t.pin) {

@@ -18,6 +18,7 @@ namespace {
 const char* const usage =
     "usage: onset-synth --row ROW.toml --cell CELL.layout.toml --gds OUT.gds --lef OUT.lef\n"
     "                   [--rules JSON] [--deck MAXIMAL.drc] [--rlimit N] [--seed N]\n"
+    "                   [--max-sites N] [--trace]\n"
     "       onset-synth --row ROW.toml --site-lef OUT.lef --tracks OUT.tcl\n"
     "       onset-synth --z3-version\n";
 
@@ -28,10 +29,11 @@ std::string loaded_z3() {
 }
 
 // z3 takes its rlimit and seed as unsigned int
-unsigned long count(const std::string& text, const std::string& option) {
+unsigned long count(const std::string& text, const std::string& option, unsigned long most = 4294967295UL) {
     bool digits = !text.empty() && text.find_first_not_of("0123456789") == std::string::npos;
-    if (!digits || text.size() > 10 || std::stoull(text) > 4294967295ULL || std::stoull(text) == 0)
-        throw onset::Error(option + " takes a whole number from 1 to 4294967295, not \"" + text + "\"");
+    if (!digits || text.size() > 10 || std::stoull(text) > most || std::stoull(text) == 0)
+        throw onset::Error(option + " takes a whole number from 1 to " + std::to_string(most) + ", not \"" + text +
+                           "\"");
     return std::stoul(text);
 }
 
@@ -41,7 +43,7 @@ int main(int argc, char** argv) {
     std::map<std::string, std::string> args;
     for (int i = 1; i < argc; ++i) {
         std::string key = argv[i];
-        if (key == "--z3-version") {
+        if (key == "--z3-version" || key == "--trace") {
             args[key] = "1";
             continue;
         }
@@ -88,13 +90,16 @@ int main(int argc, char** argv) {
         onset::Model model(rules, row, cell);
         onset::SolveOptions options;
         if (args.count("--rlimit")) options.rlimit = count(args["--rlimit"], "--rlimit");
+        options.trace = args.count("--trace") > 0;
+        if (args.count("--max-sites")) options.max_sites = static_cast<int>(count(args["--max-sites"], "--max-sites", 1000));
         if (args.count("--seed")) options.seed = static_cast<unsigned>(count(args["--seed"], "--seed"));
         onset::Solution solution = model.solve(options);
         onset::CellLayout layout = onset::draw(model, solution);
         onset::write_gds(layout, args["--gds"]);
         onset::write_lef(layout, row, args["--lef"]);
-        std::cout << cell.name << ": " << solution.width / row.site_width << " sites, rlimit "
-                  << solution.rlimit_used << " of " << solution.rlimit_limit << "\n";
+        std::cout << cell.name << ": " << solution.width / row.site_width << " sites, lower bound "
+                  << solution.lower_bound << ", " << solution.checks << " checks, rlimit " << solution.rlimit_used
+                  << " of " << solution.rlimit_limit << "\n";
     } catch (const onset::Error& e) {
         std::cerr << "onset-synth: " << e.what() << "\n";
         return 1;

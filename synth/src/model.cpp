@@ -4,6 +4,7 @@
 #include "model.hpp"
 
 #include <algorithm>
+#include <iostream>
 #include <set>
 
 #include <z3++.h>
@@ -60,6 +61,8 @@ Geometry::Geometry(const Rules& r, const Row& row) {
     psd_area = r.area_nm2("pSD_k");
     psd_margin = ceil_to(r.nm("pSD_b") / 2, grid);
     psd_tie_enclosure = r.nm("pSD_c1");
+    // a tap's pSD along its top edge, pSD.a tall on its own
+    psd_strip = r.nm("pSD_a");
 
     // N+ diffusion keeps pSD.d from a tap's pSD, P+ diffusion keeps pSD.c
     // inside its own pSD, because a tap has none above the NWell edge
@@ -84,6 +87,7 @@ Geometry::Geometry(const Rules& r, const Row& row) {
     long height = std::max(via + 2 * via_endcap, (m1_area + 2 * landing_half_x - 1) / (2 * landing_half_x));
     landing_half_y = ceil_to(height, 2 * grid) / 2;
     trunk_min_length = ceil_to((m1_area + m1_width - 1) / m1_width, grid);
+    contact_margin = cont_active + cont + cont_to_gate;
 }
 
 // ---- Fixed y frame -----------------------------------------------------------
@@ -92,8 +96,6 @@ Model::Model(const Rules& rules, const Row& row, const CellSource& cell)
     : rules_(rules), row_(row), cell_(cell), geometry_(rules, row) {
     const Geometry& g = geometry_;
     const long rail_half = row.rail_width / 2;
-    long n_top = g.n_bottom;
-    long p_bottom = g.p_top;
 
     for (const auto& d : cell.devices) {
         FingerFrame frame;
@@ -115,20 +117,54 @@ Model::Model(const Rules& rules, const Row& row, const CellSource& cell)
                 throw Error("cell " + cell.name + ": " + d.name + " is too narrow for a contact on net " + net);
             frame.contacts[net] = stack;
         }
-        if (d.type == 'n') n_top = std::max(n_top, frame.active.hi);
-        if (d.type == 'p') p_bottom = std::min(p_bottom, frame.active.lo);
         frames_.push_back(frame);
     }
 
-    // gate contacts sit on Metal1 tracks between the rows
-    for (int k = row.m1_first; k <= row.m1_last; ++k) {
-        long y = row.track_y(k);
-        if (y - g.cont / 2 < n_top + g.cont_poly_active) continue;
-        if (y + g.cont / 2 > p_bottom - g.cont_poly_active) continue;
-        if (gate_track_high_ < gate_track_low_) gate_track_low_ = k;
-        gate_track_high_ = k;
+    // inner nodes: two diffusion terminals in one row, of equal width, and
+    // nothing else on the net
+    std::map<std::string, std::vector<size_t>> terminals;
+    std::set<std::string> elsewhere(cell.pins.begin(), cell.pins.end());
+    elsewhere.insert("VDD");
+    elsewhere.insert("VSS");
+    for (size_t i = 0; i < cell.devices.size(); ++i) {
+        const Device& d = cell.devices[i];
+        elsewhere.insert(d.gate);
+        terminals[d.source].push_back(i);
+        terminals[d.drain].push_back(i);
     }
-    if (gate_track_low_ == 0 && gate_track_high_ < 0) gate_track_low_ = 1;
+    for (const auto& [net, on] : terminals) {
+        if (elsewhere.count(net) || on.size() != 2 || on[0] == on[1]) continue;
+        const Device& a = cell.devices[on[0]];
+        const Device& b = cell.devices[on[1]];
+        if (a.type == b.type && a.width == b.width) inner_[net] = {on[0], on[1]};
+    }
+}
+
+// Narrowest row at its tightest column pitch: contacted ends, every gate at
+// its length, as many gate pairs at Gat.b1 as the row has inner nodes, and
+// the rest at the contacted pitch.
+int Model::lower_bound() const {
+    if (cell_.kind == "tap") return 1;
+    const Geometry& g = geometry_;
+    long widest = 0;
+    for (char type : {'n', 'p'}) {
+        long gates = 0, length = 0, inner = 0;
+        for (const auto& d : cell_.devices)
+            if (d.type == type) {
+                ++gates;
+                length += d.length;
+            }
+        if (gates == 0) continue;
+        for (const auto& [net, pair] : inner_)
+            if (cell_.devices[pair.first].type == type) ++inner;
+        inner = std::min(inner, gates - 1);
+        const long side = type == 'n' ? g.act_side_n : g.act_side_p;
+        const long pitch = 2 * g.cont_to_gate + g.cont;
+        long span = 2 * side + 2 * g.contact_margin + length + inner * g.gate_space_active +
+                    (gates - 1 - inner) * pitch;
+        widest = std::max(widest, span);
+    }
+    return static_cast<int>((widest + row_.site_width - 1) / row_.site_width);
 }
 
 Span Model::strap_span(size_t finger, const std::string& net) const {
@@ -155,69 +191,136 @@ std::vector<long> Model::tie_contacts(char type) const {
 
 namespace {
 
-void seed_solvers(unsigned seed) {
-    z3::set_param("smt.random_seed", static_cast<int>(seed));
-    z3::set_param("sat.random_seed", static_cast<int>(seed));
-}
-
 unsigned long rlimit_count(const z3::stats& stats) {
     for (unsigned i = 0; i < stats.size(); ++i)
         if (stats.key(i) == "rlimit count")
             return stats.is_uint(i) ? static_cast<unsigned long>(stats.uint_value(i))
                                     : static_cast<unsigned long>(stats.double_value(i));
-    return 0UL;
+    throw Error("z3 reports no rlimit count");
 }
 
-// Solve with tracked groups first, so that an unsat model names its core, and
-// then optimise the same constraints lexicographically.
-z3::model settle(z3::context& ctx, const std::string& cell,
-                 const std::vector<std::pair<std::string, z3::expr>>& hard,
-                 const std::vector<z3::expr>& objectives, const SolveOptions& options, Solution& solution) {
-    solution.rlimit_limit = options.rlimit;
-    z3::params params(ctx);
-    params.set("rlimit", static_cast<unsigned>(options.rlimit));
-    params.set("random_seed", options.seed);
-
-    z3::solver solver(ctx);
-    solver.set(params);
-    std::map<std::string, z3::expr> guard;
-    z3::expr_vector assumptions(ctx);
-    for (auto& [group, e] : hard) {
-        if (!guard.count(group)) {
-            guard.emplace(group, ctx.bool_const(("group." + group).c_str()));
-            assumptions.push_back(guard.at(group));
-        }
-        solver.add(z3::implies(guard.at(group), e));
+// One incremental solver whose constraints are guarded by their group, so that
+// every check carries the groups as assumptions and an unsat check names its
+// core. The cell's rlimit is one budget over all checks: z3 counts a check's
+// limit from where the count stands, so each check is given what is left.
+class Search {
+public:
+    Search(z3::context& ctx, const std::string& cell, const SolveOptions& options, Solution& solution)
+        : ctx_(ctx), cell_(cell), solver_(ctx), groups_(ctx), budget_(options.rlimit), trace_(options.trace),
+          solution_(solution) {
+        z3::set_param("smt.random_seed", static_cast<int>(options.seed));
+        z3::set_param("sat.random_seed", static_cast<int>(options.seed));
+        z3::params params(ctx);
+        params.set("random_seed", options.seed);
+        params.set("threads", 1U);
+        solver_.set(params);
+        solution_.rlimit_limit = budget_;
     }
-    z3::check_result first = solver.check(assumptions);
-    solution.rlimit_used += rlimit_count(solver.statistics());
-    if (first == z3::unsat) {
-        std::string core;
-        for (const auto& e : solver.unsat_core()) {
+
+    void add(const std::string& group, const z3::expr& e) {
+        auto it = guard_.find(group);
+        if (it == guard_.end()) {
+            it = guard_.emplace(group, ctx_.bool_const(("group." + group).c_str())).first;
+            groups_.push_back(it->second);
+        }
+        solver_.add(z3::implies(it->second, e));
+    }
+
+    // A literal that stands for e when assumed.
+    z3::expr literal(const std::string& name, const z3::expr& e) {
+        z3::expr l = ctx_.bool_const(name.c_str());
+        solver_.add(z3::implies(l, e));
+        return l;
+    }
+
+    // sat or unsat; a check that reaches the budget is an error
+    bool check(const std::vector<z3::expr>& extra, const std::string& what) {
+        if (solution_.rlimit_used >= budget_) exhausted(what, "no rlimit left");
+        z3::params params(ctx_);
+        params.set("rlimit", static_cast<unsigned>(budget_ - solution_.rlimit_used));
+        solver_.set(params);
+        z3::expr_vector assumptions(ctx_);
+        for (const auto& e : groups_) assumptions.push_back(e);
+        for (const auto& e : extra) assumptions.push_back(e);
+        z3::check_result result = solver_.check(assumptions);
+        unsigned long before = solution_.rlimit_used;
+        solution_.rlimit_used = rlimit_count(solver_.statistics());
+        solution_.checks++;
+        if (trace_)
+            std::cerr << cell_ << ": " << what << ": " << (result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown")
+                      << ", rlimit " << solution_.rlimit_used - before << "\n";
+        if (result == z3::unknown) exhausted(what, solver_.reason_unknown());
+        // z3 looks at its limit now and then, so a check may end past it
+        if (solution_.rlimit_used > budget_) exhausted(what, "past the budget");
+        return result == z3::sat;
+    }
+
+    z3::model model() { return solver_.get_model(); }
+
+    // group names and other literals of the last unsat core
+    std::vector<std::string> core() {
+        std::vector<std::string> names;
+        for (const auto& e : solver_.unsat_core()) {
             std::string name = e.to_string();
-            core += (core.empty() ? "" : ", ") + name.substr(6);
+            names.push_back(name.rfind("group.", 0) == 0 ? name.substr(6) : name);
         }
-        throw Error("cell " + cell + ": model is unsat; core groups: " + core);
+        return names;
     }
-    if (first != z3::sat)
-        throw Error("cell " + cell + ": model undecided (" + solver.reason_unknown() + ") after " +
-                    std::to_string(solution.rlimit_used) + " of " + std::to_string(options.rlimit) + " rlimit");
 
-    unsigned long left = options.rlimit > solution.rlimit_used ? options.rlimit - solution.rlimit_used : 1;
-    z3::params opt_params(ctx);
-    opt_params.set("rlimit", static_cast<unsigned>(left));
-    opt_params.set("priority", ctx.str_symbol("lex"));
-    z3::optimize opt(ctx);
-    opt.set(opt_params);
-    for (auto& [group, e] : hard) opt.add(e);
-    for (const auto& e : objectives) opt.minimize(e);
-    z3::check_result best = opt.check();
-    solution.rlimit_used += rlimit_count(opt.statistics());
-    if (best != z3::sat)
-        throw Error("cell " + cell + ": optimum undecided (" + std::string(Z3_optimize_get_reason_unknown(ctx, opt)) + ") after " +
-                    std::to_string(solution.rlimit_used) + " of " + std::to_string(options.rlimit) + " rlimit");
-    return opt.get_model();
+private:
+    [[noreturn]] void exhausted(const std::string& what, const std::string& reason) {
+        throw Error("cell " + cell_ + ": " + what + " undecided (" + reason + ") after " +
+                    std::to_string(solution_.rlimit_used) + " of " + std::to_string(budget_) + " rlimit");
+    }
+
+    z3::context& ctx_;
+    std::string cell_;
+    z3::solver solver_;
+    std::map<std::string, z3::expr> guard_;
+    z3::expr_vector groups_;
+    unsigned long budget_;
+    bool trace_;
+    Solution& solution_;
+};
+
+// Sites rise one at a time from the lower bound until a check is sat; the cost
+// is then bounded by bisection at that width. The last sat model is the layout.
+z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites, const z3::expr& cost,
+                  int lower, int most, long resolution) {
+    int width = lower;
+    z3::expr at = search.literal("sites." + std::to_string(width), sites == width);
+    while (!search.check({at}, "check at " + std::to_string(width) + " sites")) {
+        auto core = search.core();
+        bool width_bound = std::find(core.begin(), core.end(), at.to_string()) != core.end();
+        if (!width_bound || width >= most) {
+            std::string groups;
+            for (const auto& name : core)
+                if (name != at.to_string()) groups += (groups.empty() ? "" : ", ") + name;
+            throw Error("cell " + cell + ": model is unsat" +
+                        (width_bound ? " at " + std::to_string(width) + " sites" : std::string()) +
+                        "; core groups: " + groups);
+        }
+        ++width;
+        at = search.literal("sites." + std::to_string(width), sites == width);
+    }
+    z3::model best = search.model();
+    long high = best.eval(cost, true).get_numeral_int64();
+    long low = 0;
+    while (high - low >= resolution) {
+        long middle = low + (high - low) / 2;
+        z3::expr bound = search.literal("cost." + std::to_string(middle), cost <= static_cast<int>(middle));
+        if (search.check({at, bound}, "bisection of the wiring at " + std::to_string(middle))) {
+            best = search.model();
+            high = best.eval(cost, true).get_numeral_int64();
+        } else {
+            low = middle + 1;
+        }
+    }
+    return best;
 }
+
+z3::expr max_of(const z3::expr& a, const z3::expr& b) { return z3::ite(a > b, a, b); }
+z3::expr min_of(const z3::expr& a, const z3::expr& b) { return z3::ite(a < b, a, b); }
 
 }  // namespace
 
@@ -225,11 +328,11 @@ Solution Model::solve_tap(const SolveOptions& options) {
     const Geometry& g = geometry_;
     const long grid = g.grid;
     auto u = [grid](long nm) { return static_cast<int>(nm / grid); };
-    seed_solvers(options.seed);
     z3::context ctx;
+    Solution solution;
+    Search search(ctx, cell_.name, options, solution);
+    auto add = [&search](const std::string& group, const z3::expr& e) { search.add(group, e); };
 
-    std::vector<std::pair<std::string, z3::expr>> hard;
-    auto add = [&hard](const std::string& group, const z3::expr& e) { hard.emplace_back(group, e); };
     z3::expr sites = ctx.int_const("sites");
     z3::expr width = sites * u(row_.site_width);
     z3::expr tie = ctx.int_const("tie.left");
@@ -245,13 +348,15 @@ Solution Model::solve_tap(const SolveOptions& options) {
                      ctx.int_val(static_cast<int64_t>(g.psd_area)));
     add("M1.side", tie + strap_left >= u(g.m1_space / 2) &&
                        tie + strap_left + u(g.cont) <= width - u(g.m1_space / 2));
+    add("pSD.d1", ctx.int_val(u(tie_span('n').hi + rules_.nm("pSD_d1"))) <= ctx.int_val(u(row_.height - g.psd_strip)));
     add("Act.d", ctx.int_val(static_cast<int64_t>(g.tie_width) * g.tie_height) >=
                      ctx.int_val(static_cast<int64_t>(rules_.area_nm2("Act_d"))));
 
+    // the tie as near the centre as the grid allows
     z3::expr off_centre = 2 * tie + tie_w - width;
-    std::vector<z3::expr> objectives{sites, z3::ite(off_centre < 0, -off_centre, off_centre), tie};
-    Solution solution;
-    z3::model m = settle(ctx, cell_.name, hard, objectives, options, solution);
+    z3::expr cost = z3::ite(off_centre < 0, -off_centre, off_centre);
+    solution.lower_bound = lower_bound();
+    z3::model m = bounded(search, cell_.name, sites, cost, solution.lower_bound, options.max_sites, 1);
     solution.width = m.eval(sites, true).get_numeral_int64() * row_.site_width;
     solution.tie_left = m.eval(tie, true).get_numeral_int64() * grid;
     return solution;
@@ -266,11 +371,10 @@ Solution Model::solve(const SolveOptions& options) {
     const long grid = g.grid;
     auto u = [grid](long nm) { return static_cast<int>(nm / grid); };
 
-    seed_solvers(options.seed);
     z3::context ctx;
-
-    std::vector<std::pair<std::string, z3::expr>> hard;
-    auto add = [&hard](const std::string& group, const z3::expr& e) { hard.emplace_back(group, e); };
+    Solution solution;
+    Search search(ctx, cell_.name, options, solution);
+    auto add = [&search](const std::string& group, const z3::expr& e) { search.add(group, e); };
 
     // ---- Nets ----------------------------------------------------------------
 
@@ -304,28 +408,23 @@ Solution Model::solve(const SolveOptions& options) {
     // ---- Fingers -------------------------------------------------------------
 
     struct Vars {
-        z3::expr pos, flip, gx, axl, axr, cl, cr, gk, gcx;
+        z3::expr pos, flip, gx, axl, axr, cl, cr, gcx, gcy;
     };
     std::vector<Vars> v;
-    std::vector<z3::expr> tie_break;
     for (size_t i = 0; i < count; ++i) {
         std::string n = cell_.devices[i].name;
-        Vars x{ctx.int_const((n + ".pos").c_str()),   ctx.bool_const((n + ".flip").c_str()),
-               ctx.int_const((n + ".gx").c_str()),    ctx.int_const((n + ".axl").c_str()),
-               ctx.int_const((n + ".axr").c_str()),   ctx.int_const((n + ".cl").c_str()),
-               ctx.int_const((n + ".cr").c_str()),    ctx.int_const((n + ".gk").c_str()),
-               ctx.int_const((n + ".gcx").c_str())};
-        v.push_back(x);
-        tie_break.push_back(x.pos);
-        tie_break.push_back(z3::ite(x.flip, ctx.int_val(1), ctx.int_val(0)));
-        tie_break.push_back(x.gx);
-        tie_break.push_back(x.axl);
-        tie_break.push_back(x.axr);
-        tie_break.push_back(x.cl);
-        tie_break.push_back(x.cr);
-        tie_break.push_back(x.gk);
-        tie_break.push_back(x.gcx);
+        auto var = [&](const char* what) { return ctx.int_const((n + "." + what).c_str()); };
+        v.push_back({var("pos"), ctx.bool_const((n + ".flip").c_str()), var("gx"), var("axl"), var("axr"),
+                     var("cl"), var("cr"), var("gcx"), var("gcy")});
     }
+
+    // inner nodes left uncontacted, each between its two gates in one diffusion
+    std::map<std::string, z3::expr> merged;
+    for (const auto& [net, pair] : inner_) merged.emplace(net, ctx.bool_const(("merged." + net).c_str()));
+    auto is_merged = [&](const std::string& net) {
+        auto it = merged.find(net);
+        return it == merged.end() ? ctx.bool_val(false) : it->second;
+    };
 
     auto left_net = [&](size_t i) {
         const auto& d = cell_.devices[i];
@@ -335,16 +434,33 @@ Solution Model::solve(const SolveOptions& options) {
         const auto& d = cell_.devices[i];
         return z3::ite(v[i].flip, ctx.int_val(net_id(d.source)), ctx.int_val(net_id(d.drain)));
     };
+    // whether the left or right terminal of finger i is on a given net
+    auto left_is = [&](size_t i, const std::string& net) {
+        const auto& d = cell_.devices[i];
+        return z3::ite(v[i].flip, ctx.bool_val(d.drain == net), ctx.bool_val(d.source == net));
+    };
+    auto right_is = [&](size_t i, const std::string& net) {
+        const auto& d = cell_.devices[i];
+        return z3::ite(v[i].flip, ctx.bool_val(d.source == net), ctx.bool_val(d.drain == net));
+    };
+    std::vector<z3::expr> left_contacted, right_contacted;
+    for (size_t i = 0; i < count; ++i) {
+        const auto& d = cell_.devices[i];
+        left_contacted.push_back(z3::ite(v[i].flip, !is_merged(d.drain), !is_merged(d.source)));
+        right_contacted.push_back(z3::ite(v[i].flip, !is_merged(d.source), !is_merged(d.drain)));
+    }
 
     for (size_t i = 0; i < count; ++i) {
         const auto& d = cell_.devices[i];
         const auto& x = v[i];
         const int length = u(d.length);
         add("place.order", x.pos >= 0 && x.pos < row_size[d.type == 'p']);
-        add("Cnt.c", x.axl + u(g.cont_active) <= x.cl);
-        add("Cnt.c", x.cr + u(g.cont) + u(g.cont_active) <= x.axr);
-        add("Cnt.f", x.cl + u(g.cont) + u(g.cont_to_gate) <= x.gx);
-        add("Cnt.f", x.gx + length + u(g.cont_to_gate) <= x.cr);
+        add("Cnt.c", z3::implies(left_contacted[i], x.axl + u(g.cont_active) <= x.cl));
+        add("Cnt.c", z3::implies(right_contacted[i], x.cr + u(g.cont) + u(g.cont_active) <= x.axr));
+        add("Cnt.f", z3::implies(left_contacted[i], x.cl + u(g.cont) + u(g.cont_to_gate) <= x.gx));
+        add("Cnt.f", z3::implies(right_contacted[i], x.gx + length + u(g.cont_to_gate) <= x.cr));
+        add("place.share", z3::implies(!left_contacted[i], x.cl == x.axl));
+        add("place.share", z3::implies(!right_contacted[i], x.cr == x.axr));
         add("Act.c", x.gx - x.axl >= u(g.act_ext));
         add("Act.c", x.axr - x.gx - length >= u(g.act_ext));
         const long side = d.type == 'n' ? g.act_side_n : g.act_side_p;
@@ -360,21 +476,54 @@ Solution Model::solve(const SolveOptions& options) {
 
     for (size_t i = 0; i < count; ++i) {
         for (size_t j = 0; j < count; ++j) {
-            if (i == j || cell_.devices[i].type != cell_.devices[j].type) continue;
+            const Device& da = cell_.devices[i];
+            const Device& db = cell_.devices[j];
+            if (i == j || da.type != db.type) continue;
             const auto& a = v[i];
             const auto& b = v[j];
+            const int la = u(da.length);
             add("place.order", a.pos != b.pos);
-            add("place.order", z3::implies(a.pos < b.pos, a.cr <= b.cl));
+            add("place.order", z3::implies(a.pos < b.pos, a.gx + la <= b.gx));
             z3::expr adjacent = b.pos == a.pos + 1;
-            bool same_width = cell_.devices[i].width == cell_.devices[j].width;
-            z3::expr share = same_width ? (right_net(i) == left_net(j)) : ctx.bool_val(false);
-            add("place.share",
-                z3::implies(adjacent && share, a.cr == b.cl && a.axr <= b.gx && b.axl >= a.gx + u(cell_.devices[i].length)));
-            add("Act.b", z3::implies(adjacent && !share, b.axl >= a.axr + u(g.act_space)));
+
+            // an inner node between the two gates, left uncontacted
+            z3::expr open = ctx.bool_val(false);
+            for (const auto& [net, pair] : inner_)
+                if ((pair.first == i && pair.second == j) || (pair.first == j && pair.second == i))
+                    open = merged.at(net) && right_is(i, net) && left_is(j, net);
+            add("Gat.b1", z3::implies(adjacent && open, b.gx >= a.gx + la + u(g.gate_space_active) &&
+                                                            a.axr == b.gx && b.axl == a.gx + la));
+
+            // a contacted diffusion shared by the two; where the widths differ,
+            // the step in the wider active keeps Gat.d from the narrower's poly
+            z3::expr share = adjacent && !open && right_net(i) == left_net(j);
+            add("place.share", z3::implies(share, a.cr == b.cl));
+            if (da.width == db.width)
+                add("place.share", z3::implies(share, a.axr <= b.gx && b.axl >= a.gx + la));
+            else if (da.width > db.width)
+                add("Gat.d", z3::implies(share, a.axr + u(g.poly_active) <= b.gx && b.axl >= a.gx + la));
+            else
+                add("Gat.d", z3::implies(share, a.axr <= b.gx && b.axl >= a.gx + la + u(g.poly_active)));
+            add("Act.b", z3::implies(adjacent && right_net(i) != left_net(j), b.axl >= a.axr + u(g.act_space)));
         }
     }
+    // a mirrored layout is as good as its original: the first NMOS sits in
+    // the left half of its row
+    for (size_t i = 0; i < count; ++i)
+        if (cell_.devices[i].type == 'n') {
+            add("place.mirror", 2 * v[i].pos <= row_size[0] - 1);
+            break;
+        }
 
-    // ---- Poly columns --------------------------------------------------------
+    // an uncontacted inner node has its two devices side by side
+    for (const auto& [net, pair] : inner_) {
+        auto [i, j] = pair;
+        add("place.share", z3::implies(merged.at(net),
+                                       (v[j].pos == v[i].pos + 1 && right_is(i, net) && left_is(j, net)) ||
+                                           (v[i].pos == v[j].pos + 1 && right_is(j, net) && left_is(i, net))));
+    }
+
+    // ---- Poly columns and gate contacts --------------------------------------
 
     std::map<std::pair<size_t, size_t>, z3::expr> align;
     for (size_t n = 0; n < count; ++n) {
@@ -384,7 +533,6 @@ Solution Model::solve(const SolveOptions& options) {
             std::string name = "align." + cell_.devices[n].name + "." + cell_.devices[p].name;
             z3::expr a = ctx.bool_const(name.c_str());
             align.emplace(std::make_pair(n, p), a);
-            tie_break.push_back(z3::ite(a, ctx.int_val(0), ctx.int_val(1)));
             add("poly.align", z3::implies(a, 2 * v[n].gx + u(cell_.devices[n].length) ==
                                                  2 * v[p].gx + u(cell_.devices[p].length)));
         }
@@ -398,44 +546,75 @@ Solution Model::solve(const SolveOptions& options) {
         if (partners.size() > 1) add("poly.align", z3::atmost(partners, 1));
     }
 
-    auto track_y = [&](const z3::expr& k) { return k * u(row.m1_pitch); };
+    // the NMOS of an aligned pair carries the gate contact; the contact sits
+    // anywhere in the gap between the rows, Cnt.e from every active
+    const int cont = u(g.cont);
     std::vector<z3::expr> has_contact;
     for (size_t i = 0; i < count; ++i) {
         const auto& d = cell_.devices[i];
         const auto& x = v[i];
         const int length = u(d.length);
+        const FingerFrame& frame = frames_[i];
         z3::expr own = d.type == 'n' ? ctx.bool_val(true) : !aligned[i];
         has_contact.push_back(own);
-        add("gate.track", z3::implies(own, x.gk >= gate_track_low_ && x.gk <= gate_track_high_));
-        add("gate.track", z3::implies(!own, x.gk == 0 && x.gcx == 0));
         add("Cnt.d", z3::implies(own, x.gcx >= x.gx + u(g.cont_poly_enclosure) &&
-                                          x.gcx + u(g.cont) + u(g.cont_poly_enclosure) <= x.gx + length));
+                                          x.gcx + cont + u(g.cont_poly_enclosure) <= x.gx + length));
+        add("Cnt.e", z3::implies(own, d.type == 'n' ? x.gcy >= u(frame.active.hi + g.cont_poly_active)
+                                                    : x.gcy + cont + u(g.cont_poly_active) <= u(frame.active.lo)));
+        add("gate.contact", z3::implies(!own, x.gcx == 0 && x.gcy == 0));
         for (auto& [key, a] : align) {
             if (key.first != i) continue;
             const auto& p = v[key.second];
             const int lp = u(cell_.devices[key.second].length);
             add("Cnt.d", z3::implies(a, x.gcx >= p.gx + u(g.cont_poly_enclosure) &&
-                                            x.gcx + u(g.cont) + u(g.cont_poly_enclosure) <= p.gx + lp));
+                                            x.gcx + cont + u(g.cont_poly_enclosure) <= p.gx + lp));
+            add("Cnt.e", z3::implies(a, x.gcy + cont + u(g.cont_poly_active) <= u(frames_[key.second].active.lo)));
+        }
+        for (size_t k = 0; k < count; ++k) {
+            if (k == i) continue;
+            const Span& act = frames_[k].active;
+            const int e = u(g.cont_poly_active);
+            add("Cnt.e", z3::implies(own, x.gcx + cont + e <= v[k].axl || v[k].axr + e <= x.gcx ||
+                                              x.gcy + cont + e <= u(act.lo) || u(act.hi) + e <= x.gcy));
         }
     }
 
-    // unaligned N and P columns meet in the gap: apart in x, or in y
+    // reach of each poly column into the gap: an aligned column crosses it, an
+    // NMOS column ends at its contact's poly pad, a PMOS column starts there
+    const int pad = u(g.cont_poly_enclosure);
     const int big = u(row.height) * 4;
-    for (size_t n = 0; n < count; ++n) {
-        if (cell_.devices[n].type != 'n') continue;
-        for (size_t p = 0; p < count; ++p) {
-            if (cell_.devices[p].type != 'p') continue;
-            auto it = align.find({n, p});
+    std::vector<z3::expr> poly_top, poly_bottom;
+    for (size_t i = 0; i < count; ++i) {
+        const auto& d = cell_.devices[i];
+        const FingerFrame& frame = frames_[i];
+        if (d.type == 'n') {
+            poly_bottom.push_back(ctx.int_val(u(frame.active.lo - g.endcap)));
+            poly_top.push_back(z3::ite(aligned[i], ctx.int_val(big), v[i].gcy + cont + pad));
+        } else {
+            poly_bottom.push_back(z3::ite(aligned[i], ctx.int_val(-big), v[i].gcy - pad));
+            poly_top.push_back(ctx.int_val(u(frame.active.hi + g.endcap)));
+        }
+    }
+    for (size_t a = 0; a < count; ++a) {
+        for (size_t b = 0; b < count; ++b) {
+            const Device& da = cell_.devices[a];
+            const Device& db = cell_.devices[b];
+            if (da.type == db.type) continue;
+            const int la = u(da.length);
+            // a column that reaches into the other row keeps Gat.d from its actives
+            const Span& act = frames_[b].active;
+            z3::expr reach = da.type == 'n' ? poly_top[a] + u(g.poly_active) <= u(act.lo)
+                                            : u(act.hi) + u(g.poly_active) <= poly_bottom[a];
+            // (an aligned column is the other row's gate there, spaced by that row)
+            add("Gat.d", aligned[a] || v[a].gx + la + u(g.poly_active) <= v[b].axl ||
+                             v[b].axr + u(g.poly_active) <= v[a].gx || reach);
+            if (da.type != 'n') continue;
+            // unaligned N and P columns meet in the gap: apart in x, or in y
+            auto it = align.find({a, b});
             z3::expr together = it == align.end() ? ctx.bool_val(false) : it->second;
-            z3::expr top = z3::ite(aligned[n], ctx.int_val(big),
-                                   track_y(v[n].gk) + u(g.cont / 2 + g.cont_poly_enclosure));
-            z3::expr bottom = z3::ite(aligned[p], ctx.int_val(-big),
-                                      track_y(v[p].gk) - u(g.cont / 2 + g.cont_poly_enclosure));
-            int ln = u(cell_.devices[n].length);
-            int lp = u(cell_.devices[p].length);
-            z3::expr apart = v[n].gx + ln + u(g.gate_space) <= v[p].gx ||
-                             v[p].gx + lp + u(g.gate_space) <= v[n].gx ||
-                             top + u(g.gate_space) <= bottom;
+            const int lb = u(db.length);
+            z3::expr apart = v[a].gx + la + u(g.gate_space) <= v[b].gx || v[b].gx + lb + u(g.gate_space) <= v[a].gx ||
+                             poly_top[a] + u(g.gate_space) <= poly_bottom[b];
             add("Gat.b", z3::implies(!together, apart));
         }
     }
@@ -447,21 +626,28 @@ Solution Model::solve(const SolveOptions& options) {
         bool rail;
     };
     std::vector<Rect> rects;
+    auto track_y = [&](const z3::expr& k) { return k * u(row.m1_pitch); };
 
-    // trunks of signal nets
+    // trunks of signal nets; an uncontacted inner node has none
     struct Trunk {
         std::string net;
-        z3::expr track, left, right, landing;
+        z3::expr present, track, left, right, landing;
     };
     std::vector<Trunk> trunks;
     std::map<std::string, size_t> trunk_of;
+    struct Reach {
+        z3::expr on, lo, hi;  // a piece of the net on the trunk, and its extent in x
+    };
+    std::map<std::string, std::vector<Reach>> reaches;
     z3::expr wire = ctx.int_val(0);
     for (const auto& name : nets) {
         if (is_supply(name)) continue;
-        Trunk t{name, ctx.int_const(("trunk." + name + ".k").c_str()),
+        Trunk t{name, !is_merged(name), ctx.int_const(("trunk." + name + ".k").c_str()),
                 ctx.int_const(("trunk." + name + ".l").c_str()), ctx.int_const(("trunk." + name + ".r").c_str()),
                 ctx.int_const(("trunk." + name + ".site").c_str())};
         add("trunk", t.track >= row.m1_first && t.track <= row.m1_last);
+        add("trunk", z3::implies(!t.present, t.track == row.m1_first && t.left == 0 && t.right == 0));
+        add("trunk", t.left <= t.right);
         if (pins.count(name)) {
             z3::expr centre = t.landing * site + u(row.m2_offset);
             add("pin.access", t.landing >= 0 && t.landing < sites);
@@ -469,17 +655,14 @@ Solution Model::solve(const SolveOptions& options) {
             rects.push_back({ctx.int_val(net_id(name)), ctx.bool_val(true), centre - u(g.landing_half_x),
                              centre + u(g.landing_half_x), track_y(t.track) - u(g.landing_half_y),
                              track_y(t.track) + u(g.landing_half_y), false});
+            reaches[name].push_back({ctx.bool_val(true), centre - u(g.landing_half_x), centre + u(g.landing_half_x)});
         } else {
             add("trunk", t.landing == 0);
-            add("M1.d", t.right - t.left >= u(g.trunk_min_length));
+            add("M1.d", z3::implies(t.present, t.right - t.left >= u(g.trunk_min_length)));
         }
-        rects.push_back({ctx.int_val(net_id(name)), ctx.bool_val(true), t.left, t.right,
+        rects.push_back({ctx.int_val(net_id(name)), t.present, t.left, t.right,
                          track_y(t.track) - u(g.m1_width / 2), track_y(t.track) + u(g.m1_width / 2), false});
         wire = wire + (t.right - t.left);
-        tie_break.push_back(t.track);
-        tie_break.push_back(t.left);
-        tie_break.push_back(t.right);
-        tie_break.push_back(t.landing);
         trunk_of[name] = trunks.size();
         trunks.push_back(t);
     }
@@ -496,10 +679,8 @@ Solution Model::solve(const SolveOptions& options) {
                 z3::expr hi = ctx.int_val(u(s.hi));
                 if (!is_supply(net)) {
                     const Trunk& t = trunks[trunk_of.at(net)];
-                    z3::expr tlo = track_y(t.track) - u(g.m1_width / 2);
-                    z3::expr thi = track_y(t.track) + u(g.m1_width / 2);
-                    lo = z3::ite(tlo < lo, tlo, lo);
-                    hi = z3::ite(thi > hi, thi, hi);
+                    lo = min_of(track_y(t.track) - u(g.m1_width / 2), lo);
+                    hi = max_of(track_y(t.track) + u(g.m1_width / 2), hi);
                 }
                 return std::make_pair(lo, hi);
             };
@@ -507,25 +688,39 @@ Solution Model::solve(const SolveOptions& options) {
             auto [flo, fhi] = reach(flipped);
             z3::expr column = side == 0 ? v[i].cl : v[i].cr;
             z3::expr net = side == 0 ? left_net(i) : right_net(i);
-            rects.push_back({net, ctx.bool_val(true), column, column + u(g.cont), z3::ite(v[i].flip, flo, plo),
+            z3::expr present = side == 0 ? left_contacted[i] : right_contacted[i];
+            rects.push_back({net, present, column, column + cont, z3::ite(v[i].flip, flo, plo),
                              z3::ite(v[i].flip, fhi, phi), false});
             for (const std::string& candidate : {plain, flipped}) {
                 if (is_supply(candidate)) continue;
                 const Trunk& t = trunks[trunk_of.at(candidate)];
-                add("trunk", z3::implies(net == net_id(candidate), t.left <= column && t.right >= column + u(g.cont)));
+                add("trunk", z3::implies(present && net == net_id(candidate),
+                                         t.left <= column && t.right >= column + cont));
+                reaches[candidate].push_back({present && net == net_id(candidate), column, column + cont});
             }
         }
     }
 
-    // gate contacts on their net's trunk
+    // gate contacts, each joined to its net's trunk by a strap in y
     for (size_t i = 0; i < count; ++i) {
         const auto& d = cell_.devices[i];
         const Trunk& t = trunks[trunk_of.at(d.gate)];
-        add("trunk", z3::implies(has_contact[i], v[i].gk == t.track && t.left <= v[i].gcx &&
-                                                     t.right >= v[i].gcx + u(g.cont)));
-        rects.push_back({ctx.int_val(net_id(d.gate)), has_contact[i], v[i].gcx, v[i].gcx + u(g.cont),
-                         track_y(v[i].gk) - u(g.cont / 2 + g.m1_endcap),
-                         track_y(v[i].gk) + u(g.cont / 2 + g.m1_endcap), false});
+        add("trunk", z3::implies(has_contact[i], t.left <= v[i].gcx && t.right >= v[i].gcx + cont));
+        reaches[d.gate].push_back({has_contact[i], v[i].gcx, v[i].gcx + cont});
+        z3::expr lo = min_of(v[i].gcy - u(g.m1_endcap), track_y(t.track) - u(g.m1_width / 2));
+        z3::expr hi = max_of(v[i].gcy + cont + u(g.m1_endcap), track_y(t.track) + u(g.m1_width / 2));
+        rects.push_back({ctx.int_val(net_id(d.gate)), has_contact[i], v[i].gcx, v[i].gcx + cont, lo, hi, false});
+    }
+
+    // a trunk ends at the outermost pieces it joins, so that its length is
+    // set by the placement alone
+    for (const auto& t : trunks) {
+        z3::expr_vector at_left(ctx), at_right(ctx);
+        for (const auto& r : reaches[t.net]) {
+            at_left.push_back(r.on && t.left == r.lo);
+            at_right.push_back(r.on && t.right == r.hi);
+        }
+        add("trunk", z3::implies(t.present, z3::mk_or(at_left) && z3::mk_or(at_right)));
     }
 
     // rails
@@ -560,10 +755,8 @@ Solution Model::solve(const SolveOptions& options) {
 
     // ---- Solve ---------------------------------------------------------------
 
-    Solution solution;
-    std::vector<z3::expr> objectives{sites, wire};
-    objectives.insert(objectives.end(), tie_break.begin(), tie_break.end());
-    z3::model m = settle(ctx, cell_.name, hard, objectives, options, solution);
+    solution.lower_bound = lower_bound();
+    z3::model m = bounded(search, cell_.name, sites, wire, solution.lower_bound, options.max_sites, site);
 
     // ---- Read back -----------------------------------------------------------
 
@@ -580,9 +773,11 @@ Solution Model::solve(const SolveOptions& options) {
         f.active_right = value(v[i].axr) * grid;
         f.contact_left = value(v[i].cl) * grid;
         f.contact_right = value(v[i].cr) * grid;
+        f.left_contacted = truth(left_contacted[i]);
+        f.right_contacted = truth(right_contacted[i]);
         f.gate_contact = truth(has_contact[i]);
-        f.gate_track = static_cast<int>(value(v[i].gk));
         f.gate_contact_x = value(v[i].gcx) * grid;
+        f.gate_contact_y = value(v[i].gcy) * grid;
         for (auto& [key, a] : align)
             if (truth(a)) {
                 if (key.first == i) f.aligned = static_cast<int>(key.second);
@@ -593,6 +788,7 @@ Solution Model::solve(const SolveOptions& options) {
     for (const auto& t : trunks) {
         TrunkPlace place;
         place.net = t.net;
+        place.present = truth(t.present);
         place.track = static_cast<int>(value(t.track));
         place.left = value(t.left) * grid;
         place.right = value(t.right) * grid;

@@ -25,11 +25,12 @@ struct Geometry {
     long tgo_over_active;
     long nwell_tie_enclosure, nwell_to_substrate_tie;
     long psd_enclosure, psd_space, psd_space_nwell;
-    long psd_area, psd_margin, psd_tie_enclosure;
+    long psd_area, psd_margin, psd_tie_enclosure, psd_strip;
     long tie_width, tie_height, tie_side, tie_psd_low;
     long n_bottom, p_top, n_top_limit, p_bottom_limit;
     long landing_half_x, landing_half_y;
     long trunk_min_length;
+    long contact_margin;  // Cnt.c + Cnt.a + Cnt.f: a contacted end of a diffusion
 
     Geometry(const Rules& rules, const Row& row);
 };
@@ -48,9 +49,9 @@ struct FingerPlace {
     int position = 0;
     bool flip = false;
     long gate_x = 0, active_left = 0, active_right = 0, contact_left = 0, contact_right = 0;
+    bool left_contacted = true, right_contacted = true;  // false: an inner node shared uncontacted
     bool gate_contact = false;
-    int gate_track = 0;
-    long gate_contact_x = 0;
+    long gate_contact_x = 0, gate_contact_y = 0;  // lower left corner of the gate contact
     int aligned = -1;  // index of the finger in the other row that shares the poly column
 };
 
@@ -59,6 +60,7 @@ struct TrunkPlace {
     int track = 0;
     long left = 0, right = 0;
     bool pin = false;
+    bool present = true;  // false: the net is an inner node left uncontacted
     int landing_site = 0;
 };
 
@@ -67,6 +69,8 @@ struct Solution {
     long tie_left = 0;  // tap cells
     std::vector<FingerPlace> fingers;
     std::vector<TrunkPlace> trunks;
+    int lower_bound = 0;  // sites, from the column count of each row
+    int checks = 0;       // satisfiability checks made
     unsigned long rlimit_used = 0;
     unsigned long rlimit_limit = 0;
 };
@@ -75,6 +79,7 @@ struct SolveOptions {
     unsigned long rlimit = 20000000;
     unsigned seed = 1;
     int max_sites = 64;
+    bool trace = false;  // one line per check on stderr
 };
 
 class Model {
@@ -89,8 +94,8 @@ public:
     const Row& row() const { return row_; }
     bool is_supply(const std::string& net) const { return net == "VDD" || net == "VSS"; }
     Span strap_span(size_t finger, const std::string& net) const;
-    long gate_track_low() const { return gate_track_low_; }
-    long gate_track_high() const { return gate_track_high_; }
+    bool is_inner(const std::string& net) const { return inner_.count(net) > 0; }
+    int lower_bound() const;
     Span tie_span(char type) const;
     std::vector<long> tie_contacts(char type) const;
 
@@ -102,8 +107,9 @@ private:
     const CellSource& cell_;
     Geometry geometry_;
     std::vector<FingerFrame> frames_;
-    int gate_track_low_ = 0;
-    int gate_track_high_ = -1;
+    // inner nodes of series stacks: nets on exactly two diffusion terminals of
+    // one row, on no gate and no pin
+    std::map<std::string, std::pair<size_t, size_t>> inner_;
 };
 
 }  // namespace onset

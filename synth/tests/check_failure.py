@@ -13,6 +13,7 @@ arguments.add_argument("--cell", required=True, help="layout source, relative to
 arguments.add_argument("--drop-rule", help="key removed from a copy of the rule file")
 arguments.add_argument("--drop-deck-rule", help="rule whose output line is removed from a copy of the deck")
 arguments.add_argument("--rlimit", help="solver resource limit")
+arguments.add_argument("--max-sites", help="widest cell the solver may try")
 arguments.add_argument("--expect", action="append", default=[], help="text the error must contain")
 arguments.add_argument("--core-group", action="append", default=[], help="group the unsat core must name")
 arguments = arguments.parse_args()
@@ -47,6 +48,7 @@ if arguments.drop_deck_rule:
 # ---- Run ---------------------------------------------------------------------
 
 extra = ["--rlimit", arguments.rlimit] if arguments.rlimit else []
+extra += ["--max-sites", arguments.max_sites] if arguments.max_sites else []
 source = os.path.join(arguments.root, arguments.cell)
 result = harness.synthesise(arguments, source, folder, rules, deck, extra)
 if result.returncode == 0:

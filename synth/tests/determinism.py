@@ -7,10 +7,14 @@ import os
 import harness
 
 arguments = harness.parser("Two runs of one cell give identical views")
-arguments.add_argument("--cell", required=True, help="cell name under cells/")
+arguments.add_argument("--cell", help="cell name under cells/")
+arguments.add_argument("--source", help="layout source, relative to the root")
 arguments = arguments.parse_args()
+if bool(arguments.cell) == bool(arguments.source):
+    harness.fail("give one of --cell and --source")
 scratch = harness.fresh(arguments.scratch)
-source = harness.cell_source(arguments.root, arguments.cell)
+source = (harness.cell_source(arguments.root, arguments.cell) if arguments.cell
+          else os.path.join(arguments.root, arguments.source))
 
 # ---- Two runs ----------------------------------------------------------------
 

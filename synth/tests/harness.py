@@ -8,7 +8,8 @@ import shutil
 import subprocess
 import sys
 
-TIMEOUT = 30
+# a guard only: the solver's limits are counts, never seconds
+TIMEOUT = 120
 
 
 def fail(message):

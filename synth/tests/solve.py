@@ -19,12 +19,17 @@ if result.returncode != 0:
 
 # ---- Report line -------------------------------------------------------------
 
-match = re.fullmatch(r"(\w+): (\d+) sites, rlimit (\d+) of (\d+)", result.stdout.strip())
+match = re.fullmatch(r"(\w+): (\d+) sites, lower bound (\d+), (\d+) checks, rlimit (\d+) of (\d+)",
+                     result.stdout.strip())
 if not match:
     harness.fail("unparsed report\n" + harness.show(result))
-sites, used, limit = (int(match.group(index)) for index in (2, 3, 4))
+name = match.group(1)
+sites, lower, checks, used, limit = (int(match.group(index)) for index in (2, 3, 4, 5, 6))
 if used > limit:
     harness.fail("rlimit use %d over its limit %d" % (used, limit))
+if sites < lower:
+    harness.fail("%s is %d sites wide, under its own lower bound %d" % (name, sites, lower))
 if sites > arguments.max_sites:
-    harness.fail("%s is %d sites wide, more than %d" % (match.group(1), sites, arguments.max_sites))
-print("%s: %d sites (at most %d), rlimit %d of %d" % (match.group(1), sites, arguments.max_sites, used, limit))
+    harness.fail("%s is %d sites wide, more than %d" % (name, sites, arguments.max_sites))
+print("%s: %d sites (at most %d, lower bound %d), %d checks, rlimit %d of %d"
+      % (name, sites, arguments.max_sites, lower, checks, used, limit))

@@ -31,7 +31,7 @@ function(synth_test name python script)
       --deck    ${rule_decks}/sg13g2_maximal.drc
       --scratch ${scratch}/${name}
       ${ARGN})
-  set_tests_properties(${name} PROPERTIES TIMEOUT 40 LABELS synth)
+  set_tests_properties(${name} PROPERTIES TIMEOUT 300 LABELS synth)
 endfunction()
 
 # ---- Read-back ---------------------------------------------------------------
@@ -79,6 +79,16 @@ synth_test(rlimit.hvinv_x1 ${Python3_EXECUTABLE} check_failure.py
 synth_test(rlimit.not_a_number ${Python3_EXECUTABLE} check_failure.py
   --cell ${inverter} --rlimit abc
   "--expect=--rlimit takes a whole number from 1 to 4294967295, not \"abc\"")
+synth_test(rlimit.edge.hvinv_x1 ${Python3_EXECUTABLE} rlimit_edge.py
+  --cell ${inverter} --expect "bisection of the wiring")
+synth_test(rlimit.edge.nand2 ${Python3_EXECUTABLE} rlimit_edge.py
+  --cell tests/cases/nand2.layout.toml --expect "undecided (past the budget)")
+synth_test(unsat.max_sites ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/th12_probe.layout.toml --max-sites 8
+  --expect "cell th12_probe: model is unsat" --core-group width)
+synth_test(max_sites.too_large ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --max-sites 1001
+  "--expect=--max-sites takes a whole number from 1 to 1000, not \"1001\"")
 synth_test(rlimit.too_large ${Python3_EXECUTABLE} check_failure.py
   --cell ${inverter} --rlimit 4294967296
   "--expect=--rlimit takes a whole number from 1 to 4294967295, not \"4294967296\"")
@@ -87,6 +97,8 @@ synth_test(rlimit.too_large ${Python3_EXECUTABLE} check_failure.py
 
 synth_test(determinism.hvinv_x1 ${Python3_EXECUTABLE} determinism.py --cell hvinv_x1)
 synth_test(determinism.hvtap    ${Python3_EXECUTABLE} determinism.py --cell hvtap)
+synth_test(determinism.th12_probe ${Python3_EXECUTABLE} determinism.py
+  --source tests/cases/th12_probe.layout.toml)
 
 # ---- libz3 version -----------------------------------------------------------
 
@@ -104,18 +116,26 @@ set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LA
 
 # ---- Multi-device cells ------------------------------------------------------
 
+# The goal of each case is the lower bound on its sites from the column count
+# (doc/synthesiser.rst), and at most 9 sites for the two probes.
 synth_test(solve.nand2 ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/nand2.layout.toml --max-sites 5)
+synth_test(solve.nor2 ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/nor2.layout.toml --max-sites 5)
+synth_test(solve.buffer ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/buffer.layout.toml --max-sites 5)
+synth_test(solve.and3 ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/and3.layout.toml --max-sites 8)
+synth_test(solve.th12_probe ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/th12_probe.layout.toml --max-sites 9)
+synth_test(solve.th22_probe ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/th22_probe.layout.toml --max-sites 9)
 
 # Listed misses: they run on every build and print their result, but do not
 # gate it (tests/misses gives the reason of each).
 synth_test(solve.aoi22 ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/aoi22.layout.toml --max-sites 8)
-synth_test(solve.buffer ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/buffer.layout.toml --max-sites 5)
-synth_test(solve.and3 ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/and3.layout.toml --max-sites 10)
-set_tests_properties(solve.aoi22 solve.buffer solve.and3 PROPERTIES LABELS "synth;miss")
+set_tests_properties(solve.aoi22 PROPERTIES LABELS "synth;miss")
 
 # ---- Site and tracks in OpenROAD ---------------------------------------------
 
