@@ -59,9 +59,9 @@ cells: synth
 cases: synth
 	@mkdir -p $(BUILD)/cases/gds $(BUILD)/cases/lef
 	@for case in $(CASES); do \
-	  echo "==> case $$case"; start=$$(date +%s); \
+	  echo "==> case $$case"; start=$$EPOCHREALTIME; \
 	  $(SYNTH) --row $(ROW) --cell tests/cases/$$case.layout.toml --gds $(BUILD)/cases/gds/$$case.gds --lef $(BUILD)/cases/lef/$$case.lef; \
-	  echo "==> case $$case: $$(( $$(date +%s) - start )) s"; \
+	  awk -v case=$$case -v start=$$start -v end=$$EPOCHREALTIME 'BEGIN { printf "==> case %s: %.1f s\n", case, end - start }'; \
 	done
 
 # refresh the committed generated views from the build

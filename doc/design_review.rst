@@ -14,7 +14,10 @@ it, with the fix taken and the test or run that covers it. R1 to R9 come from
 the first reading of the plan, R10 and R11 from the runs of the row
 template, R12 to R15 from a second reading of the row template by a reader
 who had no part in it, with trial arrays run through the kit's DRC, and S1
-and S2 from a second reading of the specification.
+and S2 from a second reading of the specification. R16 to R20 come from the
+reading of the plan's new solving and density, R21 and R22 from runs of the
+first synthesiser, and R23 onwards from a reading of the rebuilt
+synthesiser by a reader who had no part in it.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -88,10 +91,10 @@ A finding whose part is not built yet is open, and its part is a row of
        on 5.5.0, and the two swapped two devices
      - medium
      - The z3-solver wheel is pinned (4.13.3.0), onset-synth refuses any
-       other libz3, the objective ends with every variable in a fixed order
-       so the optimum is unique, and each cell prints its rlimit use
-     - ctest ``wrong_libz3`` and ``determinism``; rlimit printed by
-       ``make cells``
+       other libz3, seeds are fixed, the solver runs on one thread, and
+       each cell prints its rlimit use
+     - ctest ``z3_version.other`` and ``determinism.*``; rlimit printed by
+       ``make``
    * - R10
      - The stack of the plan ignores pSD.i1 and pSD.j1 (0.40 um). With the
        PMOS channel ending 0.27 um below the top edge, signoff drc failed
@@ -113,18 +116,21 @@ A finding whose part is not built yet is open, and its part is a row of
        neighbouring rows with aligned side edges (pSD.a and pSD.b at
        (2.40, 5.04) in a trial array)
      - medium
-     - Every cell except hvtap draws full-width pSD; taps in neighbouring
-       rows never align their side edges (``doc/row_template.rst``
-       section 6)
-     - open: hvfill and the block flow test (``library:cell:hvfill``,
-       ``library:die:onset_core``)
+     - Every cell draws full-width pSD along its top edge, hvtap a strip
+       pSD.a (0.31 um) tall, so taps in neighbouring rows may align. The
+       first fix, a placement rule against aligned taps, failed signoff
+       abutment of the test cases at (28.80, 5.04), where the sampled
+       array left two cells' pSD meeting at one corner beside a tap
+     - ``make cases-signoff`` (abutment); open for hvfill
+       (``library:cell:hvfill``)
    * - R13
      - Only track 5 holds gate contacts at every width. An AND2 at Wn 1.2 um
        and Wp 2.05 um, and an AND3 at Wn 1.0 um and Wp 2.0 um, are unsat
      - medium
-     - Finger widths are to be capped so that the tracks a cell needs stay
-       open, or gate contacts are to leave the tracks
-     - listed miss ``solve.and3``; open: ``library:synth:gate_contacts``
+     - Gate contacts leave the tracks: each sits anywhere in the gap
+       between the rows and is joined to its trunk by a strap in y
+     - ctest ``solve.and3`` (8 sites, its lower bound); ``make
+       cases-signoff``
    * - R14
      - Two row ends 0.48 um apart break NW.b and TGO.e
      - low
@@ -136,6 +142,66 @@ A finding whose part is not built yet is open, and its part is a row of
      - low
      - Document corrected
      - ``doc/row_template.rst`` section 3
+   * - R16
+     - hvth12_x1's gated pull-up folds S and X into two fingers each, VDD S
+       m X Z X m S VDD. Left uncontacted, m in two diffusions gives LVS four
+       PMOS and two inner nets against two and one in the CDL
+     - high
+     - Only a net on exactly two diffusion terminals of equal width in one
+       row, on no gate and no pin, is left uncontacted, and only between
+       its two neighbouring gates. Inner nodes of folded stacks are to be
+       strapped
+     - open: folding (``library:synth:folding``)
+   * - R17
+     - Uncontacted series gates at Gat.b (0.18 um) break Gat.b1 (0.25 um)
+       by 0.07 um
+     - high
+     - Gates over one diffusion keep the larger of Gat.b and Gat.b1
+     - ``make cases-signoff`` (drc of nand2, nor2, and3 and the probes);
+       open for the independent checker
+       (``library:checker:onset-gdscheck``)
+   * - R18
+     - Building every cell twice for the byte-for-byte test adds about
+       8 min to CI
+     - high
+     - The test builds hvinv_x1, hvtap and the TH12 probe twice; the GDS
+       writer stamps a zero date; signoff's rebuilt check covers the
+       committed LEF of every cell. hvth12_x1 joins when it is drawn
+     - ctest ``determinism.*``
+   * - R19
+     - A 2.0 um finger sharing a contact with a 1.65 um finger at the
+       contacted pitch has no legal step for Cnt.c and Gat.d
+     - medium
+     - The wider diffusion steps Gat.d from the narrower device's poly, and
+       its contact keeps Cnt.c inside, so the solver widens the pitch by
+       0.03 um there
+     - ``make cases-signoff`` (drc of buffer and the TH12 probe, whose
+       diffusions step)
+   * - R20
+     - With the limit set per check, five width checks and twelve
+       bisection steps could use 340 million units on a 20 million limit
+     - medium
+     - One budget per cell: each check is given what is left, and a check
+       that ends past the budget is an error naming the cell and the check
+     - ctest ``rlimit.edge.hvinv_x1`` and ``rlimit.edge.nand2`` (the budget
+       used passes, one unit less fails in the bisection)
+   * - R21
+     - z3's lexicographic optimiser, with a tie-break over every variable,
+       left the TH12 probe undecided at 20 million rlimit and needed
+       172 million for it
+     - high
+     - Satisfiability checks on one incremental solver, sites rising from
+       the lower bound, then bisection of the wiring to one site width
+     - ctest ``solve.th12_probe`` and ``solve.th22_probe`` (within the
+       default rlimit)
+   * - R22
+     - The TH12 probe came out 11 sites wide, where a column count gives 8
+     - medium
+     - Stepped shared diffusions, uncontacted inner nodes, gate contacts
+       off the tracks, and trunk ends tied to their pieces. Both probes are
+       now 9 sites wide, and 8 sites is unsat for both in this model
+     - ctest ``solve.th12_probe``, ``solve.th22_probe`` and
+       ``unsat.max_sites``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

@@ -99,7 +99,7 @@ The margins below are what the synthesiser enforces.
        sides, which leaves more than pSD.d (0.18 um)
    * - P+ diffusion, sides
      - 0.18 um
-     - pSD.c, because a tap has no pSD above the NWell edge
+     - pSD.c, because a tap has no pSD in the PMOS band
    * - Metal1, sides
      - 0.09 um
      - half of M1.b
@@ -112,6 +112,10 @@ The margins below are what the synthesiser enforces.
    * - Tap pSD, bottom
      - 0.24 um
      - half the rail width, and more than half of pSD.b
+   * - Tap pSD, top
+     - none
+     - a strip pSD.a (0.31 um) tall over the full width, like the pSD
+       of every other cell at that edge
 
 4 Vertical stack
 ================
@@ -143,9 +147,12 @@ track fewer.
 5 Gate contacts
 ===============
 
-Gate contacts sit on Metal1 tracks between the rows, and each keeps Cnt.e
-(0.14 um) from every active of the cell. The table below gives the widest
-fingers that leave each track open. Only track 5 is open at every width.
+Gate contacts sit in the gap between the rows, at any x inside their poly
+and at any y on the 5 nm grid that keeps Cnt.e (0.14 um) from every active
+of the cell. A strap in y joins each to its net's trunk, which runs on a
+Metal1 track. The table below gives, for the tracks in the gap, the widest
+fingers under which a trunk on that track can take a gate contact directly.
+Only track 5 is open at every width.
 
 .. list-table::
    :header-rows: 1
@@ -169,10 +176,10 @@ fingers that leave each track open. Only track 5 is open at every width.
      - 2.94 um
      - every PMOS finger is at most 1.48 um wide
 
-A cell with several gate nets needs several open tracks, so its fingers must
-be capped to these widths (the sizing rule of the ONSET architecture,
-section 3, allows 20%), or its gate contacts must leave the tracks. A three-input AND at the x1 inverter
-widths is unsat today (listed miss ``solve.and3``).
+Because contacts are not bound to tracks, a cell with several gate nets is
+not limited to the open tracks. A three-input AND at the x1 inverter widths
+comes out at its lower bound of 8 sites (``doc/synthesiser.rst``
+section 5).
 
 6 Placement rules
 =================
@@ -180,13 +187,10 @@ widths is unsat today (listed miss ``solve.and3``).
 The rules below follow from the template and bind every cell and the block
 flow.
 
-* Every cell except ``hvtap`` draws pSD over its whole width from the pSD
-  edge to the top edge, fill cells included. A cell without it leaves pSD
-  corners touching across the VDD rail, which breaks pSD.a and pSD.b.
-* Taps in neighbouring rows never face each other with side edges at the
-  same x, because their pSD-free upper halves then leave the neighbours' pSD
-  meeting at one corner. The tap checkerboard of the block flow keeps them
-  18 um apart.
+* Every cell draws pSD over its whole width along its top edge. Logic and
+  fill cells draw it from the pSD edge, and ``hvtap`` draws a strip 0.31 um
+  (pSD.a) tall. A cell without it leaves pSD corners touching across the
+  VDD rail, which breaks pSD.a and pSD.b.
 * Row ends either abut or keep at least 0.96 um from another row end or
   block. NWell and ThickGateOx stop at a row-end tap's side, and a gap of one
   site breaks NW.b (0.62 um) and TGO.e (0.86 um).
@@ -198,7 +202,9 @@ flow.
 own pSD. Each tie is 0.30 um by 0.64 um with two contacts, which meets Act.d
 (0.122 um²), and is strapped to its rail on Metal1. The N+ tie keeps
 NW.e1.dig (0.24 um) inside NWell, and the P+ tie keeps NW.f1.digibnd
-(0.24 um) from it. The tap is 2 sites wide.
+(0.24 um) from it. Above the N+ tie, whose top is at 4.62 um, a pSD strip
+runs from 4.73 um to the top edge over the full width, more than pSD.d1
+(0.03 um) from the tie. The tap is 2 sites wide.
 
 A row ends with ``hvtap`` on both sides, in either flip, because the ties
 keep TGO.a (0.27 um) inside the cell and NWell and ThickGateOx run to the

@@ -19,9 +19,9 @@ NW.d1.dig and NW.e1.dig, from the rule descriptions of
 ``sg13g2_maximal.drc``. A missing file or key stops the run.
 
 The model holds every x coordinate of diffusion, gates, contacts and
-Metal1 as an integer on the 5 nm grid. The y coordinates follow from the row
-template, the device widths and the Metal1 track that the model picks for
-each net.
+Metal1 as an integer on the 5 nm grid, and so is the y coordinate of each
+gate contact. The other y coordinates follow from the row template, the
+device widths and the Metal1 track that the model picks for each net.
 
 2 Layout source
 ===============
@@ -56,18 +56,35 @@ NMOS devices have L 0.45 um (Gat.a3) and PMOS devices L 0.40 um (Gat.a4).
 3 Model
 =======
 
-Each device gets a position in its row and a flip bit. Neighbours of equal
-width share a contacted diffusion where the touching terminals are one net,
-and otherwise keep Act.b between their diffusions. An NMOS and a PMOS device
-with the same gate net may share one poly column, which steps from 0.45 um
-to 0.40 um at the pSD edge. Every other column gets its own gate contact on
-a Metal1 track between the rows.
+Each device gets a position in its row and a flip bit. Neighbours share a
+contacted diffusion where the touching terminals are one net, and otherwise
+keep Act.b between their diffusions. Where the two widths differ, the wider
+diffusion ends in a step that keeps Gat.d (0.07 um) from the narrower
+device's poly, which passes the step on its way into the gap between the
+rows. The shared contacts are those of the wider device, drawn once.
 
-Each signal net gets one horizontal Metal1 trunk on a track. Straps over the
-diffusion contacts reach the trunk, or the rail for supply nets. A pin net
-also gets a landing for a Via1 on a crossing of its trunk's track and a
-Metal2 track. Every pair of Metal1 shapes is either M1.b apart, or belongs to
-one net and overlaps by a full wire width in x or in y.
+An inner node of a series stack is a net on exactly two diffusion terminals
+of equal width in one row, and on no gate and no pin. When its two devices
+are neighbours with the node between them, the node is left uncontacted and
+the two gates stand Gat.b1 (0.25 um) apart, against 0.38 um at the
+contacted pitch. Such a node has no Metal1. Placed apart, it is contacted
+and routed like any other net.
+
+An NMOS and a PMOS device with the same gate net may share one poly column,
+which steps from 0.45 um to 0.40 um at the pSD edge. The NMOS of a shared
+column carries its gate contact, and every unshared column has its own. A
+gate contact sits at any x inside its poly (Cnt.d) and any y in the gap
+between the rows, Cnt.e (0.14 um) from every diffusion. A column that
+reaches into the gap keeps Gat.d from the other row's diffusions, and N and
+P columns that meet there keep Gat.b.
+
+Each signal net gets one horizontal Metal1 trunk on a track, which ends at
+the outermost pieces it joins. Straps over the diffusion contacts run in y
+to the trunk, or to the rail for supply nets, and each gate contact is
+joined to its trunk by a strap in y. A pin net also gets a landing for a
+Via1 on a crossing of its trunk's track and a Metal2 track. Every pair of
+Metal1 shapes is either M1.b apart, or belongs to one net and overlaps by a
+full wire width in x or in y.
 
 The constraints are asserted in named groups. The table below lists them.
 
@@ -82,34 +99,88 @@ The constraints are asserted in named groups. The table below lists them.
      - each device fits its band of the row (``doc/row_template.rst``)
    * - ``row.side``
      - diffusion margins at the cell sides
-   * - ``place.order``, ``place.share``
-     - positions, order and shared diffusions
+   * - ``place.order``, ``place.share``, ``place.mirror``
+     - positions, order, shared diffusions, and the first NMOS in the left
+       half of its row
    * - ``Act.b``, ``Act.c``
      - diffusion space and extension beyond the gate
-   * - ``Cnt.c``, ``Cnt.d``, ``Cnt.f``
-     - contact enclosures and contact to gate space
-   * - ``Gat.b``
-     - poly columns of the two rows that meet between the rows
-   * - ``poly.align``, ``gate.track``
-     - shared poly columns and gate contact tracks
+   * - ``Cnt.c``, ``Cnt.d``, ``Cnt.e``, ``Cnt.f``
+     - contact enclosures and spacings to diffusion and gate
+   * - ``Gat.b``, ``Gat.b1``, ``Gat.d``
+     - poly spacing in the gap, between gates over one diffusion, and to
+       diffusion
+   * - ``poly.align``, ``gate.contact``
+     - shared poly columns and gate contacts
    * - ``trunk``, ``pin.access``
      - trunks, straps and pin landings
    * - ``M1.b``, ``M1.side``, ``M1.d``
      - Metal1 spacing, margins and area
-   * - ``TGO.a``, ``pSD.b``, ``pSD.k``, ``Act.d``
+   * - ``TGO.a``, ``pSD.b``, ``pSD.d1``, ``pSD.k``, ``Act.d``
      - tie placement in a tap cell
 
-The solver first checks the constraints with each group behind an
-assumption. An unsat model stops the run and names the groups of the unsat
-core. The optimiser then minimises, in order, the number of sites, the total
-trunk length, and every model variable in a fixed order, so that the
-optimum is unique. A run that reaches its rlimit (20 million units by
-default) stops with an error. Seeds are fixed, and each cell prints its
-rlimit use beside the limit.
+The mirror image of a layout is a layout of equal width and wiring, so the
+``place.mirror`` group removes half of the placements without losing a
+width.
 
-4 Not built yet
+4 Solving
+=========
+
+The model is decided by satisfiability checks on one incremental z3 solver.
+Every check carries the constraint groups as assumptions. The site count
+starts at the lower bound of section 5 and rises one site at a time until a
+check is sat. An unsat check whose core does not hold the site count, or an
+unsat check at the widest cell allowed (64 sites, or ``--max-sites``), stops
+the run and names the groups of the core. The total trunk length is then
+bounded by bisection at that width, each step one more check, until the
+interval is narrower than one site width (0.48 um). The last sat model is
+the layout.
+
+The rlimit (20 million units by default, ``--rlimit``) is one budget for
+all checks of a cell. z3 counts a check's limit from where the count
+stands, so each check is given what is left of the budget. A check that
+stops at the limit, or that ends past it because z3 looks at its count only
+now and then, is an error that names the cell and the check, the bisection
+included. A cell thus never reports more use than its budget. Seeds are
+fixed and the solver runs on one thread, so a run on the pinned z3 release
+gives the same bytes every time. ``--trace`` prints each check with its
+result and rlimit use.
+
+5 Lower bound and test cases
+============================
+
+The lower bound of a cell is the wider of its N and P rows at their
+tightest column pitch, rounded up to whole sites. A row of n gates is at
+least two diffusion margins (0.105 um for N, 0.18 um for P), two contacted
+ends of Cnt.c + Cnt.a + Cnt.f (0.34 um), the n gate lengths, and n - 1
+spaces between gates. As many of those spaces as the row has inner nodes
+are Gat.b1 (0.25 um), and the rest are the contacted pitch 2 Cnt.f + Cnt.a
+(0.38 um). Diffusion breaks, steps and routing only add to this.
+
+The test cases under ``tests/cases/`` are synthesised by ``make`` and
+checked by ``make test`` against their goal, which is the lower bound, or at
+most 9 sites for the two probes. The probes are the TH12 and TH22 gates
+without their sleep transistor on X. ``make cases-signoff`` runs the kit's
+DRC and LVS, the abutment check and the LEF check of signoff on every case
+that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
+beside each case). The table below is from one run, RUN_NAME.
+
+.. list-table:: Test cases
+   :header-rows: 1
+
+   * - Case
+     - Devices
+     - Lower bound (sites)
+     - Sites found
+     - Checks
+     - rlimit used
+     - Solve time (s)
+     - Result
+RUN_TABLE
+
+6 Not built yet
 ===============
 
 Devices are not yet folded into fingers, and no Metal2 is drawn inside a
 cell. A pin offers the router a Via1 landing, but a cell that cannot be
-routed on Metal1 alone is unsat. Both are rows of ``signoff/pending``.
+routed on Metal1 alone is wide or unsat (listed miss ``solve.aoi22``). Both
+are rows of ``signoff/pending``.
