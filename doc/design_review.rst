@@ -117,7 +117,8 @@ A finding whose part is not built yet is open, and its part is a row of
        (2.40, 5.04) in a trial array)
      - medium
      - Every cell draws full-width pSD along its top edge, hvtap a strip
-       pSD.a (0.31 um) tall, so taps in neighbouring rows may align. The
+       pSD.a (0.31 um) tall whose area the tap model holds to pSD.k, so
+       taps in neighbouring rows may align. The
        first fix, a placement rule against aligned taps, failed signoff
        abutment of the test cases at (28.80, 5.04), where the sampled
        array left two cells' pSD meeting at one corner beside a tap
@@ -150,7 +151,9 @@ A finding whose part is not built yet is open, and its part is a row of
      - Only a net on exactly two diffusion terminals of equal width in one
        row, on no gate and no pin, is left uncontacted, and only between
        its two neighbouring gates. Inner nodes of folded stacks are to be
-       strapped
+       strapped, and folding must keep one net for the middle node of all
+       fingers, because a name per finger would make each a two-terminal
+       inner node
      - open: folding (``library:synth:folding``)
    * - R17
      - Uncontacted series gates at Gat.b (0.18 um) break Gat.b1 (0.25 um)
@@ -202,6 +205,40 @@ A finding whose part is not built yet is open, and its part is a row of
        now 9 sites wide, and 8 sites is unsat for both in this model
      - ctest ``solve.th12_probe``, ``solve.th22_probe`` and
        ``unsat.max_sites``
+   * - R23
+     - One row ending at the x where the next row starts leaves their pSD
+       meeting at one corner across the VDD rail (reasoned from the
+       failing array of R12, not run)
+     - low
+     - Neighbouring rows start and end at the same x
+       (``doc/row_template.rst`` section 6)
+     - open: the block flow is not built
+   * - R24
+     - M1.d held on the trunk alone, with trunks ending at their pieces,
+       kept every net shorter than 0.565 um from sharing a contacted
+       diffusion. A NAND2 with series NMOS of 1.2 um and 0.6 um came out
+       6 sites wide against a lower bound of 5
+     - medium
+     - A net meets M1.d through its trunk or through one strap or landing
+       that meets it alone
+     - ctest ``solve.nand2_uneven`` (5 sites); ``make cases-signoff``
+   * - R25
+     - ``unsat.max_sites`` passed on its message alone, and would pass
+       without any check if the lower bound rose above the limit given
+     - low
+     - The test also asks the trace for an unsat check at 8 sites, and for
+       a named core
+     - ctest ``unsat.max_sites``
+   * - R26
+     - The rlimit margin of the probes is thin. Over seeds 1 to 5 the TH22
+       probe used 11.4 to 20.6 million units and the TH12 probe 10.6 to
+       15.6 million, against the default budget of 20 million; seed 1 (the
+       default) uses 14.1 and 10.6 million
+     - medium
+     - None yet. The layouts are deterministic at seed 1, so CI does not
+       flake, but the central gates have more devices
+     - open: the central gates (``library:cell:hvth12_x1`` and the
+       others)
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

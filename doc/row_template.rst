@@ -191,6 +191,9 @@ flow.
   fill cells draw it from the pSD edge, and ``hvtap`` draws a strip 0.31 um
   (pSD.a) tall. A cell without it leaves pSD corners touching across the
   VDD rail, which breaks pSD.a and pSD.b.
+* Neighbouring rows start and end at the same x, as in a block's core
+  area. Where one row ends at the x where the next row starts, their pSD
+  meets at one corner across the VDD rail and breaks pSD.a.
 * Row ends either abut or keep at least 0.96 um from another row end or
   block. NWell and ThickGateOx stop at a row-end tap's side, and a gap of one
   site breaks NW.b (0.62 um) and TGO.e (0.86 um).

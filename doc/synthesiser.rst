@@ -73,13 +73,16 @@ and routed like any other net.
 An NMOS and a PMOS device with the same gate net may share one poly column,
 which steps from 0.45 um to 0.40 um at the pSD edge. The NMOS of a shared
 column carries its gate contact, and every unshared column has its own. A
-gate contact sits at any x inside its poly (Cnt.d) and any y in the gap
-between the rows, Cnt.e (0.14 um) from every diffusion. A column that
-reaches into the gap keeps Gat.d from the other row's diffusions, and N and
-P columns that meet there keep Gat.b.
+gate contact sits at any x inside its poly (Cnt.d) and at any y between its
+own diffusion and the other row, Cnt.e (0.14 um) from every diffusion.
+Beside a narrow device of the other row it may lie below the NMOS band's
+top or above the PMOS band's bottom. A column that reaches towards the
+other row keeps Gat.d from that row's diffusions, and N and P columns that
+meet keep Gat.b.
 
 Each signal net gets one horizontal Metal1 trunk on a track, which ends at
-the outermost pieces it joins. Straps over the diffusion contacts run in y
+the outermost pieces it joins. A net meets M1.d through its trunk's length,
+or through one strap or pin landing that meets it alone. Straps over the diffusion contacts run in y
 to the trunk, or to the rail for supply nets, and each gate contact is
 joined to its trunk by a strap in y. A pin net also gets a landing for a
 Via1 on a crossing of its trunk's track and a Metal2 track. Every pair of
@@ -116,7 +119,7 @@ The constraints are asserted in named groups. The table below lists them.
    * - ``M1.b``, ``M1.side``, ``M1.d``
      - Metal1 spacing, margins and area
    * - ``TGO.a``, ``pSD.b``, ``pSD.d1``, ``pSD.k``, ``Act.d``
-     - tie placement in a tap cell
+     - tie placement and pSD of a tap cell
 
 The mirror image of a layout is a layout of equal width and wiring, so the
 ``place.mirror`` group removes half of the placements without losing a
@@ -140,7 +143,8 @@ all checks of a cell. z3 counts a check's limit from where the count
 stands, so each check is given what is left of the budget. A check that
 stops at the limit, or that ends past it because z3 looks at its count only
 now and then, is an error that names the cell and the check, the bisection
-included. A cell thus never reports more use than its budget. Seeds are
+included. A cell that solves thus never reports more use than its budget,
+and an error reports the count where the last check stopped. Seeds are
 fixed and the solver runs on one thread, so a run on the pinned z3 release
 gives the same bytes every time. ``--trace`` prints each check with its
 result and rlimit use.

@@ -349,6 +349,7 @@ Solution Model::solve_tap(const SolveOptions& options) {
     add("M1.side", tie + strap_left >= u(g.m1_space / 2) &&
                        tie + strap_left + u(g.cont) <= width - u(g.m1_space / 2));
     add("pSD.d1", ctx.int_val(u(tie_span('n').hi + rules_.nm("pSD_d1"))) <= ctx.int_val(u(row_.height - g.psd_strip)));
+    add("pSD.k", width * ctx.int_val(g.psd_strip * grid) >= ctx.int_val(static_cast<int64_t>(g.psd_area)));
     add("Act.d", ctx.int_val(static_cast<int64_t>(g.tie_width) * g.tie_height) >=
                      ctx.int_val(static_cast<int64_t>(rules_.area_nm2("Act_d"))));
 
@@ -573,6 +574,9 @@ Solution Model::solve(const SolveOptions& options) {
         for (size_t k = 0; k < count; ++k) {
             if (k == i) continue;
             const Span& act = frames_[k].active;
+            // a diffusion of the own row no wider than the own one is passed
+            // in y already
+            if (cell_.devices[k].type == d.type && cell_.devices[k].width <= d.width) continue;
             const int e = u(g.cont_poly_active);
             add("Cnt.e", z3::implies(own, x.gcx + cont + e <= v[k].axl || v[k].axr + e <= x.gcx ||
                                               x.gcy + cont + e <= u(act.lo) || u(act.hi) + e <= x.gcy));
@@ -637,6 +641,7 @@ Solution Model::solve(const SolveOptions& options) {
     std::map<std::string, size_t> trunk_of;
     struct Reach {
         z3::expr on, lo, hi;  // a piece of the net on the trunk, and its extent in x
+        bool large;           // meets M1.d on its own
     };
     std::map<std::string, std::vector<Reach>> reaches;
     z3::expr wire = ctx.int_val(0);
@@ -655,10 +660,9 @@ Solution Model::solve(const SolveOptions& options) {
             rects.push_back({ctx.int_val(net_id(name)), ctx.bool_val(true), centre - u(g.landing_half_x),
                              centre + u(g.landing_half_x), track_y(t.track) - u(g.landing_half_y),
                              track_y(t.track) + u(g.landing_half_y), false});
-            reaches[name].push_back({ctx.bool_val(true), centre - u(g.landing_half_x), centre + u(g.landing_half_x)});
+            reaches[name].push_back({ctx.bool_val(true), centre - u(g.landing_half_x), centre + u(g.landing_half_x), true});
         } else {
             add("trunk", t.landing == 0);
-            add("M1.d", z3::implies(t.present, t.right - t.left >= u(g.trunk_min_length)));
         }
         rects.push_back({ctx.int_val(net_id(name)), t.present, t.left, t.right,
                          track_y(t.track) - u(g.m1_width / 2), track_y(t.track) + u(g.m1_width / 2), false});
@@ -696,7 +700,9 @@ Solution Model::solve(const SolveOptions& options) {
                 const Trunk& t = trunks[trunk_of.at(candidate)];
                 add("trunk", z3::implies(present && net == net_id(candidate),
                                          t.left <= column && t.right >= column + cont));
-                reaches[candidate].push_back({present && net == net_id(candidate), column, column + cont});
+                Span own = strap_span(i, candidate);
+                bool large = g.cont * (own.hi - own.lo) >= g.m1_area;
+                reaches[candidate].push_back({present && net == net_id(candidate), column, column + cont, large});
             }
         }
     }
@@ -706,7 +712,7 @@ Solution Model::solve(const SolveOptions& options) {
         const auto& d = cell_.devices[i];
         const Trunk& t = trunks[trunk_of.at(d.gate)];
         add("trunk", z3::implies(has_contact[i], t.left <= v[i].gcx && t.right >= v[i].gcx + cont));
-        reaches[d.gate].push_back({has_contact[i], v[i].gcx, v[i].gcx + cont});
+        reaches[d.gate].push_back({has_contact[i], v[i].gcx, v[i].gcx + cont, false});
         z3::expr lo = min_of(v[i].gcy - u(g.m1_endcap), track_y(t.track) - u(g.m1_width / 2));
         z3::expr hi = max_of(v[i].gcy + cont + u(g.m1_endcap), track_y(t.track) + u(g.m1_width / 2));
         rects.push_back({ctx.int_val(net_id(d.gate)), has_contact[i], v[i].gcx, v[i].gcx + cont, lo, hi, false});
@@ -715,12 +721,18 @@ Solution Model::solve(const SolveOptions& options) {
     // a trunk ends at the outermost pieces it joins, so that its length is
     // set by the placement alone
     for (const auto& t : trunks) {
-        z3::expr_vector at_left(ctx), at_right(ctx);
+        z3::expr_vector at_left(ctx), at_right(ctx), large(ctx);
         for (const auto& r : reaches[t.net]) {
             at_left.push_back(r.on && t.left == r.lo);
             at_right.push_back(r.on && t.right == r.hi);
+            if (r.large) large.push_back(r.on);
         }
         add("trunk", z3::implies(t.present, z3::mk_or(at_left) && z3::mk_or(at_right)));
+
+        // the net's Metal1 meets M1.d through its trunk or one large piece
+        z3::expr area = t.right - t.left >= u(g.trunk_min_length);
+        if (!large.empty()) area = area || z3::mk_or(large);
+        add("M1.d", z3::implies(t.present, area));
     }
 
     // rails

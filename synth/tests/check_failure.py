@@ -15,6 +15,8 @@ arguments.add_argument("--drop-deck-rule", help="rule whose output line is remov
 arguments.add_argument("--rlimit", help="solver resource limit")
 arguments.add_argument("--max-sites", help="widest cell the solver may try")
 arguments.add_argument("--expect", action="append", default=[], help="text the error must contain")
+arguments.add_argument("--trace-expect", action="append", default=[],
+                       help="start of a line that the trace of the checks (--trace) must hold")
 arguments.add_argument("--core-group", action="append", default=[], help="group the unsat core must name")
 arguments = arguments.parse_args()
 folder = harness.fresh(arguments.scratch)
@@ -49,6 +51,7 @@ if arguments.drop_deck_rule:
 
 extra = ["--rlimit", arguments.rlimit] if arguments.rlimit else []
 extra += ["--max-sites", arguments.max_sites] if arguments.max_sites else []
+extra += ["--trace"] if arguments.trace_expect else []
 source = os.path.join(arguments.root, arguments.cell)
 result = harness.synthesise(arguments, source, folder, rules, deck, extra)
 if result.returncode == 0:
@@ -58,7 +61,12 @@ if result.returncode != 1:
 
 # ---- Message -----------------------------------------------------------------
 
-message = result.stderr.strip()
+lines = result.stderr.strip().splitlines()
+message = lines[-1] if lines else ""
+trace = lines[:-1]
+for text in arguments.trace_expect:
+    if not any(line.startswith(text) for line in trace):
+        harness.fail("trace lacks the line %r\n%s" % (text, harness.show(result)))
 if not message.startswith("onset-synth: "):
     harness.fail("error does not start with 'onset-synth: '\n" + harness.show(result))
 for text in arguments.expect:

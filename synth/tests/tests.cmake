@@ -85,7 +85,8 @@ synth_test(rlimit.edge.nand2 ${Python3_EXECUTABLE} rlimit_edge.py
   --cell tests/cases/nand2.layout.toml --expect "undecided (past the budget)")
 synth_test(unsat.max_sites ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/th12_probe.layout.toml --max-sites 8
-  --expect "cell th12_probe: model is unsat" --core-group width)
+  "--trace-expect=th12_probe: check at 8 sites: unsat"
+  --expect "cell th12_probe: model is unsat" --expect "core groups: ")
 synth_test(max_sites.too_large ${Python3_EXECUTABLE} check_failure.py
   --cell ${inverter} --max-sites 1001
   "--expect=--max-sites takes a whole number from 1 to 1000, not \"1001\"")
@@ -120,6 +121,8 @@ set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LA
 # (doc/synthesiser.rst), and at most 9 sites for the two probes.
 synth_test(solve.nand2 ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/nand2.layout.toml --max-sites 5)
+synth_test(solve.nand2_uneven ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/nand2_uneven.layout.toml --max-sites 5)
 synth_test(solve.nor2 ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/nor2.layout.toml --max-sites 5)
 synth_test(solve.buffer ${Python3_EXECUTABLE} solve.py
