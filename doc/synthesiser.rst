@@ -158,7 +158,13 @@ least two diffusion margins (0.105 um for N, 0.18 um for P), two contacted
 ends of Cnt.c + Cnt.a + Cnt.f (0.34 um), the n gate lengths, and n - 1
 spaces between gates. As many of those spaces as the row has inner nodes
 are Gat.b1 (0.25 um), and the rest are the contacted pitch 2 Cnt.f + Cnt.a
-(0.38 um). Diffusion breaks, steps and routing only add to this.
+(0.38 um). Diffusion breaks, steps and routing only add to this. By
+hand, the NMOS row of the TH12 probe (four gates, no inner node) is
+2 x 0.105 + 2 x 0.34 + 4 x 0.45 + 3 x 0.38 = 3.83 um and its PMOS row (two
+inner nodes) 2 x 0.18 + 2 x 0.34 + 4 x 0.40 + 2 x 0.25 + 0.38 = 3.52 um,
+so the bound is 8 sites of 0.48 um, as ``onset-synth`` prints. A scratch
+build of commit 46d81f5 whose search started at 1 site found the same width
+for every case of the table below that solves.
 
 The test cases under ``tests/cases/`` are synthesised by ``make`` and
 checked by ``make test`` against their goal, which is the lower bound, or at
@@ -166,7 +172,11 @@ most 9 sites for the two probes. The probes are the TH12 and TH22 gates
 without their sleep transistor on X. ``make cases-signoff`` runs the kit's
 DRC and LVS, the abutment check and the LEF check of signoff on every case
 that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
-beside each case). The table below is from one run, RUN_NAME.
+beside each case). The table below is from one run,
+``taskset -c 0 make cases`` at commit 46d81f5 on 2026-12-19, with the
+default rlimit and seed. The times are
+wall-clock times of that run on one core. The row of aoi22 is from a run of
+``onset-synth --trace`` on the same core at the same commit.
 
 .. list-table:: Test cases
    :header-rows: 1
@@ -179,7 +189,75 @@ beside each case). The table below is from one run, RUN_NAME.
      - rlimit used
      - Solve time (s)
      - Result
-RUN_TABLE
+   * - nand2
+     - 4
+     - 5
+     - 5
+     - 4
+     - 0.42 million
+     - 0.5
+     - goal met
+   * - nand2_uneven
+     - 4
+     - 5
+     - 5
+     - 4
+     - 0.45 million
+     - 0.5
+     - goal met
+   * - nor2
+     - 4
+     - 5
+     - 5
+     - 3
+     - 0.31 million
+     - 0.4
+     - goal met
+   * - buffer
+     - 4
+     - 5
+     - 5
+     - 4
+     - 0.37 million
+     - 0.5
+     - goal met
+   * - and3
+     - 8
+     - 8
+     - 8
+     - 5
+     - 8.9 million
+     - 10.6
+     - goal met
+   * - th12_probe
+     - 8
+     - 8
+     - 9
+     - 5
+     - 10.6 million
+     - 14.1
+     - goal (9 sites) met
+   * - th22_probe
+     - 8
+     - 8
+     - 9
+     - 5
+     - 14.1 million
+     - 17.3
+     - goal (9 sites) met
+   * - aoi22
+     - 8
+     - 8
+     - none
+     - 3
+     - 20 million (budget reached)
+     - 18.6
+     - listed miss
+
+The checks of aoi22 at 8 and 9 sites are unsat (6.2 and 7.8 million
+units), and the check at 10 sites reaches the budget. With a budget of 400
+million units it comes out 10 sites wide after 8 checks and 40.5 million
+units, in 75.9 s on one core.
 
 6 Not built yet
 ===============
