@@ -16,11 +16,13 @@ is measured once per issue under ``taskset -c 0,1``.
 2 Measured run
 ==============
 
-The run below was made for the issue that built the row template, the
-synthesiser, hvinv_x1 and hvtap. It ran ``.ci/run`` on a fresh clone, with a
-copy of the shared folder beside it, under ``taskset -c 0,1`` and with an
-empty HOME. The Debian packages were already on
-the machine, so a new machine spends longer on installs.
+The run below was made for the issue that moved the synthesiser to bounded
+satisfiability checks. It ran ``.ci/run`` at commit dad15bc on a fresh
+clone, with a copy of the shared folder beside it, under ``taskset -c 0,1``
+and with an empty HOME, and passed. The Debian packages were already on the
+machine, so a new machine spends longer on installs. The steps from the
+z3 wheels to the last case are ``make``, which synthesised every cell and
+every test case in 100 s.
 
 .. list-table:: Step times on 2 cores
    :header-rows: 1
@@ -28,25 +30,34 @@ the machine, so a new machine spends longer on installs.
    * - Step
      - Time
    * - Installs (Debian packages)
-     - 4 s
+     - 5 s
    * - z3-solver 4.13.3.0 wheel
-     - 9 s
+     - 10 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
-     - 8 s
+     - 10 s
    * - Build of onset-synth
-     - 25 s
+     - 31 s
    * - Synthesis of 2 cells
      - 1 s
    * - Site LEF and track script
      - 0 s
-   * - Listed misses (3 ctest cases)
-     - 4 s
-   * - Unit tests (19 ctest cases)
-     - 13 s
+   * - Synthesis of 7 test cases (th22_probe 20.4 s, th12_probe 15.2 s,
+       and3 10.7 s, the rest under 0.5 s each)
+     - 48 s
+   * - Listed misses (1 ctest case, solve.aoi22)
+     - 23 s
+   * - Unit tests (30 ctest cases)
+     - 52 s
    * - ``signoff run``
-     - 19 s
+     - 28 s
+   * - Drawn checks of the test cases (``make cases-signoff``)
+     - 45 s
    * - Whole run
-     - 83 s
+     - 253 s
+
+The run before it, for the issue that built the row template, took 83 s.
+The test cases add their synthesis in ``make``, their solve, determinism
+and rlimit tests, and the drawn checks of ``signoff/cases.toml``.
 
 3 Plan
 ======
