@@ -77,8 +77,9 @@ CellLayout draw(const Model& model, const Solution& s) {
         std::map<std::pair<char, long>, size_t> column_owner;
         for (size_t i = 0; i < cell.devices.size(); ++i) {
             const FingerPlace& f = s.fingers[i];
-            for (long x : {f.contact_left, f.contact_right}) {
-                auto key = std::make_pair(cell.devices[i].type, x);
+            for (int side = 0; side < 2; ++side) {
+                if (!(side == 0 ? f.left_contacted : f.right_contacted)) continue;
+                auto key = std::make_pair(cell.devices[i].type, side == 0 ? f.contact_left : f.contact_right);
                 auto it = column_owner.find(key);
                 if (it == column_owner.end() || cell.devices[it->second].width < cell.devices[i].width)
                     column_owner[key] = i;

@@ -119,20 +119,36 @@ set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LA
 
 # The goal of each case is the lower bound on its sites from the column count
 # (doc/synthesiser.rst), and at most 9 sites for the two probes.
-synth_test(solve.nand2 ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/nand2.layout.toml --max-sites 5)
-synth_test(solve.nand2_uneven ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/nand2_uneven.layout.toml --max-sites 5)
-synth_test(solve.nor2 ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/nor2.layout.toml --max-sites 5)
-synth_test(solve.buffer ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/buffer.layout.toml --max-sites 5)
-synth_test(solve.and3 ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/and3.layout.toml --max-sites 8)
-synth_test(solve.th12_probe ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/th12_probe.layout.toml --max-sites 9)
-synth_test(solve.th22_probe ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/th22_probe.layout.toml --max-sites 9)
+foreach(entry IN ITEMS nand2:5 nand2_uneven:5 nor2:5 buffer:5 and3:8 th12_probe:9 th22_probe:9)
+  string(REPLACE ":" ";" entry ${entry})
+  list(GET entry 0 case)
+  list(GET entry 1 goal)
+  synth_test(solve.${case} ${Python3_EXECUTABLE} solve.py
+    --cell tests/cases/${case}.layout.toml --max-sites ${goal})
+endforeach()
+
+# NAND3 is bound by its PMOS row (7 sites, against 6 for the NMOS row) and
+# NOR3 by its NMOS row, so the bound must take the wider row in both orders.
+synth_test(solve.nand3 ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/nand3.layout.toml --max-sites 7 --lower-bound 7)
+synth_test(solve.nor3 ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/nor3.layout.toml --max-sites 7 --lower-bound 7)
+
+# the check itself: one site under the goal, and a report it cannot read
+add_test(NAME solve.past_goal
+  COMMAND ${Python3_EXECUTABLE} -B ${scripts}/solve.py
+    --synth $<TARGET_FILE:onset-synth> --root ${onset_root}
+    --rules ${rule_decks}/sg13g2_tech_default.json --deck ${rule_decks}/sg13g2_maximal.drc
+    --scratch ${scratch}/solve.past_goal --cell tests/cases/nand2.layout.toml --max-sites 4)
+add_test(NAME solve.unparsed
+  COMMAND ${Python3_EXECUTABLE} -B ${scripts}/solve.py
+    --synth /bin/echo --root ${onset_root}
+    --rules ${rule_decks}/sg13g2_tech_default.json --deck ${rule_decks}/sg13g2_maximal.drc
+    --scratch ${scratch}/solve.unparsed --cell tests/cases/nand2.layout.toml --max-sites 5)
+set_tests_properties(solve.past_goal PROPERTIES TIMEOUT 300 LABELS synth
+  PASS_REGULAR_EXPRESSION "FAIL: nand2 is 5 sites wide, more than 4")
+set_tests_properties(solve.unparsed PROPERTIES TIMEOUT 300 LABELS synth
+  PASS_REGULAR_EXPRESSION "FAIL: unparsed report")
 
 # Listed misses: they run on every build and print their result, but do not
 # gate it (tests/misses gives the reason of each).
