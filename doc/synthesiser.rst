@@ -162,9 +162,12 @@ are Gat.b1 (0.25 um), and the rest are the contacted pitch 2 Cnt.f + Cnt.a
 hand, the NMOS row of the TH12 probe (four gates, no inner node) is
 2 x 0.105 + 2 x 0.34 + 4 x 0.45 + 3 x 0.38 = 3.83 um and its PMOS row (two
 inner nodes) 2 x 0.18 + 2 x 0.34 + 4 x 0.40 + 2 x 0.25 + 0.38 = 3.52 um,
-so the bound is 8 sites of 0.48 um, as ``onset-synth`` prints. A scratch
-build of commit 46d81f5 whose search started at 1 site found the same width
-for every case of the table below that solves.
+so the bound is 8 sites of 0.48 um, as ``onset-synth`` prints. NAND3 is
+bound by its PMOS row, 2 x 0.18 + 2 x 0.34 + 3 x 0.40 + 2 x 0.38 = 3.00 um
+(7 sites) against 2.74 um (6 sites) for its NMOS row, and NOR3 the other
+way round, so the tests of both check that the wider row is taken. A
+scratch build of the same model whose search started at 1 site found the
+same width for every case of the table below that solves.
 
 The test cases under ``tests/cases/`` are synthesised by ``make`` and
 checked by ``make test`` against their goal, which is the lower bound, or at
@@ -173,7 +176,7 @@ without their sleep transistor on X. ``make cases-signoff`` runs the kit's
 DRC and LVS, the abutment check and the LEF check of signoff on every case
 that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
 beside each case). The table below is from one run,
-``taskset -c 0 make cases`` at commit 46d81f5 on 2026-12-19, with the
+``taskset -c 0 make cases`` at commit 64b25dc on 2026-12-19, with the
 default rlimit and seed. The times are
 wall-clock times of that run on one core. The row of aoi22 is from a run of
 ``onset-synth --trace`` on the same core at the same commit.
@@ -195,7 +198,7 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 5
      - 4
      - 0.42 million
-     - 0.5
+     - 0.4
      - goal met
    * - nand2_uneven
      - 4
@@ -203,7 +206,7 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 5
      - 4
      - 0.45 million
-     - 0.5
+     - 0.6
      - goal met
    * - nor2
      - 4
@@ -213,13 +216,29 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 0.31 million
      - 0.4
      - goal met
+   * - nand3
+     - 6
+     - 7
+     - 7
+     - 5
+     - 5.9 million
+     - 11.9
+     - goal met
+   * - nor3
+     - 6
+     - 7
+     - 7
+     - 4
+     - 4.0 million
+     - 4.4
+     - goal met
    * - buffer
      - 4
      - 5
      - 5
      - 4
      - 0.37 million
-     - 0.5
+     - 0.3
      - goal met
    * - and3
      - 8
@@ -227,7 +246,7 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 8
      - 5
      - 8.9 million
-     - 10.6
+     - 11.5
      - goal met
    * - th12_probe
      - 8
@@ -235,7 +254,7 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 9
      - 5
      - 10.6 million
-     - 14.1
+     - 13.6
      - goal (9 sites) met
    * - th22_probe
      - 8
@@ -243,7 +262,7 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 9
      - 5
      - 14.1 million
-     - 17.3
+     - 17.8
      - goal (9 sites) met
    * - aoi22
      - 8
@@ -251,13 +270,14 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - none
      - 3
      - 20 million (budget reached)
-     - 18.6
+     - 25.2
      - listed miss
 
 The checks of aoi22 at 8 and 9 sites are unsat (6.2 and 7.8 million
-units), and the check at 10 sites reaches the budget. With a budget of 400
-million units it comes out 10 sites wide after 8 checks and 40.5 million
-units, in 75.9 s on one core.
+units), and the check at 10 sites reaches the budget. In a run with a
+budget of 400 million units, at commit 46d81f5 with the same model, it came
+out 10 sites wide after 8 checks and 40.5 million units, in 75.9 s on one
+core.
 
 6 Not built yet
 ===============
