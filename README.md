@@ -13,13 +13,19 @@ The row template, the synthesiser and the first two cells, `hvinv_x1` and
 `hvtap`, are built. In the `signoff run` of `make check` both pass drc,
 abutment, lvs, pex, lef and rebuilt, and hvinv_x1 passes original (the tap
 has no device to compare), so the run ends `SIGNOFF OPEN` on the rows of
-`signoff/pending`. The synthesiser's test cases (`tests/cases/`, among them
-two probes of the TH12 and TH22 structure) pass the kit's DRC and LVS,
-abutment and the LEF check in `make cases-signoff`, apart from the listed
-miss `solve.aoi22`, which does not solve within the default rlimit.
-Every cell, view, bench, fault and die part that is not
-built yet is a row of `signoff/pending`, and no release is cut while that
-file holds a row.
+`signoff/pending`.
+
+The synthesiser decides each cell by satisfiability checks on one z3
+solver, under one rlimit budget per cell. Nine test cases under
+`tests/cases/`, among them two probes of the TH12 and TH22 structure, solve
+within the default budget and pass the kit's DRC and LVS, the abutment
+check and the LEF check in `make cases-signoff`. The probes are 9 sites
+wide and the other cases are at their lower bound (`doc/synthesiser.rst`
+section 5). The case aoi22 does not solve within the default budget and is
+a listed miss.
+
+Every cell, view, bench, fault and die part that is not built yet is a row
+of `signoff/pending`, and no release is cut while that file holds a row.
 
 ## 2 Set-up
 
