@@ -81,8 +81,11 @@ other row keeps Gat.d from that row's diffusions, and N and P columns that
 meet keep Gat.b.
 
 Each signal net gets one horizontal Metal1 trunk on a track, which ends at
-the outermost pieces it joins. A net meets M1.d through its trunk's length,
-or through one strap or pin landing that meets it alone. Straps over the diffusion contacts run in y
+the outermost pieces it joins. A trunk may lie on any track between the
+rails, over diffusion too, where no other net's strap crosses it, so a net
+turns from a strap in y into its trunk in x over either row. A net meets
+M1.d through its trunk's length, or through one strap or pin landing that
+meets it alone. Straps over the diffusion contacts run in y
 to the trunk, or to the rail for supply nets, and each gate contact is
 joined to its trunk by a strap in y. A pin net also gets a landing for a
 Via1 on a crossing of its trunk's track and a Metal2 track. Every pair of
@@ -283,6 +286,7 @@ core.
 ===============
 
 Devices are not yet folded into fingers, and no Metal2 is drawn inside a
-cell. A pin offers the router a Via1 landing, but a cell that cannot be
+cell. A net has one trunk, so a wire that would jog between two tracks is
+not modelled. A pin offers the router a Via1 landing, but a cell that cannot be
 routed on Metal1 alone is wide or unsat (listed miss ``solve.aoi22``). Both
 are rows of ``signoff/pending``.
