@@ -628,6 +628,8 @@ Solution Model::solve(const SolveOptions& options) {
     struct Rect {
         z3::expr net, present, xlo, xhi, ylo, yhi;
         bool rail;
+        char row = 0;    // 'n' or 'p' for a diffusion strap, or a gate contact inside that row's poly
+        int trunk = -1;  // index of a trunk
     };
     std::vector<Rect> rects;
     auto track_y = [&](const z3::expr& k) { return k * u(row.m1_pitch); };
@@ -665,7 +667,8 @@ Solution Model::solve(const SolveOptions& options) {
             add("trunk", t.landing == 0);
         }
         rects.push_back({ctx.int_val(net_id(name)), t.present, t.left, t.right,
-                         track_y(t.track) - u(g.m1_width / 2), track_y(t.track) + u(g.m1_width / 2), false});
+                         track_y(t.track) - u(g.m1_width / 2), track_y(t.track) + u(g.m1_width / 2), false, 0,
+                         static_cast<int>(trunks.size())});
         wire = wire + (t.right - t.left);
         trunk_of[name] = trunks.size();
         trunks.push_back(t);
@@ -694,7 +697,7 @@ Solution Model::solve(const SolveOptions& options) {
             z3::expr net = side == 0 ? left_net(i) : right_net(i);
             z3::expr present = side == 0 ? left_contacted[i] : right_contacted[i];
             rects.push_back({net, present, column, column + cont, z3::ite(v[i].flip, flo, plo),
-                             z3::ite(v[i].flip, fhi, phi), false});
+                             z3::ite(v[i].flip, fhi, phi), false, d.type});
             for (const std::string& candidate : {plain, flipped}) {
                 if (is_supply(candidate)) continue;
                 const Trunk& t = trunks[trunk_of.at(candidate)];
@@ -715,7 +718,8 @@ Solution Model::solve(const SolveOptions& options) {
         reaches[d.gate].push_back({has_contact[i], v[i].gcx, v[i].gcx + cont, false});
         z3::expr lo = min_of(v[i].gcy - u(g.m1_endcap), track_y(t.track) - u(g.m1_width / 2));
         z3::expr hi = max_of(v[i].gcy + cont + u(g.m1_endcap), track_y(t.track) + u(g.m1_width / 2));
-        rects.push_back({ctx.int_val(net_id(d.gate)), has_contact[i], v[i].gcx, v[i].gcx + cont, lo, hi, false});
+        rects.push_back({ctx.int_val(net_id(d.gate)), has_contact[i], v[i].gcx, v[i].gcx + cont, lo, hi, false,
+                         d.type});
     }
 
     // a trunk ends at the outermost pieces it joins, so that its length is
@@ -753,6 +757,18 @@ Solution Model::solve(const SolveOptions& options) {
         for (size_t b = a + 1; b < rects.size(); ++b) {
             const Rect& s = rects[b];
             if (r.rail && s.rail) continue;
+            // Within one row, straps are a shared column of one net or lie
+            // at least Act.b + 2 Cnt.c apart, and a gate contact keeps Cnt.d
+            // inside its poly, which keeps Cnt.f from every strap and
+            // Gat.b1 from every other column. The placement holds these.
+            if (r.row && r.row == s.row) continue;
+            // trunks on different tracks are a pitch apart
+            if (r.trunk >= 0 && s.trunk >= 0) {
+                add("M1.b", z3::implies(r.present && s.present,
+                                        trunks[r.trunk].track != trunks[s.trunk].track || r.xhi + space <= s.xlo ||
+                                            s.xhi + space <= r.xlo));
+                continue;
+            }
             z3::expr apart = r.xhi + space <= s.xlo || s.xhi + space <= r.xlo || r.yhi + space <= s.ylo ||
                              s.yhi + space <= r.ylo;
             // overlapping pieces of one net must share a full wire width in x or y,
