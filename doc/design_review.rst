@@ -230,14 +230,19 @@ A finding whose part is not built yet is open, and its part is a row of
        a named core
      - ctest ``unsat.max_sites``
    * - R26
-     - The rlimit margin of the probes is thin. Over seeds 1 to 5 the TH22
-       probe used 11.4 to 20.6 million units and the TH12 probe 10.6 to
-       15.6 million, against the default budget of 20 million; seed 1 (the
-       default) uses 14.1 and 10.6 million
+     - The rlimit margin of the probes was thin. At commit 46d81f5, over
+       seeds 1 to 5, the TH22 probe used 11.4 to 20.6 million units and the
+       TH12 probe 10.6 to 15.6 million, against the default budget of
+       20 million
      - medium
-     - None yet. The layouts are deterministic at seed 1, so CI does not
-       flake, but the central gates have more devices
-     - open: the central gates (``library:cell:hvth12_x1`` and the
+     - Metal1 pairs that the placement keeps apart (two straps or gate
+       contacts of one row, two trunks on different tracks) were left out
+       of the model. At commit 92946cf the same seeds take 9.2 to 14.4
+       million for the TH22 probe and 9.2 to 12.5 million for the TH12
+       probe. The layouts are deterministic at the default seed, but the
+       central gates have more devices
+     - ``make cases-signoff`` (DRC of every case with the pairs left out);
+       open: the central gates (``library:cell:hvth12_x1`` and the
        others)
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or

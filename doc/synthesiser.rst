@@ -179,7 +179,7 @@ without their sleep transistor on X. ``make cases-signoff`` runs the kit's
 DRC and LVS, the abutment check and the LEF check of signoff on every case
 that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
 beside each case). The table below is from one run,
-``taskset -c 0 make cases`` at commit 64b25dc on 2026-12-19, with the
+``taskset -c 0 make cases`` at commit 92946cf on 2026-12-19, with the
 default rlimit and seed. The times are
 wall-clock times of that run on one core. The row of aoi22 is from a run of
 ``onset-synth --trace`` on the same core at the same commit.
@@ -200,47 +200,47 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 5
      - 5
      - 4
-     - 0.42 million
-     - 0.4
+     - 0.88 million
+     - 1.1
      - goal met
    * - nand2_uneven
      - 4
      - 5
      - 5
      - 4
-     - 0.45 million
-     - 0.6
+     - 0.30 million
+     - 0.3
      - goal met
    * - nor2
      - 4
      - 5
      - 5
-     - 3
-     - 0.31 million
-     - 0.4
+     - 4
+     - 0.95 million
+     - 1.7
      - goal met
    * - nand3
      - 6
      - 7
      - 7
-     - 5
-     - 5.9 million
-     - 11.9
+     - 3
+     - 4.0 million
+     - 7.3
      - goal met
    * - nor3
      - 6
      - 7
      - 7
      - 4
-     - 4.0 million
-     - 4.4
+     - 2.8 million
+     - 3.2
      - goal met
    * - buffer
      - 4
      - 5
      - 5
      - 4
-     - 0.37 million
+     - 0.24 million
      - 0.3
      - goal met
    * - and3
@@ -248,39 +248,39 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 8
      - 8
      - 5
-     - 8.9 million
-     - 11.5
+     - 7.7 million
+     - 10.5
      - goal met
    * - th12_probe
      - 8
      - 8
      - 9
-     - 5
-     - 10.6 million
-     - 13.6
+     - 6
+     - 9.2 million
+     - 9.8
      - goal (9 sites) met
    * - th22_probe
      - 8
      - 8
      - 9
      - 5
-     - 14.1 million
-     - 17.8
+     - 13.2 million
+     - 21.3
      - goal (9 sites) met
    * - aoi22
      - 8
      - 8
      - none
-     - 3
+     - 7
      - 20 million (budget reached)
-     - 25.2
+     - 25.8
      - listed miss
 
-The checks of aoi22 at 8 and 9 sites are unsat (6.2 and 7.8 million
-units), and the check at 10 sites reaches the budget. In a run with a
-budget of 400 million units, at commit 46d81f5 with the same model, it came
-out 10 sites wide after 8 checks and 40.5 million units, in 75.9 s on one
-core.
+The checks of aoi22 at 8 and 9 sites are unsat (5.0 and 5.7 million
+units), the check at 10 sites is sat (5.7 million units), and the bisection
+of the wiring then reaches the budget. With a budget of 400 million units,
+at the same commit, it comes out 10 sites wide after 8 checks and 33.8
+million units, in 82.6 s on one core.
 
 6 Not built yet
 ===============
