@@ -17,12 +17,12 @@ is measured once per issue under ``taskset -c 0,1``.
 ==============
 
 The run below was made for the issue that moved the synthesiser to bounded
-satisfiability checks. It ran ``.ci/run`` at commit dad15bc on a fresh
+satisfiability checks. It ran ``.ci/run`` at commit 02041ed on a fresh
 clone, with a copy of the shared folder beside it, under ``taskset -c 0,1``
 and with an empty HOME, and passed. The Debian packages were already on the
 machine, so a new machine spends longer on installs. The steps from the
 z3 wheels to the last case are ``make``, which synthesised every cell and
-every test case in 100 s.
+every test case in 104 s.
 
 .. list-table:: Step times on 2 cores
    :header-rows: 1
@@ -30,30 +30,30 @@ every test case in 100 s.
    * - Step
      - Time
    * - Installs (Debian packages)
-     - 5 s
+     - 6 s
    * - z3-solver 4.13.3.0 wheel
      - 10 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
      - 10 s
    * - Build of onset-synth
-     - 31 s
+     - 34 s
    * - Synthesis of 2 cells
      - 1 s
    * - Site LEF and track script
      - 0 s
-   * - Synthesis of 7 test cases (th22_probe 20.4 s, th12_probe 15.2 s,
-       and3 10.7 s, the rest under 0.5 s each)
-     - 48 s
+   * - Synthesis of 9 test cases (th22_probe 17.1 s, and3 9.6 s,
+       th12_probe 9.6 s, nand3 6.1 s, the rest under 3 s each)
+     - 49 s
    * - Listed misses (1 ctest case, solve.aoi22)
-     - 23 s
-   * - Unit tests (30 ctest cases)
+     - 25 s
+   * - Unit tests (34 ctest cases)
      - 52 s
    * - ``signoff run``
-     - 28 s
+     - 34 s
    * - Drawn checks of the test cases (``make cases-signoff``)
-     - 45 s
+     - 41 s
    * - Whole run
-     - 253 s
+     - 262 s
 
 The run before it, for the issue that built the row template, took 83 s.
 The test cases add their synthesis in ``make``, their solve, determinism
