@@ -246,9 +246,11 @@ public:
         unsigned long before = solution_.rlimit_used;
         solution_.rlimit_used = rlimit_count(solver_.statistics());
         solution_.checks++;
-        if (trace_)
-            std::cerr << cell_ << ": " << what << ": " << (result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown")
-                      << ", rlimit " << solution_.rlimit_used - before << "\n";
+        if (trace_) {
+            const char* answer = result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown";
+            std::cerr << cell_ << ": " << what << ": " << answer << ", rlimit " << solution_.rlimit_used - before
+                      << "\n";
+        }
         if (result == z3::unknown) exhausted(what, solver_.reason_unknown());
         // z3 looks at its limit now and then, so a check may end past it
         if (solution_.rlimit_used > budget_) exhausted(what, "past the budget");
@@ -286,7 +288,7 @@ private:
 // Sites rise one at a time from the lower bound until a check is sat; the cost
 // is then bounded by bisection at that width. The last sat model is the layout.
 z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites, const z3::expr& cost,
-                  int lower, int most, long resolution) {
+                  const std::string& cost_name, int lower, int most, long resolution) {
     int width = lower;
     z3::expr at = search.literal("sites." + std::to_string(width), sites == width);
     while (!search.check({at}, "check at " + std::to_string(width) + " sites")) {
@@ -309,7 +311,7 @@ z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites
     while (high - low >= resolution) {
         long middle = low + (high - low) / 2;
         z3::expr bound = search.literal("cost." + std::to_string(middle), cost <= static_cast<int>(middle));
-        if (search.check({at, bound}, "bisection of the wiring at " + std::to_string(middle))) {
+        if (search.check({at, bound}, "bisection of the " + cost_name + " at " + std::to_string(middle))) {
             best = search.model();
             high = best.eval(cost, true).get_numeral_int64();
         } else {
@@ -357,7 +359,7 @@ Solution Model::solve_tap(const SolveOptions& options) {
     z3::expr off_centre = 2 * tie + tie_w - width;
     z3::expr cost = z3::ite(off_centre < 0, -off_centre, off_centre);
     solution.lower_bound = lower_bound();
-    z3::model m = bounded(search, cell_.name, sites, cost, solution.lower_bound, options.max_sites, 1);
+    z3::model m = bounded(search, cell_.name, sites, cost, "tie offset", solution.lower_bound, options.max_sites, 1);
     solution.width = m.eval(sites, true).get_numeral_int64() * row_.site_width;
     solution.tie_left = m.eval(tie, true).get_numeral_int64() * grid;
     return solution;
@@ -784,7 +786,7 @@ Solution Model::solve(const SolveOptions& options) {
     // ---- Solve ---------------------------------------------------------------
 
     solution.lower_bound = lower_bound();
-    z3::model m = bounded(search, cell_.name, sites, wire, solution.lower_bound, options.max_sites, site);
+    z3::model m = bounded(search, cell_.name, sites, wire, "wiring", solution.lower_bound, options.max_sites, site);
 
     // ---- Read back -----------------------------------------------------------
 
