@@ -550,7 +550,8 @@ Solution Model::solve(const SolveOptions& options) {
     }
 
     // the NMOS of an aligned pair carries the gate contact; the contact sits
-    // anywhere in the gap between the rows, Cnt.e from every active
+    // anywhere between its own diffusion and the other row, Cnt.e from every
+    // active
     const int cont = u(g.cont);
     std::vector<z3::expr> has_contact;
     for (size_t i = 0; i < count; ++i) {
