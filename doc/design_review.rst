@@ -118,10 +118,11 @@ A finding whose part is not built yet is open, and its part is a row of
      - medium
      - Every cell draws full-width pSD along its top edge, hvtap a strip
        pSD.a (0.31 um) tall whose area the tap model holds to pSD.k, so
-       taps in neighbouring rows may align. The
-       first fix, a placement rule against aligned taps, failed signoff
-       abutment of the test cases at (28.80, 5.04), where the sampled
-       array left two cells' pSD meeting at one corner beside a tap
+       taps in neighbouring rows may align. The first fix, a placement
+       rule against aligned taps, failed the abutment check of
+       ``make cases-signoff`` on the tree of commit 745790f with and3
+       added to the cases, at (28.80, 5.04), where the sampled array left
+       two cells' pSD meeting at one corner beside a tap
      - ``make cases-signoff`` (abutment); open for hvfill
        (``library:cell:hvfill``)
    * - R13
@@ -191,14 +192,16 @@ A finding whose part is not built yet is open, and its part is a row of
    * - R21
      - z3's lexicographic optimiser, with a tie-break over every variable,
        left the TH12 probe undecided at 20 million rlimit and needed
-       172 million for it
+       172 million for it (runs of the synthesiser at commit 2f75487 on
+       2026-12-19, quoted in the issue that rebuilt the solver)
      - high
      - Satisfiability checks on one incremental solver, sites rising from
        the lower bound, then bisection of the wiring to one site width
      - ctest ``solve.th12_probe`` and ``solve.th22_probe`` (within the
        default rlimit)
    * - R22
-     - The TH12 probe came out 11 sites wide, where a column count gives 8
+     - The TH12 probe came out 11 sites wide at commit 2f75487 (same
+       runs as R21), where a column count gives 8
      - medium
      - Stepped shared diffusions, uncontacted inner nodes, gate contacts
        off the tracks, and trunk ends tied to their pieces. Both probes are
@@ -217,7 +220,8 @@ A finding whose part is not built yet is open, and its part is a row of
      - M1.d held on the trunk alone, with trunks ending at their pieces,
        kept every net shorter than 0.565 um from sharing a contacted
        diffusion. A NAND2 with series NMOS of 1.2 um and 0.6 um came out
-       6 sites wide against a lower bound of 5
+       6 sites wide against a lower bound of 5 in the reviewer's run at
+       commit 33b1721
      - medium
      - A net meets M1.d through its trunk or through one strap or landing
        that meets it alone
