@@ -220,7 +220,7 @@ A finding whose part is not built yet is open, and its part is a row of
      - M1.d held on the trunk alone, with trunks ending at their pieces,
        kept every net shorter than 0.565 um from sharing a contacted
        diffusion. A NAND2 with series NMOS of 1.2 um and 0.6 um came out
-       6 sites wide against a lower bound of 5 in the reviewer's run at
+       6 sites wide against a lower bound of 5 in a scratch run at
        commit 33b1721
      - medium
      - A net meets M1.d through its trunk or through one strap or landing
