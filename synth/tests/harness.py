@@ -4,12 +4,16 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
 
 # a guard only: the solver's limits are counts, never seconds
 TIMEOUT = 120
+
+# the line onset-synth prints for a solved cell
+REPORT = re.compile(r"(\w+): (\d+) sites, lower bound (\d+), (\d+) checks, rlimit (\d+) of (\d+)")
 
 
 def fail(message):

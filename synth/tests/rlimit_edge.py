@@ -6,7 +6,6 @@
 # names the cell, because every check is given only what is left.
 
 import os
-import re
 
 import harness
 
@@ -16,7 +15,6 @@ arguments.add_argument("--expect", required=True, help="text the error of the sh
 arguments = arguments.parse_args()
 scratch = harness.fresh(arguments.scratch)
 source = os.path.join(arguments.root, arguments.cell)
-report = re.compile(r"(\w+): (\d+) sites, lower bound \d+, (\d+) checks, rlimit (\d+) of (\d+)")
 
 
 def attempt(name, budget=None):
@@ -29,20 +27,20 @@ def attempt(name, budget=None):
 # ---- Free run ----------------------------------------------------------------
 
 first = attempt("free")
-match = report.fullmatch(first.stdout.strip())
+match = harness.REPORT.fullmatch(first.stdout.strip())
 if first.returncode != 0 or not match:
     harness.fail("free run\n" + harness.show(first))
-cell, sites, checks, used = match.group(1), match.group(2), int(match.group(3)), int(match.group(4))
+cell, sites, checks, used = match.group(1), match.group(2), int(match.group(4)), int(match.group(5))
 if checks < 2:
     harness.fail("%s took %d check; the edge needs a width check and a bisection" % (cell, checks))
 
 # ---- Budget of exactly U -----------------------------------------------------
 
 exact = attempt("exact", used)
-again = report.fullmatch(exact.stdout.strip())
+again = harness.REPORT.fullmatch(exact.stdout.strip())
 if exact.returncode != 0 or not again:
     harness.fail("budget %d refused\n%s" % (used, harness.show(exact)))
-if (again.group(2), int(again.group(4))) != (sites, used):
+if (again.group(2), int(again.group(5))) != (sites, used):
     harness.fail("budget %d changed the result\n%s" % (used, harness.show(exact)))
 
 # ---- Budget of U - 1 ---------------------------------------------------------

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
 
 import harness
 
@@ -20,8 +19,7 @@ if result.returncode != 0:
 
 # ---- Report line -------------------------------------------------------------
 
-match = re.fullmatch(r"(\w+): (\d+) sites, lower bound (\d+), (\d+) checks, rlimit (\d+) of (\d+)",
-                     result.stdout.strip())
+match = harness.REPORT.fullmatch(result.stdout.strip())
 if not match:
     harness.fail("unparsed report\n" + harness.show(result))
 name = match.group(1)
