@@ -9,7 +9,7 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 PYTHON_EXE  ?= python3
 BUILD       := build
-CELLS       := hvinv_x1 hvtap
+CELLS       := hvinv_x1 hvtap hvth12_x1 hvth22_x1 hvthxor_x1
 # test cases of the synthesiser that solve within their goal (tests/misses
 # lists the others, which only the tests run)
 CASES       := nand2 nand2_uneven nor2 nand3 nor3 buffer and3 th12_probe th22_probe
@@ -23,7 +23,8 @@ Z3_OTHER_VENV := $(BUILD)/venv-z3-other
 Z3_DIR       = $(shell $(Z3_VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
 Z3_OTHER_DIR = $(shell $(Z3_OTHER_VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
 
-SYNTH       := $(BUILD)/synth/onset-synth
+SYNTH_DIR   := $(BUILD)/synth
+SYNTH       := $(SYNTH_DIR)/onset-synth
 ROW         := tech/row.toml
 
 # step NAME, COMMAND: run and print the elapsed time
@@ -31,7 +32,7 @@ define step
 	@echo "==> $(1)"; start=$$(date +%s); $(2); echo "==> $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all synth site cells cases views test signoff cases-signoff check clean
+.PHONY: all synth site cells cases views test signoff cases-signoff check clean fault-synth fault-cell
 
 # ---- Library -----------------------------------------------------------------
 
@@ -46,15 +47,31 @@ $(Z3_OTHER_VENV)/.done:
 	@touch $@
 
 synth: $(Z3_VENV)/.done $(Z3_OTHER_VENV)/.done
-	$(call step,build onset-synth,cmake -S synth -B $(BUILD)/synth -Wno-dev -DZ3_WHEEL_DIR=$(Z3_DIR) -DZ3_OTHER_WHEEL_DIR=$(Z3_OTHER_DIR) > /dev/null && cmake --build $(BUILD)/synth -j2)
+	$(call step,build onset-synth,cmake -S synth -B $(SYNTH_DIR) -Wno-dev -DZ3_WHEEL_DIR=$(Z3_DIR) -DZ3_OTHER_WHEEL_DIR=$(Z3_OTHER_DIR) > /dev/null && cmake --build $(SYNTH_DIR) -j2)
 
 site: synth
 	@mkdir -p $(BUILD)/tech
 	$(call step,site LEF and tracks,$(SYNTH) --row $(ROW) --site-lef $(BUILD)/tech/onset_site.lef --tracks $(BUILD)/tech/tracks.tcl)
 
+# one solve per cell, two at a time; each prints its elapsed time
 cells: synth
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
-	$(call step,synthesis of $(words $(CELLS)) cells,for cell in $(CELLS); do $(SYNTH) --row $(ROW) --cell cells/$$cell/$$cell.layout.toml --gds $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef; done)
+	$(call step,synthesis of $(words $(CELLS)) cells,$(MAKE) --no-print-directory -j2 $(CELLS:%=cell-%))
+
+cell-%:
+	@start=$$EPOCHREALTIME; \
+	$(SYNTH) --row $(ROW) --cell cells/$*/$*.layout.toml --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef; \
+	awk -v cell=$* -v start=$$start -v end=$$EPOCHREALTIME 'BEGIN { printf "==> cell %s: %.1f s\n", cell, end - start }'
+
+# fault builds: the synthesiser in a folder of its own, because a copied
+# CMake cache still names the original sources, and one cell
+fault-synth: $(Z3_VENV)/.done
+	cmake -S synth -B $(SYNTH_DIR) -Wno-dev -DZ3_WHEEL_DIR=$(Z3_DIR) -DZ3_OTHER_WHEEL_DIR=$(Z3_DIR) > /dev/null
+	cmake --build $(SYNTH_DIR) -j2 --target onset-synth
+
+fault-cell:
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef
+	$(MAKE) --no-print-directory cell-$(CELL)
 
 cases: synth
 	@mkdir -p $(BUILD)/cases/gds $(BUILD)/cases/lef
@@ -86,4 +103,4 @@ cases-signoff: all
 check: test signoff cases-signoff
 
 clean:
-	rm -rf $(BUILD)/synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/cases $(BUILD)/signoff
+	rm -rf $(BUILD)/synth $(BUILD)/fault-synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/cases $(BUILD)/signoff

@@ -69,8 +69,15 @@ CellLayout draw(const Model& model, const Solution& s) {
 
         std::map<std::string, const TrunkPlace*> trunk;
         for (const auto& t : s.trunks) trunk[t.net] = &t;
-        auto trunk_lo = [&](const std::string& net) { return row.track_y(trunk.at(net)->track) - g.m1_width / 2; };
-        auto trunk_hi = [&](const std::string& net) { return row.track_y(trunk.at(net)->track) + g.m1_width / 2; };
+        auto track_of = [&](const std::string& net, bool second) {
+            return second ? trunk.at(net)->track2 : trunk.at(net)->track;
+        };
+        auto trunk_lo = [&](const std::string& net, bool second) {
+            return row.track_y(track_of(net, second)) - g.m1_width / 2;
+        };
+        auto trunk_hi = [&](const std::string& net, bool second) {
+            return row.track_y(track_of(net, second)) + g.m1_width / 2;
+        };
 
         // a diffusion column shared by two fingers takes the contacts of the
         // wider one, drawn once
@@ -99,12 +106,15 @@ CellLayout draw(const Model& model, const Solution& s) {
                 if (!(side == 0 ? f.left_contacted : f.right_contacted)) continue;
                 const std::string& net = side == 0 ? left : right;
                 long x = side == 0 ? f.contact_left : f.contact_right;
+                bool inner = side == 0 ? f.left_inner : f.right_inner;
+                const auto& stack = inner ? frame.inner.at(net) : frame.contacts.at(net);
                 if (column_owner.at({d.type, x}) == i)
-                    for (long y : frame.contacts.at(net)) add_rect(layers[layer::cont], x, y, x + g.cont, y + g.cont);
-                Span strap = model.strap_span(i, net);
+                    for (long y : stack) add_rect(layers[layer::cont], x, y, x + g.cont, y + g.cont);
+                Span strap = model.strap_span(i, net, inner);
                 if (!model.is_supply(net)) {
-                    strap.lo = std::min(strap.lo, trunk_lo(net));
-                    strap.hi = std::max(strap.hi, trunk_hi(net));
+                    bool second = side == 0 ? f.left_second : f.right_second;
+                    strap.lo = std::min(strap.lo, trunk_lo(net, second));
+                    strap.hi = std::max(strap.hi, trunk_hi(net, second));
                 }
                 metal(net, x, strap.lo, x + g.cont, strap.hi);
             }
@@ -125,8 +135,8 @@ CellLayout draw(const Model& model, const Solution& s) {
             // gate contact, joined to the trunk in y
             if (f.gate_contact) {
                 add_rect(layers[layer::cont], f.gate_contact_x, cy, f.gate_contact_x + g.cont, cy + g.cont);
-                metal(d.gate, f.gate_contact_x, std::min(cy - g.m1_endcap, trunk_lo(d.gate)),
-                      f.gate_contact_x + g.cont, std::max(cy + g.cont + g.m1_endcap, trunk_hi(d.gate)));
+                metal(d.gate, f.gate_contact_x, std::min(cy - g.m1_endcap, trunk_lo(d.gate, f.gate_second)),
+                      f.gate_contact_x + g.cont, std::max(cy + g.cont + g.m1_endcap, trunk_hi(d.gate, f.gate_second)));
             }
         }
 
@@ -140,6 +150,19 @@ CellLayout draw(const Model& model, const Solution& s) {
                 metal(t.net, x - g.landing_half_x, y - g.landing_half_y, x + g.landing_half_x, y + g.landing_half_y);
                 out.labels.push_back({t.net, x, y});
             }
+            if (!t.bridge) continue;
+
+            // second trunk, and the Metal2 bridge with a Via1 on each trunk
+            long y2 = row.track_y(t.track2);
+            long x = t.bridge_site * row.site_width + row.m2_offset;
+            metal(t.net, t.left2, y2 - g.m1_width / 2, t.right2, y2 + g.m1_width / 2);
+            for (long yv : {y, y2}) {
+                metal(t.net, x - g.landing_half_x, yv - g.landing_half_y, x + g.landing_half_x, yv + g.landing_half_y);
+                add_rect(layers[layer::via1], x - g.via / 2, yv - g.via / 2, x + g.via / 2, yv + g.via / 2);
+            }
+            long reach = g.via / 2 + g.m2_endcap;
+            add_rect(layers[layer::metal2], x - g.m2_width / 2, std::min(y, y2) - reach, x + g.m2_width / 2,
+                     std::max(y, y2) + reach);
         }
     }
 

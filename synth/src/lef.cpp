@@ -66,9 +66,18 @@ void write_lef(const CellLayout& layout, const Row& row, const std::string& path
         for (const auto& pin : layout.pins) is_pin = is_pin || pin.name == net;
         if (!is_pin) other.insert(set);
     }
-    if (!other.empty()) {
-        out << "  OBS\n    LAYER Metal1 ;\n";
-        rects(out, other, "      ");
+    auto metal2 = layout.layers.find(layer::metal2);
+    bool has_metal2 = metal2 != layout.layers.end() && !metal2->second.empty();
+    if (!other.empty() || has_metal2) {
+        out << "  OBS\n";
+        if (!other.empty()) {
+            out << "    LAYER Metal1 ;\n";
+            rects(out, other, "      ");
+        }
+        if (has_metal2) {
+            out << "    LAYER Metal2 ;\n";
+            rects(out, metal2->second, "      ");
+        }
         out << "  END\n";
     }
     out << "END " << layout.name << "\n\nEND LIBRARY\n";

@@ -17,8 +17,8 @@ namespace {
 
 const char* const usage =
     "usage: onset-synth --row ROW.toml --cell CELL.layout.toml --gds OUT.gds --lef OUT.lef\n"
-    "                   [--rules JSON] [--deck MAXIMAL.drc] [--rlimit N] [--seed N]\n"
-    "                   [--max-sites N] [--trace]\n"
+    "                   [--rules JSON] [--deck MAXIMAL.drc] [--devices TECH.json]\n"
+    "                   [--rlimit N] [--seed N] [--max-sites N] [--trace]\n"
     "       onset-synth --row ROW.toml --site-lef OUT.lef --tracks OUT.tcl\n"
     "       onset-synth --z3-version\n";
 
@@ -72,10 +72,14 @@ int main(int argc, char** argv) {
         std::string decks = pdk ? std::string(pdk) + "/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/" : "";
         std::string json = args.count("--rules") ? args["--rules"] : decks + "sg13g2_tech_default.json";
         std::string deck = args.count("--deck") ? args["--deck"] : decks + "sg13g2_maximal.drc";
-        if (!pdk && (!args.count("--rules") || !args.count("--deck")))
-            throw onset::Error("PDK_ROOT is not set and --rules or --deck is missing");
+        std::string devices = args.count("--devices")
+                                  ? args["--devices"]
+                                  : (pdk ? std::string(pdk) : std::string()) +
+                                        "/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
+        if (!pdk && (!args.count("--rules") || !args.count("--deck") || !args.count("--devices")))
+            throw onset::Error("PDK_ROOT is not set and --rules, --deck or --devices is missing");
 
-        onset::Rules rules = onset::Rules::load(json, deck);
+        onset::Rules rules = onset::Rules::load(json, deck, devices);
         onset::Row row = onset::Row::load(args["--row"], rules.grid_nm());
 
         if (args.count("--site-lef") || args.count("--tracks")) {
@@ -89,6 +93,7 @@ int main(int argc, char** argv) {
         onset::CellSource cell = onset::CellSource::load(args["--cell"], rules);
         onset::Model model(rules, row, cell);
         onset::SolveOptions options;
+        if (cell.rlimit) options.rlimit = cell.rlimit;
         if (args.count("--rlimit")) options.rlimit = count(args["--rlimit"], "--rlimit");
         options.trace = args.count("--trace") > 0;
         if (args.count("--max-sites")) options.max_sites = static_cast<int>(count(args["--max-sites"], "--max-sites", 1000));
@@ -98,7 +103,9 @@ int main(int argc, char** argv) {
         onset::write_gds(layout, args["--gds"]);
         onset::write_lef(layout, row, args["--lef"]);
         std::cout << cell.name << ": " << solution.width / row.site_width << " sites, lower bound "
-                  << solution.lower_bound << ", " << solution.checks << " checks, rlimit " << solution.rlimit_used
+                  << solution.lower_bound
+                  << (solution.start > solution.lower_bound ? ", started at " + std::to_string(solution.start) : "")
+                  << ", " << solution.checks << " checks, rlimit " << solution.rlimit_used
                   << " of " << solution.rlimit_limit << "\n";
     } catch (const onset::Error& e) {
         std::cerr << "onset-synth: " << e.what() << "\n";

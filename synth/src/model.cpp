@@ -4,6 +4,7 @@
 #include "model.hpp"
 
 #include <algorithm>
+#include <array>
 #include <iostream>
 #include <set>
 
@@ -24,6 +25,17 @@ std::vector<long> contact_stack(long lo, long hi, long size, long space, long gr
     long used = count * size + (count - 1) * space;
     long start = lo + ((span - used) / 2 / grid) * grid;
     for (long i = 0; i < count; ++i) out.push_back(start + i * (size + space));
+    return out;
+}
+
+// At most a given number of contacts, at the outer end of the span ('n' the
+// lower, 'p' the upper), which leaves the inner part of a wide diffusion
+// free for Metal1 trunks.
+std::vector<long> outer_stack(long lo, long hi, long size, long space, long most, char type) {
+    long count = std::min(most, (hi - lo + space) / (size + space));
+    std::vector<long> out;
+    for (long i = 0; i < count; ++i)
+        out.push_back(type == 'n' ? lo + i * (size + space) : hi - size - (count - 1 - i) * (size + space));
     return out;
 }
 
@@ -83,6 +95,13 @@ Geometry::Geometry(const Rules& r, const Row& row) {
     n_top_limit = std::min(row.psd_edge - r.nm("pSD_j1"), row.nwell_edge - r.nm("NW_d1_dig"));
     p_bottom_limit = std::max(row.psd_edge + r.nm("pSD_i1"), row.nwell_edge + r.nm("NW_c1_dig"));
 
+    // Metal2 of a bridge covers its vias by M2.c on the sides and M2.c1 at
+    // the ends, and its length between the via centres keeps M2.d
+    m2_width = ceil_to(std::max(r.nm("Mn_a"), via + 2 * r.nm("Mn_c")), 2 * grid);
+    m2_space = r.nm("Mn_b");
+    m2_endcap = r.nm("M2_c1");
+    m2_min_rise = std::max(grid, ceil_to((r.area_nm2("Mn_d") + m2_width - 1) / m2_width, grid) - via - 2 * m2_endcap);
+
     landing_half_x = via / 2 + via_side;
     long height = std::max(via + 2 * via_endcap, (m1_area + 2 * landing_half_x - 1) / (2 * landing_half_x));
     landing_half_y = ceil_to(height, 2 * grid) / 2;
@@ -93,11 +112,21 @@ Geometry::Geometry(const Rules& r, const Row& row) {
 // ---- Fixed y frame -----------------------------------------------------------
 
 Model::Model(const Rules& rules, const Row& row, const CellSource& cell)
-    : rules_(rules), row_(row), cell_(cell), geometry_(rules, row) {
+    : rules_(rules),
+      row_(row),
+      geometry_(rules, row),
+      cell_(cell.folded(geometry_.n_top_limit - geometry_.n_bottom, geometry_.p_top - geometry_.p_bottom_limit,
+                        rules.grid_nm())) {
     const Geometry& g = geometry_;
     const long rail_half = row.rail_width / 2;
 
-    for (const auto& d : cell.devices) {
+    for (const auto& d : cell_.devices)
+        if (!d.parent.empty() && d.width < rules.device_min_width(d.type))
+            throw Error("cell " + cell.name + ": the fingers of " + d.parent + " are " + std::to_string(d.width) +
+                        " nm wide, under the kit's minimum of " + std::to_string(rules.device_min_width(d.type)) +
+                        " nm");
+
+    for (const auto& d : cell_.devices) {
         FingerFrame frame;
         if (d.type == 'n')
             frame.active = {g.n_bottom, g.n_bottom + d.width};
@@ -112,10 +141,13 @@ Model::Model(const Rules& rules, const Row& row, const CellSource& cell)
                 lo = std::max(lo, rail_half + g.m1_space + g.m1_endcap);
                 hi = std::min(hi, row.height - rail_half - g.m1_space - g.m1_endcap);
             }
-            auto stack = contact_stack(lo, hi, g.cont, g.cont_space, g.grid);
+            auto stack = outer_stack(lo, hi, g.cont, g.cont_space, row.contacts, d.type);
             if (stack.empty())
                 throw Error("cell " + cell.name + ": " + d.name + " is too narrow for a contact on net " + net);
             frame.contacts[net] = stack;
+            // a rail's contacts stay at the rail's end; at the other end one
+            // contact leaves room for a trunk between it and the outer ones
+            frame.inner[net] = own_rail ? stack : outer_stack(lo, hi, g.cont, g.cont_space, 1, d.type == 'n' ? 'p' : 'n');
         }
         frames_.push_back(frame);
     }
@@ -126,16 +158,16 @@ Model::Model(const Rules& rules, const Row& row, const CellSource& cell)
     std::set<std::string> elsewhere(cell.pins.begin(), cell.pins.end());
     elsewhere.insert("VDD");
     elsewhere.insert("VSS");
-    for (size_t i = 0; i < cell.devices.size(); ++i) {
-        const Device& d = cell.devices[i];
+    for (size_t i = 0; i < cell_.devices.size(); ++i) {
+        const Device& d = cell_.devices[i];
         elsewhere.insert(d.gate);
         terminals[d.source].push_back(i);
         terminals[d.drain].push_back(i);
     }
     for (const auto& [net, on] : terminals) {
         if (elsewhere.count(net) || on.size() != 2 || on[0] == on[1]) continue;
-        const Device& a = cell.devices[on[0]];
-        const Device& b = cell.devices[on[1]];
+        const Device& a = cell_.devices[on[0]];
+        const Device& b = cell_.devices[on[1]];
         if (a.type == b.type && a.width == b.width) inner_[net] = {on[0], on[1]};
     }
 }
@@ -167,8 +199,8 @@ int Model::lower_bound() const {
     return static_cast<int>((widest + row_.site_width - 1) / row_.site_width);
 }
 
-Span Model::strap_span(size_t finger, const std::string& net) const {
-    const auto& stack = frames_[finger].contacts.at(net);
+Span Model::strap_span(size_t finger, const std::string& net, bool inner) const {
+    const auto& stack = inner ? frames_[finger].inner.at(net) : frames_[finger].contacts.at(net);
     Span span{stack.front() - geometry_.m1_endcap, stack.back() + geometry_.cont + geometry_.m1_endcap};
     const Device& d = cell_.devices[finger];
     if (net == "VSS" && d.type == 'n') span.lo = 0;
@@ -234,13 +266,14 @@ public:
     }
 
     // sat or unsat; a check that reaches the budget is an error
-    bool check(const std::vector<z3::expr>& extra, const std::string& what) {
+    bool check(const std::vector<z3::expr>& extra, const std::string& what, bool placement_only = false) {
         if (solution_.rlimit_used >= budget_) exhausted(what, "no rlimit left");
         z3::params params(ctx_);
         params.set("rlimit", static_cast<unsigned>(budget_ - solution_.rlimit_used));
         solver_.set(params);
         z3::expr_vector assumptions(ctx_);
-        for (const auto& e : groups_) assumptions.push_back(e);
+        for (const auto& e : groups_)
+            if (!placement_only || !is_routing(e.to_string())) assumptions.push_back(e);
         for (const auto& e : extra) assumptions.push_back(e);
         z3::check_result result = solver_.check(assumptions);
         unsigned long before = solution_.rlimit_used;
@@ -259,6 +292,19 @@ public:
 
     z3::model model() { return solver_.get_model(); }
 
+    void note(const std::string& text) {
+        if (trace_) std::cerr << cell_ << ": " << text << "\n";
+    }
+
+    // a clause that the full model implies, kept for every later check
+    void learn(const z3::expr& e) { solver_.add(e); }
+
+    bool in_core(const z3::expr& literal) {
+        for (const auto& e : solver_.unsat_core())
+            if (z3::eq(e, literal)) return true;
+        return false;
+    }
+
     // group names and other literals of the last unsat core
     std::vector<std::string> core() {
         std::vector<std::string> names;
@@ -270,6 +316,12 @@ public:
     }
 
 private:
+    static bool is_routing(const std::string& literal) {
+        for (const char* prefix : {"group.M1.", "group.M2.", "group.trunk", "group.pin."})
+            if (literal.rfind(prefix, 0) == 0) return true;
+        return false;
+    }
+
     [[noreturn]] void exhausted(const std::string& what, const std::string& reason) {
         throw Error("cell " + cell_ + ": " + what + " undecided (" + reason + ") after " +
                     std::to_string(solution_.rlimit_used) + " of " + std::to_string(budget_) + " rlimit");
@@ -285,13 +337,43 @@ private:
     Solution& solution_;
 };
 
-// Sites rise one at a time from the lower bound until a check is sat; the cost
-// is then bounded by bisection at that width. The last sat model is the layout.
-z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites, const z3::expr& cost,
-                  const std::string& cost_name, int lower, int most, long resolution) {
+// Sites rise one at a time from the lower bound. At each width the placement
+// alone is checked first, and each placement it offers is then routed with its
+// facts (order, flips, shared poly columns, merged nodes) held. A placement
+// that cannot be routed is excluded by a clause over the held facts of the
+// unsat core, which the full model implies. The width is met when a routing
+// check is sat and passed when the placement check is unsat. The cost is then
+// bounded by bisection with the placement held, and the last sat model is the
+// layout.
+z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites, const std::vector<z3::expr>& facts,
+                  const z3::expr& cost, const std::string& cost_name, int lower, int most, long resolution) {
     int width = lower;
     z3::expr at = search.literal("sites." + std::to_string(width), sites == width);
-    while (!search.check({at}, "check at " + std::to_string(width) + " sites")) {
+    std::vector<z3::expr> held;
+    auto fits = [&]() {
+        std::string where = std::to_string(width) + " sites";
+        for (int round = 1;; ++round) {
+            if (!search.check({at}, "placement check at " + where, true)) return false;
+            z3::model placement = search.model();
+            held.clear();
+            for (const auto& f : facts) held.push_back(placement.eval(f, true).is_true() ? f : !f);
+            std::vector<z3::expr> assumed{at};
+            assumed.insert(assumed.end(), held.begin(), held.end());
+            if (search.check(assumed, "routing check " + std::to_string(round) + " at " + where)) {
+                held = assumed;
+                return true;
+            }
+            z3::expr_vector escape(at.ctx());
+            for (const auto& h : held)
+                if (search.in_core(h)) escape.push_back(!h);
+            // unsat whatever the placement: the core names the groups
+            if (escape.empty()) return false;
+            search.learn(search.in_core(at) ? z3::implies(at, z3::mk_or(escape)) : z3::mk_or(escape));
+            search.note("clause over " + std::to_string(escape.size()) + " of " + std::to_string(held.size()) +
+                        " facts");
+        }
+    };
+    while (!fits()) {
         auto core = search.core();
         bool width_bound = std::find(core.begin(), core.end(), at.to_string()) != core.end();
         if (!width_bound || width >= most) {
@@ -308,10 +390,16 @@ z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites
     z3::model best = search.model();
     long high = best.eval(cost, true).get_numeral_int64();
     long low = 0;
-    while (high - low >= resolution) {
+    // to within the resolution, or an eighth of the first layout's cost
+    // where that is coarser, because each step on a large cell is a full
+    // routing check; a resolution of zero keeps the first layout
+    if (resolution > 0) resolution = std::max(resolution, high / 8);
+    while (resolution > 0 && high - low >= resolution) {
         long middle = low + (high - low) / 2;
         z3::expr bound = search.literal("cost." + std::to_string(middle), cost <= static_cast<int>(middle));
-        if (search.check({at, bound}, "bisection of the " + cost_name + " at " + std::to_string(middle))) {
+        std::vector<z3::expr> assumed{bound};
+        assumed.insert(assumed.end(), held.begin(), held.end());
+        if (search.check(assumed, "bisection of the " + cost_name + " at " + std::to_string(middle))) {
             best = search.model();
             high = best.eval(cost, true).get_numeral_int64();
         } else {
@@ -359,7 +447,8 @@ Solution Model::solve_tap(const SolveOptions& options) {
     z3::expr off_centre = 2 * tie + tie_w - width;
     z3::expr cost = z3::ite(off_centre < 0, -off_centre, off_centre);
     solution.lower_bound = lower_bound();
-    z3::model m = bounded(search, cell_.name, sites, cost, "tie offset", solution.lower_bound, options.max_sites, 1);
+    solution.start = solution.lower_bound;
+    z3::model m = bounded(search, cell_.name, sites, {}, cost, "tie offset", solution.start, options.max_sites, 1);
     solution.width = m.eval(sites, true).get_numeral_int64() * row_.site_width;
     solution.tie_left = m.eval(tie, true).get_numeral_int64() * grid;
     return solution;
@@ -411,14 +500,60 @@ Solution Model::solve(const SolveOptions& options) {
     // ---- Fingers -------------------------------------------------------------
 
     struct Vars {
-        z3::expr pos, flip, gx, axl, axr, cl, cr, gcx, gcy;
+        z3::expr pos, flip, gx, axl, axr, cl, cr, gcx, gcy, inner_left, inner_right;
     };
+    // a given order: the k-th entry of a gate net is that net's k-th finger
+    // in the row, and each finger is turned so that as many neighbours as
+    // possible share a diffusion (first the unturned one, where two are equal)
+    const bool given = !cell_.order_n.empty();
+    std::vector<int> slot(count, -1), turned(count, 0);
+    for (char type : {'n', 'p'}) {
+        const auto& order = type == 'n' ? cell_.order_n : cell_.order_p;
+        if (!given) break;
+        std::vector<size_t> fingers;
+        for (const auto& gate : order) {
+            size_t i = 0;
+            while (i < count && (slot[i] >= 0 || cell_.devices[i].type != type || cell_.devices[i].gate != gate)) ++i;
+            if (i == count)
+                throw Error("cell " + cell_.name + ": the " + (type == 'n' ? "nmos" : "pmos") + " order names " + gate +
+                            " more often than the row has fingers on that gate");
+            slot[i] = static_cast<int>(fingers.size());
+            fingers.push_back(i);
+        }
+        if (static_cast<int>(fingers.size()) != row_size[type == 'p'])
+            throw Error("cell " + cell_.name + ": the " + (type == 'n' ? "nmos" : "pmos") + " order lists " +
+                        std::to_string(fingers.size()) + " fingers, but the row has " +
+                        std::to_string(row_size[type == 'p']));
+        auto side = [&](size_t k, int turn, bool right) {
+            const Device& d = cell_.devices[fingers[k]];
+            return (turn == 1) == right ? d.source : d.drain;
+        };
+        std::vector<std::array<int, 2>> score(fingers.size(), {0, 0});
+        std::vector<std::array<int, 2>> from(fingers.size(), {0, 0});
+        for (size_t k = 1; k < fingers.size(); ++k)
+            for (int turn = 0; turn < 2; ++turn)
+                for (int before = 0; before < 2; ++before) {
+                    int value = score[k - 1][before] + (side(k - 1, before, true) == side(k, turn, false) ? 1 : 0);
+                    if (before == 0 || value > score[k][turn]) {
+                        score[k][turn] = value;
+                        from[k][turn] = before;
+                    }
+                }
+        int turn = score.back()[1] > score.back()[0] ? 1 : 0;
+        for (size_t k = fingers.size(); k-- > 0;) {
+            turned[fingers[k]] = turn;
+            turn = from[k][turn];
+        }
+    }
+
     std::vector<Vars> v;
     for (size_t i = 0; i < count; ++i) {
         std::string n = cell_.devices[i].name;
         auto var = [&](const char* what) { return ctx.int_const((n + "." + what).c_str()); };
-        v.push_back({var("pos"), ctx.bool_const((n + ".flip").c_str()), var("gx"), var("axl"), var("axr"),
-                     var("cl"), var("cr"), var("gcx"), var("gcy")});
+        z3::expr pos = given ? ctx.int_val(slot[i]) : var("pos");
+        z3::expr flip = given ? ctx.bool_val(turned[i] == 1) : ctx.bool_const((n + ".flip").c_str());
+        v.push_back({pos, flip, var("gx"), var("axl"), var("axr"), var("cl"), var("cr"), var("gcx"), var("gcy"),
+                     ctx.bool_const((n + ".inner_left").c_str()), ctx.bool_const((n + ".inner_right").c_str())});
     }
 
     // inner nodes left uncontacted, each between its two gates in one diffusion
@@ -464,6 +599,11 @@ Solution Model::solve(const SolveOptions& options) {
         add("Cnt.f", z3::implies(right_contacted[i], x.gx + length + u(g.cont_to_gate) <= x.cr));
         add("place.share", z3::implies(!left_contacted[i], x.cl == x.axl));
         add("place.share", z3::implies(!right_contacted[i], x.cr == x.axr));
+        // only a contacted signal column has a choice of end
+        const int vss = net_id("VSS"), vdd = net_id("VDD");
+        add("place.inner", z3::implies(!left_contacted[i] || left_net(i) == vss || left_net(i) == vdd, !x.inner_left));
+        add("place.inner",
+            z3::implies(!right_contacted[i] || right_net(i) == vss || right_net(i) == vdd, !x.inner_right));
         add("Act.c", x.gx - x.axl >= u(g.act_ext));
         add("Act.c", x.axr - x.gx - length >= u(g.act_ext));
         const long side = d.type == 'n' ? g.act_side_n : g.act_side_p;
@@ -500,7 +640,7 @@ Solution Model::solve(const SolveOptions& options) {
             // a contacted diffusion shared by the two; where the widths differ,
             // the step in the wider active keeps Gat.d from the narrower's poly
             z3::expr share = adjacent && !open && right_net(i) == left_net(j);
-            add("place.share", z3::implies(share, a.cr == b.cl));
+            add("place.share", z3::implies(share, a.cr == b.cl && a.inner_right == b.inner_left));
             if (da.width == db.width)
                 add("place.share", z3::implies(share, a.axr <= b.gx && b.axl >= a.gx + la));
             else if (da.width > db.width)
@@ -510,9 +650,16 @@ Solution Model::solve(const SolveOptions& options) {
             add("Act.b", z3::implies(adjacent && right_net(i) != left_net(j), b.axl >= a.axr + u(g.act_space)));
         }
     }
+    // the fingers of one device are interchangeable, so they keep their order
+    for (size_t i = 0; i + 1 < count; ++i) {
+        const Device& a = cell_.devices[i];
+        const Device& b = cell_.devices[i + 1];
+        if (!a.parent.empty() && a.parent == b.parent) add("place.fingers", v[i].pos < v[i + 1].pos);
+    }
+
     // a mirrored layout is as good as its original: the first NMOS sits in
     // the left half of its row
-    for (size_t i = 0; i < count; ++i)
+    for (size_t i = 0; i < count && !given; ++i)
         if (cell_.devices[i].type == 'n') {
             add("place.mirror", 2 * v[i].pos <= row_size[0] - 1);
             break;
@@ -528,13 +675,21 @@ Solution Model::solve(const SolveOptions& options) {
 
     // ---- Poly columns and gate contacts --------------------------------------
 
+    std::vector<int> occurrence(count, 0);
+    for (size_t i = 0; i < count && given; ++i)
+        for (size_t j = 0; j < count; ++j)
+            if (cell_.devices[j].type == cell_.devices[i].type && cell_.devices[j].gate == cell_.devices[i].gate &&
+                slot[j] < slot[i])
+                ++occurrence[i];
     std::map<std::pair<size_t, size_t>, z3::expr> align;
     for (size_t n = 0; n < count; ++n) {
         if (cell_.devices[n].type != 'n') continue;
         for (size_t p = 0; p < count; ++p) {
             if (cell_.devices[p].type != 'p' || cell_.devices[p].gate != cell_.devices[n].gate) continue;
             std::string name = "align." + cell_.devices[n].name + "." + cell_.devices[p].name;
-            z3::expr a = ctx.bool_const(name.c_str());
+            // a given order pairs the k-th NMOS and the k-th PMOS finger of a
+            // gate net into one poly column
+            z3::expr a = given ? ctx.bool_val(occurrence[n] == occurrence[p]) : ctx.bool_const(name.c_str());
             align.emplace(std::make_pair(n, p), a);
             add("poly.align", z3::implies(a, 2 * v[n].gx + u(cell_.devices[n].length) ==
                                                  2 * v[p].gx + u(cell_.devices[p].length)));
@@ -632,65 +787,111 @@ Solution Model::solve(const SolveOptions& options) {
         z3::expr net, present, xlo, xhi, ylo, yhi;
         bool rail;
         char row = 0;    // 'n' or 'p' for a diffusion strap, or a gate contact inside that row's poly
-        int trunk = -1;  // index of a trunk
+        int trunk = -1;  // index into trunk_tracks
     };
     std::vector<Rect> rects;
+    std::vector<z3::expr> trunk_tracks;
     auto track_y = [&](const z3::expr& k) { return k * u(row.m1_pitch); };
 
-    // trunks of signal nets; an uncontacted inner node has none
+    // Each signal net has a trunk on one Metal1 track, and may have a second
+    // trunk on another track, joined to the first by Metal2 on one site's
+    // vertical track. An uncontacted inner node has neither.
     struct Trunk {
         std::string net;
         z3::expr present, track, left, right, landing;
+        z3::expr bridge, track2, left2, right2, via_site;
     };
     std::vector<Trunk> trunks;
     std::map<std::string, size_t> trunk_of;
     struct Reach {
-        z3::expr on, lo, hi;  // a piece of the net on the trunk, and its extent in x
+        z3::expr on, lo, hi;  // a piece of the net on a trunk, and its extent in x
         bool large;           // meets M1.d on its own
+        z3::expr second;      // on the second trunk
     };
     std::map<std::string, std::vector<Reach>> reaches;
     z3::expr wire = ctx.int_val(0);
+    const int half_x = u(g.landing_half_x);
+    const int half_y = u(g.landing_half_y);
+    const int half_wire = u(g.m1_width / 2);
     for (const auto& name : nets) {
         if (is_supply(name)) continue;
-        Trunk t{name, !is_merged(name), ctx.int_const(("trunk." + name + ".k").c_str()),
-                ctx.int_const(("trunk." + name + ".l").c_str()), ctx.int_const(("trunk." + name + ".r").c_str()),
-                ctx.int_const(("trunk." + name + ".site").c_str())};
+        auto var = [&](const char* what) { return ctx.int_const(("trunk." + name + "." + what).c_str()); };
+        Trunk t{name,         !is_merged(name), var("k"),  var("l"),  var("r"), var("site"),
+                ctx.bool_const(("bridge." + name).c_str()), var("k2"), var("l2"), var("r2"), var("via")};
         add("trunk", t.track >= row.m1_first && t.track <= row.m1_last);
         add("trunk", z3::implies(!t.present, t.track == row.m1_first && t.left == 0 && t.right == 0));
         add("trunk", t.left <= t.right);
         if (pins.count(name)) {
             z3::expr centre = t.landing * site + u(row.m2_offset);
             add("pin.access", t.landing >= 0 && t.landing < sites);
-            add("pin.access", t.left <= centre - u(g.landing_half_x) && t.right >= centre + u(g.landing_half_x));
-            rects.push_back({ctx.int_val(net_id(name)), ctx.bool_val(true), centre - u(g.landing_half_x),
-                             centre + u(g.landing_half_x), track_y(t.track) - u(g.landing_half_y),
-                             track_y(t.track) + u(g.landing_half_y), false});
-            reaches[name].push_back({ctx.bool_val(true), centre - u(g.landing_half_x), centre + u(g.landing_half_x), true});
+            add("pin.access", t.left <= centre - half_x && t.right >= centre + half_x);
+            rects.push_back({ctx.int_val(net_id(name)), ctx.bool_val(true), centre - half_x, centre + half_x,
+                             track_y(t.track) - half_y, track_y(t.track) + half_y, false});
+            reaches[name].push_back({ctx.bool_val(true), centre - half_x, centre + half_x, true, ctx.bool_val(false)});
         } else {
             add("trunk", t.landing == 0);
         }
-        rects.push_back({ctx.int_val(net_id(name)), t.present, t.left, t.right,
-                         track_y(t.track) - u(g.m1_width / 2), track_y(t.track) + u(g.m1_width / 2), false, 0,
-                         static_cast<int>(trunks.size())});
-        wire = wire + (t.right - t.left);
+        const int index = static_cast<int>(trunk_tracks.size());
+        trunk_tracks.push_back(t.track);
+        trunk_tracks.push_back(t.track2);
+        rects.push_back({ctx.int_val(net_id(name)), t.present, t.left, t.right, track_y(t.track) - half_wire,
+                         track_y(t.track) + half_wire, false, 0, index});
+
+        // the bridge: a Via1 landing on each trunk at one site's centre
+        z3::expr x = t.via_site * site + u(row.m2_offset);
+        add("M2.bridge", z3::implies(t.bridge, t.present));
+        if (cell_.metal2_given &&
+            std::find(cell_.metal2.begin(), cell_.metal2.end(), name) == cell_.metal2.end())
+            add("M2.given", !t.bridge);
+        add("M2.bridge", z3::implies(!t.bridge, t.track2 == row.m1_first && t.left2 == 0 && t.right2 == 0 &&
+                                                    t.via_site == 0));
+        add("M2.bridge", z3::implies(t.bridge, t.track2 >= row.m1_first && t.track2 <= row.m1_last &&
+                                                   t.via_site >= 0 && t.via_site < sites && t.left2 <= t.right2));
+        z3::expr rise = z3::ite(t.track2 > t.track, t.track2 - t.track, t.track - t.track2) * u(row.m1_pitch);
+        add("M2.d", z3::implies(t.bridge, rise >= u(g.m2_min_rise)));
+        for (int second = 0; second < 2; ++second) {
+            z3::expr k = second ? t.track2 : t.track;
+            z3::expr lo = second ? t.left2 : t.left;
+            z3::expr hi = second ? t.right2 : t.right;
+            add("M2.bridge", z3::implies(t.bridge, lo <= x - half_x && hi >= x + half_x));
+            rects.push_back({ctx.int_val(net_id(name)), t.bridge, x - half_x, x + half_x, track_y(k) - half_y,
+                             track_y(k) + half_y, false});
+            reaches[name].push_back({t.bridge, x - half_x, x + half_x, true, ctx.bool_val(second == 1)});
+        }
+        rects.push_back({ctx.int_val(net_id(name)), t.bridge, t.left2, t.right2, track_y(t.track2) - half_wire,
+                         track_y(t.track2) + half_wire, false, 0, index + 1});
+        wire = wire + (t.right - t.left) + (t.right2 - t.left2) + z3::ite(t.bridge, rise + site, ctx.int_val(0));
         trunk_of[name] = trunks.size();
         trunks.push_back(t);
     }
+    auto has_bridge = [&](const std::string& net) {
+        return is_supply(net) ? ctx.bool_val(false) : trunks[trunk_of.at(net)].bridge;
+    };
+    auto trunk_track = [&](const std::string& net, const z3::expr& second) {
+        const Trunk& t = trunks[trunk_of.at(net)];
+        return z3::ite(second, t.track2, t.track);
+    };
 
-    // straps over diffusion contacts, reaching a rail or the net's trunk
+    // straps over diffusion contacts, reaching a rail or a trunk of the net
+    std::vector<z3::expr> strap_second;  // two per finger, left and right
     for (size_t i = 0; i < count; ++i) {
         const auto& d = cell_.devices[i];
         for (int side = 0; side < 2; ++side) {
             const std::string& plain = side == 0 ? d.source : d.drain;
             const std::string& flipped = side == 0 ? d.drain : d.source;
+            z3::expr second = ctx.bool_const((d.name + (side == 0 ? ".left2" : ".right2")).c_str());
+            strap_second.push_back(second);
+            add("M2.bridge", z3::implies(second, z3::ite(v[i].flip, has_bridge(flipped), has_bridge(plain))));
+            z3::expr inner = side == 0 ? v[i].inner_left : v[i].inner_right;
             auto reach = [&](const std::string& net) {
-                Span s = strap_span(i, net);
-                z3::expr lo = ctx.int_val(u(s.lo));
-                z3::expr hi = ctx.int_val(u(s.hi));
+                Span out = strap_span(i, net);
+                Span in = strap_span(i, net, true);
+                z3::expr lo = z3::ite(inner, ctx.int_val(u(in.lo)), ctx.int_val(u(out.lo)));
+                z3::expr hi = z3::ite(inner, ctx.int_val(u(in.hi)), ctx.int_val(u(out.hi)));
                 if (!is_supply(net)) {
-                    const Trunk& t = trunks[trunk_of.at(net)];
-                    lo = min_of(track_y(t.track) - u(g.m1_width / 2), lo);
-                    hi = max_of(track_y(t.track) + u(g.m1_width / 2), hi);
+                    z3::expr k = trunk_track(net, second);
+                    lo = min_of(track_y(k) - half_wire, lo);
+                    hi = max_of(track_y(k) + half_wire, hi);
                 }
                 return std::make_pair(lo, hi);
             };
@@ -704,42 +905,55 @@ Solution Model::solve(const SolveOptions& options) {
             for (const std::string& candidate : {plain, flipped}) {
                 if (is_supply(candidate)) continue;
                 const Trunk& t = trunks[trunk_of.at(candidate)];
-                add("trunk", z3::implies(present && net == net_id(candidate),
-                                         t.left <= column && t.right >= column + cont));
+                z3::expr on = present && net == net_id(candidate);
+                add("trunk", z3::implies(on && !second, t.left <= column && t.right >= column + cont));
+                add("trunk", z3::implies(on && second, t.left2 <= column && t.right2 >= column + cont));
                 Span own = strap_span(i, candidate);
                 bool large = g.cont * (own.hi - own.lo) >= g.m1_area;
-                reaches[candidate].push_back({present && net == net_id(candidate), column, column + cont, large});
+                reaches[candidate].push_back({on, column, column + cont, large, second});
             }
         }
     }
 
-    // gate contacts, each joined to its net's trunk by a strap in y
+    // gate contacts, each joined to a trunk of its net by a strap in y
+    std::vector<z3::expr> gate_second;
     for (size_t i = 0; i < count; ++i) {
         const auto& d = cell_.devices[i];
         const Trunk& t = trunks[trunk_of.at(d.gate)];
-        add("trunk", z3::implies(has_contact[i], t.left <= v[i].gcx && t.right >= v[i].gcx + cont));
-        reaches[d.gate].push_back({has_contact[i], v[i].gcx, v[i].gcx + cont, false});
-        z3::expr lo = min_of(v[i].gcy - u(g.m1_endcap), track_y(t.track) - u(g.m1_width / 2));
-        z3::expr hi = max_of(v[i].gcy + cont + u(g.m1_endcap), track_y(t.track) + u(g.m1_width / 2));
+        z3::expr second = ctx.bool_const((d.name + ".gate2").c_str());
+        gate_second.push_back(second);
+        add("M2.bridge", z3::implies(second, t.bridge && has_contact[i]));
+        add("trunk", z3::implies(has_contact[i] && !second, t.left <= v[i].gcx && t.right >= v[i].gcx + cont));
+        add("trunk", z3::implies(has_contact[i] && second, t.left2 <= v[i].gcx && t.right2 >= v[i].gcx + cont));
+        reaches[d.gate].push_back({has_contact[i], v[i].gcx, v[i].gcx + cont, false, second});
+        z3::expr k = trunk_track(d.gate, second);
+        z3::expr lo = min_of(v[i].gcy - u(g.m1_endcap), track_y(k) - half_wire);
+        z3::expr hi = max_of(v[i].gcy + cont + u(g.m1_endcap), track_y(k) + half_wire);
         rects.push_back({ctx.int_val(net_id(d.gate)), has_contact[i], v[i].gcx, v[i].gcx + cont, lo, hi, false,
                          d.type});
     }
 
-    // a trunk ends at the outermost pieces it joins, so that its length is
+    // each trunk ends at the outermost pieces it joins, so that its length is
     // set by the placement alone
     for (const auto& t : trunks) {
-        z3::expr_vector at_left(ctx), at_right(ctx), large(ctx);
-        for (const auto& r : reaches[t.net]) {
-            at_left.push_back(r.on && t.left == r.lo);
-            at_right.push_back(r.on && t.right == r.hi);
-            if (r.large) large.push_back(r.on);
-        }
-        add("trunk", z3::implies(t.present, z3::mk_or(at_left) && z3::mk_or(at_right)));
+        for (int second = 0; second < 2; ++second) {
+            z3::expr_vector at_left(ctx), at_right(ctx), large(ctx);
+            z3::expr lo = second ? t.left2 : t.left;
+            z3::expr hi = second ? t.right2 : t.right;
+            for (const auto& r : reaches[t.net]) {
+                z3::expr on = r.on && (second ? r.second : !r.second);
+                at_left.push_back(on && lo == r.lo);
+                at_right.push_back(on && hi == r.hi);
+                if (r.large) large.push_back(on);
+            }
+            z3::expr used = second ? t.bridge : t.present;
+            add("trunk", z3::implies(used, z3::mk_or(at_left) && z3::mk_or(at_right)));
 
-        // the net's Metal1 meets M1.d through its trunk or one large piece
-        z3::expr area = t.right - t.left >= u(g.trunk_min_length);
-        if (!large.empty()) area = area || z3::mk_or(large);
-        add("M1.d", z3::implies(t.present, area));
+            // the trunk's Metal1 meets M1.d by its length or one large piece
+            z3::expr area = hi - lo >= u(g.trunk_min_length);
+            if (!large.empty()) area = area || z3::mk_or(large);
+            add("M1.d", z3::implies(used, area));
+        }
     }
 
     // rails
@@ -768,7 +982,7 @@ Solution Model::solve(const SolveOptions& options) {
             // trunks on different tracks are a pitch apart
             if (r.trunk >= 0 && s.trunk >= 0) {
                 add("M1.b", z3::implies(r.present && s.present,
-                                        trunks[r.trunk].track != trunks[s.trunk].track || r.xhi + space <= s.xlo ||
+                                        trunk_tracks[r.trunk] != trunk_tracks[s.trunk] || r.xhi + space <= s.xlo ||
                                             s.xhi + space <= r.xlo));
                 continue;
             }
@@ -784,10 +998,45 @@ Solution Model::solve(const SolveOptions& options) {
         }
     }
 
+    // ---- Metal2 spacing ------------------------------------------------------
+
+    // bridges on one site's track keep M2.b in y; on different tracks they
+    // are a site apart
+    const int m2_reach = u(g.via / 2 + g.m2_endcap);
+    for (size_t a = 0; a < trunks.size(); ++a)
+        for (size_t b = a + 1; b < trunks.size(); ++b) {
+            const Trunk& p = trunks[a];
+            const Trunk& q = trunks[b];
+            auto low = [&](const Trunk& t) { return track_y(min_of(t.track, t.track2)) - m2_reach; };
+            auto high = [&](const Trunk& t) { return track_y(max_of(t.track, t.track2)) + m2_reach; };
+            add("M2.b", z3::implies(p.bridge && q.bridge, p.via_site != q.via_site ||
+                                                              high(p) + u(g.m2_space) <= low(q) ||
+                                                              high(q) + u(g.m2_space) <= low(p)));
+        }
+
     // ---- Solve ---------------------------------------------------------------
 
     solution.lower_bound = lower_bound();
-    z3::model m = bounded(search, cell_.name, sites, wire, "wiring", solution.lower_bound, options.max_sites, site);
+    // a start given in the layout source leaves the narrower widths unchecked
+    solution.start = std::max(solution.lower_bound, cell_.start_sites);
+    // facts of a placement, held while it is routed
+    std::vector<z3::expr> facts;
+    for (size_t i = 0; i < count && !given; ++i)
+        for (size_t j = i + 1; j < count; ++j)
+            if (cell_.devices[i].type == cell_.devices[j].type) {
+                z3::expr order = ctx.bool_const(("order." + cell_.devices[i].name + "." + cell_.devices[j].name).c_str());
+                search.learn(order == (v[i].pos < v[j].pos));
+                facts.push_back(order);
+            }
+    for (size_t i = 0; i < count && !given; ++i) facts.push_back(v[i].flip);
+    for (const auto& [key, a] : align)
+        if (!given) facts.push_back(a);
+    for (const auto& [net, m] : merged) facts.push_back(m);
+
+    // with a given placement the first routed layout is kept: a bisection
+    // step there costs as much as the routing check itself
+    z3::model m = bounded(search, cell_.name, sites, facts, wire, "wiring", solution.start, options.max_sites,
+                          given ? 0 : site);
 
     // ---- Read back -----------------------------------------------------------
 
@@ -807,6 +1056,11 @@ Solution Model::solve(const SolveOptions& options) {
         f.left_contacted = truth(left_contacted[i]);
         f.right_contacted = truth(right_contacted[i]);
         f.gate_contact = truth(has_contact[i]);
+        f.left_second = truth(strap_second[2 * i]);
+        f.right_second = truth(strap_second[2 * i + 1]);
+        f.gate_second = truth(gate_second[i]);
+        f.left_inner = truth(v[i].inner_left);
+        f.right_inner = truth(v[i].inner_right);
         f.gate_contact_x = value(v[i].gcx) * grid;
         f.gate_contact_y = value(v[i].gcy) * grid;
         for (auto& [key, a] : align)
@@ -825,7 +1079,15 @@ Solution Model::solve(const SolveOptions& options) {
         place.right = value(t.right) * grid;
         place.pin = pins.count(t.net) > 0;
         place.landing_site = static_cast<int>(value(t.landing));
+        place.bridge = truth(t.bridge);
+        place.track2 = static_cast<int>(value(t.track2));
+        place.left2 = value(t.left2) * grid;
+        place.right2 = value(t.right2) * grid;
+        place.bridge_site = static_cast<int>(value(t.via_site));
         solution.trunks.push_back(place);
+        if (options.trace && place.bridge)
+            std::cerr << cell_.name << ": " << place.net << " takes a Metal2 bridge from track " << place.track
+                      << " to track " << place.track2 << " at site " << place.bridge_site << "\n";
     }
     return solution;
 }

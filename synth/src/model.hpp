@@ -22,6 +22,7 @@ struct Geometry {
     long m1_width, m1_space, m1_endcap;
     long m1_area;
     long via, via_side, via_endcap;
+    long m2_width, m2_space, m2_endcap, m2_min_rise;  // a Metal2 bridge between two tracks
     long tgo_over_active;
     long nwell_tie_enclosure, nwell_to_substrate_tie;
     long psd_enclosure, psd_space, psd_space_nwell;
@@ -42,7 +43,8 @@ struct Span {
 
 struct FingerFrame {
     Span active;                          // y
-    std::map<std::string, std::vector<long>> contacts;  // net -> lower y of each contact
+    std::map<std::string, std::vector<long>> contacts;  // net -> lower y of each contact, at the outer end
+    std::map<std::string, std::vector<long>> inner;     // the same at the end towards the other row
 };
 
 struct FingerPlace {
@@ -51,6 +53,8 @@ struct FingerPlace {
     long gate_x = 0, active_left = 0, active_right = 0, contact_left = 0, contact_right = 0;
     bool left_contacted = true, right_contacted = true;  // false: an inner node shared uncontacted
     bool gate_contact = false;
+    bool left_second = false, right_second = false, gate_second = false;  // joined to the net's second trunk
+    bool left_inner = false, right_inner = false;  // contacts at the end towards the other row
     long gate_contact_x = 0, gate_contact_y = 0;  // lower left corner of the gate contact
     int aligned = -1;  // index of the finger in the other row that shares the poly column
 };
@@ -62,6 +66,11 @@ struct TrunkPlace {
     bool pin = false;
     bool present = true;  // false: the net is an inner node left uncontacted
     int landing_site = 0;
+    // a second trunk, joined to the first by Metal2 on one site's track
+    bool bridge = false;
+    int track2 = 0;
+    long left2 = 0, right2 = 0;
+    int bridge_site = 0;
 };
 
 struct Solution {
@@ -70,6 +79,7 @@ struct Solution {
     std::vector<FingerPlace> fingers;
     std::vector<TrunkPlace> trunks;
     int lower_bound = 0;  // sites, from the column count of each row
+    int start = 0;        // first width checked
     int checks = 0;       // satisfiability checks made
     unsigned long rlimit_used = 0;
     unsigned long rlimit_limit = 0;
@@ -93,7 +103,7 @@ public:
     const CellSource& cell() const { return cell_; }
     const Row& row() const { return row_; }
     bool is_supply(const std::string& net) const { return net == "VDD" || net == "VSS"; }
-    Span strap_span(size_t finger, const std::string& net) const;
+    Span strap_span(size_t finger, const std::string& net, bool inner = false) const;
     bool is_inner(const std::string& net) const { return inner_.count(net) > 0; }
     int lower_bound() const;
     Span tie_span(char type) const;
@@ -104,8 +114,8 @@ private:
 
     const Rules& rules_;
     const Row& row_;
-    const CellSource& cell_;
     Geometry geometry_;
+    CellSource cell_;  // folded into fingers
     std::vector<FingerFrame> frames_;
     // inner nodes of series stacks: nets on exactly two diffusion terminals of
     // one row, on no gate and no pin

@@ -60,6 +60,10 @@ Row Row::load(const std::string& path, long grid) {
     row.psd_edge = to_nm(number(doc, "wells.psd_edge_um", path), grid, "wells.psd_edge_um");
     row.tgo_bottom = to_nm(number(doc, "wells.tgo_bottom_um", path), grid, "wells.tgo_bottom_um");
     row.tgo_top = to_nm(number(doc, "wells.tgo_top_um", path), grid, "wells.tgo_top_um");
+    auto contacts = need(doc, "diffusion.contacts", path).value<int64_t>();
+    if (!contacts || *contacts < 1 || *contacts > 20)
+        throw Error("row template " + path + ": diffusion.contacts is not a whole number from 1 to 20");
+    row.contacts = static_cast<int>(*contacts);
     row.tap_cell = text(doc, "taps.cell", path);
     row.tap_spacing = to_nm(number(doc, "taps.max_spacing_um", path), grid, "taps.max_spacing_um");
     auto end_cell = need(doc, "taps.end_cell", path).value<bool>();

@@ -30,6 +30,7 @@ struct Row {
     std::string tap_cell;
     long tap_spacing = 0;
     bool tap_end_cell = false;
+    int contacts = 0;  // most contacts in one diffusion column
 
     static Row load(const std::string& path, long grid_nm);
     long track_y(int k) const { return k * m1_pitch; }

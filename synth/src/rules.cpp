@@ -20,11 +20,11 @@ const char* const json_keys[] = {
     "grid",  "Act_a", "Act_b", "Act_c", "Act_d", "Gat_a3", "Gat_a4", "Gat_b", "Gat_b1", "Gat_c",
     "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e",  "Cnt_f",  "M1_a",  "M1_b",   "M1_c1",
     "M1_d",  "V1_a",  "V1_c",  "V1_c1", "pSD_a", "pSD_c",  "pSD_d",  "pSD_d1", "pSD_i1", "pSD_j1",
-    "pSD_k", "pSD_b", "pSD_c1", "TGO_a", "TGO_c", "NW_f1_digibnd"};
+    "pSD_k", "pSD_b", "pSD_c1", "TGO_a", "TGO_c", "NW_f1_digibnd", "Mn_a", "Mn_b", "Mn_c", "Mn_d"};
 
 // ---- Rules stated only in descriptions of the maximal deck -------------------
 
-const char* const described_rules[] = {"NW.c1.dig", "NW.d1.dig", "NW.e1.dig"};
+const char* const described_rules[] = {"NW.c1.dig", "NW.d1.dig", "NW.e1.dig", "M2.c1"};
 
 std::string slurp(const std::string& path, const char* what) {
     std::ifstream in(path, std::ios::binary);
@@ -45,7 +45,8 @@ long to_nm(double um, long grid_nm, const std::string& what) {
     return rounded;
 }
 
-Rules Rules::load(const std::string& json_path, const std::string& maximal_path) {
+Rules Rules::load(const std::string& json_path, const std::string& maximal_path,
+                  const std::string& devices_path) {
     Rules rules;
     rules.json_path_ = json_path;
 
@@ -77,6 +78,25 @@ Rules Rules::load(const std::string& json_path, const std::string& maximal_path)
 
     rules.grid_ = std::lround(rules.values_["grid"] * 1000.0);
     if (rules.grid_ <= 0) throw Error("rule file " + json_path + " gives a grid of zero");
+
+    // device minima of the kit's PCells, written as "0.30u"
+    nlohmann::json devices;
+    try {
+        devices = nlohmann::json::parse(slurp(devices_path, "device file"));
+    } catch (const nlohmann::json::exception& e) {
+        throw Error("device file " + devices_path + " is not JSON: " + e.what());
+    }
+    for (auto [key, target] : {std::make_pair("nmosHV_minW", &rules.min_width_n_),
+                               std::make_pair("pmosHV_minW", &rules.min_width_p_)}) {
+        std::smatch match;
+        std::string text;
+        if (devices.contains("techParams") && devices["techParams"].contains(key) &&
+            devices["techParams"][key].is_string())
+            text = devices["techParams"][key].get<std::string>();
+        if (!std::regex_match(text, match, std::regex("([0-9]*\\.?[0-9]+)u")))
+            throw Error("device file " + devices_path + " has no width in microns for " + key);
+        *target = to_nm(std::stod(match[1].str()), rules.grid_, std::string("device minimum ") + key);
+    }
     return rules;
 }
 

@@ -28,13 +28,24 @@ public:
     std::unique_ptr<Node> parse() {
         auto node = parse_or();
         skip();
-        if (at_ < text_.size()) fail("unexpected '" + std::string(1, text_[at_]) + "'");
+        if (at_ < text_.size()) unexpected();
         return node;
     }
 
 private:
     void skip() {
         while (at_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[at_]))) ++at_;
+    }
+
+    // an operator other than '&' and '|' asks for a network that is not
+    // series-parallel, which only explicit devices can state
+    [[noreturn]] void unexpected() const {
+        const char c = text_[at_];
+        if (std::string("^~!+*-").find(c) != std::string::npos)
+            fail("'" + std::string(1, c) +
+                 "' is not a series-parallel operator; only '&' (series) and '|' (parallel) are, and a network "
+                 "that is not series-parallel takes [[device]] entries");
+        fail("unexpected '" + std::string(1, c) + "'");
     }
 
     [[noreturn]] void fail(const std::string& why) const {
@@ -86,7 +97,10 @@ private:
         while (at_ < text_.size() &&
                (std::isalnum(static_cast<unsigned char>(text_[at_])) || text_[at_] == '_'))
             ++at_;
-        if (at_ == start) fail("expected a net name");
+        if (at_ == start) {
+            if (at_ < text_.size() && std::string("^~!+*-").find(text_[at_]) != std::string::npos) unexpected();
+            fail("expected a net name");
+        }
         if (std::isdigit(static_cast<unsigned char>(text_[start]))) fail("a net name starts with a letter");
         auto node = std::make_unique<Node>();
         node->net = text_.substr(start, at_ - start);
@@ -182,6 +196,12 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
     if (cell.kind != "logic" && cell.kind != "tap")
         throw Error(where + ": kind must be \"logic\" or \"tap\", not \"" + cell.kind + "\"");
     if (!is_name(cell.name)) throw Error(where + ": \"" + cell.name + "\" is not a cell name");
+    if (head->contains("rlimit")) {
+        auto rlimit = (*head)["rlimit"].value<int64_t>();
+        if (!rlimit || *rlimit < 1 || *rlimit > 4294967295LL)
+            throw Error(where + ": rlimit must be a whole number from 1 to 4294967295");
+        cell.rlimit = static_cast<unsigned long>(*rlimit);
+    }
 
     if (auto* pins = head->get_as<toml::array>("pins")) {
         for (const auto& pin : *pins) {
@@ -243,10 +263,46 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
             device.drain = text(*table, "drain", at);
             device.width = to_nm(number(*table, "w_um", at), grid, at + " w_um");
             device.length = device.type == 'n' ? length_n : length_p;
+            if (table->contains("fingers")) {
+                auto fingers = (*table)["fingers"].value<int64_t>();
+                if (!fingers || *fingers < 1 || *fingers > 16)
+                    throw Error(at + ": fingers must be a whole number from 1 to 16");
+                device.fingers = static_cast<int>(*fingers);
+            }
             cell.devices.push_back(device);
         }
     } else if (doc.contains("device")) {
         throw Error("layout source " + path + ": device must be an array of tables");
+    }
+
+    if (auto* placement = doc["placement"].as_table()) {
+        std::string at = "layout source " + path + " [placement]";
+        for (auto [key, order] : {std::make_pair("nmos", &cell.order_n), std::make_pair("pmos", &cell.order_p)}) {
+            auto* list = placement->get_as<toml::array>(key);
+            if (!list) throw Error(at + " has no " + key + " array");
+            for (const auto& entry : *list) {
+                auto name = entry.value<std::string>();
+                if (!name || !is_name(*name)) throw Error(at + ": every entry of " + key + " must be a gate net");
+                order->push_back(*name);
+            }
+        }
+        if (placement->contains("metal2")) {
+            auto* list = placement->get_as<toml::array>("metal2");
+            if (!list) throw Error(at + ": metal2 is not an array");
+            cell.metal2_given = true;
+            for (const auto& entry : *list) {
+                auto name = entry.value<std::string>();
+                if (!name || !is_name(*name)) throw Error(at + ": every entry of metal2 must be a net");
+                cell.metal2.push_back(*name);
+            }
+        }
+        if (placement->contains("sites")) {
+            auto sites = (*placement)["sites"].value<int64_t>();
+            if (!sites || *sites < 1 || *sites > 1000) throw Error(at + ": sites must be a whole number from 1 to 1000");
+            cell.start_sites = static_cast<int>(*sites);
+        }
+    } else if (doc.contains("placement")) {
+        throw Error("layout source " + path + ": placement must be a table");
     }
 
     // ---- Consistency ---------------------------------------------------------
@@ -263,8 +319,11 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
         if (!known.count(d.gate))
             throw Error("layout source " + path + ": gate net " + d.gate + " of " + d.name +
                         " is neither a pin nor driven inside the cell");
-        if (d.width < rules.nm("Act_a"))
-            throw Error("layout source " + path + ": " + d.name + " is narrower than Act.a");
+        long least = rules.device_min_width(d.type);
+        if (d.width < least)
+            throw Error("layout source " + path + ": " + d.name + " is " + std::to_string(d.width) +
+                        " nm wide, under the kit's minimum of " + std::to_string(least) + " nm for " +
+                        (d.type == 'n' ? "sg13_hv_nmos" : "sg13_hv_pmos"));
     }
     if (cell.kind == "tap" && !cell.devices.empty())
         throw Error("layout source " + path + ": a tap cell holds no transistors");
@@ -277,6 +336,30 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
         if (!used) throw Error("layout source " + path + ": pin " + pin + " has no net in the cell");
     }
     return cell;
+}
+
+CellSource CellSource::folded(long band_n, long band_p, long grid) const {
+    CellSource out = *this;
+    out.devices.clear();
+    for (const auto& d : devices) {
+        long band = d.type == 'n' ? band_n : band_p;
+        long count = d.fingers > 0 ? d.fingers : (d.width + band - 1) / band;
+        if (count <= 1) {
+            out.devices.push_back(d);
+            continue;
+        }
+        // equal fingers on the grid; LVS merges them back into one device
+        long each = ((d.width / count + grid - 1) / grid) * grid;
+        for (long f = 0; f < count; ++f) {
+            Device finger = d;
+            finger.name = d.name + "." + std::to_string(f);
+            finger.width = each;
+            finger.fingers = 1;
+            finger.parent = d.name;
+            out.devices.push_back(finger);
+        }
+    }
+    return out;
 }
 
 }  // namespace onset

@@ -18,6 +18,8 @@ struct Device {
     std::string drain;
     long width = 0;   // nm
     long length = 0;  // nm
+    int fingers = 0;  // 0: as few as fit the band
+    std::string parent;  // the device a finger was folded from
 };
 
 struct CellSource {
@@ -26,8 +28,19 @@ struct CellSource {
     std::string kind;  // "logic" or "tap"
     std::vector<std::string> pins;
     std::vector<Device> devices;
+    // gate nets of the fingers of each row from left to right, where the
+    // layout source gives the order; empty where the solver chooses it
+    std::vector<std::string> order_n, order_p;
+    int start_sites = 0;  // first width checked, where the layout source gives one
+    bool metal2_given = false;         // only the nets listed may take a Metal2 bridge
+    std::vector<std::string> metal2;
+    unsigned long rlimit = 0;  // the cell's own budget; 0 for the default
 
     static CellSource load(const std::string& path, const Rules& rules);
+
+    // the cell with every device wider than its band, or given a finger
+    // count, split into equal fingers on the same nets
+    CellSource folded(long band_n, long band_p, long grid) const;
 };
 
 // Series-parallel network of one stage: '&' is series, '|' is parallel, and a

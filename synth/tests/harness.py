@@ -13,7 +13,8 @@ import sys
 TIMEOUT = 120
 
 # the line onset-synth prints for a solved cell
-REPORT = re.compile(r"(\w+): (\d+) sites, lower bound (\d+), (\d+) checks, rlimit (\d+) of (\d+)")
+REPORT = re.compile(r"(\w+): (\d+) sites, lower bound (\d+)(?:, started at \d+)?, (\d+) checks, "
+                    r"rlimit (\d+) of (\d+)")
 
 
 def fail(message):

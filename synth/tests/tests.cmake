@@ -67,6 +67,22 @@ synth_test(bad_input.pin_without_net ${Python3_EXECUTABLE} check_failure.py
 synth_test(bad_input.undriven_gate ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/undriven_gate.layout.toml
   --expect "gate net EN of MN0 is neither a pin nor driven")
+synth_test(bad_input.not_series_parallel ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/not_series_parallel.layout.toml
+  --expect "network \"(A & B) | (C & D) ^ E\" at column 19"
+  --expect "'^' is not a series-parallel operator")
+synth_test(bad_input.below_minimum ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/below_minimum.layout.toml
+  --expect "MN0 is 250 nm wide, under the kit's minimum of 300 nm for sg13_hv_nmos")
+synth_test(bad_input.narrow_fingers ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/narrow_fingers.layout.toml
+  --expect "the fingers of MN0 are 250 nm wide, under the kit's minimum of 300 nm")
+synth_test(bad_input.order_unknown_gate ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/order_unknown_gate.layout.toml
+  --expect "the nmos order names C more often than the row has fingers on that gate")
+synth_test(bad_input.order_short ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/order_short.layout.toml
+  --expect "the pmos order lists 1 fingers, but the row has 2")
 
 # ---- Solver limits -----------------------------------------------------------
 
@@ -85,7 +101,7 @@ synth_test(rlimit.edge.nand2 ${Python3_EXECUTABLE} rlimit_edge.py
   --cell tests/cases/nand2.layout.toml --expect "undecided (past the budget)")
 synth_test(unsat.max_sites ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/th12_probe.layout.toml --max-sites 8
-  "--trace-expect=th12_probe: check at 8 sites: unsat"
+  "--trace-expect=th12_probe: placement check at 8 sites: unsat"
   --expect "cell th12_probe: model is unsat" --expect "core groups: ")
 synth_test(max_sites.too_large ${Python3_EXECUTABLE} check_failure.py
   --cell ${inverter} --max-sites 1001
@@ -100,6 +116,7 @@ synth_test(determinism.hvinv_x1 ${Python3_EXECUTABLE} determinism.py --cell hvin
 synth_test(determinism.hvtap    ${Python3_EXECUTABLE} determinism.py --cell hvtap)
 synth_test(determinism.th12_probe ${Python3_EXECUTABLE} determinism.py
   --source tests/cases/th12_probe.layout.toml)
+synth_test(determinism.hvth12_x1 ${Python3_EXECUTABLE} determinism.py --cell hvth12_x1)
 
 # ---- libz3 version -----------------------------------------------------------
 
@@ -119,7 +136,7 @@ set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LA
 
 # The goal of each case is the lower bound on its sites from the column count
 # (doc/synthesiser.rst), and at most 9 sites for the two probes.
-foreach(entry IN ITEMS nand2:5 nand2_uneven:5 nor2:5 buffer:5 and3:8 th12_probe:9 th22_probe:9)
+foreach(entry IN ITEMS nand2:5 nand2_uneven:5 nor2:5 buffer:5 and3:8 th12_probe:9 th22_probe:9 folded_inverter:5)
   string(REPLACE ":" ";" entry ${entry})
   list(GET entry 0 case)
   list(GET entry 1 goal)
@@ -155,6 +172,18 @@ set_tests_properties(solve.unparsed PROPERTIES TIMEOUT 300 LABELS synth
 synth_test(solve.aoi22 ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/aoi22.layout.toml --max-sites 8)
 set_tests_properties(solve.aoi22 PROPERTIES LABELS "synth;miss")
+
+# ---- Folded stacks -----------------------------------------------------------
+
+# hvth22_x1 draws each device of its two series stacks as two fingers with a
+# strapped inner node; the CDL holds one device each. signoff extract matches
+# the layout to the CDL, and its flat netlist shows the fingers.
+find_program(SIGNOFF signoff REQUIRED)
+add_test(NAME lvs_merge.hvth22_x1
+  COMMAND ${Python3_EXECUTABLE} -B ${scripts}/lvs_merge.py --root ${onset_root} --config signoff/onset.toml
+    --cell hvth22_x1 --device A:n1:VSS:2:1.7 --device B:X:n1:2:1.7 --device S:p1:VDD:2:3.4
+    --device X:Z:p1:2:3.4)
+set_tests_properties(lvs_merge.hvth22_x1 PROPERTIES TIMEOUT 300 LABELS synth)
 
 # ---- Site and tracks in OpenROAD ---------------------------------------------
 

@@ -34,6 +34,11 @@ psd_edge_um     = 1.67
 tgo_bottom_um   = -0.24
 tgo_top_um      = 4.86
 
+# ---- Diffusion contacts ------------------------------------------------------
+
+[diffusion]
+contacts        = 2
+
 # ---- Taps --------------------------------------------------------------------
 
 [taps]

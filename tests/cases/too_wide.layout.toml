@@ -9,9 +9,17 @@ pins     = ["A", "Z"]
 
 # ---- One NMOS finger of 2.5 um; the N band holds 1.5 um ----------------------
 
-[[stage]]
-output   = "Z"
-pulldown = "A"
-pullup   = "A"
-wn_um    = 2.5
-wp_um    = 2.0
+[[device]]
+type     = "sg13_hv_nmos"
+gate     = "A"
+source   = "VSS"
+drain    = "Z"
+w_um     = 2.5
+fingers  = 1
+
+[[device]]
+type     = "sg13_hv_pmos"
+gate     = "A"
+source   = "VDD"
+drain    = "Z"
+w_um     = 2.0
