@@ -10,24 +10,28 @@ onset-synth
 ========
 
 ``onset-synth`` draws one cell from its layout source and the row template.
-It expands the cell's networks into devices, builds one z3 model that places
-the devices and routes the cell, and writes the solution as GDS and LEF
-through its own writers. Shapes are merged per layer with Boost.Polygon
-before they are written. Rule values are read at run time from
+It expands the cell's networks into devices, folds each device that is
+wider than its band into equal fingers, builds one z3 model that places the
+fingers and routes the cell, and writes the solution as GDS and LEF through
+its own writers. Shapes are merged per layer with Boost.Polygon before they
+are written. Rule values are read at run time from
 ``sg13g2_tech_default.json`` and, for the DigiBnd values NW.c1.dig,
-NW.d1.dig and NW.e1.dig, from the rule descriptions of
-``sg13g2_maximal.drc``. A missing file or key stops the run.
+NW.d1.dig and NW.e1.dig and the Metal2 endcap M2.c1, from the rule
+descriptions of ``sg13g2_maximal.drc``. The least device widths
+(``nmosHV_minW`` and ``pmosHV_minW``, 0.30 um) come from the kit's PCell
+file ``sg13g2_tech.json``. A missing file or key stops the run.
 
 The model holds every x coordinate of diffusion, gates, contacts and
 Metal1 as an integer on the 5 nm grid, and so is the y coordinate of each
 gate contact. The other y coordinates follow from the row template, the
-device widths and the Metal1 track that the model picks for each net.
+device widths and the Metal1 tracks that the model picks for each net.
 
 2 Layout source
 ===============
 
 A layout source is a TOML file with a ``[cell]`` table and, for a logic cell,
-one ``[[stage]]`` table for each output.
+one ``[[stage]]`` table for each output. The tables ``[placement]`` and
+``[routing]`` are optional.
 
 .. list-table:: Keys of a layout source
    :header-rows: 1
@@ -40,6 +44,9 @@ one ``[[stage]]`` table for each output.
      - ``logic``, or ``tap`` for the well and substrate tap
    * - ``cell.pins``
      - signal pins in port order; VDD and VSS follow them
+   * - ``cell.rlimit``
+     - the cell's rlimit budget (default 20 million; ``--rlimit`` overrides
+       it)
    * - ``stage.output``
      - net driven by the stage
    * - ``stage.pulldown``, ``stage.pullup``
@@ -49,48 +56,98 @@ one ``[[stage]]`` table for each output.
      - width of every NMOS and PMOS device of the stage
    * - ``device``
      - explicit devices (``type``, ``gate``, ``source``, ``drain``,
-       ``w_um``) where a network is not series-parallel
+       ``w_um``, and ``fingers`` where the count is not the least that
+       fits) where a network is not series-parallel
+   * - ``placement.nmos``, ``placement.pmos``
+     - gate nets of the fingers of each row from left to right
+   * - ``placement.sites``
+     - the first width checked
+   * - ``routing.metal2``
+     - nets that may take a Metal2 bridge (``"*"`` for every net)
+   * - ``routing.inner``
+     - nets whose diffusion contacts may sit at the end towards the other
+       row (``"*"`` for every net)
 
 NMOS devices have L 0.45 um (Gat.a3) and PMOS devices L 0.40 um (Gat.a4).
+An operator other than ``&`` and ``|`` is refused with a message that
+sends a network that is not series-parallel to explicit devices, and a
+device or finger under the kit's least width is refused by name.
 
 3 Model
 =======
 
-Each device gets a position in its row and a flip bit. Neighbours share a
+3.1 Fingers
+-----------
+
+A device wider than its band (1.50 um for NMOS, 2.07 um for PMOS, from
+``doc/row_template.rst`` section 4) is split into the fewest equal fingers
+that fit, each on the device's own gate, source and drain nets. The inner
+node of a folded series stack is one net on four or more diffusion terminals,
+so it is contacted in every diffusion where it lies and strapped by its
+trunk, and LVS merges the parallel fingers back into the CDL's device. The
+fingers of one device are interchangeable, so they keep their order along
+the row.
+
+3.2 Placement
+-------------
+
+Each finger gets a position in its row and a flip bit. Neighbours share a
 contacted diffusion where the touching terminals are one net, and otherwise
 keep Act.b between their diffusions. Where the two widths differ, the wider
 diffusion ends in a step that keeps Gat.d (0.07 um) from the narrower
-device's poly, which passes the step on its way into the gap between the
-rows. The shared contacts are those of the wider device, drawn once.
+finger's poly, which passes the step on its way into the gap between the
+rows. The shared contacts are those of the wider finger, drawn once.
 
 An inner node of a series stack is a net on exactly two diffusion terminals
-of equal width in one row, and on no gate and no pin. When its two devices
+of equal width in one row, and on no gate and no pin. When its two fingers
 are neighbours with the node between them, the node is left uncontacted and
 the two gates stand Gat.b1 (0.25 um) apart, against 0.38 um at the
 contacted pitch. Such a node has no Metal1. Placed apart, it is contacted
 and routed like any other net.
 
-An NMOS and a PMOS device with the same gate net may share one poly column,
+An NMOS and a PMOS finger with the same gate net may share one poly column,
 which steps from 0.45 um to 0.40 um at the pSD edge. The NMOS of a shared
 column carries its gate contact, and every unshared column has its own. A
 gate contact sits at any x inside its poly (Cnt.d) and at any y between its
-own diffusion and the other row, Cnt.e (0.14 um) from every diffusion.
-Beside a narrow device of the other row it may lie below the NMOS band's
-top or above the PMOS band's bottom. A column that reaches towards the
-other row keeps Gat.d from that row's diffusions, and N and P columns that
-meet keep Gat.b.
+own diffusion and the other row, Cnt.e (0.14 um) from every diffusion. A
+column that reaches towards the other row keeps Gat.d from that row's
+diffusions, and N and P columns that meet keep Gat.b.
+
+Where the layout source gives the order of each row, the positions are
+constants. Each finger is then turned so that as many neighbours as
+possible share a diffusion, found by a pass over the row that keeps the
+unturned finger where two choices share equally, and the k-th NMOS and the
+k-th PMOS finger of a gate net share one poly column. The model then
+decides the coordinates, the contacts and the routing.
+
+3.3 Contacts and routing
+------------------------
+
+A diffusion column holds at most ``diffusion.contacts`` contacts of the row
+template (2), at the rail end of its diffusion. A column of a net named in
+``routing.inner`` may instead hold one contact at the end towards the other
+row. A net can then cross a row above or below another net's contact, as
+in a PMOS diffusion VDD A p1 C X D p1 B VDD, where p1's trunk passes over
+X's diffusion while X's single contact leaves downwards.
 
 Each signal net gets one horizontal Metal1 trunk on a track, which ends at
-the outermost pieces it joins. A trunk may lie on any track between the
-rails, over diffusion too, where no other net's strap crosses it, so a net
-turns from a strap in y into its trunk in x over either row. A net meets
-M1.d through its trunk's length, or through one strap or pin landing that
-meets it alone. Straps over the diffusion contacts run in y
-to the trunk, or to the rail for supply nets, and each gate contact is
-joined to its trunk by a strap in y. A pin net also gets a landing for a
-Via1 on a crossing of its trunk's track and a Metal2 track. Every pair of
-Metal1 shapes is either M1.b apart, or belongs to one net and overlaps by a
-full wire width in x or in y.
+the outermost pieces it joins. A net named in ``routing.metal2`` may take a
+second trunk on another track, joined to the first by a Metal2 bridge on
+one site's vertical track with a Via1 on each trunk. The bridge covers its
+vias by M2.c at the sides and M2.c1 at the ends, and its tracks lie far
+enough apart for M2.d. Two bridges on one site's track keep M2.b in y. A
+trunk may lie on any track between the rails, over diffusion too, where no
+other net's strap crosses it. A net meets M1.d through a trunk's length, or
+through one strap, pin landing or Via1 landing that meets it alone. Straps
+over the diffusion contacts run in y to one of the net's trunks, or to the
+rail for supply nets, and each gate contact is joined to a trunk by a strap
+in y. A pin net also gets a landing for a Via1 on a crossing of its first
+trunk's track and a Metal2 track. Every pair of Metal1 shapes is either
+M1.b apart, or belongs to one net and overlaps by a full wire width in x or
+in y.
+
+3.4 Groups
+----------
 
 The constraints are asserted in named groups. The table below lists them.
 
@@ -102,12 +159,15 @@ The constraints are asserted in named groups. The table below lists them.
    * - ``width``
      - the cell width in sites
    * - ``row.nband``, ``row.pband``
-     - each device fits its band of the row (``doc/row_template.rst``)
+     - each finger fits its band of the row (``doc/row_template.rst``)
    * - ``row.side``
      - diffusion margins at the cell sides
-   * - ``place.order``, ``place.share``, ``place.mirror``
-     - positions, order, shared diffusions, and the first NMOS in the left
-       half of its row
+   * - ``place.order``, ``place.share``, ``place.mirror``,
+       ``place.fingers``
+     - positions, order, shared diffusions, the first NMOS in the left
+       half of its row, and the order of the fingers of one device
+   * - ``place.inner``
+     - which contacted columns may hold their contact towards the other row
    * - ``Act.b``, ``Act.c``
      - diffusion space and extension beyond the gate
    * - ``Cnt.c``, ``Cnt.d``, ``Cnt.e``, ``Cnt.f``
@@ -121,36 +181,56 @@ The constraints are asserted in named groups. The table below lists them.
      - trunks, straps and pin landings
    * - ``M1.b``, ``M1.side``, ``M1.d``
      - Metal1 spacing, margins and area
+   * - ``M2.bridge``, ``M2.d``, ``M2.b``
+     - Metal2 bridges, their length and their spacing
    * - ``TGO.a``, ``pSD.b``, ``pSD.d1``, ``pSD.k``, ``Act.d``
      - tie placement and pSD of a tap cell
 
-The mirror image of a layout is a layout of equal width and wiring, so the
-``place.mirror`` group removes half of the placements without losing a
-width.
+The mirror image of a free placement is a layout of equal width and wiring,
+so the ``place.mirror`` group removes half of the placements without losing
+a width.
 
 4 Solving
 =========
 
 The model is decided by satisfiability checks on one incremental z3 solver.
 Every check carries the constraint groups as assumptions. The site count
-starts at the lower bound of section 5 and rises one site at a time until a
-check is sat. An unsat check whose core does not hold the site count, or an
-unsat check at the widest cell allowed (64 sites, or ``--max-sites``), stops
-the run and names the groups of the core. The total trunk length is then
-bounded by bisection at that width, each step one more check, until the
-interval is narrower than one site width (0.48 um). The last sat model is
-the layout.
+starts at the lower bound of section 5, or at ``placement.sites`` where the
+layout source gives a larger one, and rises one site at a time.
 
-The rlimit (20 million units by default, ``--rlimit``) is one budget for
-all checks of a cell. z3 counts a check's limit from where the count
-stands, so each check is given what is left of the budget. A check that
-stops at the limit, or that ends past it because z3 looks at its count only
-now and then, is an error that names the cell and the check, the bisection
-included. A cell that solves thus never reports more use than its budget,
-and an error reports the count where the last check stopped. Seeds are
-fixed and the solver runs on one thread, so a run on the pinned z3 release
-gives the same bytes every time. ``--trace`` prints each check with its
-result and rlimit use.
+At each width a placement check first carries only the groups of the
+placement, which leaves out ``trunk``, ``pin.*``, ``M1.*`` and ``M2.*``.
+When it is unsat the width is passed. When it is sat, its placement is
+routed: a routing check carries every group and holds the placement's facts
+(the order of every pair of fingers in a row, the flips, the shared poly
+columns and the merged inner nodes) as further assumptions. A sat routing
+check meets the width. An unsat one gives a core, and the held facts in
+that core become a clause that the full model implies (guarded by the
+width where the core holds it), so the next placement check offers another
+placement. A core that holds no fact means that no placement routes, and
+the width is passed. An unsat check whose core does not hold the site
+count, or an unsat check at the widest cell allowed (64 sites, or
+``--max-sites``), stops the run and names the groups of the core.
+
+Where the placement is free, the total trunk length (with one site's width
+and the rise of each bridge added for every bridge) is then bounded by
+bisection with the placement held, each step one more check, until the
+interval is narrower than one site width (0.48 um) or than an eighth of the
+first layout's length. Where the layout source gives the placement, the
+first routed layout is kept, because there a step costs as much as the
+routing check. The last sat model is the layout.
+
+The rlimit (20 million units by default, ``cell.rlimit``, ``--rlimit``) is
+one budget for all checks of a cell. z3 counts a check's limit from where
+the count stands, so each check is given what is left of the budget. A
+check that stops at the limit, or that ends past it because z3 looks at its
+count only now and then, is an error that names the cell and the check, the
+bisection included. A cell that solves thus never reports more use than its
+budget, and an error reports the count where the last check stopped. Seeds
+are fixed and the solver runs on one thread, so a run on the pinned z3
+release gives the same bytes every time. ``--trace`` prints each check with
+its result and rlimit use, each clause with its size, and each bridge of
+the layout.
 
 5 Lower bound and test cases
 ============================

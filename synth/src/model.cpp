@@ -409,6 +409,12 @@ z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites
     return best;
 }
 
+// a net list of the layout source, where "*" stands for every net
+bool names(const std::vector<std::string>& list, const std::string& net) {
+    return std::find(list.begin(), list.end(), "*") != list.end() ||
+           std::find(list.begin(), list.end(), net) != list.end();
+}
+
 z3::expr max_of(const z3::expr& a, const z3::expr& b) { return z3::ite(a > b, a, b); }
 z3::expr min_of(const z3::expr& a, const z3::expr& b) { return z3::ite(a < b, a, b); }
 
@@ -599,11 +605,12 @@ Solution Model::solve(const SolveOptions& options) {
         add("Cnt.f", z3::implies(right_contacted[i], x.gx + length + u(g.cont_to_gate) <= x.cr));
         add("place.share", z3::implies(!left_contacted[i], x.cl == x.axl));
         add("place.share", z3::implies(!right_contacted[i], x.cr == x.axr));
-        // only a contacted signal column has a choice of end
-        const int vss = net_id("VSS"), vdd = net_id("VDD");
-        add("place.inner", z3::implies(!left_contacted[i] || left_net(i) == vss || left_net(i) == vdd, !x.inner_left));
-        add("place.inner",
-            z3::implies(!right_contacted[i] || right_net(i) == vss || right_net(i) == vdd, !x.inner_right));
+        // only a contacted column of a net listed for it has a choice of end
+        auto listed = [&](const std::string& net) { return ctx.bool_val(names(cell_.inner, net) && !is_supply(net)); };
+        add("place.inner", z3::implies(!left_contacted[i] || !z3::ite(x.flip, listed(d.drain), listed(d.source)),
+                                       !x.inner_left));
+        add("place.inner", z3::implies(!right_contacted[i] || !z3::ite(x.flip, listed(d.source), listed(d.drain)),
+                                       !x.inner_right));
         add("Act.c", x.gx - x.axl >= u(g.act_ext));
         add("Act.c", x.axr - x.gx - length >= u(g.act_ext));
         const long side = d.type == 'n' ? g.act_side_n : g.act_side_p;
@@ -840,9 +847,7 @@ Solution Model::solve(const SolveOptions& options) {
         // the bridge: a Via1 landing on each trunk at one site's centre
         z3::expr x = t.via_site * site + u(row.m2_offset);
         add("M2.bridge", z3::implies(t.bridge, t.present));
-        if (cell_.metal2_given &&
-            std::find(cell_.metal2.begin(), cell_.metal2.end(), name) == cell_.metal2.end())
-            add("M2.given", !t.bridge);
+        if (!names(cell_.metal2, name)) add("M2.bridge", !t.bridge);
         add("M2.bridge", z3::implies(!t.bridge, t.track2 == row.m1_first && t.left2 == 0 && t.right2 == 0 &&
                                                     t.via_site == 0));
         add("M2.bridge", z3::implies(t.bridge, t.track2 >= row.m1_first && t.track2 <= row.m1_last &&

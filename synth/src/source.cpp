@@ -286,16 +286,6 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
                 order->push_back(*name);
             }
         }
-        if (placement->contains("metal2")) {
-            auto* list = placement->get_as<toml::array>("metal2");
-            if (!list) throw Error(at + ": metal2 is not an array");
-            cell.metal2_given = true;
-            for (const auto& entry : *list) {
-                auto name = entry.value<std::string>();
-                if (!name || !is_name(*name)) throw Error(at + ": every entry of metal2 must be a net");
-                cell.metal2.push_back(*name);
-            }
-        }
         if (placement->contains("sites")) {
             auto sites = (*placement)["sites"].value<int64_t>();
             if (!sites || *sites < 1 || *sites > 1000) throw Error(at + ": sites must be a whole number from 1 to 1000");
@@ -303,6 +293,23 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
         }
     } else if (doc.contains("placement")) {
         throw Error("layout source " + path + ": placement must be a table");
+    }
+
+    if (auto* routing = doc["routing"].as_table()) {
+        std::string at = "layout source " + path + " [routing]";
+        for (auto [key, nets] : {std::make_pair("metal2", &cell.metal2), std::make_pair("inner", &cell.inner)}) {
+            if (!routing->contains(key)) continue;
+            auto* list = routing->get_as<toml::array>(key);
+            if (!list) throw Error(at + ": " + key + " is not an array");
+            for (const auto& entry : *list) {
+                auto name = entry.value<std::string>();
+                if (!name || (!is_name(*name) && *name != "*"))
+                    throw Error(at + ": every entry of " + key + " must be a net name or \"*\"");
+                nets->push_back(*name);
+            }
+        }
+    } else if (doc.contains("routing")) {
+        throw Error("layout source " + path + ": routing must be a table");
     }
 
     // ---- Consistency ---------------------------------------------------------

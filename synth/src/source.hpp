@@ -32,8 +32,8 @@ struct CellSource {
     // layout source gives the order; empty where the solver chooses it
     std::vector<std::string> order_n, order_p;
     int start_sites = 0;  // first width checked, where the layout source gives one
-    bool metal2_given = false;         // only the nets listed may take a Metal2 bridge
-    std::vector<std::string> metal2;
+    std::vector<std::string> metal2;  // nets that may take a Metal2 bridge
+    std::vector<std::string> inner;   // nets whose diffusion contacts may sit towards the other row
     unsigned long rlimit = 0;  // the cell's own budget; 0 for the default
 
     static CellSource load(const std::string& path, const Rules& rules);
