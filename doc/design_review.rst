@@ -16,8 +16,9 @@ template, R12 to R15 from a second reading of the row template by a reader
 who had no part in it, with trial arrays run through the kit's DRC, and S1
 and S2 from a second reading of the specification. R16 to R20 come from the
 reading of the plan's new solving and density, R21 and R22 from runs of the
-first synthesiser, and R23 onwards from a reading of the rebuilt
-synthesiser by a reader who had no part in it.
+first synthesiser, R23 to R26 from a reading of the rebuilt synthesiser by
+a reader who had no part in it, and R27 to R31 from the runs that built the
+central gates.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -63,10 +64,11 @@ A finding whose part is not built yet is open, and its part is a row of
      - A 12-track row without DigiBnd leaves 3.26 um for Wn + Wp, under the
        3.3 um of one gated pull-up PMOS
      - medium
-     - DigiBnd over every row cell; devices wider than the band are to be
-       folded into fingers
-     - signoff drc and abutment of hvinv_x1 and hvtap in CI; folding is
-       open (``library:synth:folding``)
+     - DigiBnd over every row cell; devices wider than the band are folded
+       into equal fingers (1.7 um NMOS into two of 0.85 um, 3.4 um PMOS
+       into two of 1.7 um)
+     - signoff drc, abutment and lvs of hvth12_x1, hvth22_x1 and hvthxor_x1
+       in CI; ctest ``solve.folded_inverter`` and ``lvs_merge.hvth22_x1``
    * - R6
      - Taps 72 um apart with ``tapcell -distance 36``, and actives 0.105 um
        from the row end
@@ -84,8 +86,11 @@ A finding whose part is not built yet is open, and its part is a row of
    * - R8
      - Fault builds that extract or characterise fail, and count as no catch
      - medium
-     - Fault builds stop at the views that the patch changes
-     - open: no fault is built yet
+     - Fault builds stop at the views that the patch changes: the GDS and
+       LEF of one cell, with the synthesiser rebuilt in a folder of its own
+       where the patch changes it (``make fault-synth fault-cell``)
+     - signoff faults in CI (poly_contact_dropped caught by drc,
+       thxor_b_c_swapped by lvs); the logic entry waits for the Liberty
    * - R9
      - One model used 1.5 million rlimit units on z3 4.13.3 and 7.7 million
        on 5.5.0, and the two swapped two devices
@@ -154,8 +159,10 @@ A finding whose part is not built yet is open, and its part is a row of
        its two neighbouring gates. Inner nodes of folded stacks are to be
        strapped, and folding must keep one net for the middle node of all
        fingers, because a name per finger would make each a two-terminal
-       inner node
-     - open: folding (``library:synth:folding``)
+       inner node. Fingers keep the device's nets, so the middle node of a
+       folded stack lies on four terminals and is contacted and strapped
+     - ctest ``lvs_merge.hvth22_x1`` (two fingers on each stacked device,
+       merged by signoff extract); signoff lvs of the three gates
    * - R17
      - Uncontacted series gates at Gat.b (0.18 um) break Gat.b1 (0.25 um)
        by 0.07 um
@@ -245,9 +252,58 @@ A finding whose part is not built yet is open, and its part is a row of
        million for the TH22 probe and 9.2 to 12.5 million for the TH12
        probe. The layouts are deterministic at the default seed, but the
        central gates have more devices
-     - ``make cases-signoff`` (DRC of every case with the pairs left out);
-       open: the central gates (``library:cell:hvth12_x1`` and the
-       others)
+     - ``make cases-signoff`` (DRC of every case with the pairs left out).
+       Each central gate has its own budget in its layout source (50, 100
+       and 600 million units against the use printed by ``make``), which
+       also holds the fault builds of hvth22_x1 and hvthxor_x1
+   * - R27
+     - With a Metal2 bridge and a contact at either end allowed for every
+       net, one check of hvth22_x1 at 12 sites with free placement was
+       unsat after 131 million units, and th12_probe, th22_probe and and3
+       went past the default 20 million (scratch builds of this issue, with
+       ``--trace``)
+     - high
+     - The width search alternates a placement check and a routing check
+       that holds the placement's facts, and learns a clause from each
+       routing core. Bridges and contacts towards the other row are taken
+       only by nets that the layout source names (``[routing]``), and each
+       gate's layout source gives its finger order and first width
+     - ctest ``solve.*`` at the default budget; ``make`` prints each
+       gate's use; the widths are not shown to be the least
+       (``library:synth:placement``)
+   * - R28
+     - A PMOS row VDD A p1 C X D p1 B VDD, with every contact at the rail
+       end, leaves p1 and X interleaved, so any horizontal p1 wire crosses
+       X's strap. hvthxor_x1 was unsat at 32 sites with bridges on X and Z
+       only
+     - high
+     - A column of a net named in ``routing.inner`` may hold one contact at
+       the end towards the other row, under which a trunk of another net
+       passes
+     - signoff drc and lvs of hvthxor_x1 in CI
+   * - R29
+     - Contact stacks over the full height of a 1.7 um or 2.0 um diffusion
+       block every Metal1 track over that row, so seven nets of a gate
+       share the two or three tracks of the gap
+     - medium
+     - At most two contacts per column, at the rail end
+       (``diffusion.contacts`` of the row template)
+     - signoff drc and lvs of every cell and case in CI
+   * - R30
+     - Given orders that pair N and P poly columns in opposite orders
+       (hvth12_x1 with NMOS A B and PMOS B A) were unsat at every width,
+       and the error named only contact groups
+     - low
+     - The synthesiser refuses crossing pairs by name before it solves
+     - ctest ``bad_input.order_crossed``
+   * - R31
+     - With a given placement the first routed layout is kept, and a
+       bisection step costs as much as a routing check, so the gates carry
+       bridges that a shorter wiring would drop (hvth22_x1 bridges A, B,
+       X and Z)
+     - low
+     - None yet; the wiring is bisected only under free placement
+     - open: ``library:synth:wiring``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

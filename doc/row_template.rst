@@ -65,6 +65,12 @@ follows.
    * - ThickGateOx
      - the cell's width, y from -0.24 um to 5.28 um
      - TGO.c (0.34 um) beyond the gates at the channel ends
+   * - Diffusion contacts
+     - at most 2 contacts in one column, at the rail end of the diffusion;
+       a column of a net that the layout source names in ``routing.inner``
+       may hold one contact at the end towards the other row instead
+     - leaves the inner part of a wide diffusion free for Metal1 trunks of
+       other nets (``doc/synthesiser.rst`` section 3.3)
    * - DigiBnd (16/0)
      - the cell box
      - applies the kit's digital values under ThickGateOx

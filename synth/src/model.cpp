@@ -688,6 +688,20 @@ Solution Model::solve(const SolveOptions& options) {
             if (cell_.devices[j].type == cell_.devices[i].type && cell_.devices[j].gate == cell_.devices[i].gate &&
                 slot[j] < slot[i])
                 ++occurrence[i];
+    // paired columns keep one left-to-right order in both rows
+    std::vector<std::pair<size_t, size_t>> pairs;
+    for (size_t n = 0; n < count && given; ++n)
+        for (size_t p = 0; p < count; ++p)
+            if (cell_.devices[n].type == 'n' && cell_.devices[p].type == 'p' &&
+                cell_.devices[n].gate == cell_.devices[p].gate && occurrence[n] == occurrence[p])
+                pairs.push_back({n, p});
+    for (const auto& [n1, p1] : pairs)
+        for (const auto& [n2, p2] : pairs)
+            if (slot[n1] < slot[n2] && slot[p1] > slot[p2])
+                throw Error("cell " + cell_.name + ": the given orders cross the poly columns of " +
+                            cell_.devices[n1].gate + " and " + cell_.devices[n2].gate + ", which the NMOS row has as " +
+                            cell_.devices[n1].gate + " before " + cell_.devices[n2].gate + " and the PMOS row the "
+                            "other way round");
     std::map<std::pair<size_t, size_t>, z3::expr> align;
     for (size_t n = 0; n < count; ++n) {
         if (cell_.devices[n].type != 'n') continue;

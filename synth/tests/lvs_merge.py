@@ -43,7 +43,9 @@ with open(netlist) as stream:
     for line in stream:
         match = device.match(line)
         if match:
-            drain, gate, source, _, width = match.groups()
+            # SPICE names are not case-sensitive, and Magic writes some in
+            # lower case
+            drain, gate, source, _, width = (part.lower() for part in match.groups())
             fingers[(gate, frozenset((drain, source)))].append(float(width))
 if not fingers:
     fail("no sg13_hv device read from " + netlist)
@@ -53,7 +55,7 @@ for entry in arguments.device:
     if len(parts) != 5:
         fail("device %s is not GATE:DRAIN:SOURCE:FINGERS:WIDTH_UM" % entry)
     gate, drain, source, count, width = parts[0], parts[1], parts[2], int(parts[3]), float(parts[4])
-    found = fingers.get((gate, frozenset((drain, source))), [])
+    found = fingers.get((gate.lower(), frozenset((drain.lower(), source.lower()))), [])
     if len(found) != count:
         fail("%s between %s and %s has %d fingers in the extraction, not %d" % (gate, drain, source, len(found), count))
     if abs(sum(found) - width) > 0.01 * width:

@@ -80,6 +80,9 @@ synth_test(bad_input.narrow_fingers ${Python3_EXECUTABLE} check_failure.py
 synth_test(bad_input.order_unknown_gate ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/order_unknown_gate.layout.toml
   --expect "the nmos order names C more often than the row has fingers on that gate")
+synth_test(bad_input.order_crossed ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/order_crossed.layout.toml
+  --expect "the given orders cross the poly columns of A and B")
 synth_test(bad_input.order_short ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/order_short.layout.toml
   --expect "the pmos order lists 1 fingers, but the row has 2")
@@ -184,6 +187,25 @@ add_test(NAME lvs_merge.hvth22_x1
     --cell hvth22_x1 --device A:n1:VSS:2:1.7 --device B:X:n1:2:1.7 --device S:p1:VDD:2:3.4
     --device X:Z:p1:2:3.4)
 set_tests_properties(lvs_merge.hvth22_x1 PROPERTIES TIMEOUT 300 LABELS synth)
+
+# the check itself: a finger count and a width just past the 1% it allows,
+# a width just inside it, a garbled device and a cell with no layout
+function(lvs_merge_case name pattern)
+  add_test(NAME lvs_merge.${name}
+    COMMAND ${Python3_EXECUTABLE} -B ${scripts}/lvs_merge.py --root ${onset_root} --config signoff/onset.toml
+      ${ARGN})
+  set_tests_properties(lvs_merge.${name} PROPERTIES TIMEOUT 300 LABELS synth PASS_REGULAR_EXPRESSION "${pattern}")
+endfunction()
+lvs_merge_case(wrong_count "FAIL: A between n1 and VSS has 2 fingers in the extraction, not 3"
+  --cell hvth22_x1 --device A:n1:VSS:3:1.7)
+lvs_merge_case(width_past "FAIL: A between n1 and VSS sums to 1.700 um, not 1.720 um"
+  --cell hvth22_x1 --device A:n1:VSS:2:1.72)
+lvs_merge_case(width_inside "hvth22_x1: A between n1 and VSS, 2 fingers summing to 1.700 um"
+  --cell hvth22_x1 --device A:n1:VSS:2:1.715)
+lvs_merge_case(garbled "FAIL: device A:n1 is not GATE:DRAIN:SOURCE:FINGERS:WIDTH_UM"
+  --cell hvth22_x1 --device A:n1)
+lvs_merge_case(no_cell "FAIL: signoff extract did not match nocell to its CDL"
+  --cell nocell --device A:n1:VSS:2:1.7)
 
 # ---- Site and tracks in OpenROAD ---------------------------------------------
 

@@ -9,20 +9,22 @@ deck, and writes GDS and LEF through its own writers.
 
 ## 1 Status
 
-The row template, the synthesiser and the first two cells, `hvinv_x1` and
-`hvtap`, are built. In the `signoff run` of `make check` both pass drc,
-abutment, lvs, pex, lef and rebuilt, and hvinv_x1 passes original (the tap
-has no device to compare), so the run ends `SIGNOFF OPEN` on the rows of
-`signoff/pending`.
+The row template, the synthesiser and the central cells `hvinv_x1`,
+`hvth12_x1`, `hvth22_x1`, `hvthxor_x1` and `hvtap` are built. In the
+`signoff run` of `make check` they pass drc, abutment, lvs, pex, lef,
+original and rebuilt, and the two planted faults of the layouts are caught
+(faults), so the run ends `SIGNOFF OPEN` on the rows of `signoff/pending`.
+The threshold gates fold their stacked devices into fingers and route on
+Metal1 with Metal2 bridges. Their layout sources give the order of the
+fingers and the first width, so their widths are not shown to be the least
+(`doc/cells.rst`).
 
 The synthesiser decides each cell by satisfiability checks on one z3
-solver, under one rlimit budget per cell. Nine test cases under
-`tests/cases/`, among them two probes of the TH12 and TH22 structure, solve
-within the default budget and pass the kit's DRC and LVS, the abutment
-check and the LEF check in `make cases-signoff`. The probes are 9 sites
-wide and the other cases are at their lower bound (`doc/synthesiser.rst`
-section 5). The case aoi22 does not solve within the default budget and is
-a listed miss.
+solver, under one rlimit budget per cell. Ten test cases under
+`tests/cases/` solve within the default budget and pass the kit's DRC and
+LVS, the abutment check and the LEF check in `make cases-signoff`
+(`doc/synthesiser.rst` section 5). The case aoi22 does not solve within the
+default budget and is a listed miss.
 
 Every cell, view, bench, fault and die part that is not built yet is a row
 of `signoff/pending`, and no release is cut while that file holds a row.
@@ -73,4 +75,5 @@ the loaded libz3 is another version.
 | `signoff/` | `onset.toml`, the locked `onset.limits.toml`, `cases.toml` for the test cases, and `pending` |
 | `tests/cases/` | test inputs written by the project, with a hand-written CDL for each case that solves |
 | `tests/misses` | test cases that fail and are kept as listed misses; they run in `make check` without gating it |
-| `doc/` | row template, design review, CI budget |
+| `tests/faults/` | planted faults, each a patch that a `[[fault]]` entry of `signoff/onset.toml` applies to a copy |
+| `doc/` | cells, synthesiser, row template, design review, CI budget |
