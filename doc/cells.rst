@@ -98,14 +98,17 @@ pairs the poly columns, places every coordinate and routes the cell
 of each series stack between its supply's contacts, so that it crosses no
 other net's strap.
 
-The table below is from one run, ``RUN``, with the budgets of the layout
-sources. The lower bound is the column count of ``doc/synthesiser.rst``
+The table below is from the ``.ci/run`` of commit da5113d on a fresh clone
+under ``taskset -c 0,1`` (two cells solved at a time on the two cores),
+with the budgets of the layout sources. The bridges were counted on the
+Metal2 layer of that commit's GDS. The lower bound is the column count of ``doc/synthesiser.rst``
 section 5. Widths between the lower bound and the first width checked were
 not checked for the threshold gates, so their widths are not shown to be
-the least. A check of hvth22_x1 with its bridges left free took about 130
-million units to find 12 sites unsat at the lower bound, and a routing
-check of hvthxor_x1 at 32 sites about 170 million, which is why each gate
-starts at a width that one routing check meets.
+the least. In a scratch build of this issue with free placement and a
+bridge allowed for every net, one check of hvth22_x1 at its lower bound of
+12 sites was unsat after 131 million units, and the one routing check of
+hvthxor_x1 at 32 sites below takes 196 million. Each gate therefore starts
+at a width that its first routing check meets.
 
 .. list-table:: Layouts
    :header-rows: 1
@@ -118,13 +121,58 @@ starts at a width that one routing check meets.
      - Metal2 bridges
      - rlimit used of budget
      - Solve time (s)
-TABLE
+   * - hvinv_x1
+     - 3
+     - 1.44
+     - 7.26
+     - 3
+     - 0
+     - 0.10 of 20 million
+     - 0.1
+   * - hvtap
+     - 2
+     - 0.96
+     - 4.84
+     - 1
+     - 0
+     - 0.001 of 20 million
+     - 0.1
+   * - hvth12_x1
+     - 17
+     - 8.16
+     - 41.13
+     - 15
+     - 4
+     - 7.5 of 50 million
+     - 10.1
+   * - hvth22_x1
+     - 18
+     - 8.64
+     - 43.55
+     - 12
+     - 4
+     - 14.0 of 100 million
+     - 25.5
+   * - hvthxor_x1
+     - 32
+     - 15.36
+     - 77.41
+     - 21
+     - 7
+     - 195.5 of 600 million
+     - 358.2
+
+The areas are the sites times 0.48 um by 5.04 um, and signoff's lvs
+reports the same figures (CELL.area_um2). The fault build of hvthxor_x1,
+with B and C swapped, used 238 million units in a scratch run of this
+issue, and the budgets leave room for it and for the rebuilt hvth22_x1
+without Cnt.f.
 
 4 Context
 =========
 
 The kit's own cells are 1.2 V thin-oxide cells on a 3.78 um row, so they
-are shown as context only. Their areas are the SIZE of their macros in the
+are shown as context only, with no limit. Their areas are the SIZE of their macros in the
 kit's ``sg13g2_stdcell.lef``.
 
 .. list-table:: Area beside the kit's cells
@@ -135,6 +183,19 @@ kit's ``sg13g2_stdcell.lef``.
      - Kit cell
      - Area (um²)
      - Ratio
-CONTEXT
+   * - hvth22_x1
+     - 43.55
+     - sg13g2_nand2_1
+     - 7.26 (1.92 x 3.78)
+     - 6.0
+   * - hvthxor_x1
+     - 77.41
+     - sg13g2_a22oi_1
+     - 10.89 (2.88 x 3.78)
+     - 7.1
+
+The ONSET cells hold 3.3 V thick-oxide devices (L 0.45 um and 0.40 um) on a
+5.04 um row, with folded 3.4 um pull-ups and the sleep transistors, which
+the kit's cells do not have.
 
 The delays are compared when the Liberty is built.

@@ -16,13 +16,12 @@ is measured once per issue under ``taskset -c 0,1``.
 2 Measured run
 ==============
 
-The run below was made for the issue that moved the synthesiser to bounded
-satisfiability checks. It ran ``.ci/run`` at commit 02041ed on a fresh
-clone, with a copy of the shared folder beside it, under ``taskset -c 0,1``
-and with an empty HOME, and passed. The Debian packages were already on the
-machine, so a new machine spends longer on installs. The steps from the
-z3 wheels to the last case are ``make``, which synthesised every cell and
-every test case in 104 s.
+The run below was made for the issue that built the central gates. It ran
+``.ci/run`` at commit da5113d on a fresh clone, with a copy of the shared
+folder beside it, under ``taskset -c 0,1`` and with an empty HOME, and
+passed. The Debian packages were already on the machine, so a new machine
+spends longer on installs. ``make`` solves two cells at a time and the test
+cases one after another.
 
 .. list-table:: Step times on 2 cores
    :header-rows: 1
@@ -30,34 +29,36 @@ every test case in 104 s.
    * - Step
      - Time
    * - Installs (Debian packages)
-     - 6 s
+     - 5 s
    * - z3-solver 4.13.3.0 wheel
-     - 10 s
+     - 9 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
-     - 10 s
+     - 12 s
    * - Build of onset-synth
-     - 34 s
-   * - Synthesis of 2 cells
-     - 1 s
+     - 37 s
+   * - Synthesis of 5 cells (hvthxor_x1 358 s, hvth22_x1 26 s, hvth12_x1
+       10 s, the rest under 1 s)
+     - 368 s
    * - Site LEF and track script
      - 0 s
-   * - Synthesis of 9 test cases (th22_probe 17.1 s, and3 9.6 s,
-       th12_probe 9.6 s, nand3 6.1 s, the rest under 3 s each)
-     - 49 s
+   * - Synthesis of 10 test cases (nor3 26.5 s, th22_probe 20.3 s,
+       th12_probe 18.7 s, and3 11.4 s, the rest under 5 s each)
+     - 85 s
    * - Listed misses (1 ctest case, solve.aoi22)
-     - 25 s
-   * - Unit tests (34 ctest cases)
-     - 52 s
-   * - ``signoff run``
-     - 34 s
+     - 24 s
+   * - Unit tests (48 ctest cases)
+     - 102 s
+   * - ``signoff run``, of which faults 297 s
+     - 350 s
    * - Drawn checks of the test cases (``make cases-signoff``)
-     - 41 s
+     - 53 s
    * - Whole run
-     - 262 s
+     - 1045 s
 
-The run before it, for the issue that built the row template, took 83 s.
-The test cases add their synthesis in ``make``, their solve, determinism
-and rlimit tests, and the drawn checks of ``signoff/cases.toml``.
+The run before it, for the issue that moved the synthesiser to bounded
+satisfiability checks, took 262 s. The new time is mostly hvthxor_x1, which
+is solved once by ``make`` and once more, with B and C swapped, inside the
+faults of ``signoff run``.
 
 3 Plan
 ======

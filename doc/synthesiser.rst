@@ -241,28 +241,35 @@ least two diffusion margins (0.105 um for N, 0.18 um for P), two contacted
 ends of Cnt.c + Cnt.a + Cnt.f (0.34 um), the n gate lengths, and n - 1
 spaces between gates. As many of those spaces as the row has inner nodes
 are Gat.b1 (0.25 um), and the rest are the contacted pitch 2 Cnt.f + Cnt.a
-(0.38 um). Diffusion breaks, steps and routing only add to this. By
+(0.38 um). A folded device counts one gate for each finger. Diffusion
+breaks, steps and routing only add to this. By
 hand, the NMOS row of the TH12 probe (four gates, no inner node) is
 2 x 0.105 + 2 x 0.34 + 4 x 0.45 + 3 x 0.38 = 3.83 um and its PMOS row (two
 inner nodes) 2 x 0.18 + 2 x 0.34 + 4 x 0.40 + 2 x 0.25 + 0.38 = 3.52 um,
 so the bound is 8 sites of 0.48 um, as ``onset-synth`` prints. NAND3 is
 bound by its PMOS row, 2 x 0.18 + 2 x 0.34 + 3 x 0.40 + 2 x 0.38 = 3.00 um
 (7 sites) against 2.74 um (6 sites) for its NMOS row, and NOR3 the other
-way round, so the tests of both check that the wider row is taken. A
-scratch build of the same model whose search started at 1 site found the
-same width for every case of the table below that solves.
+way round, so the tests of both check that the wider row is taken. The
+NMOS row of hvth22_x1 (six fingers of which four are folded, no inner
+node) is 2 x 0.105 + 2 x 0.34 + 6 x 0.45 + 5 x 0.38 = 5.49 um, or 12
+sites. A scratch build of the previous model, whose search started at
+1 site, found the same width for every case that solved then; it was not
+repeated for this model.
 
 The test cases under ``tests/cases/`` are synthesised by ``make`` and
 checked by ``make test`` against their goal, which is the lower bound, or at
-most 9 sites for the two probes. The probes are the TH12 and TH22 gates
-without their sleep transistor on X. ``make cases-signoff`` runs the kit's
+most 9 sites for the TH12 probe. The probes are the TH12 and TH22 gates
+without their sleep transistor on X. Two more NAND2 cases give the order
+of their fingers, A before B and B before A, and must meet the lower bound,
+which needs every finger turned to share its diffusion; they are solve
+tests only. ``make cases-signoff`` runs the kit's
 DRC and LVS, the abutment check and the LEF check of signoff on every case
 that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
-beside each case). The table below is from one run,
-``taskset -c 0 make cases`` at commit 92946cf on 2026-12-19, with the
-default rlimit and seed. The times are
-wall-clock times of that run on one core. The row of aoi22 is from a run of
-``onset-synth --trace`` on the same core at the same commit.
+beside each case). The table below is from the ``.ci/run`` of commit
+da5113d on a fresh clone under ``taskset -c 0,1``, with the default rlimit
+and seed. The cases were solved one after another, so each had a core of
+its own, and the times are wall-clock times of ``make``. The row of aoi22
+is from the listed-miss test of the same run.
 
 .. list-table:: Test cases
    :header-rows: 1
@@ -279,94 +286,105 @@ wall-clock times of that run on one core. The row of aoi22 is from a run of
      - 4
      - 5
      - 5
-     - 4
-     - 0.88 million
-     - 1.1
+     - 5
+     - 0.91 million
+     - 1.2
      - goal met
    * - nand2_uneven
      - 4
      - 5
      - 5
-     - 4
-     - 0.30 million
-     - 0.3
+     - 5
+     - 0.36 million
+     - 0.5
      - goal met
    * - nor2
      - 4
      - 5
      - 5
-     - 4
-     - 0.95 million
-     - 1.7
+     - 5
+     - 0.67 million
+     - 0.8
      - goal met
    * - nand3
      - 6
      - 7
      - 7
-     - 3
-     - 4.0 million
-     - 7.3
+     - 5
+     - 2.7 million
+     - 4.7
      - goal met
    * - nor3
      - 6
      - 7
      - 7
-     - 4
-     - 2.8 million
-     - 3.2
+     - 5
+     - 4.6 million
+     - 26.5
      - goal met
    * - buffer
      - 4
      - 5
      - 5
-     - 4
-     - 0.24 million
-     - 0.3
+     - 7
+     - 0.66 million
+     - 0.8
      - goal met
    * - and3
      - 8
      - 8
      - 8
-     - 5
-     - 7.7 million
-     - 10.5
+     - 7
+     - 6.4 million
+     - 11.4
      - goal met
    * - th12_probe
      - 8
      - 8
      - 9
-     - 6
-     - 9.2 million
-     - 9.8
+     - 13
+     - 9.4 million
+     - 18.7
      - goal (9 sites) met
    * - th22_probe
      - 8
      - 8
-     - 9
+     - 8
+     - 11
+     - 8.4 million
+     - 20.3
+     - goal met
+   * - folded_inverter
+     - 2 (the NMOS in 2 fingers)
      - 5
-     - 13.2 million
-     - 21.3
-     - goal (9 sites) met
+     - 5
+     - 5
+     - 0.17 million
+     - 0.3
+     - goal met
    * - aoi22
      - 8
      - 8
      - none
-     - 7
+     - more than 40
      - 20 million (budget reached)
-     - 25.8
+     - 23.5
      - listed miss
 
-The checks of aoi22 at 8 and 9 sites are unsat (5.0 and 5.7 million
-units), the check at 10 sites is sat (5.7 million units), and the bisection
-of the wiring then reaches the budget. With a budget of 400 million units,
-at the same commit, it comes out 10 sites wide after 8 checks and 33.8
-million units, in 82.6 s on one core.
+With a budget of 400 million units, in a run of the synthesiser of commit
+7820518 (whose solving under free placement is that of da5113d) on a
+loaded machine, aoi22 comes out 9 sites wide after 620 checks and 103 million units. Its
+layout source names no net for Metal2 or for a contact towards the other
+row, and under free placement each routing check refuses one placement.
 
 6 Not built yet
 ===============
 
-Devices are not yet folded into fingers, and no Metal2 is drawn inside a
-cell. A net has one trunk, so a wire that would jog between two tracks is
-not modelled. A pin offers the router a Via1 landing, but a cell that cannot be
-routed on Metal1 alone is wide or unsat (listed miss ``solve.aoi22``). Both
-are rows of ``signoff/pending``.
+Under free placement no net takes a Metal2 bridge or a contact towards the
+other row unless the layout source names it, and the case aoi22, which
+names none, stops at the default budget (listed miss ``solve.aoi22``). A
+net has at most two trunks. The central gates start at the width that
+their layout source gives, so no width between the lower bound and that
+one is checked, and their wiring is not bisected. Both are rows of
+``signoff/pending`` (``library:synth:placement`` and
+``library:synth:wiring``).

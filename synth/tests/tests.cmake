@@ -138,8 +138,9 @@ set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LA
 # ---- Multi-device cells ------------------------------------------------------
 
 # The goal of each case is the lower bound on its sites from the column count
-# (doc/synthesiser.rst), and at most 9 sites for the two probes.
-foreach(entry IN ITEMS nand2:5 nand2_uneven:5 nor2:5 buffer:5 and3:8 th12_probe:9 th22_probe:9 folded_inverter:5)
+# (doc/synthesiser.rst), and at most 9 sites for the TH12 probe.
+foreach(entry IN ITEMS nand2:5 nand2_uneven:5 nor2:5 buffer:5 and3:8 th12_probe:9 th22_probe:8 folded_inverter:5
+                    nand2_given_ab:5 nand2_given_ba:5)
   string(REPLACE ":" ";" entry ${entry})
   list(GET entry 0 case)
   list(GET entry 1 goal)
