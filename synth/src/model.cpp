@@ -380,6 +380,8 @@ z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites
             std::string groups;
             for (const auto& name : core)
                 if (name != at.to_string()) groups += (groups.empty() ? "" : ", ") + name;
+            // clauses from refused placements alone leave no group in the core
+            if (groups.empty()) groups = "none, every placement offered failed its routing check";
             throw Error("cell " + cell + ": model is unsat" +
                         (width_bound ? " at " + std::to_string(width) + " sites" : std::string()) +
                         "; core groups: " + groups);
