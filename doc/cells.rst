@@ -106,9 +106,9 @@ section 5. Widths between the lower bound and the first width checked were
 not checked for the threshold gates, so their widths are not shown to be
 the least. In a scratch build of this issue with free placement and a
 bridge allowed for every net, one check of hvth22_x1 at its lower bound of
-12 sites was unsat after 131 million units, and the one routing check of
+12 sites was unsat after 131 million units, and the one full check of
 hvthxor_x1 at 32 sites below takes 196 million. Each gate therefore starts
-at a width that its first routing check meets.
+at a width that its first full check meets.
 
 .. list-table:: Layouts
    :header-rows: 1

@@ -17,8 +17,9 @@ who had no part in it, with trial arrays run through the kit's DRC, and S1
 and S2 from a second reading of the specification. R16 to R20 come from the
 reading of the plan's new solving and density, R21 and R22 from runs of the
 first synthesiser, R23 to R26 from a reading of the rebuilt synthesiser by
-a reader who had no part in it, and R27 to R31 from the runs that built the
-central gates.
+a reader who had no part in it, R27 to R31 from the runs that built the
+central gates, and R32 to R38 from a reading of that work by a reader who
+had no part in it.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -263,11 +264,10 @@ A finding whose part is not built yet is open, and its part is a row of
        went past the default 20 million (scratch builds of this issue, with
        ``--trace``)
      - high
-     - The width search alternates a placement check and a routing check
-       that holds the placement's facts, and learns a clause from each
-       routing core. Bridges and contacts towards the other row are taken
-       only by nets that the layout source names (``[routing]``), and each
-       gate's layout source gives its finger order and first width
+     - Bridges and contacts towards the other row are taken only by nets
+       that the layout source names (``[routing]``), each gate's layout
+       source gives its finger order and first width, and a width that the
+       placement alone cannot meet is passed after a placement check
      - ctest ``solve.*`` at the default budget; ``make`` prints each
        gate's use; the widths are not shown to be the least
        (``library:synth:placement``)
@@ -298,12 +298,70 @@ A finding whose part is not built yet is open, and its part is a row of
      - ctest ``bad_input.order_crossed``
    * - R31
      - With a given placement the first routed layout is kept, and a
-       bisection step costs as much as a routing check, so the gates carry
+       bisection step costs as much as the full check, so the gates carry
        bridges that a shorter wiring would drop (hvth22_x1 bridges A, B,
        X and Z)
      - low
      - None yet; the wiring is bisected only under free placement
      - open: ``library:synth:wiring``
+   * - R32
+     - The search that alternated placement checks and routing checks with
+       learned clauses refused 199 placements of aoi22 at 8 sites for 76.5
+       million units, where one full check decides 8 sites unsat in 10.6
+       million (reviewer's runs on commit 7820518)
+     - medium
+     - One full check per width after the placement check, and the
+       bisection holds the placement of the first sat model. aoi22 is then
+       9 sites wide after 26.3 million units with a budget of 400 million
+     - ctest ``solve.*``; listed miss ``solve.aoi22`` (the 9-site check
+       reaches the default 20 million)
+   * - R33
+     - A pin net's own bridge started on the pin's only Via1 landing and
+       the LEF put that Metal2 in OBS (hvth12_x1 A and B, hvth22_x1 B,
+       hvthxor_x1 D), so a router sees an obstruction on the landing
+     - medium
+     - The LEF holds a pin net's bridge in its pin, another net's bridge
+       within M2.b of a pin's landing is refused after the solve, and
+       hvth12_x1 lists only X for Metal2
+     - signoff lef of the gates in CI; no case makes another net's bridge
+       pass over a landing, so the refusal itself is not run
+   * - R34
+     - With a given placement the first model is kept, with stretched
+       diffusions (4.63 um² on the X drain of one PMOS of hvth22_x1, against
+       0.2 to 0.4 um² elsewhere) and bridges that are not needed
+     - low
+     - None yet
+     - open: ``library:synth:wiring``
+   * - R35
+     - An explicit finger count rounded each finger up to the grid, so a
+       1.505 um PMOS in 5 fingers was drawn as 1.525 um and failed LVS
+     - low
+     - A width that does not divide into equal fingers on the grid is
+       refused
+     - ctest ``bad_input.fingers_inexact``
+   * - R36
+     - Routing lists naming no net, or a rail, were ignored, an empty NMOS
+       order dropped the PMOS order, and ``placement.sites`` was refused
+       without both orders
+     - low
+     - Such lists and half orders are refused by name, and ``sites`` may
+       stand alone
+     - ctest ``bad_input.routing_unknown_net``, ``bad_input.placement_half``
+   * - R37
+     - hvth22_x1 starts at 18 sites, where a layout clean of Cnt.f exists,
+       so the fault poly_contact_dropped is caught because of where z3
+       places the contacts, not because the width forces it (caught on the
+       four seeds the reviewer tried, with 23 to 28 errors each)
+     - low
+     - None; the design is not changed for the fault
+     - signoff faults in CI at the fixed seed
+   * - R38
+     - An NMOS on VDD was drawn with its VDD contacts as an island and
+       failed LVS, and a gate on a rail stopped the run with ``map::at``
+       (present before this issue)
+     - low
+     - Both are refused in the layout source with the device named
+     - ctest ``bad_input.nmos_on_vdd``, ``bad_input.gate_on_rail``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

@@ -69,9 +69,14 @@ one ``[[stage]]`` table for each output. The tables ``[placement]`` and
        row (``"*"`` for every net)
 
 NMOS devices have L 0.45 um (Gat.a3) and PMOS devices L 0.40 um (Gat.a4).
-An operator other than ``&`` and ``|`` is refused with a message that
-sends a network that is not series-parallel to explicit devices, and a
-device or finger under the kit's least width is refused by name.
+The layout source is refused, with the item named, for an operator other
+than ``&`` and ``|`` (a network that is not series-parallel takes explicit
+devices), a device or finger under the kit's least width, a width that does
+not divide into equal fingers on the 5 nm grid, an NMOS on VDD or a PMOS on
+VSS, a gate on a rail, a row order without the other row's, an order that
+names a gate more often than the row has fingers on it or that leaves a
+finger out, orders that pair poly columns in crossing order, and a routing
+list that names no signal net of the cell.
 
 3 Model
 =======
@@ -113,8 +118,8 @@ own diffusion and the other row, Cnt.e (0.14 um) from every diffusion. A
 column that reaches towards the other row keeps Gat.d from that row's
 diffusions, and N and P columns that meet keep Gat.b.
 
-Where the layout source gives the order of each row, the positions are
-constants. Each finger is then turned so that as many neighbours as
+Where the layout source gives the order of each row (both rows, or
+neither), the positions are constants. Each finger is then turned so that as many neighbours as
 possible share a diffusion, found by a pass over the row that keeps the
 unturned finger where two choices share equally, and the k-th NMOS and the
 k-th PMOS finger of a gate net share one poly column. The model then
@@ -142,7 +147,10 @@ through one strap, pin landing or Via1 landing that meets it alone. Straps
 over the diffusion contacts run in y to one of the net's trunks, or to the
 rail for supply nets, and each gate contact is joined to a trunk by a strap
 in y. A pin net also gets a landing for a Via1 on a crossing of its first
-trunk's track and a Metal2 track. Every pair of Metal1 shapes is either
+trunk's track and a Metal2 track. A pin's own bridge may start at that
+landing, and the LEF then holds the bridge in the pin. A layout in which
+another net's bridge passes within M2.b of a pin's landing on its Metal2
+track is refused after the solve, with the pin and the net named. Every pair of Metal1 shapes is either
 M1.b apart, or belongs to one net and overlaps by a full wire width in x or
 in y.
 
@@ -200,25 +208,21 @@ layout source gives a larger one, and rises one site at a time.
 
 At each width a placement check first carries only the groups of the
 placement, which leaves out ``trunk``, ``pin.*``, ``M1.*`` and ``M2.*``.
-When it is unsat the width is passed. When it is sat, its placement is
-routed: a routing check carries every group and holds the placement's facts
-(the order of every pair of fingers in a row, the flips, the shared poly
-columns and the merged inner nodes) as further assumptions. A sat routing
-check meets the width. An unsat one gives a core, and the held facts in
-that core become a clause that the full model implies (guarded by the
-width where the core holds it), so the next placement check offers another
-placement. A core that holds no fact means that no placement routes, and
-the width is passed. An unsat check whose core does not hold the site
-count, or an unsat check at the widest cell allowed (64 sites, or
-``--max-sites``), stops the run and names the groups of the core.
+When it is unsat the width is passed at the cost of a placement check. When
+it is sat, a check with every group decides the width. An unsat check whose
+core does not hold the site count, or an unsat check at the widest cell
+allowed (64 sites, or ``--max-sites``), stops the run and names the groups
+of the core.
 
 Where the placement is free, the total trunk length (with one site's width
 and the rise of each bridge added for every bridge) is then bounded by
-bisection with the placement held, each step one more check, until the
+bisection with the placement of the first sat model held (the order of
+every pair of fingers in a row, the flips, the shared poly columns and the
+merged inner nodes, each an assumption), each step one more check, until the
 interval is narrower than one site width (0.48 um) or than an eighth of the
 first layout's length. Where the layout source gives the placement, the
 first routed layout is kept, because there a step costs as much as the
-routing check. The last sat model is the layout.
+full check. The last sat model is the layout.
 
 The rlimit (20 million units by default, ``cell.rlimit``, ``--rlimit``) is
 one budget for all checks of a cell. z3 counts a check's limit from where
@@ -229,8 +233,7 @@ bisection included. A cell that solves thus never reports more use than its
 budget, and an error reports the count where the last check stopped. Seeds
 are fixed and the solver runs on one thread, so a run on the pinned z3
 release gives the same bytes every time. ``--trace`` prints each check with
-its result and rlimit use, each clause with its size, and each bridge of
-the layout.
+its result and rlimit use, and each bridge of the layout.
 
 5 Lower bound and test cases
 ============================
@@ -380,9 +383,9 @@ row, and under free placement each routing check refuses one placement.
 6 Not built yet
 ===============
 
-Under free placement no net takes a Metal2 bridge or a contact towards the
-other row unless the layout source names it, and the case aoi22, which
-names none, stops at the default budget (listed miss ``solve.aoi22``). A
+No net takes a Metal2 bridge or a contact towards the other row unless the
+layout source names it, and the case aoi22, which names none, stops at the
+default budget (listed miss ``solve.aoi22``). A
 net has at most two trunks. The central gates start at the width that
 their layout source gives, so no width between the lower bound and that
 one is checked, and their wiring is not bisected. Both are rows of

@@ -140,6 +140,24 @@ CellLayout draw(const Model& model, const Solution& s) {
             }
         }
 
+        // A pin's Via1 landing must leave its Metal2 track free for the
+        // router, so another net's bridge over it is refused. The pin's own
+        // bridge becomes part of the pin.
+        const long keep = g.landing_half_y + g.m2_space;
+        for (const auto& pin : s.trunks) {
+            if (!pin.pin) continue;
+            long y = row.track_y(pin.track);
+            for (const auto& t : s.trunks) {
+                if (!t.bridge || t.net == pin.net || t.bridge_site != pin.landing_site) continue;
+                long reach = g.via / 2 + g.m2_endcap;
+                long lo = std::min(row.track_y(t.track), row.track_y(t.track2)) - reach;
+                long hi = std::max(row.track_y(t.track), row.track_y(t.track2)) + reach;
+                if (lo < y + keep && hi > y - keep)
+                    throw Error("cell " + cell.name + ": the Via1 landing of pin " + pin.net +
+                                " lies under the Metal2 bridge of net " + t.net);
+            }
+        }
+
         // trunks and pin landings
         for (const auto& t : s.trunks) {
             if (!t.present) continue;
@@ -161,7 +179,7 @@ CellLayout draw(const Model& model, const Solution& s) {
                 add_rect(layers[layer::via1], x - g.via / 2, yv - g.via / 2, x + g.via / 2, yv + g.via / 2);
             }
             long reach = g.via / 2 + g.m2_endcap;
-            add_rect(layers[layer::metal2], x - g.m2_width / 2, std::min(y, y2) - reach, x + g.m2_width / 2,
+            add_rect(out.metal2_nets[t.net], x - g.m2_width / 2, std::min(y, y2) - reach, x + g.m2_width / 2,
                      std::max(y, y2) + reach);
         }
     }
@@ -171,6 +189,10 @@ CellLayout draw(const Model& model, const Solution& s) {
     for (auto& [net, set] : out.metal1_nets) {
         set.clean();
         layers[layer::metal1].insert(set);
+    }
+    for (auto& [net, set] : out.metal2_nets) {
+        set.clean();
+        layers[layer::metal2].insert(set);
     }
     std::set<std::string> driven;
     for (const auto& d : cell.devices) {

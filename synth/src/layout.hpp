@@ -54,6 +54,7 @@ struct CellLayout {
     long height = 0;
     std::map<std::pair<int, int>, PolygonSet> layers;
     std::map<std::string, PolygonSet> metal1_nets;
+    std::map<std::string, PolygonSet> metal2_nets;
     std::vector<Pin> pins;  // in port order
     std::vector<Label> labels;
 };

@@ -57,26 +57,34 @@ void write_lef(const CellLayout& layout, const Row& row, const std::string& path
         if (pin.use != "SIGNAL") out << "    SHAPE ABUTMENT ;\n";
         out << "    PORT\n      LAYER Metal1 ;\n";
         rects(out, layout.metal1_nets.at(pin.name), "        ");
+        // a pin net's Metal2 bridge is part of the pin, not an obstruction
+        auto bridge = layout.metal2_nets.find(pin.name);
+        if (bridge != layout.metal2_nets.end()) {
+            out << "      LAYER Metal2 ;\n";
+            rects(out, bridge->second, "        ");
+        }
         out << "    END\n  END " << pin.name << "\n";
     }
 
-    PolygonSet other;
-    for (const auto& [net, set] : layout.metal1_nets) {
-        bool is_pin = false;
-        for (const auto& pin : layout.pins) is_pin = is_pin || pin.name == net;
-        if (!is_pin) other.insert(set);
-    }
-    auto metal2 = layout.layers.find(layer::metal2);
-    bool has_metal2 = metal2 != layout.layers.end() && !metal2->second.empty();
-    if (!other.empty() || has_metal2) {
+    auto is_pin = [&](const std::string& net) {
+        for (const auto& pin : layout.pins)
+            if (pin.name == net) return true;
+        return false;
+    };
+    PolygonSet other1, other2;
+    for (const auto& [net, set] : layout.metal1_nets)
+        if (!is_pin(net)) other1.insert(set);
+    for (const auto& [net, set] : layout.metal2_nets)
+        if (!is_pin(net)) other2.insert(set);
+    if (!other1.empty() || !other2.empty()) {
         out << "  OBS\n";
-        if (!other.empty()) {
+        if (!other1.empty()) {
             out << "    LAYER Metal1 ;\n";
-            rects(out, other, "      ");
+            rects(out, other1, "      ");
         }
-        if (has_metal2) {
+        if (!other2.empty()) {
             out << "    LAYER Metal2 ;\n";
-            rects(out, metal2->second, "      ");
+            rects(out, other2, "      ");
         }
         out << "  END\n";
     }

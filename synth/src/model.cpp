@@ -292,18 +292,8 @@ public:
 
     z3::model model() { return solver_.get_model(); }
 
-    void note(const std::string& text) {
-        if (trace_) std::cerr << cell_ << ": " << text << "\n";
-    }
-
-    // a clause that the full model implies, kept for every later check
-    void learn(const z3::expr& e) { solver_.add(e); }
-
-    bool in_core(const z3::expr& literal) {
-        for (const auto& e : solver_.unsat_core())
-            if (z3::eq(e, literal)) return true;
-        return false;
-    }
+    // a definition that every check keeps, outside the groups
+    void define(const z3::expr& e) { solver_.add(e); }
 
     // group names and other literals of the last unsat core
     std::vector<std::string> core() {
@@ -337,14 +327,11 @@ private:
     Solution& solution_;
 };
 
-// Sites rise one at a time from the lower bound. At each width the placement
-// alone is checked first, and each placement it offers is then routed with its
-// facts (order, flips, shared poly columns, merged nodes) held. A placement
-// that cannot be routed is excluded by a clause over the held facts of the
-// unsat core, which the full model implies. The width is met when a routing
-// check is sat and passed when the placement check is unsat. The cost is then
-// bounded by bisection with the placement held, and the last sat model is the
-// layout.
+// Sites rise one at a time from the lower bound. At each width a check of
+// the placement alone comes first, and only a width that it meets gets the
+// full check. The cost is then bounded by bisection with the placement of the
+// first sat model held (its order, flips, shared poly columns and merged
+// nodes), and the last sat model is the layout.
 z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites, const std::vector<z3::expr>& facts,
                   const z3::expr& cost, const std::string& cost_name, int lower, int most, long resolution) {
     int width = lower;
@@ -352,26 +339,12 @@ z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites
     std::vector<z3::expr> held;
     auto fits = [&]() {
         std::string where = std::to_string(width) + " sites";
-        for (int round = 1;; ++round) {
-            if (!search.check({at}, "placement check at " + where, true)) return false;
-            z3::model placement = search.model();
-            held.clear();
-            for (const auto& f : facts) held.push_back(placement.eval(f, true).is_true() ? f : !f);
-            std::vector<z3::expr> assumed{at};
-            assumed.insert(assumed.end(), held.begin(), held.end());
-            if (search.check(assumed, "routing check " + std::to_string(round) + " at " + where)) {
-                held = assumed;
-                return true;
-            }
-            z3::expr_vector escape(at.ctx());
-            for (const auto& h : held)
-                if (search.in_core(h)) escape.push_back(!h);
-            // unsat whatever the placement: the core names the groups
-            if (escape.empty()) return false;
-            search.learn(search.in_core(at) ? z3::implies(at, z3::mk_or(escape)) : z3::mk_or(escape));
-            search.note("clause over " + std::to_string(escape.size()) + " of " + std::to_string(held.size()) +
-                        " facts");
-        }
+        if (!search.check({at}, "placement check at " + where, true)) return false;
+        if (!search.check({at}, "check at " + where)) return false;
+        z3::model found = search.model();
+        held = {at};
+        for (const auto& f : facts) held.push_back(found.eval(f, true).is_true() ? f : !f);
+        return true;
     };
     while (!fits()) {
         auto core = search.core();
@@ -380,8 +353,6 @@ z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites
             std::string groups;
             for (const auto& name : core)
                 if (name != at.to_string()) groups += (groups.empty() ? "" : ", ") + name;
-            // clauses from refused placements alone leave no group in the core
-            if (groups.empty()) groups = "none, every placement offered failed its routing check";
             throw Error("cell " + cell + ": model is unsat" +
                         (width_bound ? " at " + std::to_string(width) + " sites" : std::string()) +
                         "; core groups: " + groups);
@@ -1046,7 +1017,7 @@ Solution Model::solve(const SolveOptions& options) {
         for (size_t j = i + 1; j < count; ++j)
             if (cell_.devices[i].type == cell_.devices[j].type) {
                 z3::expr order = ctx.bool_const(("order." + cell_.devices[i].name + "." + cell_.devices[j].name).c_str());
-                search.learn(order == (v[i].pos < v[j].pos));
+                search.define(order == (v[i].pos < v[j].pos));
                 facts.push_back(order);
             }
     for (size_t i = 0; i < count && !given; ++i) facts.push_back(v[i].flip);

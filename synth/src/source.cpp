@@ -277,9 +277,13 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
 
     if (auto* placement = doc["placement"].as_table()) {
         std::string at = "layout source " + path + " [placement]";
+        if (placement->contains("nmos") != placement->contains("pmos"))
+            throw Error(at + ": nmos and pmos are given together or not at all");
         for (auto [key, order] : {std::make_pair("nmos", &cell.order_n), std::make_pair("pmos", &cell.order_p)}) {
+            if (!placement->contains(key)) continue;
             auto* list = placement->get_as<toml::array>(key);
-            if (!list) throw Error(at + " has no " + key + " array");
+            if (!list) throw Error(at + ": " + key + " is not an array");
+            if (list->empty()) throw Error(at + ": " + key + " is empty");
             for (const auto& entry : *list) {
                 auto name = entry.value<std::string>();
                 if (!name || !is_name(*name)) throw Error(at + ": every entry of " + key + " must be a gate net");
@@ -332,6 +336,23 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
                         " nm wide, under the kit's minimum of " + std::to_string(least) + " nm for " +
                         (d.type == 'n' ? "sg13_hv_nmos" : "sg13_hv_pmos"));
     }
+    // rails reach a device only as the source or drain of its own type
+    for (const auto& d : cell.devices) {
+        const std::string other = d.type == 'n' ? "VDD" : "VSS";
+        if (d.source == other || d.drain == other)
+            throw Error("layout source " + path + ": " + d.name + " has a terminal on " + other + ", which " +
+                        (d.type == 'n' ? "an NMOS" : "a PMOS") + " does not reach in the row");
+        if (d.gate == "VDD" || d.gate == "VSS")
+            throw Error("layout source " + path + ": the gate of " + d.name + " is on " + d.gate +
+                        ", and tie-offs are not modelled");
+    }
+    std::set<std::string> nets(known);
+    for (const auto& d : cell.devices) nets.insert(d.gate);
+    for (auto [key, list] : {std::make_pair("metal2", &cell.metal2), std::make_pair("inner", &cell.inner)})
+        for (const auto& net : *list)
+            if (net != "*" && (!nets.count(net) || net == "VDD" || net == "VSS"))
+                throw Error("layout source " + path + " [routing]: " + key + " names " + net +
+                            ", which is not a signal net of the cell");
     if (cell.kind == "tap" && !cell.devices.empty())
         throw Error("layout source " + path + ": a tap cell holds no transistors");
     if (cell.kind == "logic" && cell.devices.empty())
@@ -357,6 +378,9 @@ CellSource CellSource::folded(long band_n, long band_p, long grid) const {
         }
         // equal fingers on the grid; LVS merges them back into one device
         long each = ((d.width / count + grid - 1) / grid) * grid;
+        if (each * count != d.width)
+            throw Error("cell " + name + ": " + d.name + " of " + std::to_string(d.width) + " nm does not divide into " +
+                        std::to_string(count) + " equal fingers on the " + std::to_string(grid) + " nm grid");
         for (long f = 0; f < count; ++f) {
             Device finger = d;
             finger.name = d.name + "." + std::to_string(f);

@@ -83,6 +83,21 @@ synth_test(bad_input.order_unknown_gate ${Python3_EXECUTABLE} check_failure.py
 synth_test(bad_input.order_crossed ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/order_crossed.layout.toml
   --expect "the given orders cross the poly columns of A and B")
+synth_test(bad_input.fingers_inexact ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/fingers_inexact.layout.toml
+  --expect "MP0 of 1505 nm does not divide into 5 equal fingers on the 5 nm grid")
+synth_test(bad_input.nmos_on_vdd ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/nmos_on_vdd.layout.toml
+  --expect "MN1 has a terminal on VDD, which an NMOS does not reach in the row")
+synth_test(bad_input.gate_on_rail ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/gate_on_rail.layout.toml
+  --expect "the gate of MP1 is on VSS, and tie-offs are not modelled")
+synth_test(bad_input.routing_unknown_net ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/routing_unknown_net.layout.toml
+  --expect "metal2 names Q, which is not a signal net of the cell")
+synth_test(bad_input.placement_half ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/placement_half.layout.toml
+  --expect "nmos and pmos are given together or not at all")
 synth_test(bad_input.order_short ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/order_short.layout.toml
   --expect "the pmos order lists 1 fingers, but the row has 2")
@@ -187,7 +202,8 @@ add_test(NAME lvs_merge.hvth22_x1
   COMMAND ${Python3_EXECUTABLE} -B ${scripts}/lvs_merge.py --root ${onset_root} --config signoff/onset.toml
     --cell hvth22_x1 --device A:n1:VSS:2:1.7 --device B:X:n1:2:1.7 --device S:p1:VDD:2:3.4
     --device X:Z:p1:2:3.4)
-set_tests_properties(lvs_merge.hvth22_x1 PROPERTIES TIMEOUT 300 LABELS synth)
+# signoff extract keeps one run folder per cell, so these tests take turns
+set_tests_properties(lvs_merge.hvth22_x1 PROPERTIES TIMEOUT 300 LABELS synth RESOURCE_LOCK signoff_extract)
 
 # the check itself: a finger count and a width just past the 1% it allows,
 # a width just inside it, a garbled device and a cell with no layout
@@ -195,7 +211,8 @@ function(lvs_merge_case name pattern)
   add_test(NAME lvs_merge.${name}
     COMMAND ${Python3_EXECUTABLE} -B ${scripts}/lvs_merge.py --root ${onset_root} --config signoff/onset.toml
       ${ARGN})
-  set_tests_properties(lvs_merge.${name} PROPERTIES TIMEOUT 300 LABELS synth PASS_REGULAR_EXPRESSION "${pattern}")
+  set_tests_properties(lvs_merge.${name} PROPERTIES TIMEOUT 300 LABELS synth PASS_REGULAR_EXPRESSION "${pattern}"
+    RESOURCE_LOCK signoff_extract)
 endfunction()
 lvs_merge_case(wrong_count "FAIL: A between n1 and VSS has 2 fingers in the extraction, not 3"
   --cell hvth22_x1 --device A:n1:VSS:3:1.7)
