@@ -374,11 +374,10 @@ is from the listed-miss test of the same run.
      - 23.5
      - listed miss
 
-With a budget of 400 million units, in a run of the synthesiser of commit
-7820518 (whose solving under free placement is that of da5113d) on a
-loaded machine, aoi22 comes out 9 sites wide after 620 checks and 103 million units. Its
+With ``--rlimit 400000000``, in a run of the synthesiser of commit 49bad2a,
+aoi22 comes out 9 sites wide after 7 checks and 26.3 million units. Its
 layout source names no net for Metal2 or for a contact towards the other
-row, and under free placement each routing check refuses one placement.
+row.
 
 6 Not built yet
 ===============
