@@ -98,10 +98,10 @@ pairs the poly columns, places every coordinate and routes the cell
 of each series stack between its supply's contacts, so that it crosses no
 other net's strap.
 
-The table below is from the ``.ci/run`` of commit da5113d on a fresh clone
+The table below is from the ``.ci/run`` of commit f45c309 on a fresh clone
 under ``taskset -c 0,1`` (two cells solved at a time on the two cores),
 with the budgets of the layout sources. The bridges were counted on the
-Metal2 layer of that commit's GDS. The lower bound is the column count of ``doc/synthesiser.rst``
+Metal2 layer of the GDS of the same commit, built by ``make``. The lower bound is the column count of ``doc/synthesiser.rst``
 section 5. Widths between the lower bound and the first width checked were
 not checked for the threshold gates, so their widths are not shown to be
 the least. In a scratch build of this issue with free placement and a
@@ -127,8 +127,8 @@ at a width that its first full check meets.
      - 7.26
      - 3
      - 0
-     - 0.10 of 20 million
-     - 0.1
+     - 0.11 of 20 million
+     - 0.2
    * - hvtap
      - 2
      - 0.96
@@ -142,9 +142,9 @@ at a width that its first full check meets.
      - 8.16
      - 41.13
      - 15
-     - 4
-     - 7.5 of 50 million
-     - 10.1
+     - 1
+     - 2.3 of 50 million
+     - 4.2
    * - hvth22_x1
      - 18
      - 8.64
@@ -152,7 +152,7 @@ at a width that its first full check meets.
      - 12
      - 4
      - 14.0 of 100 million
-     - 25.5
+     - 30.0
    * - hvthxor_x1
      - 32
      - 15.36
@@ -160,13 +160,14 @@ at a width that its first full check meets.
      - 21
      - 7
      - 195.5 of 600 million
-     - 358.2
+     - 362.9
 
 The areas are the sites times 0.48 um by 5.04 um, and signoff's lvs
-reports the same figures (CELL.area_um2). The fault build of hvthxor_x1,
-with B and C swapped, used 238 million units in a scratch run of this
-issue, and the budgets leave room for it and for the rebuilt hvth22_x1
-without Cnt.f.
+reports the same figures (CELL.area_um2). Both fault builds, hvthxor_x1
+with B and C swapped and hvth22_x1 without Cnt.f, solved within these
+budgets in the faults of signoff in the same run. A scratch run of the
+swapped hvthxor_x1 with an earlier build of this issue used 238 million
+units.
 
 4 Context
 =========

@@ -17,7 +17,7 @@ is measured once per issue under ``taskset -c 0,1``.
 ==============
 
 The run below was made for the issue that built the central gates. It ran
-``.ci/run`` at commit da5113d on a fresh clone, with a copy of the shared
+``.ci/run`` at commit f45c309 on a fresh clone, with a copy of the shared
 folder beside it, under ``taskset -c 0,1`` and with an empty HOME, and
 passed. The Debian packages were already on the machine, so a new machine
 spends longer on installs. ``make`` solves two cells at a time and the test
@@ -31,34 +31,35 @@ cases one after another.
    * - Installs (Debian packages)
      - 5 s
    * - z3-solver 4.13.3.0 wheel
-     - 9 s
+     - 10 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
-     - 12 s
+     - 10 s
    * - Build of onset-synth
-     - 37 s
-   * - Synthesis of 5 cells (hvthxor_x1 358 s, hvth22_x1 26 s, hvth12_x1
-       10 s, the rest under 1 s)
-     - 368 s
+     - 42 s
+   * - Synthesis of 5 cells (hvthxor_x1 363 s, hvth22_x1 30 s, hvth12_x1
+       4 s, the rest under 1 s)
+     - 367 s
    * - Site LEF and track script
      - 0 s
-   * - Synthesis of 10 test cases (nor3 26.5 s, th22_probe 20.3 s,
-       th12_probe 18.7 s, and3 11.4 s, the rest under 5 s each)
-     - 85 s
+   * - Synthesis of 10 test cases (th22_probe 27.1 s, th12_probe 17.3 s,
+       and3 13.4 s, the rest under 7 s each)
+     - 75 s
    * - Listed misses (1 ctest case, solve.aoi22)
-     - 24 s
-   * - Unit tests (48 ctest cases)
-     - 102 s
-   * - ``signoff run``, of which faults 297 s
-     - 350 s
+     - 22 s
+   * - Unit tests (55 ctest cases)
+     - 79 s
+   * - ``signoff run``, of which faults 248 s
+     - 287 s
    * - Drawn checks of the test cases (``make cases-signoff``)
-     - 53 s
+     - 46 s
    * - Whole run
-     - 1045 s
+     - 943 s
 
 The run before it, for the issue that moved the synthesiser to bounded
-satisfiability checks, took 262 s. The new time is mostly hvthxor_x1, which
-is solved once by ``make`` and once more, with B and C swapped, inside the
-faults of ``signoff run``.
+satisfiability checks, took 262 s. Most of the new time is hvthxor_x1,
+which ``make`` solves once and the fault thxor_b_c_swapped solves again
+inside ``signoff run``. An earlier run of this issue, at commit da5113d,
+took 1045 s.
 
 3 Plan
 ======

@@ -269,10 +269,14 @@ tests only. ``make cases-signoff`` runs the kit's
 DRC and LVS, the abutment check and the LEF check of signoff on every case
 that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
 beside each case). The table below is from the ``.ci/run`` of commit
-da5113d on a fresh clone under ``taskset -c 0,1``, with the default rlimit
+f45c309 on a fresh clone under ``taskset -c 0,1``, with the default rlimit
 and seed. The cases were solved one after another, so each had a core of
 its own, and the times are wall-clock times of ``make``. The row of aoi22
-is from the listed-miss test of the same run.
+is from the listed-miss test of the same run. Its checks are the
+placement check at 8 sites (sat, 2.8 million units), the full check at 8
+sites (unsat, 10.6 million), the placement check at 9 sites (sat, 0.8
+million) and the full check at 9 sites, which the budget stops (figures
+from ``onset-synth --trace`` at commit f45c309).
 
 .. list-table:: Test cases
    :header-rows: 1
@@ -289,9 +293,9 @@ is from the listed-miss test of the same run.
      - 4
      - 5
      - 5
-     - 5
-     - 0.91 million
-     - 1.2
+     - 4
+     - 0.82 million
+     - 0.9
      - goal met
    * - nand2_uneven
      - 4
@@ -306,72 +310,72 @@ is from the listed-miss test of the same run.
      - 5
      - 5
      - 5
-     - 0.67 million
-     - 0.8
+     - 1.6 million
+     - 3.1
      - goal met
    * - nand3
      - 6
      - 7
      - 7
      - 5
-     - 2.7 million
-     - 4.7
+     - 4.3 million
+     - 6.2
      - goal met
    * - nor3
      - 6
      - 7
      - 7
      - 5
-     - 4.6 million
-     - 26.5
+     - 4.1 million
+     - 5.6
      - goal met
    * - buffer
      - 4
      - 5
      - 5
-     - 7
-     - 0.66 million
-     - 0.8
+     - 5
+     - 0.40 million
+     - 0.4
      - goal met
    * - and3
      - 8
      - 8
      - 8
-     - 7
-     - 6.4 million
-     - 11.4
+     - 6
+     - 12.0 million
+     - 13.4
      - goal met
    * - th12_probe
      - 8
      - 8
      - 9
-     - 13
-     - 9.4 million
-     - 18.7
+     - 6
+     - 10.2 million
+     - 17.3
      - goal (9 sites) met
    * - th22_probe
      - 8
      - 8
      - 8
-     - 11
-     - 8.4 million
-     - 20.3
+     - 6
+     - 12.1 million
+     - 27.1
      - goal met
    * - folded_inverter
      - 2 (the NMOS in 2 fingers)
      - 5
      - 5
      - 5
-     - 0.17 million
-     - 0.3
+     - 0.49 million
+     - 0.6
      - goal met
    * - aoi22
      - 8
      - 8
      - none
-     - more than 40
+     - 4, the last undecided
      - 20 million (budget reached)
-     - 23.5
+     - 22 (the test)
      - listed miss
 
 With ``--rlimit 400000000``, in a run of the synthesiser of commit 49bad2a,

@@ -364,8 +364,8 @@ z3::model bounded(Search& search, const std::string& cell, const z3::expr& sites
     long high = best.eval(cost, true).get_numeral_int64();
     long low = 0;
     // to within the resolution, or an eighth of the first layout's cost
-    // where that is coarser, because each step on a large cell is a full
-    // routing check; a resolution of zero keeps the first layout
+    // where that is coarser, because each step on a large cell costs nearly
+    // as much as the full check; a resolution of zero keeps the first layout
     if (resolution > 0) resolution = std::max(resolution, high / 8);
     while (resolution > 0 && high - low >= resolution) {
         long middle = low + (high - low) / 2;
@@ -1011,7 +1011,7 @@ Solution Model::solve(const SolveOptions& options) {
     solution.lower_bound = lower_bound();
     // a start given in the layout source leaves the narrower widths unchecked
     solution.start = std::max(solution.lower_bound, cell_.start_sites);
-    // facts of a placement, held while it is routed
+    // facts of a placement, held in the bisection
     std::vector<z3::expr> facts;
     for (size_t i = 0; i < count && !given; ++i)
         for (size_t j = i + 1; j < count; ++j)
@@ -1026,7 +1026,7 @@ Solution Model::solve(const SolveOptions& options) {
     for (const auto& [net, m] : merged) facts.push_back(m);
 
     // with a given placement the first routed layout is kept: a bisection
-    // step there costs as much as the routing check itself
+    // step there costs as much as the full check itself
     z3::model m = bounded(search, cell_.name, sites, facts, wire, "wiring", solution.start, options.max_sites,
                           given ? 0 : site);
 
