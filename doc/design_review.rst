@@ -313,6 +313,7 @@ A finding whose part is not built yet is open, and its part is a row of
      - One full check per width after the placement check, and the
        bisection holds the placement of the first sat model. aoi22 is then
        9 sites wide after 26.3 million units with a budget of 400 million
+       (run at commit 49bad2a)
      - ctest ``solve.*``; listed miss ``solve.aoi22`` (the 9-site check
        reaches the default 20 million)
    * - R33
@@ -328,7 +329,8 @@ A finding whose part is not built yet is open, and its part is a row of
    * - R34
      - With a given placement the first model is kept, with stretched
        diffusions (4.63 um² on the X drain of one PMOS of hvth22_x1, against
-       0.2 to 0.4 um² elsewhere) and bridges that are not needed
+       0.2 to 0.4 um² elsewhere, in ``signoff extract`` of commit da5113d)
+       and bridges that are not needed
      - low
      - None yet
      - open: ``library:synth:wiring``
