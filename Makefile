@@ -32,7 +32,7 @@ define step
 	@echo "==> $(1)"; start=$$(date +%s); $(2); echo "==> $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all synth site cells cases views test signoff cases-signoff check clean fault-synth fault-cell
+.PHONY: all synth site cells cases views test signoff cases-signoff check clean
 
 # ---- Library -----------------------------------------------------------------
 
@@ -55,23 +55,14 @@ site: synth
 
 # one solve per cell, two at a time; each prints its elapsed time
 cells: synth
-	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	$(call step,synthesis of $(words $(CELLS)) cells,$(MAKE) --no-print-directory -j2 $(CELLS:%=cell-%))
 
+# A fault build makes one cell, after the synthesiser in a folder of its own
+# (SYNTH_DIR), because a copied CMake cache still names the original sources.
 cell-%:
-	@start=$$EPOCHREALTIME; \
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef; start=$$EPOCHREALTIME; \
 	$(SYNTH) --row $(ROW) --cell cells/$*/$*.layout.toml --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef; \
 	awk -v cell=$* -v start=$$start -v end=$$EPOCHREALTIME 'BEGIN { printf "==> cell %s: %.1f s\n", cell, end - start }'
-
-# fault builds: the synthesiser in a folder of its own, because a copied
-# CMake cache still names the original sources, and one cell
-fault-synth: $(Z3_VENV)/.done
-	cmake -S synth -B $(SYNTH_DIR) -Wno-dev -DZ3_WHEEL_DIR=$(Z3_DIR) -DZ3_OTHER_WHEEL_DIR=$(Z3_DIR) > /dev/null
-	cmake --build $(SYNTH_DIR) -j2 --target onset-synth
-
-fault-cell:
-	@mkdir -p $(BUILD)/gds $(BUILD)/lef
-	$(MAKE) --no-print-directory cell-$(CELL)
 
 cases: synth
 	@mkdir -p $(BUILD)/cases/gds $(BUILD)/cases/lef

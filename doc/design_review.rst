@@ -89,7 +89,8 @@ A finding whose part is not built yet is open, and its part is a row of
      - medium
      - Fault builds stop at the views that the patch changes: the GDS and
        LEF of one cell, with the synthesiser rebuilt in a folder of its own
-       where the patch changes it (``make fault-synth fault-cell``)
+       where the patch changes it (``make synth cell-CELL
+       SYNTH_DIR=build/fault-synth``)
      - signoff faults in CI (poly_contact_dropped caught by drc,
        thxor_b_c_swapped by lvs); the logic entry waits for the Liberty
    * - R9
