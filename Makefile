@@ -23,20 +23,26 @@ Z3_OTHER_VENV := $(BUILD)/venv-z3-other
 Z3_DIR       = $(shell $(Z3_VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
 Z3_OTHER_DIR = $(shell $(Z3_OTHER_VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
 
+# characterisation corners, and one ngspice run per core
+TYPICAL     := typ_3p30V_25C
+SLOW        := slow_3p00V_125C
+JOBS        ?= $(shell nproc)
+
 SYNTH_DIR   := $(BUILD)/synth
 SYNTH       := $(SYNTH_DIR)/onset-synth
 ROW         := tech/row.toml
 
-# step NAME, COMMAND: run and print the elapsed time
+# step NAME, COMMAND: run and print the elapsed time; a failed step stops
+# make even where COMMAND is an && list, which -e alone lets through
 define step
-	@echo "==> $(1)"; start=$$(date +%s); $(2); echo "==> $(1): $$(( $$(date +%s) - start )) s"
+	@echo "==> $(1)"; start=$$(date +%s); $(2) || exit 1; echo "==> $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all synth site cells cases views test signoff cases-signoff check clean
+.PHONY: all synth site cells cases extract char verilog views datasheets test context signoff cases-signoff check clean
 
 # ---- Library -----------------------------------------------------------------
 
-all: cells site cases
+all: cells site cases verilog
 
 $(Z3_VENV)/.done:
 	$(call step,z3 wheel $(Z3_PIN),$(PYTHON) -m venv $(Z3_VENV) && $(Z3_VENV)/bin/pip install -q z3-solver==$(Z3_PIN))
@@ -72,10 +78,33 @@ cases: synth
 	  awk -v case=$$case -v start=$$start -v end=$$EPOCHREALTIME 'BEGIN { printf "==> case %s: %.1f s\n", case, end - start }'; \
 	done
 
+# ---- Characterisation --------------------------------------------------------
+
+# the netlists that signoff's own checks simulate
+extract: cells
+	$(call step,extraction,signoff extract signoff/onset.toml $(CELLS) > /dev/null)
+
+# characterise CORNER: one Liberty, its ngspice runs shared among JOBS workers
+characterise = $(PYTHON) char/characterise.py --corner $(1) --cells $(CELLS) --jobs $(JOBS) --run $(BUILD)/char \
+	--liberty $(BUILD)/lib/onset_$(1).lib
+
+char: extract
+	$(call step,characterisation at $(TYPICAL),$(call characterise,$(TYPICAL)))
+	$(call step,characterisation at $(SLOW),$(call characterise,$(SLOW)))
+
+verilog: char
+	$(call step,Verilog models,$(PYTHON) char/verilog.py --liberty $(BUILD)/lib/onset_$(TYPICAL).lib --out $(BUILD)/verilog --cells $(CELLS))
+
 # refresh the committed generated views from the build
 views: all
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/tech/onset_site.lef $(BUILD)/tech/tracks.tcl tech/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
+
+# cell datasheets from the committed Liberty and LEF; RUN names the run that made them
+datasheets:
+	$(PYTHON) char/datasheet.py --cells $(CELLS) --run "$(RUN)" --out doc/cells
 
 # ---- Checks ------------------------------------------------------------------
 
@@ -83,6 +112,12 @@ test: all
 # Listed misses run first, so that the gating summary is the last one printed.
 	$(call step,listed misses (tests/misses),PYTHON_EXE=$(PYTHON_EXE) ctest --test-dir $(BUILD)/synth --output-on-failure -j2 -L miss || echo "listed misses still fail")
 	$(call step,unit tests,PYTHON_EXE=$(PYTHON_EXE) ctest --test-dir $(BUILD)/synth --output-on-failure -j2 -LE miss)
+	$(call step,characteriser tests,PYTHONPATH=char $(PYTHON) -B -m unittest discover -s char/tests)
+	$(call step,bench tests,$(PYTHON) -B -m unittest discover -s benches/tests)
+
+# area and delay beside the kit's cells, report only
+context: all
+	$(call step,context,$(PYTHON) benches/context.py --lib $(BUILD)/lib/onset_$(TYPICAL).lib --lef $(BUILD)/lef)
 
 signoff: all
 	$(call step,signoff run,signoff run signoff/onset.toml)
@@ -91,7 +126,8 @@ signoff: all
 cases-signoff: all
 	$(call step,signoff of the test cases,signoff run signoff/cases.toml --only drc$(,)lvs$(,)abutment$(,)lef)
 
-check: test signoff cases-signoff
+check: test context signoff cases-signoff
 
 clean:
-	rm -rf $(BUILD)/synth $(BUILD)/fault-synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/cases $(BUILD)/signoff
+	rm -rf $(BUILD)/synth $(BUILD)/fault-synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/cases $(BUILD)/signoff \
+	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog

@@ -18,8 +18,9 @@ and S2 from a second reading of the specification. R16 to R20 come from the
 reading of the plan's new solving and density, R21 and R22 from runs of the
 first synthesiser, R23 to R26 from a reading of the rebuilt synthesiser by
 a reader who had no part in it, R27 to R31 from the runs that built the
-central gates, and R32 to R38 from a reading of that work by a reader who
-had no part in it.
+central gates, R32 to R38 from a reading of that work by a reader who
+had no part in it, and R39 to R41 from the runs that characterised the
+central cells.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -365,6 +366,38 @@ A finding whose part is not built yet is open, and its part is a row of
      - low
      - Both are refused in the layout source with the device named
      - ctest ``bad_input.nmos_on_vdd``, ``bad_input.gate_on_rail``
+   * - R39
+     - The fault thxor_b_c_swapped with its patch on the layout source
+       alone cannot be caught by simulation: the layout no longer matches
+       its CDL, which ``signoff extract`` refuses (R8), so a failing logic
+       check would come from the missing netlist and not from the swapped
+       function
+     - medium
+     - The logic entry, thxor_b_c_swapped_logic, swaps B and C in the CDL
+       as well, so that LVS passes and the extracted netlist computes
+       !S & (A & C | B & D) against the model's !S & (A & B | C & D). In a
+       scratch copy signoff's lvs passed and its logic check found 17 of 88
+       steps differing at both corners
+     - signoff faults in CI (entry thxor_b_c_swapped_logic)
+   * - R40
+     - A fixed 20 ps time step put the slews of hvth12_x1's A arc up to 9%
+       off a 2 ps step, past the 5% that the arcs check allows, and steps
+       of 1 ps or less aborted ngspice with "timestep too small"
+     - medium
+     - ngspice takes its own step under ``reltol=1e-5``, at most 100 ps,
+       which agreed within 0.41% with the 2 ps step in a fifth of its time
+     - signoff arcs in CI, at both corners
+   * - R41
+     - The side states of one input differ by up to 40% in delay
+       (hvthxor_x1, D to Z falling at the slow corner), so a table taken in
+       any one state can be too fast
+     - medium
+     - Each grid point takes the slowest side state for each output edge.
+       In the runs of this issue the slowest state of every input arc was
+       the same at all 25 points, and the states of the S arcs lay within
+       2% of each other
+     - unit tests of the picker with unequal delays in both orders
+       (``char/tests/test_logic.py``); signoff arcs in CI
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------
+# datasheet.py   Cell datasheets from the committed Liberty and LEF
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import liberty  # noqa: E402
+
+
+class DatasheetError(Exception):
+    pass
+
+
+CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
+COLOURS = ("#1f4e79", "#c55a11", "#548235", "#7030a0", "#bf9000", "#2e75b6", "#843c0c", "#375623",
+           "#5b2c6f", "#7f6000")
+
+
+# ---- Plot --------------------------------------------------------------------
+
+def ticks(high):
+    """Round axis ticks from 0 to at least high."""
+    magnitude = 10 ** math.floor(math.log10(high / 5))
+    for factor in (1, 2, 5, 10):
+        step = factor * magnitude
+        if high / step <= 6:
+            break
+    count = math.ceil(high / step - 1e-9)
+    return [round(step * index, 12) for index in range(count + 1)]
+
+
+def svg_plot(series, title, x_label, y_label):
+    """series: [(label, xs, ys)] -> SVG text of a line plot from the origin."""
+    width, height, left, right, top, bottom = 640, 400, 70, 190, 40, 50
+    x_ticks = ticks(max(max(xs) for _, xs, _ in series))
+    y_ticks = ticks(max(max(ys) for _, _, ys in series))
+    plot_w, plot_h = width - left - right, height - top - bottom
+
+    def x_of(value):
+        return left + plot_w * value / x_ticks[-1]
+
+    def y_of(value):
+        return top + plot_h * (1 - value / y_ticks[-1])
+
+    out = ['<svg xmlns="http://www.w3.org/2000/svg" width="%d" height="%d" font-family="sans-serif" font-size="12">'
+           % (width, height),
+           '<rect width="%d" height="%d" fill="white"/>' % (width, height),
+           '<text x="%d" y="22" font-size="14">%s</text>' % (left, title)]
+    for value in x_ticks:
+        out.append('<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="#d9d9d9"/>' % (x_of(value), top, x_of(value),
+                                                                                    top + plot_h))
+        out.append('<text x="%.1f" y="%d" text-anchor="middle">%g</text>' % (x_of(value), top + plot_h + 16, value))
+    for value in y_ticks:
+        out.append('<line x1="%d" y1="%.1f" x2="%d" y2="%.1f" stroke="#d9d9d9"/>' % (left, y_of(value), left + plot_w,
+                                                                                    y_of(value)))
+        out.append('<text x="%d" y="%.1f" text-anchor="end">%g</text>' % (left - 6, y_of(value) + 4, value))
+    out.append('<rect x="%d" y="%d" width="%d" height="%d" fill="none" stroke="black"/>' % (left, top, plot_w, plot_h))
+    out.append('<text x="%.1f" y="%d" text-anchor="middle">%s</text>' % (left + plot_w / 2, height - 12, x_label))
+    out.append('<text x="16" y="%.1f" text-anchor="middle" transform="rotate(-90 16 %.1f)">%s</text>'
+               % (top + plot_h / 2, top + plot_h / 2, y_label))
+    for number, (label, xs, ys) in enumerate(series):
+        colour = COLOURS[number % len(COLOURS)]
+        dash = ' stroke-dasharray="6 3"' if "fall" in label else ""
+        points = " ".join("%.1f,%.1f" % (x_of(x), y_of(y)) for x, y in zip(xs, ys))
+        out.append('<polyline points="%s" fill="none" stroke="%s" stroke-width="1.5"%s/>' % (points, colour, dash))
+        legend_y = top + 10 + 18 * number
+        out.append('<line x1="%d" y1="%d" x2="%d" y2="%d" stroke="%s" stroke-width="1.5"%s/>'
+                   % (left + plot_w + 12, legend_y, left + plot_w + 36, legend_y, colour, dash))
+        out.append('<text x="%d" y="%d">%s</text>' % (left + plot_w + 42, legend_y + 4, label))
+    out.append("</svg>")
+    return "\n".join(out) + "\n"
+
+
+# ---- Liberty figures ---------------------------------------------------------
+
+def cell_of(library, name, path):
+    for cell in liberty.children(library, "cell"):
+        if cell["name"] == name:
+            return cell
+    raise DatasheetError("%s has no cell %s" % (path, name))
+
+
+def arcs(cell, library):
+    """[(related pin, output, edge, loads, delays at every slew)] of a cell."""
+    found = []
+    for pin in liberty.children(cell, "pin"):
+        for timing in liberty.children(pin, "timing"):
+            for edge in ("rise", "fall"):
+                tables = liberty.children(timing, "cell_" + edge)
+                if len(tables) != 1:
+                    raise DatasheetError("%s %s has %d cell_%s tables" % (cell["name"], pin["name"], len(tables), edge))
+                loads = liberty.index_of(tables[0], library, "index_2")
+                found.append((timing["attributes"]["related_pin"], pin["name"], edge, loads,
+                              liberty.values(tables[0])))
+    return found
+
+
+def slews_of(cell, library):
+    for pin in liberty.children(cell, "pin"):
+        for timing in liberty.children(pin, "timing"):
+            return liberty.index_of(liberty.children(timing, "cell_rise")[0], library, "index_1")
+    return []
+
+
+def lef_size(path, cell):
+    if not os.path.exists(path):
+        raise DatasheetError("no LEF " + path)
+    with open(path) as stream:
+        text = stream.read()
+    match = re.search(r"MACRO\s+%s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), text, re.S)
+    if not match:
+        raise DatasheetError("%s gives no SIZE for %s" % (path, cell))
+    return float(match.group(1)), float(match.group(2))
+
+
+# ---- Datasheet ---------------------------------------------------------------
+
+def rule(title):
+    return [title, "=" * len(title), ""]
+
+
+def table(caption, header, rows):
+    lines = [".. list-table:: " + caption, "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append("   * - " + str(row[0]))
+        lines += ["     - " + str(value) for value in row[1:]]
+    return lines + [""]
+
+
+def datasheet(name, entry, libraries, lef, run, point, out):
+    width, height = lef_size(lef, name)
+    title = "%s datasheet" % name
+    lines = [
+        ".. " + "-" * 76,
+        ".. %s.rst   Datasheet of %s" % (name, name),
+        ".. " + "-" * 76,
+        ".. Generated by char/datasheet.py from lib/onset_*.lib, %s and char/char.toml." % lef,
+        ".. Do not edit.",
+        "",
+        "=" * len(title),
+        title,
+        "=" * len(title),
+        "",
+    ]
+    lines += rule("1 Function")
+    lines += [entry["about"], ""]
+    if entry.get("physical"):
+        lines += ["The cell has no logic, so it has no timing arcs, no Verilog delays and no delay figure.", ""]
+    else:
+        lines += ["Its function is %s = %s, as in its Liberty and Verilog model." % (entry["output"], entry["function"]),
+                  ""]
+
+    lines += rule("2 Ports")
+    rows = []
+    caps = {}
+    for corner in CORNERS:
+        cell = cell_of(libraries[corner], name, corner)
+        for pin in liberty.children(cell, "pin"):
+            if pin["attributes"].get("direction") == "input":
+                caps.setdefault(pin["name"], {})[corner] = float(pin["attributes"]["capacitance"]) * 1000
+    for pin in entry.get("inputs", []):
+        rows.append([pin, "input", "%.2f" % caps[pin][CORNERS[0]], "%.2f" % caps[pin][CORNERS[1]]])
+    if not entry.get("physical"):
+        rows.append([entry["output"], "output", "", ""])
+    rows += [["VDD", "supply, 3.3 V", "", ""], ["VSS", "ground", "", ""]]
+    lines += ["The ports are listed below with the input capacitance of each corner's Liberty.", ""]
+    lines += table("Ports", ["Port", "Direction", "Capacitance, %s (fF)" % CORNERS[0],
+                             "Capacitance, %s (fF)" % CORNERS[1]], rows)
+
+    lines += rule("3 Area")
+    sites = int(round(width / 0.48))
+    lines += ["The cell is %d sites of 0.48 um, %.2f um by %.2f um, so its area is %.2f um²." % (sites, width, height,
+                                                                                                   width * height), ""]
+
+    if not entry.get("physical"):
+        lines += rule("4 Delay")
+        slew_index, load_index = point["slew_index"], point["load_index"]
+        typical = cell_of(libraries[CORNERS[0]], name, CORNERS[0])
+        slew = slews_of(typical, libraries[CORNERS[0]])[slew_index]
+        found = {corner: arcs(cell_of(libraries[corner], name, corner), libraries[corner]) for corner in CORNERS}
+        loads = found[CORNERS[0]][0][3]
+        rows = []
+        for number, (related, output, edge, _, _) in enumerate(found[CORNERS[0]]):
+            rows.append(["%s to %s" % (related, output), "%s %s" % (output, edge)]
+                        + ["%.1f" % (found[corner][number][4][slew_index][load_index] * 1000) for corner in CORNERS])
+        lines += ["Each arc's delay is taken at the slowest side state that its Liberty table allows. The table gives "
+                  "the delays at %g ns input slew (10%% to 90%%) and %g fF load, the point that the Verilog model's "
+                  "specify block takes from the typical Liberty." % (slew, loads[load_index] * 1000), ""]
+        lines += table("Delays (ps)", ["Arc", "Edge"] + ["%s" % corner for corner in CORNERS], rows)
+        lines += ["The figures below give the delay of every arc against the load at %g ns input slew. Both were "
+                  "drawn from the committed Liberty, which was made by %s." % (slew, run), ""]
+        for corner in CORNERS:
+            series = [("%s to %s %s" % (related, output, edge), [load * 1000 for load in loads_],
+                       [row * 1000 for row in table_[slew_index]])
+                      for related, output, edge, loads_, table_ in found[corner]]
+            image = "%s_%s.svg" % (name, corner)
+            with open(os.path.join(out, image), "w") as stream:
+                stream.write(svg_plot(series, "%s at %s, input slew %g ns" % (name, corner, slew), "load (fF)",
+                                      "delay (ps)"))
+            lines += [".. figure:: %s" % image, "",
+                      "   Delay against load of %s at %s, from %s." % (name, corner, run), ""]
+
+        lines += rule("5 Leakage")
+        rows = []
+        for corner in CORNERS:
+            cell = cell_of(libraries[corner], name, corner)
+            values = [float(group["attributes"]["value"]) for group in liberty.children(cell, "leakage_power")]
+            rows.append([corner, "%.3g" % float(cell["attributes"]["cell_leakage_power"]), "%.3g" % min(values),
+                         "%.3g" % max(values)])
+        lines += ["Leakage is the supply power at each input state, with S low and high, from the same run.", ""]
+        lines += table("Leakage (pW)", ["Corner", "Mean of the states", "Least", "Greatest"], rows)
+    with open(os.path.join(out, name + ".rst"), "w") as stream:
+        stream.write("\n".join(lines).rstrip() + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Cell datasheets from the committed Liberty and LEF")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--settings", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "char.toml"))
+    parser.add_argument("--lib", default="lib")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--run", required=True, help="the run that made the committed Liberty")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.run.strip():
+            raise DatasheetError("no run is named (RUN=...)")
+        with open(arguments.settings, "rb") as stream:
+            settings = tomllib.load(stream)
+        libraries = {corner: liberty.read(os.path.join(arguments.lib, "onset_%s.lib" % corner)) for corner in CORNERS}
+        os.makedirs(arguments.out, exist_ok=True)
+        for name in arguments.cells:
+            entry = settings["cell"].get(name)
+            if entry is None:
+                raise DatasheetError("%s has no entry in %s" % (name, arguments.settings))
+            datasheet(name, entry, libraries, os.path.join(arguments.lef, name + ".lef"), arguments.run,
+                      settings["verilog"], arguments.out)
+    except (DatasheetError, liberty.LibertyError, KeyError, IndexError) as error:
+        print("datasheet: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

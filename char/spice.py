@@ -1,0 +1,236 @@
+# ------------------------------------------------------------------------------
+# spice.py   ngspice decks, runs and result parsing
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+
+
+class SpiceError(Exception):
+    pass
+
+
+MODELS = "ihp-sg13g2/libs.tech/ngspice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def pdk_file(*parts):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = os.path.join(root, MODELS, *parts)
+    if not os.path.exists(path):
+        raise SpiceError("the kit has no " + path)
+    return path
+
+
+def subckt_ports(netlist, cell):
+    """Port order of cell in an extracted netlist."""
+    if not os.path.exists(netlist):
+        raise SpiceError("no extracted netlist " + netlist)
+    pattern = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
+    with open(netlist) as stream:
+        for line in stream:
+            match = pattern.match(line.strip())
+            if match and match.group(1).lower() == cell.lower():
+                return match.group(2).split()
+    raise SpiceError("%s holds no subcircuit %s" % (netlist, cell))
+
+
+# ---- Deck parts --------------------------------------------------------------
+
+def header(title, corner, netlist, options):
+    params = " ".join("%s=%g" % item for item in sorted(corner.params.items()))
+    return [
+        "* " + title,
+        ".lib '%s' mos_%s" % (pdk_file("models", "cornerMOShv.lib"), corner.process),
+        ".include '%s'" % os.path.abspath(netlist),
+        ".temp %g" % corner.temp,
+        ".options " + options,
+        (".param vdd=%g " % corner.vdd + params).rstrip(),
+        "vvdd VDD 0 {vdd}",
+        "vvss VSS 0 0",
+    ]
+
+
+def instance(cell, ports):
+    return "xdut %s %s" % (" ".join(ports), cell)
+
+
+def spiceinit():
+    lines = ["osdi '%s'" % pdk_file("osdi", name) for name in OSDI]
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
+# ---- Arc deck ----------------------------------------------------------------
+
+# Values echoed for each grid point, in this order.
+ARC_FIELDS = ["d1", "t1", "d2", "t2", "q1", "q2", "c1", "c2", "z0", "z1", "z2"]
+
+
+def half_period(run, slew_ns, load_pf):
+    ramp = slew_ns / 0.8
+    return run["half_ns"] + run["half_slew_factor"] * ramp + run["half_ns_per_ff"] * load_pf * 1000.0
+
+
+def arc_deck(title, cell, ports, corner, netlist, pin, state, output, out_first, grid, run, thresholds):
+    """One transient per grid point: pin rises at start_ns and falls half a
+    period later, the other inputs held at state. out_first is the output's
+    direction after the rising input edge ('rise' or 'fall')."""
+    vdd = corner.vdd
+    start = run["start_ns"] * 1e-9
+    middle = vdd * thresholds["delay_pct"] / 100.0
+    lower = vdd * thresholds["slew_lower_pct"] / 100.0
+    upper = vdd * thresholds["slew_upper_pct"] / 100.0
+    out_second = "fall" if out_first == "rise" else "rise"
+    step = run["step_ps"] * 1e-12
+
+    lines = header(title, corner, netlist, run["options"])
+    lines += [
+        ".param slew=1e-10 load=1e-15 half=1e-9",
+        "vpin %s 0 pwl(0 0 %g 0 {%g+slew/0.8} {vdd} {%g+half} {vdd} {%g+half+slew/0.8} 0)"
+        % (pin, start, start, start, start),
+    ]
+    for name, level in state.items():
+        lines.append("vside_%s %s 0 %g" % (name, name, vdd if level else 0.0))
+    lines += [instance(cell, ports), "cload %s 0 {load}" % output, ".control", "set noaskquit"]
+
+    def slew_measure(name, direction, delay):
+        first, last = (lower, upper) if direction == "rise" else (upper, lower)
+        return ("meas tran %s trig v(%s) val=%g td=%g %s=1 targ v(%s) val=%g td=%g %s=1"
+                % (name, output, first, delay, direction, output, last, delay, direction))
+
+    for row, slew in enumerate(grid["slews_ns"]):
+        for column, load in enumerate(grid["loads_pf"]):
+            half = half_period(run, slew, load) * 1e-9
+            stop = start + 2 * half
+            second = start + half
+            lines += [
+                "alterparam slew=%g" % (slew * 1e-9),
+                "alterparam load=%g" % (load * 1e-12),
+                "alterparam half=%g" % half,
+                "reset",
+                "tran %g %g 0 %g" % (step, stop + 10e-12, step),
+                "meas tran d1 trig v(%s) val=%g rise=1 targ v(%s) val=%g %s=1" % (pin, middle, output, middle, out_first),
+                slew_measure("t1", out_first, start),
+                "meas tran d2 trig v(%s) val=%g td=%g fall=1 targ v(%s) val=%g td=%g %s=1"
+                % (pin, middle, second, output, middle, second, out_second),
+                slew_measure("t2", out_second, second),
+                "meas tran q1 integ i(vvdd) from=%g to=%g" % (start, second),
+                "meas tran q2 integ i(vvdd) from=%g to=%g" % (second, stop),
+                "meas tran c1 integ i(vpin) from=%g to=%g" % (start, second),
+                "meas tran c2 integ i(vpin) from=%g to=%g" % (second, stop),
+                "meas tran z0 find v(%s) at=%g" % (output, start),
+                "meas tran z1 find v(%s) at=%g" % (output, second),
+                "meas tran z2 find v(%s) at=%g" % (output, stop),
+                "echo \"point %d %d %s\" >> results.txt" % (row, column, " ".join("$&" + name for name in ARC_FIELDS)),
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- Leakage deck ------------------------------------------------------------
+
+def leakage_deck(title, cell, ports, corner, netlist, inputs, output, vectors, options):
+    """One operating point per input vector."""
+    lines = header(title, corner, netlist, options)
+    lines.append(".param " + " ".join("level_%s=0" % name for name in inputs))
+    for name in inputs:
+        lines.append("vin_%s %s 0 {level_%s*vdd}" % (name, name, name))
+    lines += [instance(cell, ports), ".control", "set noaskquit"]
+    for number, vector in enumerate(vectors):
+        for name in inputs:
+            lines.append("alterparam level_%s=%d" % (name, vector[name]))
+        lines += [
+            "reset",
+            "op",
+            "let supply = -i(vvdd)",
+            "let level = v(%s)" % output,
+            "echo \"state %d $&supply $&level\" >> results.txt" % number,
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- Runs --------------------------------------------------------------------
+
+ERROR = re.compile(r"\berror\b|no such variable|out of interval|failed|aborted|singular", re.I)
+
+
+def run_deck(folder, deck, label):
+    """Runs ngspice on deck in folder and returns the lines of results.txt."""
+    os.makedirs(folder, exist_ok=True)
+    for name in ("results.txt", "run.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+    with open(os.path.join(folder, "deck.sp"), "w") as stream:
+        stream.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
+        stream.write(spiceinit())
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
+    with open(os.path.join(folder, "run.log")) as stream:
+        log_lines = stream.read().splitlines()
+    if result.returncode != 0:
+        raise SpiceError("%s: ngspice exit %d (%s)" % (label, result.returncode, os.path.join(folder, "run.log")))
+    for line in log_lines:
+        if ERROR.search(line):
+            raise SpiceError("%s: ngspice says '%s' (%s)" % (label, line.strip(), os.path.join(folder, "run.log")))
+    path = os.path.join(folder, "results.txt")
+    if not os.path.exists(path):
+        raise SpiceError("%s: ngspice wrote no results (%s)" % (label, os.path.join(folder, "run.log")))
+    with open(path) as stream:
+        return stream.read().splitlines()
+
+
+def number(text, label):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError("%s: '%s' is not a number" % (label, text))
+    if not math.isfinite(value):
+        raise SpiceError("%s: %s is not finite" % (label, text))
+    return value
+
+
+def parse_points(lines, rows, columns, label):
+    """results.txt of an arc deck -> {(row, column): {field: value}}."""
+    points = {}
+    for line in lines:
+        parts = line.split()
+        if len(parts) != 3 + len(ARC_FIELDS) or parts[0] != "point":
+            raise SpiceError("%s: cannot read result line '%s'" % (label, line))
+        try:
+            key = (int(parts[1]), int(parts[2]))
+        except ValueError:
+            raise SpiceError("%s: cannot read result line '%s'" % (label, line))
+        if key in points or not (0 <= key[0] < rows and 0 <= key[1] < columns):
+            raise SpiceError("%s: grid point %d %d is repeated or outside the grid" % ((label,) + key))
+        points[key] = {name: number(text, label) for name, text in zip(ARC_FIELDS, parts[3:])}
+    if len(points) != rows * columns:
+        raise SpiceError("%s: %d of %d grid points were written" % (label, len(points), rows * columns))
+    return points
+
+
+def parse_states(lines, count, label):
+    """results.txt of a leakage deck -> [(supply current, output level)]."""
+    found = {}
+    for line in lines:
+        parts = line.split()
+        if len(parts) != 4 or parts[0] != "state":
+            raise SpiceError("%s: cannot read result line '%s'" % (label, line))
+        try:
+            index = int(parts[1])
+        except ValueError:
+            raise SpiceError("%s: cannot read result line '%s'" % (label, line))
+        if index in found or not 0 <= index < count:
+            raise SpiceError("%s: state %d is repeated or unknown" % (label, index))
+        found[index] = (number(parts[2], label), number(parts[3], label))
+    if len(found) != count:
+        raise SpiceError("%s: %d of %d states were written" % (label, len(found), count))
+    return [found[index] for index in range(count)]

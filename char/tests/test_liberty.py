@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------------
+# test_liberty.py   Liberty writer refusals and reader
+# ------------------------------------------------------------------------------
+
+import copy
+import os
+import tempfile
+import types
+import unittest
+
+import liberty
+
+
+def library():
+    table = [[0.1, 0.2], [0.3, 0.4]]
+    timing = {"related_pin": "A", "sense": "negative_unate"}
+    for name in liberty.TIMING_TABLES + liberty.POWER_TABLES:
+        timing[name] = copy.deepcopy(table)
+    corner = types.SimpleNamespace(name="typ_3p30V_25C", process="tt", vdd=3.3, temp=25.0)
+    return {
+        "name": "onset_typ_3p30V_25C", "corner": corner,
+        "grid": {"slews_ns": [0.02, 0.1], "loads_pf": [0.001, 0.005]},
+        "thresholds": {"delay_pct": 50, "slew_lower_pct": 10, "slew_upper_pct": 90},
+        "cells": [
+            {"name": "hvinv_x1", "area": 7.2576,
+             "inputs": [{"name": "A", "capacitance": 0.005, "rise_capacitance": 0.005, "fall_capacitance": 0.005,
+                         "max_transition": 0.1}],
+             "output": {"name": "Z", "function": "!A", "max_capacitance": 0.005},
+             "timing": [timing],
+             "leakage": [("!A", 0.39), ("A", 0.88)]},
+            {"name": "hvtap", "area": 4.8384, "physical": True},
+        ],
+    }
+
+
+class WriterTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "out.lib")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def refused(self, data, pattern):
+        with self.assertRaisesRegex(liberty.LibertyError, pattern):
+            liberty.write(data, self.path)
+        self.assertFalse(os.path.exists(self.path), "a refused library must write no file")
+
+    def test_round_trip(self):
+        liberty.write(library(), self.path)
+        group = liberty.read(self.path)
+        cells = {cell["name"]: cell for cell in liberty.children(group, "cell")}
+        self.assertEqual(sorted(cells), ["hvinv_x1", "hvtap"])
+        pin = [pin for pin in liberty.children(cells["hvinv_x1"], "pin") if pin["name"] == "Z"][0]
+        self.assertEqual(pin["attributes"]["function"], "!A")
+        timing = liberty.children(pin, "timing")[0]
+        table = liberty.children(timing, "cell_fall")[0]
+        self.assertEqual(liberty.values(table), [[0.1, 0.2], [0.3, 0.4]])
+        self.assertEqual(liberty.index_of(table, group, "index_2"), [0.001, 0.005])
+        self.assertEqual(group["attributes"]["slew_lower_threshold_pct_rise"], "10")
+
+    def test_missing_table(self):
+        data = library()
+        del data["cells"][0]["timing"][0]["rise_transition"]
+        self.refused(data, "hvinv_x1 A to Z rise_transition table is missing")
+
+    def test_empty_table(self):
+        data = library()
+        data["cells"][0]["timing"][0]["fall_power"] = None
+        self.refused(data, "fall_power table is missing")
+
+    def test_short_table(self):
+        data = library()
+        data["cells"][0]["timing"][0]["cell_rise"] = [[0.1, 0.2]]
+        self.refused(data, "cell_rise table is not 2 by 2")
+
+    def test_not_a_number(self):
+        data = library()
+        data["cells"][0]["timing"][0]["cell_fall"][1][0] = float("nan")
+        self.refused(data, "cell_fall table is missing or not a number")
+
+    def test_missing_arc(self):
+        data = library()
+        data["cells"][0]["timing"] = []
+        self.refused(data, "not from every input")
+
+    def test_missing_capacitance(self):
+        data = library()
+        del data["cells"][0]["inputs"][0]["rise_capacitance"]
+        self.refused(data, "hvinv_x1/A rise_capacitance")
+
+    def test_missing_leakage(self):
+        data = library()
+        data["cells"][0]["leakage"] = []
+        self.refused(data, "no leakage state")
+
+
+class ReaderTest(unittest.TestCase):
+
+    def read_text(self, text):
+        with tempfile.NamedTemporaryFile("w", suffix=".lib", delete=False) as stream:
+            stream.write(text)
+        try:
+            return liberty.read(stream.name)
+        finally:
+            os.remove(stream.name)
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(liberty.LibertyError, "no Liberty"):
+            liberty.read("/nonexistent/onset.lib")
+
+    def test_unclosed(self):
+        with self.assertRaises(liberty.LibertyError):
+            self.read_text("library (x) {\n  cell (a) {\n    area : 1;\n")
+
+    def test_missing_semicolon(self):
+        with self.assertRaises(liberty.LibertyError):
+            self.read_text("library (x) {\n  time_unit : \"1ns\"\n}\n")
+
+    def test_garbled_values(self):
+        group = self.read_text("library (x) {\n  t () {\n    values (\"1, x\");\n  }\n}\n")
+        with self.assertRaisesRegex(liberty.LibertyError, "not a number"):
+            liberty.values(liberty.children(group, "t")[0])
+
+
+if __name__ == "__main__":
+    unittest.main()

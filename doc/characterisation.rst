@@ -1,0 +1,199 @@
+.. ----------------------------------------------------------------------------
+.. characterisation.rst   Liberty and Verilog views of the ONSET cells
+.. ----------------------------------------------------------------------------
+
+============================
+ONSET characterisation
+============================
+
+1 Design
+========
+
+The Liberty of each corner is made by ``char/characterise.py`` from ngspice
+runs on the netlists that ``signoff extract`` writes into
+``build/extracted/``. These are the flat netlists, with Magic's wiring
+capacitance and the schematic's port order, that signoff's own arcs and
+logic checks simulate again, so both sides see the same circuit. The
+devices take the kit's ``cornerMOShv.lib`` section of the corner's process,
+with the PSP models loaded through OSDI.
+
+The corners are those of the specification's limits.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - vddl parameter
+     - Liberty
+   * - typ_3p30V_25C
+     - tt
+     - 3.30 V
+     - 25 C
+     - 1.20 V
+     - ``lib/onset_typ_3p30V_25C.lib``
+   * - slow_3p00V_125C
+     - ss
+     - 3.00 V
+     - 125 C
+     - 1.08 V
+     - ``lib/onset_slow_3p00V_125C.lib``
+
+The Verilog model of each cell, ``verilog/CELL.v``, is written by
+``char/verilog.py`` from the typical Liberty. Both views and the Liberty are
+committed and rebuilt in every CI run, and signoff's rebuilt check compares
+them with the committed copies.
+
+2 Arcs and side states
+======================
+
+Every input has an arc to Z. Its side states are the assignments of the
+other inputs under which the input switches Z, and the sleep input S is
+treated the same way, so its side states are the input states where the
+function is true. One ngspice process runs one input in one side state over
+the whole grid, with the grid points unrolled as ``alterparam`` steps in
+one deck, in a run folder of its own under ``build/char/CORNER/CELL/``. The
+runs of a corner share a pool of ``JOBS`` workers, one thread each
+(``set num_threads=1``).
+
+.. list-table:: ngspice runs per corner
+   :header-rows: 1
+
+   * - Cell
+     - Side states per input
+     - Runs
+   * - hvinv_x1
+     - A 1
+     - 1 and 1 leakage run
+   * - hvth12_x1
+     - A 1, B 1, S 3
+     - 5 and 1 leakage run
+   * - hvth22_x1
+     - A 1, B 1, S 1
+     - 3 and 1 leakage run
+   * - hvthxor_x1
+     - A, B, C and D 3 each, S 7
+     - 19 and 1 leakage run
+   * - hvtap
+     - none
+     - none
+
+At each grid point and for each output edge, the table takes the side
+state with the largest delay, together with that state's slew and energy.
+The state can therefore differ between grid points, and each point holds
+the delay of the slowest side state there. hvtap has no logic and enters
+the Liberty with its area alone, as a ``dont_use`` cell.
+
+3 Grid and waveform
+===================
+
+The input is a straight ramp, whose 10% to 90% time is the table's slew.
+Delays are taken at 50% of the swing and slews from 10% to 90%, because
+delays summed from 20% to 80% ramps fell 6 to 7.5% short of a ring's period
+in the plan's trial. The grid is the same at both corners.
+
+.. list-table:: Table indices
+   :header-rows: 1
+
+   * - Index
+     - Values
+   * - Input slew (ns)
+     - 0.02, 0.1, 0.3, 0.8, 2.0
+   * - Load (pF)
+     - 0.001, 0.005, 0.015, 0.04, 0.1
+
+Each grid point is one transient. The input rises at 0.2 ns and falls half a
+period later, where the half period is 1 ns, plus 1.5 times the ramp, plus
+0.1 ns for each fF of load. Z must lie within 1% of the swing of its rail at
+the start and at the end of each half, or the run fails. ngspice chooses its
+own time step under ``reltol=1e-5``, with steps of at most 100 ps. On the
+A arc of hvth12_x1 at the typical corner, this agreed within 0.41% with a
+2 ps step at the default reltol on every delay and slew, in a fifth of the
+time. A 20 ps step at the default reltol was up to 9% out on the slews.
+
+4 Measurements
+==============
+
+The figures of the Liberty are defined below.
+
+.. list-table:: Liberty figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - cell_rise, cell_fall
+     - 50% of the input to 50% of Z
+   * - rise_transition, fall_transition
+     - 10% to 90% of Z
+   * - rise_power, fall_power
+     - energy drawn from VDD in the half period of that output edge, less
+       the leakage of the state that the half period ends in, and less
+       C\ :sub:`L` VDD² where Z rises
+   * - rise_capacitance, fall_capacitance
+     - charge from the input's source over its rising or falling half
+       period, over the swing, at 0.3 ns slew and 1 fF, in the side state
+       that the rise table takes there; capacitance is their mean
+   * - leakage_power
+     - VDD times the supply current at the operating point of each input
+       state, S low and S high; cell_leakage_power is their mean
+
+The units are ns, pF, pJ and pW. Each leakage state names its inputs in its
+``when``.
+
+5 Failures
+==========
+
+A run stops at the first failure and writes no Liberty. A failure is an
+ngspice exit other than 0, a log line that reports an error, a failed
+measure or an aborted analysis, a missing or unreadable result line, a
+value that is not a finite number, an output that has not settled, a slew
+or supply current that is not positive, or a leakage state whose output is
+not at the function's rail. The message names the cell, the corner and the
+arc, or the leakage run, and the run folder of the deck.
+
+6 Verilog models
+================
+
+Each model assigns Z from the Liberty's function and has one ``specify``
+path per arc, whose rise and fall delays are the typical Liberty's
+cell_rise and cell_fall at 0.1 ns input slew and 5 fF, about one x1 input
+and its wire. The models have no power pins. hvtap has an empty module.
+
+7 Checks
+========
+
+The tests under ``char/tests/`` and ``benches/tests/`` run in
+``make check``. Besides the refusals of the Liberty writer, the parsers and
+the picker, three compare built figures with hand calculations or a second
+simulation.
+
+.. list-table:: Hand calculations and second simulations
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Bound
+   * - hvinv_x1 leakage, A high and A low
+     - the off-current of one 1 um device of the kit's model, drawn as the
+       extraction draws it, times the width of the cell's off device
+       (2.0 um PMOS, 1.0 um NMOS), times VDD
+     - 25%
+   * - hvinv_x1 rise and fall energy
+     - the supply energy of a rising Z grows by C\ :sub:`L` VDD² from 1 fF
+       to 100 fF, and that of a falling Z does not grow
+     - 5% of C\ :sub:`L` VDD²
+   * - FO4 delay of hvinv_x1 read from the Liberty by ``benches/context.py``
+     - a chain of five extracted hvinv_x1 in ngspice, each stage driving
+       four
+     - 10%
+
+Signoff's logic, liberty and arcs checks simulate the same netlists again.
+Their results are in section 8.
+
+8 Results
+=========
+
+The figures of this section are filled from the CI run named in
+``doc/ci_budget.rst``.
