@@ -102,9 +102,12 @@ views: all
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
-# cell datasheets from the committed Liberty and LEF; RUN names the run that made them
+# cell datasheets from the committed Liberty and LEF; RUN names the run that
+# made them, and reaches the script through the environment so that the shell
+# never reads it as a command
+export RUN
 datasheets:
-	$(PYTHON) char/datasheet.py --cells $(CELLS) --run "$(RUN)" --out doc/cells
+	$(PYTHON) char/datasheet.py --cells $(CELLS) --run "$$RUN" --out doc/cells
 
 # ---- Checks ------------------------------------------------------------------
 

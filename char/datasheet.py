@@ -134,6 +134,27 @@ def table(caption, header, rows):
     return lines + [""]
 
 
+def stage_lines(name, library, slew, point):
+    """The S arcs beside hvinv_x1: both switch Z through one output stage."""
+    load_index = point["stage_load_index"]
+    gate = {(related, edge): (loads, table) for related, _, edge, loads, table in arcs(cell_of(library, name, ""),
+                                                                                      library)}
+    inverter = {edge: (loads, table) for _, _, edge, loads, table in arcs(cell_of(library, "hvinv_x1", ""), library)}
+    slew_index = point["slew_index"]
+    load = gate[("S", "rise")][0][load_index]
+    rows = []
+    for edge, path in (("rise", "two series PMOS, S and X"), ("fall", "sleep NMOS")):
+        ours = gate[("S", edge)][1][slew_index][load_index]
+        theirs = inverter[edge][1][slew_index][load_index]
+        rows.append(["Z %s" % edge, path, "%.1f" % (ours * 1000), "%.1f" % (theirs * 1000), "%.2f" % (ours / theirs)])
+    lines = ["The gates are sized so that the worst pull-down and pull-up of each stage match the strength of the "
+             "x1 inverter within 20%%. The S arcs switch Z through the output stage alone, so the table below sets "
+             "them beside hvinv_x1 at %s, %g ns input slew and %g fF load. Their delays also carry the stage's own "
+             "larger output capacitance." % (CORNERS[0], slew, load * 1000), ""]
+    return lines + table("Output stage beside hvinv_x1 (ps)", ["Edge", "Path", name + " from S", "hvinv_x1 from A",
+                                                               "Ratio"], rows)
+
+
 def datasheet(name, entry, libraries, lef, run, point, out):
     width, height = lef_size(lef, name)
     title = "%s datasheet" % name
@@ -195,7 +216,7 @@ def datasheet(name, entry, libraries, lef, run, point, out):
                   "specify block takes from the typical Liberty." % (slew, loads[load_index] * 1000), ""]
         lines += table("Delays (ps)", ["Arc", "Edge"] + ["%s" % corner for corner in CORNERS], rows)
         lines += ["The figures below give the delay of every arc against the load at %g ns input slew. Both were "
-                  "drawn from the committed Liberty, which was made by %s." % (slew, run), ""]
+                  "drawn from the committed Liberty, made by %s." % (slew, run), ""]
         for corner in CORNERS:
             series = [("%s to %s %s" % (related, output, edge), [load * 1000 for load in loads_],
                        [row * 1000 for row in table_[slew_index]])
@@ -206,6 +227,9 @@ def datasheet(name, entry, libraries, lef, run, point, out):
                                       "delay (ps)"))
             lines += [".. figure:: %s" % image, "",
                       "   Delay against load of %s at %s, from %s." % (name, corner, run), ""]
+
+        if "S" in entry.get("inputs", []):
+            lines += stage_lines(name, libraries[CORNERS[0]], slew, point)
 
         lines += rule("5 Leakage")
         rows = []

@@ -17,7 +17,9 @@ nearest VDD gated by the sleep input S. An NMOS gated by S pulls Z to VSS.
 With S high, Z is 0 whatever the inputs, and no path joins VDD to Z.
 
 The central cells are listed below. Each function is the one that the
-Liberty, the Verilog models and the benches will use.
+Liberty, the Verilog models and the benches use. Each cell's datasheet is
+under ``doc/cells/``, and its Liberty and Verilog model are described in
+``doc/characterisation.rst``.
 
 .. list-table:: Central cells
    :header-rows: 1
@@ -199,4 +201,63 @@ The ONSET cells hold 3.3 V thick-oxide devices (L 0.45 um and 0.40 um) on a
 5.04 um row, with folded 3.4 um pull-ups and the sleep transistors, which
 the kit's cells do not have.
 
-The delays are compared when the Liberty is built.
+The delays below are printed by ``benches/context.py`` in the context step
+of ``make check``, from each library's Liberty at its own typical corner:
+ONSET's typ_3p30V_25C (tt, 3.30 V, 25 C) and the kit's typ_1p20V_25C
+(tt, 1.20 V, 25 C). Each is the slowest arc of the cell at 0.1 ns input
+slew and 5 fF load, read by bilinear interpolation in the tables. The slew
+is taken by each library's own thresholds, 10% to 90% for ONSET and 20% to
+80% for the kit. The figures are from the CI run of commit 2fc06d6.
+
+.. list-table:: Delay beside the kit's cells (ps)
+   :header-rows: 1
+
+   * - Cell
+     - Rise
+     - Fall
+     - Slowest arc
+   * - hvth22_x1
+     - 145.4
+     - 176.9
+     - A to Z
+   * - sg13g2_nand2_1
+     - 67.5
+     - 79.3
+     - B to Y
+   * - hvthxor_x1
+     - 202.3
+     - 243.5
+     - A to Z
+   * - sg13g2_a22oi_1
+     - 116.4
+     - 97.8
+     - A2 to Y
+
+The FO4 delay is that of an inverter driving four copies of its own input
+capacitance, with each input edge as slow as the output edge of the same
+stage, so that it repeats along a chain. It is the mean of the rise and
+fall delays.
+
+.. list-table:: FO4 delay
+   :header-rows: 1
+
+   * - Cell
+     - FO4 delay (ps)
+     - Load (fF)
+   * - hvinv_x1
+     - 128.1
+     - 21.8
+   * - sg13g2_inv_1
+     - 61.4
+     - 11.5
+
+The ONSET gates are 1.7 to 2.5 times slower than the kit's cells at this
+point, and the FO4 delay of hvinv_x1 is 2.1 times that of sg13g2_inv_1. The
+kit's cells switch 1.2 V with 0.13 um devices, where ONSET's switch 3.3 V
+with devices of 0.45 um and 0.40 um, and each threshold gate has two
+stages where each of the kit's cells has one.
+
+The test ``benches/tests/test_context.py`` compares the FO4 delay of
+hvinv_x1 read from the Liberty with a chain of five extracted hvinv_x1 in
+ngspice, each driving four, within 10%. In the build of commit 2fc06d6
+they were 128.1 ps and 128.2 ps.
