@@ -85,8 +85,8 @@ def slowest(library, name, slew, load):
 
 def fo4(library, name, iterations=50):
     """Delay of an inverter driving four copies of itself, with each input
-    edge as slow as the output edge it drives. Returns the mean of the rise
-    and fall delays, the two slews and the load."""
+    edge as slow as the output edge it drives. Returns the rise and fall
+    delays, their mean, the two input slews and the load."""
     cell = cell_of(library, name)
     inputs = [pin for pin in liberty.children(cell, "pin") if pin["attributes"].get("direction") == "input"]
     if len(inputs) != 1:
@@ -107,7 +107,8 @@ def fo4(library, name, iterations=50):
         raise ContextError("the FO4 slews of %s did not settle in %d steps" % (name, iterations))
     rise = interpolate(table_of(timing, "cell_rise", cell), library, fall_in, load)
     fall = interpolate(table_of(timing, "cell_fall", cell), library, rise_in, load)
-    return (rise + fall) / 2, rise_in, fall_in, load
+    return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2, "rise_in": rise_in, "fall_in": fall_in,
+            "load": load}
 
 
 def lef_area(path, cell):
@@ -149,9 +150,10 @@ def main(argv=None):
                 for edge in ("rise", "fall"):
                     print("%s.%s_ps = %.1f  (%s)" % (name, edge, delays[edge][0] * 1000, delays[edge][1]))
         for name, library in ((FO4_PAIR[0], onset), (FO4_PAIR[1], kit)):
-            delay, rise_in, fall_in, load = fo4(library, name)
-            print("%s.fo4_ps = %.1f  (load %.2f fF, input slews %.1f and %.1f ps)"
-                  % (name, delay * 1000, load * 1000, rise_in * 1000, fall_in * 1000))
+            found = fo4(library, name)
+            print("%s.fo4_ps = %.1f  (rise %.1f, fall %.1f, load %.2f fF, input slews %.1f and %.1f ps)"
+                  % (name, found["mean"] * 1000, found["rise"] * 1000, found["fall"] * 1000, found["load"] * 1000,
+                     found["rise_in"] * 1000, found["fall_in"] * 1000))
     except (ContextError, liberty.LibertyError, KeyError, ValueError) as error:
         print("context: %s" % error, file=sys.stderr)
         return 1

@@ -163,7 +163,7 @@ def arc_tables(cell, corner, pin, side, sense, results, powers, settings):
                               "fall_power", "rise_capacitance", "fall_capacitance")}
         for (row, column), point in points.items():
             slew, load = grid["slews_ns"][row], grid["loads_pf"][column] * 1e-12
-            half = spice.half_period(run, slew, grid["loads_pf"][column]) * 1e-9
+            half = spice.half_period(run, settings["thresholds"], slew, grid["loads_pf"][column]) * 1e-9
             for name, expected in (("z0", level_low), ("z1", level_high), ("z2", level_low)):
                 if abs(point[name] - expected) > settled:
                     raise CharError("%s: %s is %.4g V at %s of grid point %d %d, not settled at %g V"
@@ -189,12 +189,16 @@ def timing_of(cell, pin, sense, tables, settings):
     capacitance = settings["capacitance"]
     timing = {"related_pin": pin, "sense": sense + "_unate"}
     picked = {}
+    # The delay and the energy come from the side state with the slowest
+    # delay, and the slew from the state with the slowest slew, which can be
+    # another one, so that the next stage is never given too sharp an edge.
     for edge in ("rise", "fall"):
         chosen = logic.pick_slowest([table["cell_" + edge] for table in tables])
+        slowest_slew = logic.pick_slowest([table[edge + "_transition"] for table in tables])
         picked[edge] = chosen
-        for name in ("cell_" + edge, edge + "_transition", edge + "_power"):
-            timing[name] = [[tables[chosen[row][column]][name][row][column] for column in range(len(chosen[row]))]
-                            for row in range(len(chosen))]
+        for name, by in (("cell_" + edge, chosen), (edge + "_transition", slowest_slew), (edge + "_power", chosen)):
+            timing[name] = [[tables[by[row][column]][name][row][column] for column in range(len(by[row]))]
+                            for row in range(len(by))]
     row, column = capacitance["slew_index"], capacitance["load_index"]
     state = tables[picked["rise"][row][column]]
     pin_caps = {"rise_capacitance": state["rise_capacitance"][row][column],

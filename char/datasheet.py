@@ -238,7 +238,8 @@ def datasheet(name, entry, libraries, lef, run, point, out):
             values = [float(group["attributes"]["value"]) for group in liberty.children(cell, "leakage_power")]
             rows.append([corner, "%.3g" % float(cell["attributes"]["cell_leakage_power"]), "%.3g" % min(values),
                          "%.3g" % max(values)])
-        lines += ["Leakage is the supply power at each input state, with S low and high, from the same run.", ""]
+        states = "at each input state, with S low and high" if "S" in entry["inputs"] else "at each input state"
+        lines += ["Leakage is the supply power %s, from the same run." % states, ""]
         lines += table("Leakage (pW)", ["Corner", "Mean of the states", "Least", "Greatest"], rows)
     with open(os.path.join(out, name + ".rst"), "w") as stream:
         stream.write("\n".join(lines).rstrip() + "\n")
@@ -256,6 +257,8 @@ def main(argv=None):
     try:
         if not arguments.run.strip():
             raise DatasheetError("no run is named (RUN=...)")
+        if "\n" in arguments.run or "\r" in arguments.run:
+            raise DatasheetError("the run's name holds a line break")
         with open(arguments.settings, "rb") as stream:
             settings = tomllib.load(stream)
         libraries = {corner: liberty.read(os.path.join(arguments.lib, "onset_%s.lib" % corner)) for corner in CORNERS}

@@ -70,8 +70,13 @@ def spiceinit():
 ARC_FIELDS = ["d1", "t1", "d2", "t2", "q1", "q2", "c1", "c2", "z0", "z1", "z2"]
 
 
-def half_period(run, slew_ns, load_pf):
-    ramp = slew_ns / 0.8
+def ramp_time(thresholds, slew_ns):
+    """Full time of a straight ramp whose slew thresholds lie slew_ns apart."""
+    return slew_ns * 100.0 / (thresholds["slew_upper_pct"] - thresholds["slew_lower_pct"])
+
+
+def half_period(run, thresholds, slew_ns, load_pf):
+    ramp = ramp_time(thresholds, slew_ns)
     return run["half_ns"] + run["half_slew_factor"] * ramp + run["half_ns_per_ff"] * load_pf * 1000.0
 
 
@@ -89,9 +94,8 @@ def arc_deck(title, cell, ports, corner, netlist, pin, state, output, out_first,
 
     lines = header(title, corner, netlist, run["options"])
     lines += [
-        ".param slew=1e-10 load=1e-15 half=1e-9",
-        "vpin %s 0 pwl(0 0 %g 0 {%g+slew/0.8} {vdd} {%g+half} {vdd} {%g+half+slew/0.8} 0)"
-        % (pin, start, start, start, start),
+        ".param ramp=1e-10 load=1e-15 half=1e-9",
+        "vpin %s 0 pwl(0 0 %g 0 {%g+ramp} {vdd} {%g+half} {vdd} {%g+half+ramp} 0)" % (pin, start, start, start, start),
     ]
     for name, level in state.items():
         lines.append("vside_%s %s 0 %g" % (name, name, vdd if level else 0.0))
@@ -104,11 +108,11 @@ def arc_deck(title, cell, ports, corner, netlist, pin, state, output, out_first,
 
     for row, slew in enumerate(grid["slews_ns"]):
         for column, load in enumerate(grid["loads_pf"]):
-            half = half_period(run, slew, load) * 1e-9
+            half = half_period(run, thresholds, slew, load) * 1e-9
             stop = start + 2 * half
             second = start + half
             lines += [
-                "alterparam slew=%g" % (slew * 1e-9),
+                "alterparam ramp=%g" % (ramp_time(thresholds, slew) * 1e-9),
                 "alterparam load=%g" % (load * 1e-12),
                 "alterparam half=%g" % half,
                 "reset",

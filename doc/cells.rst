@@ -207,7 +207,8 @@ ONSET's typ_3p30V_25C (tt, 3.30 V, 25 C) and the kit's typ_1p20V_25C
 (tt, 1.20 V, 25 C). Each is the slowest arc of the cell at 0.1 ns input
 slew and 5 fF load, read by bilinear interpolation in the tables. The slew
 is taken by each library's own thresholds, 10% to 90% for ONSET and 20% to
-80% for the kit. The figures are from the CI run of commit 2fc06d6.
+80% for the kit. The figures are from the CI run named in
+``doc/ci_budget.rst``.
 
 .. list-table:: Delay beside the kit's cells (ps)
    :header-rows: 1
@@ -218,15 +219,15 @@ is taken by each library's own thresholds, 10% to 90% for ONSET and 20% to
      - Slowest arc
    * - hvth22_x1
      - 145.4
-     - 176.9
+     - 177.0
      - A to Z
    * - sg13g2_nand2_1
      - 67.5
      - 79.3
      - B to Y
    * - hvthxor_x1
-     - 202.3
-     - 243.5
+     - 202.2
+     - 243.4
      - A to Z
    * - sg13g2_a22oi_1
      - 116.4
@@ -245,8 +246,8 @@ fall delays.
      - FO4 delay (ps)
      - Load (fF)
    * - hvinv_x1
-     - 128.1
-     - 21.8
+     - 128.2
+     - 21.9
    * - sg13g2_inv_1
      - 61.4
      - 11.5
@@ -259,5 +260,6 @@ stages where each of the kit's cells has one.
 
 The test ``benches/tests/test_context.py`` compares the FO4 delay of
 hvinv_x1 read from the Liberty with a chain of five extracted hvinv_x1 in
-ngspice, each driving four, within 10%. In the build of commit 2fc06d6
-they were 128.1 ps and 128.2 ps.
+ngspice, each driving four, within 5% on each edge. In the same CI run
+the Liberty gave 135.1 ps rising and 121.4 ps falling, and the chain
+135.9 ps and 120.5 ps.

@@ -80,10 +80,14 @@ runs of a corner share a pool of ``JOBS`` workers, one thread each
      - none
      - none
 
-At each grid point and for each output edge, the table takes the side
-state with the largest delay, together with that state's slew and energy.
-The state can therefore differ between grid points, and each point holds
-the delay of the slowest side state there. hvtap has no logic and enters
+At each grid point and for each output edge, the delay table takes the
+side state with the largest delay, together with that state's energy, and
+the slew table takes the side state with the largest slew. The two can be
+different states. On hvthxor_x1 the slowest delay of A to Z rising comes
+with C and D low, while C low and D high gives a slew up to 10% larger, and
+a table of the first state's slews would hand the next stage too sharp an
+edge. The states can also differ between grid points, and each point holds
+the slowest state's figure there. hvtap has no logic and enters
 the Liberty with its area alone, as a ``dont_use`` cell.
 
 3 Grid and waveform
@@ -108,10 +112,13 @@ Each grid point is one transient. The input rises at 0.2 ns and falls half a
 period later, where the half period is 1 ns, plus 1.5 times the ramp, plus
 0.1 ns for each fF of load. Z must lie within 1% of the swing of its rail at
 the start and at the end of each half, or the run fails. ngspice chooses its
-own time step under ``reltol=1e-5``, with steps of at most 100 ps. On the
-A arc of hvth12_x1 at the typical corner, this agreed within 0.41% with a
-2 ps step at the default reltol on every delay and slew, in a fifth of the
-time. A 20 ps step at the default reltol was up to 9% out on the slews.
+own time step under ``reltol=1e-6``, with steps of at most 100 ps. On the
+A arc of hvth12_x1 at the typical corner, this agreed within 0.29%
+(0.15 ps) on every delay and slew with a 2 ps step, at the default reltol
+and at 1e-5 alike, and took 6.8 s against 52.6 s. Under ``reltol=1e-5``
+with 100 ps steps the slews were up to 1.9% (1.3 ps) out, and with a 20 ps
+step at the default reltol up to 16%. Steps of 1 ps or less aborted
+ngspice with "timestep too small".
 
 4 Measurements
 ==============
@@ -184,10 +191,11 @@ simulation.
      - the supply energy of a rising Z grows by C\ :sub:`L` VDD² from 1 fF
        to 100 fF, and that of a falling Z does not grow
      - 5% of C\ :sub:`L` VDD²
-   * - FO4 delay of hvinv_x1 read from the Liberty by ``benches/context.py``
+   * - FO4 rise and fall delays of hvinv_x1 read from the Liberty by
+       ``benches/context.py``
      - a chain of five extracted hvinv_x1 in ngspice, each stage driving
        four
-     - 10%
+     - 5% on each edge
 
 Signoff's logic, liberty and arcs checks simulate the same netlists again.
 Their results are in section 8.
@@ -195,5 +203,37 @@ Their results are in section 8.
 8 Results
 =========
 
-The figures of this section are filled from the CI run named in
-``doc/ci_budget.rst``.
+The figures below are from the ``.ci/run`` of commit 2fc06d6 on a fresh
+clone under ``taskset -c 0,1`` (``doc/ci_budget.rst``), whose
+``signoff run`` passed logic (17 items), liberty (58), arcs (163) and
+rebuilt (14, the Liberty of both corners and the Verilog models among
+them) at both corners. The characterisation took 136 s at the typical
+corner and 93 s at the slow one, two ngspice runs at a time.
+
+.. list-table:: Signoff's arcs check against the Liberty
+   :header-rows: 1
+
+   * - Figure
+     - Items
+     - Largest difference
+   * - Delay or slew, one side state
+     - 50
+     - 1.56% (1.48 ps), hvth22_x1 S to Z rising at slow_3p00V_125C
+   * - Delay, several side states, against the slowest
+     - 26
+     - 0.81% (2.3 ps), hvthxor_x1 A to Z falling at typ_3p30V_25C
+   * - Pin capacitance, against the largest charge over swing
+     - 24
+     - 0.7%, hvthxor_x1 D at slow_3p00V_125C
+   * - Rise plus fall energy
+     - 8
+     - 1.3%, hvthxor_x1 at slow_3p00V_125C
+   * - Leakage states
+     - 21
+     - none in the printed digits, at the configured gmin and at 1e-15
+
+In the same run the hand calculations of section 7 gave, for hvinv_x1 at
+typ_3p30V_25C, 0.8805 pW against 1.03 pW with A high and 0.3931 pW against
+0.3932 pW with A low, a growth of the rise energy of 1.082 pJ against a
+C\ :sub:`L` VDD² of 1.078 pJ, and an FO4 delay of 128.1 ps from the Liberty
+against 128.2 ps from the chain.

@@ -16,12 +16,13 @@ is measured once per issue under ``taskset -c 0,1``.
 2 Measured run
 ==============
 
-The run below was made for the issue that built the central gates. It ran
-``.ci/run`` at commit f45c309 on a fresh clone, with a copy of the shared
-folder beside it, under ``taskset -c 0,1`` and with an empty HOME, and
-passed. The Debian packages were already on the machine, so a new machine
-spends longer on installs. ``make`` solves two cells at a time and the test
-cases one after another.
+The run below was made for the issue that characterised the central cells.
+It ran ``.ci/run`` at commit 2fc06d6 on a fresh clone, with a copy of the
+shared folder beside it, under ``taskset -c 0,1`` and with an empty HOME,
+and passed. The Debian packages were already on the machine, so a new
+machine spends longer on installs. ``make`` solves two cells at a time, the
+test cases one after another, and runs two ngspice decks at a time in the
+characterisation.
 
 .. list-table:: Step times on 2 cores
    :header-rows: 1
@@ -29,43 +30,56 @@ cases one after another.
    * - Step
      - Time
    * - Installs (Debian packages)
-     - 5 s
+     - 6 s
    * - z3-solver 4.13.3.0 wheel
-     - 10 s
+     - 14 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
-     - 10 s
+     - 12 s
    * - Build of onset-synth
-     - 42 s
-   * - Synthesis of 5 cells (hvthxor_x1 363 s, hvth22_x1 30 s, hvth12_x1
+     - 45 s
+   * - Synthesis of 5 cells (hvthxor_x1 338 s, hvth22_x1 29 s, hvth12_x1
        4 s, the rest under 1 s)
-     - 367 s
+     - 342 s
    * - Site LEF and track script
      - 0 s
-   * - Synthesis of 10 test cases (th22_probe 27.1 s, th12_probe 17.3 s,
-       and3 13.4 s, the rest under 7 s each)
-     - 75 s
+   * - Synthesis of 10 test cases (th22_probe 28.3 s, and3 19.9 s,
+       th12_probe 19.0 s, the rest under 7 s each)
+     - 84 s
+   * - Extraction of 5 cells (``signoff extract``)
+     - 3 s
+   * - Characterisation at typ_3p30V_25C (32 ngspice runs)
+     - 136 s
+   * - Characterisation at slow_3p00V_125C (32 ngspice runs)
+     - 93 s
+   * - Verilog models
+     - 0 s
    * - Listed misses (1 ctest case, solve.aoi22)
-     - 22 s
+     - 27 s
    * - Unit tests (55 ctest cases)
-     - 79 s
-   * - ``signoff run``, of which faults 248 s
-     - 287 s
+     - 109 s
+   * - Characteriser and bench tests (56 Python tests)
+     - 3 s
+   * - Context report
+     - 1 s
+   * - ``signoff run``, of which faults 428 s, arcs 95 s and logic 75 s
+     - 525 s
    * - Drawn checks of the test cases (``make cases-signoff``)
-     - 46 s
+     - 44 s
    * - Whole run
-     - 943 s
+     - 1446 s
 
-The run before it, for the issue that moved the synthesiser to bounded
-satisfiability checks, took 262 s. Most of the new time is hvthxor_x1,
-which ``make`` solves once and the fault thxor_b_c_swapped solves again
-inside ``signoff run``. An earlier run of this issue, at commit da5113d,
-took 1045 s.
+The run before it, for the issue that built the central gates at commit
+f45c309, took 943 s. Of the 503 s added, 232 s are the characterisation
+and its tests, and most of the rest is the fault thxor_b_c_swapped_logic,
+which solves hvthxor_x1 a third time inside ``signoff run``, and signoff's
+own logic and arcs checks.
 
 3 Plan
 ======
 
 The plan's estimates for the finished library add up to 59 minutes on
-2 cores. The largest shares still to come are characterisation at two
-corners (12 minutes estimated) and the faults inside ``signoff run``
-(18 minutes estimated). Each later issue measures its run again and updates
-this table.
+2 cores. Characterisation of the five central cells at two corners took
+under 4 minutes of the 12 estimated for the whole library. The faults
+inside ``signoff run`` took 7 minutes of the 18 estimated, with three of
+the six faults built, two of which solve hvthxor_x1 again. Each later
+issue measures its run again and updates this table.

@@ -19,8 +19,9 @@ reading of the plan's new solving and density, R21 and R22 from runs of the
 first synthesiser, R23 to R26 from a reading of the rebuilt synthesiser by
 a reader who had no part in it, R27 to R31 from the runs that built the
 central gates, R32 to R38 from a reading of that work by a reader who
-had no part in it, and R39 to R41 from the runs that characterised the
-central cells.
+had no part in it, R39 to R41 from the runs that characterised the central
+cells, and R42 to R47 from a reading of that work by a reader who had no
+part in it.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -380,24 +381,74 @@ A finding whose part is not built yet is open, and its part is a row of
        steps differing at both corners
      - signoff faults in CI (entry thxor_b_c_swapped_logic)
    * - R40
-     - A fixed 20 ps time step put the slews of hvth12_x1's A arc up to 9%
+     - A fixed 20 ps time step put the slews of hvth12_x1's A arc up to 16%
        off a 2 ps step, past the 5% that the arcs check allows, and steps
        of 1 ps or less aborted ngspice with "timestep too small"
      - medium
-     - ngspice takes its own step under ``reltol=1e-5``, at most 100 ps,
-       which agreed within 0.41% with the 2 ps step in a fifth of its time
+     - ngspice takes its own step under ``reltol=1e-6``, at most 100 ps,
+       which agreed within 0.29% with the 2 ps step in an eighth of its
+       time
      - signoff arcs in CI, at both corners
    * - R41
      - The side states of one input differ by up to 40% in delay
        (hvthxor_x1, D to Z falling at the slow corner), so a table taken in
        any one state can be too fast
      - medium
-     - Each grid point takes the slowest side state for each output edge.
-       In the runs of this issue the slowest state of every input arc was
-       the same at all 25 points, and the states of the S arcs lay within
-       2% of each other
+     - Each grid point takes the side state of the slowest delay for each
+       output edge, and the slew table the state of the slowest slew. In
+       the runs of this issue the slowest state of every input arc was the
+       same at all 25 points, and the states of the S arcs lay within 3%
+       of each other
      - unit tests of the picker with unequal delays in both orders
        (``char/tests/test_logic.py``); signoff arcs in CI
+   * - R42
+     - The datasheet writer took any run name, and a name in backquotes
+       was run by the shell as ``make``, so the first datasheets held a
+       whole make log in their captions
+     - medium
+     - The name reaches the script through the environment, and a name
+       that is empty or holds a line break is refused
+     - ``char/tests/test_datasheet.py``
+   * - R43
+     - The slew table took the side state of the slowest delay, while
+       another allowed state gave a slew about 10% larger (hvthxor_x1, A
+       and B to Z rising, 2 ns and 1 fF, at both corners)
+     - low
+     - The slew table takes the state of the slowest slew at each point
+     - signoff arcs in CI; unit tests of the picker
+   * - R44
+     - The context report's pick of the slowest arc and its rise and fall
+       were untested: reading cell_fall for rise, taking the least delay,
+       or swapping the FO4 edges all passed the tests
+     - medium
+     - The pick is tested with two arcs in both orders, and the FO4 rise
+       and fall are each compared with the chain within 5%
+     - ``benches/tests/test_context.py``
+   * - R45
+     - The 1% settling limit and the check that a leakage state's output
+       is at its rail were never reached by a test, so loosening or
+       removing either passed
+     - low
+     - A netlist with an RC tail that holds Z about 1.5% off its rail, and
+       one whose high level is 2% low, must each stop the run
+     - ``char/tests/test_characterise.py``
+   * - R46
+     - The documents gave two different figures for the time-step
+       comparison (within 0.5% and within 0.41%), neither of which a rerun
+       reproduced (1.9%), and the results section pointed to a CI run
+       without characterisation
+     - low
+     - The comparison was run again against 2 ps steps at two reltol
+       values, the setting moved to ``reltol=1e-6``, and the figures of
+       ``doc/characterisation.rst`` name the CI run that made them
+     - R40; ``doc/ci_budget.rst``
+   * - R47
+     - The input ramp was the slew over 0.8 whatever slew thresholds the
+       settings gave, so thresholds of 20% and 80% would have driven ramps
+       25% too sharp
+     - low
+     - The ramp is the slew over the span of the thresholds
+     - ``char/tests/test_spice.py``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

@@ -14,8 +14,8 @@ module hvth12_x1 (A, B, S, Z);
 
     specify
         (A => Z) = (0.1481, 0.1502);
-        (B => Z) = (0.1287, 0.1439);
-        (S => Z) = (0.0740, 0.0763);
+        (B => Z) = (0.1286, 0.1440);
+        (S => Z) = (0.0740, 0.0764);
     endspecify
 endmodule
 `endcelldefine

@@ -13,8 +13,8 @@ module hvth22_x1 (A, B, S, Z);
     assign Z = ~S & A & B;
 
     specify
-        (A => Z) = (0.1454, 0.1769);
-        (B => Z) = (0.1415, 0.1577);
+        (A => Z) = (0.1454, 0.1770);
+        (B => Z) = (0.1415, 0.1576);
         (S => Z) = (0.0807, 0.0797);
     endspecify
 endmodule

@@ -27,7 +27,7 @@ class Fo4ChainTest(unittest.TestCase):
 
     def test_hvinv_x1(self):
         library = liberty.read(os.path.join(ROOT, "build", "lib", "onset_%s.lib" % TYPICAL))
-        table_delay, _, _, _ = context.fo4(library, "hvinv_x1")
+        table = context.fo4(library, "hvinv_x1")
         corner = characterise.read_corner(os.path.join(ROOT, "signoff", "onset.limits.toml"), TYPICAL)
         netlist = os.path.join(ROOT, "build", "extracted", "hvinv_x1.spice")
         lines = spice.header("FO4 chain of hvinv_x1", corner, netlist, "reltol=1e-5")
@@ -45,10 +45,12 @@ class Fo4ChainTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             found = spice.run_deck(folder, "\n".join(lines) + "\n", "FO4 chain")
         (rise, fall), = spice.parse_states(found, 1, "FO4 chain")
-        chain_delay = (rise + fall) / 2
-        print("hvinv_x1 FO4: Liberty %.1f ps, chain in ngspice %.1f ps (rise %.1f, fall %.1f)"
-              % (table_delay * 1e3, chain_delay * 1e12, rise * 1e12, fall * 1e12))
-        self.assertLess(abs(table_delay * 1e-9 / chain_delay - 1), 0.10)
+        print("hvinv_x1 FO4: Liberty rise %.1f ps and fall %.1f ps, chain in ngspice rise %.1f ps and fall %.1f ps"
+              % (table["rise"] * 1e3, table["fall"] * 1e3, rise * 1e12, fall * 1e12))
+        # each edge on its own, so that swapped edges fail: the two differ
+        # by about 12% in this chain
+        self.assertLess(abs(table["rise"] * 1e-9 / rise - 1), 0.05)
+        self.assertLess(abs(table["fall"] * 1e-9 / fall - 1), 0.05)
 
 
 class InterpolationTest(unittest.TestCase):
@@ -96,6 +98,52 @@ class InterpolationTest(unittest.TestCase):
             context.interpolate(table, library, 0.2, 0.02)
         with self.assertRaisesRegex(context.ContextError, "slew 0.05 lies outside"):
             context.interpolate(table, library, 0.05, 0.005)
+
+
+class SlowestTest(unittest.TestCase):
+    """Two arcs, one slower rising and the other slower falling, in both
+    orders in the file."""
+
+    ARC = "\n".join([
+        "      timing () {",
+        "        related_pin : \"%s\";",
+        "        cell_rise (t) {",
+        "          values (\"%g, %g\", \"%g, %g\");",
+        "        }",
+        "        cell_fall (t) {",
+        "          values (\"%g, %g\", \"%g, %g\");",
+        "        }",
+        "      }"])
+
+    def library(self, arcs):
+        body = "\n".join(self.ARC % ((pin,) + (rise,) * 4 + (fall,) * 4) for pin, rise, fall in arcs)
+        text = "\n".join([
+            "library (x) {",
+            "  lu_table_template (t) {",
+            "    index_1 (\"0.1, 0.3\");",
+            "    index_2 (\"0.001, 0.011\");",
+            "  }",
+            "  cell (c) {",
+            "    pin (Z) {",
+            body,
+            "    }",
+            "  }",
+            "}"]) + "\n"
+        with tempfile.NamedTemporaryFile("w", suffix=".lib", delete=False) as stream:
+            stream.write(text)
+        self.addCleanup(os.remove, stream.name)
+        return liberty.read(stream.name)
+
+    def check(self, arcs):
+        found = context.slowest(self.library(arcs), "c", 0.2, 0.005)
+        self.assertEqual(found["rise"], (3.0, "A to Z"))
+        self.assertEqual(found["fall"], (4.0, "B to Z"))
+
+    def test_first_order(self):
+        self.check([("A", 3.0, 1.0), ("B", 2.0, 4.0)])
+
+    def test_second_order(self):
+        self.check([("B", 2.0, 4.0), ("A", 3.0, 1.0)])
 
 
 class ReportTest(unittest.TestCase):

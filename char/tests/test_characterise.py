@@ -35,6 +35,23 @@ class FailedRunTest(unittest.TestCase):
         self.assertIn("hvinv_x1 at typ_3p30V_25C, arc A", errors)
         self.assertFalse(written)
 
+    def test_slow_tail(self):
+        # Z crosses 90% at once, but an RC tail holds it about 1.5% of the
+        # swing off its rail at the end of the half period, past the 1% limit
+        status, errors, written = self.run_case(os.path.join(ROOT, "tests", "cases", "char_slow_tail"), ["hvinv_x1"])
+        self.assertEqual(status, 1)
+        self.assertIn("hvinv_x1 at typ_3p30V_25C, arc A, no side input: Z is", errors)
+        self.assertIn("not settled", errors)
+        self.assertFalse(written)
+
+    def test_off_rail(self):
+        # a 100 kohm load holds the high level about 2% below VDD
+        status, errors, written = self.run_case(os.path.join(ROOT, "tests", "cases", "char_off_rail"), ["hvinv_x1"])
+        self.assertEqual(status, 1)
+        self.assertIn("hvinv_x1 at typ_3p30V_25C, leakage: Z is", errors)
+        self.assertIn("with !A, not 3.3 V", errors)
+        self.assertFalse(written)
+
     def test_missing_netlist(self):
         status, errors, written = self.run_case(os.path.join(ROOT, "tests", "cases", "nofolder"), ["hvinv_x1"])
         self.assertEqual(status, 1)

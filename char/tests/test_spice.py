@@ -58,6 +58,23 @@ class ParsePointsTest(unittest.TestCase):
             spice.parse_points([point(0, 0), "Warning: x"], 1, 1, "arc A")
 
 
+class RampTest(unittest.TestCase):
+
+    def test_ramp_spans_thresholds(self):
+        self.assertAlmostEqual(spice.ramp_time({"slew_lower_pct": 10, "slew_upper_pct": 90}, 0.8), 1.0)
+        self.assertAlmostEqual(spice.ramp_time({"slew_lower_pct": 20, "slew_upper_pct": 80}, 0.6), 1.0)
+
+    def test_ramp_in_deck(self):
+        thresholds = {"delay_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
+        corner = type("Corner", (), {"process": "tt", "vdd": 3.3, "temp": 25.0, "params": {}})()
+        run = {"start_ns": 0.2, "half_ns": 1.0, "half_slew_factor": 1.5, "half_ns_per_ff": 0.1, "step_ps": 100,
+               "options": "reltol=1e-6"}
+        deck = spice.arc_deck("t", "c", ["A", "Z", "VDD", "VSS"], corner, "c.spice", "A", {}, "Z", "fall",
+                              {"slews_ns": [0.6], "loads_pf": [0.001]}, run, thresholds)
+        self.assertIn("alterparam ramp=1e-09", deck)
+        self.assertIn("val=0.66 ", deck)
+
+
 class ParseStatesTest(unittest.TestCase):
 
     def test_states(self):

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py   Datasheet writer: run names, figures and plot axes
+# ------------------------------------------------------------------------------
+
+import contextlib
+import io
+import os
+import tempfile
+import unittest
+
+import datasheet
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+
+
+class DatasheetTest(unittest.TestCase):
+
+    def run_writer(self, cells, run):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            status = datasheet.main(["--cells"] + cells + ["--run", run, "--out", folder.name,
+                                                           "--lib", os.path.join(ROOT, "lib"),
+                                                           "--lef", os.path.join(ROOT, "lef")])
+        return status, errors.getvalue(), folder.name
+
+    def test_run_with_line_break(self):
+        status, errors, _ = self.run_writer(["hvinv_x1"], "make\n==> cell hvinv_x1: 0.2 s")
+        self.assertEqual(status, 1)
+        self.assertIn("line break", errors)
+
+    def test_no_run(self):
+        status, errors, _ = self.run_writer(["hvinv_x1"], " ")
+        self.assertEqual(status, 1)
+        self.assertIn("no run is named", errors)
+
+    def test_unknown_cell(self):
+        status, errors, _ = self.run_writer(["nocell"], "test run")
+        self.assertEqual(status, 1)
+        self.assertIn("nocell has no entry", errors)
+
+    def test_inverter_sheet(self):
+        status, _, folder = self.run_writer(["hvinv_x1"], "test run")
+        self.assertEqual(status, 0)
+        with open(os.path.join(folder, "hvinv_x1.rst")) as stream:
+            text = stream.read()
+        self.assertIn("from test run.", text)
+        self.assertNotIn("S low", text)
+        self.assertTrue(os.path.exists(os.path.join(folder, "hvinv_x1_typ_3p30V_25C.svg")))
+
+
+class TicksTest(unittest.TestCase):
+
+    def test_ticks_cover(self):
+        for high in (0.8, 7.0, 100.0, 523.0):
+            found = datasheet.ticks(high)
+            self.assertEqual(found[0], 0)
+            self.assertGreaterEqual(found[-1], high)
+            self.assertLessEqual(len(found), 8)
+
+
+if __name__ == "__main__":
+    unittest.main()
