@@ -5,11 +5,11 @@
 import argparse
 import bisect
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
 
+import lef  # noqa: E402
 import liberty  # noqa: E402
 
 
@@ -111,17 +111,6 @@ def fo4(library, name, iterations=50):
             "load": load}
 
 
-def lef_area(path, cell):
-    if not os.path.exists(path):
-        raise ContextError("no LEF " + path)
-    with open(path) as stream:
-        text = stream.read()
-    match = re.search(r"MACRO\s+%s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), text, re.S)
-    if not match:
-        raise ContextError("%s gives no SIZE for %s" % (path, cell))
-    return float(match.group(1)) * float(match.group(2))
-
-
 # ---- Report ------------------------------------------------------------------
 
 def main(argv=None):
@@ -143,10 +132,11 @@ def main(argv=None):
         print("context: slowest delay at %g ns input slew and %g fF load, each library at its typical corner"
               % (arguments.slew, arguments.load * 1000))
         for ours, theirs in PAIRS:
-            for name, library, lef in ((ours, onset, os.path.join(arguments.lef, ours + ".lef")),
-                                       (theirs, kit, kit_lef)):
+            for name, library, lef_path in ((ours, onset, os.path.join(arguments.lef, ours + ".lef")),
+                                            (theirs, kit, kit_lef)):
                 delays = slowest(library, name, arguments.slew, arguments.load)
-                print("%s.area_um2 = %.2f" % (name, lef_area(lef, name)))
+                width, height = lef.size(lef_path, name)
+                print("%s.area_um2 = %.2f" % (name, width * height))
                 for edge in ("rise", "fall"):
                     print("%s.%s_ps = %.1f  (%s)" % (name, edge, delays[edge][0] * 1000, delays[edge][1]))
         for name, library in ((FO4_PAIR[0], onset), (FO4_PAIR[1], kit)):
@@ -154,7 +144,7 @@ def main(argv=None):
             print("%s.fo4_ps = %.1f  (rise %.1f, fall %.1f, load %.2f fF, input slews %.1f and %.1f ps)"
                   % (name, found["mean"] * 1000, found["rise"] * 1000, found["fall"] * 1000, found["load"] * 1000,
                      found["rise_in"] * 1000, found["fall_in"] * 1000))
-    except (ContextError, liberty.LibertyError, KeyError, ValueError) as error:
+    except (ContextError, lef.LefError, liberty.LibertyError, KeyError, ValueError) as error:
         print("context: %s" % error, file=sys.stderr)
         return 1
     return 0

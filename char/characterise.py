@@ -5,12 +5,12 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import lef  # noqa: E402
 import liberty  # noqa: E402
 import logic  # noqa: E402
 import spice  # noqa: E402
@@ -36,21 +36,6 @@ def read_corner(limits, name):
         if entry.get("name") == name:
             return Corner(entry)
     raise CharError("%s has no corner %s" % (limits, name))
-
-
-def lef_area(path, cell):
-    if not os.path.exists(path):
-        raise CharError("no LEF " + path)
-    size = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;")
-    inside = False
-    with open(path) as stream:
-        for line in stream:
-            if re.match(r"^\s*MACRO\s+%s\s*$" % re.escape(cell), line):
-                inside = True
-            match = size.match(line)
-            if inside and match:
-                return round(float(match.group(1)) * float(match.group(2)), 4)
-    raise CharError("%s gives no SIZE for %s" % (path, cell))
 
 
 def label(cell, corner, what):
@@ -247,7 +232,8 @@ def main(argv=None):
             entry = settings["cell"].get(name)
             if entry is None:
                 raise CharError("%s has no entry in %s" % (name, arguments.settings))
-            area = lef_area(os.path.join(arguments.lef, name + ".lef"), name)
+            width, height = lef.size(os.path.join(arguments.lef, name + ".lef"), name)
+            area = round(width * height, 4)
             if entry.get("physical"):
                 physical.append({"name": name, "area": area, "physical": True})
                 continue
@@ -261,7 +247,7 @@ def main(argv=None):
         library = {"name": "onset_" + corner.name, "corner": corner, "grid": settings["grid"],
                    "thresholds": settings["thresholds"], "cells": [by_name[name] for name in arguments.cells]}
         liberty.write(library, arguments.liberty)
-    except (CharError, logic.LogicError, spice.SpiceError, liberty.LibertyError) as error:
+    except (CharError, lef.LefError, logic.LogicError, spice.SpiceError, liberty.LibertyError) as error:
         print("characterise: " + str(error), file=sys.stderr)
         return 1
     print("wrote " + arguments.liberty)

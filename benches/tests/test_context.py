@@ -21,6 +21,28 @@ import spice  # noqa: E402
 TYPICAL = "typ_3p30V_25C"
 
 
+def read_library(test, body):
+    """A Liberty with one 2 by 2 template and cell c whose pin Z holds body."""
+    text = "\n".join([
+        "library (x) {",
+        "  lu_table_template (t) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        "    index_1 (\"0.1, 0.3\");",
+        "    index_2 (\"0.001, 0.011\");",
+        "  }",
+        "  cell (c) {",
+        "    pin (Z) {",
+        body,
+        "    }",
+        "  }",
+        "}"]) + "\n"
+    with tempfile.NamedTemporaryFile("w", suffix=".lib", delete=False) as stream:
+        stream.write(text)
+    test.addCleanup(os.remove, stream.name)
+    return liberty.read(stream.name)
+
+
 class Fo4ChainTest(unittest.TestCase):
     """The FO4 delay that context.py reads from the built Liberty, against a
     chain of extracted hvinv_x1 in ngspice, each stage driving four."""
@@ -56,29 +78,13 @@ class Fo4ChainTest(unittest.TestCase):
 class InterpolationTest(unittest.TestCase):
 
     def library(self):
-        text = "\n".join([
-            "library (x) {",
-            "  lu_table_template (t) {",
-            "    variable_1 : input_net_transition;",
-            "    variable_2 : total_output_net_capacitance;",
-            "    index_1 (\"0.1, 0.3\");",
-            "    index_2 (\"0.001, 0.011\");",
-            "  }",
-            "  cell (c) {",
-            "    pin (Z) {",
+        library = read_library(self, "\n".join([
             "      timing () {",
             "        related_pin : \"A\";",
             "        cell_rise (t) {",
             "          values (\"1, 2\", \"3, 5\");",
             "        }",
-            "      }",
-            "    }",
-            "  }",
-            "}"]) + "\n"
-        with tempfile.NamedTemporaryFile("w", suffix=".lib", delete=False) as stream:
-            stream.write(text)
-        self.addCleanup(os.remove, stream.name)
-        library = liberty.read(stream.name)
+            "      }"]))
         table = liberty.children(liberty.children(liberty.children(context.cell_of(library, "c"), "pin")[0],
                                                   "timing")[0], "cell_rise")[0]
         return library, table
@@ -117,22 +123,7 @@ class SlowestTest(unittest.TestCase):
 
     def library(self, arcs):
         body = "\n".join(self.ARC % ((pin,) + (rise,) * 4 + (fall,) * 4) for pin, rise, fall in arcs)
-        text = "\n".join([
-            "library (x) {",
-            "  lu_table_template (t) {",
-            "    index_1 (\"0.1, 0.3\");",
-            "    index_2 (\"0.001, 0.011\");",
-            "  }",
-            "  cell (c) {",
-            "    pin (Z) {",
-            body,
-            "    }",
-            "  }",
-            "}"]) + "\n"
-        with tempfile.NamedTemporaryFile("w", suffix=".lib", delete=False) as stream:
-            stream.write(text)
-        self.addCleanup(os.remove, stream.name)
-        return liberty.read(stream.name)
+        return read_library(self, body)
 
     def check(self, arcs):
         found = context.slowest(self.library(arcs), "c", 0.2, 0.005)
