@@ -203,12 +203,12 @@ Their results are in section 8.
 8 Results
 =========
 
-The figures below are from the ``.ci/run`` of commit 2fc06d6 on a fresh
+The figures below are from the ``.ci/run`` of commit 5c5f478 on a fresh
 clone under ``taskset -c 0,1`` (``doc/ci_budget.rst``), whose
 ``signoff run`` passed logic (17 items), liberty (58), arcs (163) and
 rebuilt (14, the Liberty of both corners and the Verilog models among
-them) at both corners. The characterisation took 136 s at the typical
-corner and 93 s at the slow one, two ngspice runs at a time.
+them) at both corners. The characterisation took 147 s at the typical
+corner and 133 s at the slow one, two ngspice runs at a time.
 
 .. list-table:: Signoff's arcs check against the Liberty
    :header-rows: 1
@@ -218,22 +218,26 @@ corner and 93 s at the slow one, two ngspice runs at a time.
      - Largest difference
    * - Delay or slew, one side state
      - 50
-     - 1.56% (1.48 ps), hvth22_x1 S to Z rising at slow_3p00V_125C
+     - 1.57% (1.49 ps), hvth22_x1 S to Z rising at slow_3p00V_125C
    * - Delay, several side states, against the slowest
      - 26
-     - 0.81% (2.3 ps), hvthxor_x1 A to Z falling at typ_3p30V_25C
+     - 0.88% (2.5 ps), hvthxor_x1 A to Z falling at typ_3p30V_25C
+   * - Slew, several side states, against the largest
+     - 26
+     - 0.3%, hvthxor_x1 A to Z falling at typ_3p30V_25C
    * - Pin capacitance, against the largest charge over swing
      - 24
      - 0.7%, hvthxor_x1 D at slow_3p00V_125C
    * - Rise plus fall energy
      - 8
-     - 1.3%, hvthxor_x1 at slow_3p00V_125C
+     - 1.2%, hvthxor_x1 at slow_3p00V_125C
    * - Leakage states
      - 21
      - none in the printed digits, at the configured gmin and at 1e-15
 
 In the same run the hand calculations of section 7 gave, for hvinv_x1 at
 typ_3p30V_25C, 0.8805 pW against 1.03 pW with A high and 0.3931 pW against
-0.3932 pW with A low, a growth of the rise energy of 1.082 pJ against a
-C\ :sub:`L` VDD² of 1.078 pJ, and an FO4 delay of 128.1 ps from the Liberty
-against 128.2 ps from the chain.
+0.3932 pW with A low, and a growth of the rise energy of 1.084 pJ against a
+C\ :sub:`L` VDD² of 1.078 pJ. The FO4 delay read from the Liberty was
+135.1 ps rising and 121.4 ps falling, against 135.9 ps and 120.5 ps from
+the chain.
