@@ -197,9 +197,14 @@ def datasheet(name, entry, libraries, lef_path, run, point, out):
         found = {corner: arcs(cell_of(libraries[corner], name, corner), libraries[corner]) for corner in CORNERS}
         loads = found[CORNERS[0]][0][3]
         rows = []
-        for number, (related, output, edge, _, _) in enumerate(found[CORNERS[0]]):
+        # match the corners' arcs by name, not by their order in each file
+        keyed = {corner: {arc[:3]: arc[4] for arc in found[corner]} for corner in CORNERS}
+        for related, output, edge, _, _ in found[CORNERS[0]]:
+            if (related, output, edge) not in keyed[CORNERS[1]]:
+                raise DatasheetError("%s has no %s to %s %s arc at %s" % (name, related, output, edge, CORNERS[1]))
             rows.append(["%s to %s" % (related, output), "%s %s" % (output, edge)]
-                        + ["%.1f" % (found[corner][number][4][slew_index][load_index] * 1000) for corner in CORNERS])
+                        + ["%.1f" % (keyed[corner][(related, output, edge)][slew_index][load_index] * 1000)
+                           for corner in CORNERS])
         lines += ["Each arc's delay is taken at the slowest side state that its Liberty table allows. The table gives "
                   "the delays at %g ns input slew (10%% to 90%%) and %g fF load, the point that the Verilog model's "
                   "specify block takes from the typical Liberty." % (slew, loads[load_index] * 1000), ""]
