@@ -13,6 +13,7 @@ class LibertyError(Exception):
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+TEMPLATES = ("lu_table_template", "power_lut_template")
 
 
 # ---- Checks ------------------------------------------------------------------
@@ -301,7 +302,7 @@ def index_of(table, library, name):
     found = table["attributes"].get(name)
     if found is None:
         for template in library["groups"]:
-            if template["name"] == table["name"]:
+            if template["type"] in TEMPLATES and template["name"] == table["name"]:
                 found = template["attributes"].get(name)
     if not found:
         raise LibertyError("table %s has no %s" % (table["type"], name))

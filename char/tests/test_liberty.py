@@ -118,6 +118,25 @@ class ReaderTest(unittest.TestCase):
         with self.assertRaises(liberty.LibertyError):
             self.read_text("library (x) {\n  time_unit : \"1ns\"\n}\n")
 
+    def test_index_from_template_only(self):
+        # a cell that shares the template's name must not stand in for it
+        group = self.read_text("\n".join([
+            "library (x) {",
+            "  lu_table_template (t) {",
+            "    index_1 (\"0.1, 0.3\");",
+            "  }",
+            "  cell (t) {",
+            "    area : 1;",
+            "  }",
+            "  cell (c) {",
+            "    cell_rise (t) {",
+            "      values (\"1, 2\");",
+            "    }",
+            "  }",
+            "}"]) + "\n")
+        cell = [cell for cell in liberty.children(group, "cell") if cell["name"] == "c"][0]
+        self.assertEqual(liberty.index_of(liberty.children(cell, "cell_rise")[0], group, "index_1"), [0.1, 0.3])
+
     def test_garbled_values(self):
         group = self.read_text("library (x) {\n  t () {\n    values (\"1, x\");\n  }\n}\n")
         with self.assertRaisesRegex(liberty.LibertyError, "not a number"):
