@@ -13,6 +13,8 @@
 
 namespace onset {
 
+struct Build;
+
 // Rule values used by the model and the layout writer, in nanometres.
 struct Geometry {
     long grid;
@@ -111,6 +113,8 @@ public:
 
 private:
     Solution solve_tap(const SolveOptions& options);
+    void constrain_placement(Build& build) const;
+    void constrain_routing(Build& build) const;
 
     const Rules& rules_;
     const Row& row_;
