@@ -12,7 +12,7 @@ BUILD       := build
 CELLS       := hvinv_x1 hvtap hvth12_x1 hvth22_x1 hvthxor_x1
 # test cases of the synthesiser that solve within their goal (tests/misses
 # lists the others, which only the tests run)
-CASES       := nand2 nand2_uneven nor2 nand3 nor3 buffer and3 th12_probe th22_probe folded_inverter
+CASES       := nand2 nand2_uneven nor2 nand3 nor3 buffer and3 th12_probe th22_probe folded_inverter nor2_one_z
 
 # z3 releases differ in rlimit use and in which of two equal layouts they
 # return, so the wheel is pinned and a second one serves the refusal test
@@ -31,6 +31,13 @@ JOBS        ?= $(shell nproc)
 SYNTH_DIR   := $(BUILD)/synth
 SYNTH       := $(SYNTH_DIR)/onset-synth
 ROW         := tech/row.toml
+
+# Every solve appends its report line here, also those of the ctest scratch
+# folders and of signoff's fault copies, which inherit the exported path.
+ONSET_SOLVE_LOG ?= $(abspath $(BUILD))/solves.log
+export ONSET_SOLVE_LOG
+# limit on the sum of rlimit units over all solves of one make check
+RLIMIT_TOTAL := 800000000
 
 # step NAME, COMMAND: run and print the elapsed time; a failed step stops
 # make even where COMMAND is an && list, which -e alone lets through
@@ -53,7 +60,8 @@ $(Z3_OTHER_VENV)/.done:
 	@touch $@
 
 synth: $(Z3_VENV)/.done $(Z3_OTHER_VENV)/.done
-	$(call step,build onset-synth,cmake -S synth -B $(SYNTH_DIR) -Wno-dev -DZ3_WHEEL_DIR=$(Z3_DIR) -DZ3_OTHER_WHEEL_DIR=$(Z3_OTHER_DIR) > /dev/null && cmake --build $(SYNTH_DIR) -j2)
+	$(call step,build onset-synth,cmake -S synth -B $(SYNTH_DIR) -Wno-dev -DZ3_WHEEL_DIR=$(Z3_DIR) -DZ3_OTHER_WHEEL_DIR=$(Z3_OTHER_DIR) \
+	  -DONSET_REPORT_DIR=$(abspath $(BUILD))/reports > /dev/null && cmake --build $(SYNTH_DIR) -j2)
 
 site: synth
 	@mkdir -p $(BUILD)/tech
@@ -65,16 +73,19 @@ cells: synth
 
 # A fault build makes one cell, after the synthesiser in a folder of its own
 # (SYNTH_DIR), because a copied CMake cache still names the original sources.
+# The report line is kept in reports/ for the goal tests.
 cell-%:
-	@mkdir -p $(BUILD)/gds $(BUILD)/lef; start=$$EPOCHREALTIME; \
-	$(SYNTH) --row $(ROW) --cell cells/$*/$*.layout.toml --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef; \
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/reports; start=$$EPOCHREALTIME; \
+	$(SYNTH) --row $(ROW) --cell cells/$*/$*.layout.toml --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef \
+	  | tee $(BUILD)/reports/$*.txt; \
 	awk -v cell=$* -v start=$$start -v end=$$EPOCHREALTIME 'BEGIN { printf "==> cell %s: %.1f s\n", cell, end - start }'
 
 cases: synth
-	@mkdir -p $(BUILD)/cases/gds $(BUILD)/cases/lef
+	@mkdir -p $(BUILD)/cases/gds $(BUILD)/cases/lef $(BUILD)/reports
 	@for case in $(CASES); do \
 	  echo "==> case $$case"; start=$$EPOCHREALTIME; \
-	  $(SYNTH) --row $(ROW) --cell tests/cases/$$case.layout.toml --gds $(BUILD)/cases/gds/$$case.gds --lef $(BUILD)/cases/lef/$$case.lef; \
+	  $(SYNTH) --row $(ROW) --cell tests/cases/$$case.layout.toml --gds $(BUILD)/cases/gds/$$case.gds --lef $(BUILD)/cases/lef/$$case.lef \
+	    | tee $(BUILD)/reports/$$case.txt; \
 	  awk -v case=$$case -v start=$$start -v end=$$EPOCHREALTIME 'BEGIN { printf "==> case %s: %.1f s\n", case, end - start }'; \
 	done
 
@@ -129,8 +140,14 @@ signoff: all
 cases-signoff: all
 	$(call step,signoff of the test cases,signoff run signoff/cases.toml --only drc$(,)lvs$(,)abutment$(,)lef)
 
-check: test context signoff cases-signoff
+# The log is emptied first, so that its sum covers this run alone. One make
+# below builds all once for every step, so that each cell is solved once.
+check:
+	@mkdir -p $(dir $(ONSET_SOLVE_LOG)); : > $(ONSET_SOLVE_LOG)
+	@$(MAKE) --no-print-directory test context signoff cases-signoff
+	$(call step,rlimit of all solves,$(PYTHON) synth/budget.py --limit $(RLIMIT_TOTAL) \
+	  $(addprefix --expect ,$(CELLS) $(CASES)) $(ONSET_SOLVE_LOG))
 
 clean:
 	rm -rf $(BUILD)/synth $(BUILD)/fault-synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/cases $(BUILD)/signoff \
-	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog
+	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog $(BUILD)/reports $(BUILD)/solves.log

@@ -67,6 +67,8 @@ one ``[[stage]]`` table for each output. The tables ``[placement]`` and
    * - ``routing.inner``
      - nets whose diffusion contacts may sit at the end towards the other
        row (``"*"`` for every net)
+   * - ``routing.one_diffusion``
+     - nets held to one diffusion in each row (named nets only)
 
 NMOS devices have L 0.45 um (Gat.a3) and PMOS devices L 0.40 um (Gat.a4).
 The layout source is refused, with the item named, for an operator other
@@ -76,7 +78,8 @@ not divide into equal fingers on the 5 nm grid, an NMOS on VDD or a PMOS on
 VSS, a gate on a rail, a row order without the other row's, an order that
 names a gate more often than the row has fingers on it or that leaves a
 finger out, orders that pair poly columns in crossing order, and a routing
-list that names no signal net of the cell.
+list that names no signal net of the cell, and a net held to one
+diffusion that lies on more than two terminals of one row.
 
 3 Model
 =======
@@ -118,6 +121,12 @@ own diffusion and the other row, Cnt.e (0.14 um) from every diffusion. A
 column that reaches towards the other row keeps Gat.d from that row's
 diffusions, and N and P columns that meet keep Gat.b.
 
+A net named in ``routing.one_diffusion`` lies in one diffusion of each
+row. Where it has two terminals in a row, the two fingers are neighbours
+and face each other across the net's diffusion, which halves the drain
+junction that the net carries (Z of a sleeping gate leaks through it). The
+constraint holds the placement, so it is not an order.
+
 Where the layout source gives the order of each row (both rows, or
 neither), the positions are constants. Each finger is then turned so that as many neighbours as
 possible share a diffusion, found by a pass over the row that keeps the
@@ -148,9 +157,12 @@ over the diffusion contacts run in y to one of the net's trunks, or to the
 rail for supply nets, and each gate contact is joined to a trunk by a strap
 in y. A pin net also gets a landing for a Via1 on a crossing of its first
 trunk's track and a Metal2 track. A pin's own bridge may start at that
-landing, and the LEF then holds the bridge in the pin. A layout in which
-another net's bridge passes within M2.b of a pin's landing on its Metal2
-track is refused after the solve, with the pin and the net named. Every pair of Metal1 shapes is either
+landing, and the LEF then holds the bridge in the pin. Another net's bridge
+on the Metal2 track of a pin's landing keeps M2.b in y from the landing,
+so that the router can still reach the pin on that track. The same rule is
+checked again after the solve, and a layout that breaks it is refused with
+the pin and the net named. A net that is not named in ``routing.metal2``
+has no bridge shapes in the model. Every pair of Metal1 shapes is either
 M1.b apart, or belongs to one net and overlaps by a full wire width in x or
 in y.
 
@@ -176,6 +188,8 @@ The constraints are asserted in named groups. The table below lists them.
        half of its row, and the order of the fingers of one device
    * - ``place.inner``
      - which contacted columns may hold their contact towards the other row
+   * - ``place.diffusion``
+     - nets held to one diffusion in each row
    * - ``Act.b``, ``Act.c``
      - diffusion space and extension beyond the gate
    * - ``Cnt.c``, ``Cnt.d``, ``Cnt.e``, ``Cnt.f``
@@ -190,13 +204,21 @@ The constraints are asserted in named groups. The table below lists them.
    * - ``M1.b``, ``M1.side``, ``M1.d``
      - Metal1 spacing, margins and area
    * - ``M2.bridge``, ``M2.d``, ``M2.b``
-     - Metal2 bridges, their length and their spacing
+     - Metal2 bridges, their length, their spacing to each other and to
+       pin landings
    * - ``TGO.a``, ``pSD.b``, ``pSD.d1``, ``pSD.k``, ``Act.d``
      - tie placement and pSD of a tap cell
 
 The mirror image of a free placement is a layout of equal width and wiring,
 so the ``place.mirror`` group removes half of the placements without losing
-a width.
+a width. The fingers of one device are on the same nets, so swapping two
+of them gives the same layout, and ``place.fingers`` keeps them in order.
+Both rules map the CDL onto itself. Inputs that are interchangeable in the
+cell's function are not, because the CDL fixes which of them sits at the
+rail of a stack, and no rule orders them. ``--no-symmetry`` leaves both
+rules out, and the ctest entries ``symmetry.CASE`` solve the TH12 probe
+(hvth12_x1's networks at probe widths), the TH22 probe and the folded
+inverter with and without them and require the same width.
 
 4 Solving
 =========
@@ -234,6 +256,32 @@ budget, and an error reports the count where the last check stopped. Seeds
 are fixed and the solver runs on one thread, so a run on the pinned z3
 release gives the same bytes every time. ``--trace`` prints each check with
 its result and rlimit use, and each bridge of the layout.
+
+``--trace`` also prints, after each check, z3's running totals of
+conflicts, decisions, propagations, simplex calls and arithmetic conflicts,
+and the largest simplex tableau, which show where a check's units go. In a
+scratch build of commit aceb53d that printed these counters, the full check
+of hvthxor_x1 at 32 sites with its order given made 21,655 conflicts and
+155,340 simplex calls on a tableau of 10,694 columns for its 194 million
+units, about 9,000 units a conflict. The full check of hvth12_x1 at 16
+sites with its order free made 15,104 conflicts on 5,494 columns for 80
+million units. The units therefore go into the arithmetic of each conflict
+rather than into a long Boolean search.
+
+When the environment variable ``ONSET_SOLVE_LOG`` names a file, every run
+that reaches the solve appends one line to it in a single write: the report
+line of a cell that solves, or ``CELL: failed after rlimit U of B`` for a
+run that fails from the solve on, where U is the count where its last check
+stopped. U may exceed the budget B, because z3 looks at its count only now
+and then. Runs that stop before the solve append nothing, as do runs with
+``--site-lef``, and a layout source refused for its order inside the solve
+counts the units spent before the refusal, which are none. The Makefile
+points the variable at ``build/solves.log`` and exports it, so the solves
+of ctest and of the fault builds inside ``signoff run`` are logged too.
+``make check`` empties the file first and ends with ``synth/budget.py``,
+which prints each line's units and the sum, and fails when the sum is over
+800 million units, when a line does not parse, or when a cell of the library
+or a test case has no line.
 
 5 Lower bound and test cases
 ============================
@@ -382,6 +430,14 @@ With ``--rlimit 400000000``, in a run of the synthesiser of commit 49bad2a,
 aoi22 comes out 9 sites wide after 7 checks and 26.3 million units. Its
 layout source names no net for Metal2 or for a contact towards the other
 row.
+
+The central gates are solved once by ``make`` (target ``cell-CELL``), which
+keeps each report line in ``build/reports/CELL.txt``. The ctest entries
+``goal.hvth12_x1``, ``goal.hvth22_x1`` and ``goal.hvthxor_x1`` read these
+lines with ``solve.py --report`` rather than solve the gates again, and hold
+them to 17, 18 and 32 sites. ``goal.gates_rlimit`` holds the three together
+to 212 million units. The goals of 15, 13 and 21 sites, each within 60
+million units, are listed misses (``moonshot.CELL`` in ``tests/misses``).
 
 6 Not built yet
 ===============

@@ -13,9 +13,9 @@ module hvth12_x1 (A, B, S, Z);
     assign Z = ~S & (A | B);
 
     specify
-        (A => Z) = (0.1481, 0.1502);
-        (B => Z) = (0.1286, 0.1440);
-        (S => Z) = (0.0740, 0.0764);
+        (A => Z) = (0.1515, 0.1542);
+        (B => Z) = (0.1328, 0.1488);
+        (S => Z) = (0.0743, 0.0764);
     endspecify
 endmodule
 `endcelldefine

@@ -13,9 +13,9 @@ module hvth22_x1 (A, B, S, Z);
     assign Z = ~S & A & B;
 
     specify
-        (A => Z) = (0.1454, 0.1770);
-        (B => Z) = (0.1415, 0.1576);
-        (S => Z) = (0.0807, 0.0797);
+        (A => Z) = (0.1459, 0.1781);
+        (B => Z) = (0.1414, 0.1586);
+        (S => Z) = (0.0853, 0.0842);
     endspecify
 endmodule
 `endcelldefine

@@ -48,6 +48,7 @@ struct Build {
     const CellSource& cell;
     const size_t count;
     const bool given;  // placement from the layout source
+    bool symmetry = true;  // mirror and finger rules
 
     // nets and width
     std::vector<std::string> nets;

@@ -1,7 +1,12 @@
 // -----------------------------------------------------------------------------
 // main.cpp   onset-synth command line
 // -----------------------------------------------------------------------------
+#include <fcntl.h>
+#include <unistd.h>
+
+#include <cerrno>
 #include <cstdlib>
+#include <cstring>
 #include <iostream>
 #include <map>
 #include <string>
@@ -18,7 +23,7 @@ namespace {
 const char* const usage =
     "usage: onset-synth --row ROW.toml --cell CELL.layout.toml --gds OUT.gds --lef OUT.lef\n"
     "                   [--rules JSON] [--deck MAXIMAL.drc] [--devices TECH.json]\n"
-    "                   [--rlimit N] [--seed N] [--max-sites N] [--trace]\n"
+    "                   [--rlimit N] [--seed N] [--max-sites N] [--trace] [--no-symmetry]\n"
     "       onset-synth --row ROW.toml --site-lef OUT.lef --tracks OUT.tcl\n"
     "       onset-synth --z3-version\n";
 
@@ -37,13 +42,29 @@ unsigned long count(const std::string& text, const std::string& option, unsigned
     return std::stoul(text);
 }
 
+// Every run that reaches the solve adds one line to ONSET_SOLVE_LOG, so that
+// CI can sum the rlimit of all its solves. The line goes out in one write on
+// an O_APPEND descriptor, because parallel runs share the file.
+void log_solve(const std::string& line) {
+    const char* path = std::getenv("ONSET_SOLVE_LOG");
+    if (!path || !*path) return;
+    int file = open(path, O_WRONLY | O_APPEND | O_CREAT, 0644);
+    if (file < 0) throw onset::Error(std::string("cannot open solve log ") + path + ": " + std::strerror(errno));
+    std::string text = line + "\n";
+    ssize_t written = write(file, text.data(), text.size());
+    int error = errno;
+    close(file);
+    if (written != static_cast<ssize_t>(text.size()))
+        throw onset::Error(std::string("cannot append to solve log ") + path + ": " + std::strerror(error));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     std::map<std::string, std::string> args;
     for (int i = 1; i < argc; ++i) {
         std::string key = argv[i];
-        if (key == "--z3-version" || key == "--trace") {
+        if (key == "--z3-version" || key == "--trace" || key == "--no-symmetry") {
             args[key] = "1";
             continue;
         }
@@ -65,6 +86,11 @@ int main(int argc, char** argv) {
         std::cout << "libz3 " << z3 << "\n";
         return 0;
     }
+
+    // set from the solve on, until its line is in the log
+    std::string unlogged_cell;
+    unsigned long unlogged_budget = 0;
+    const onset::Model* solving = nullptr;
 
     try {
         if (!args.count("--row")) throw onset::Error("--row is required");
@@ -98,24 +124,41 @@ int main(int argc, char** argv) {
         options.trace = args.count("--trace") > 0;
         if (args.count("--max-sites")) options.max_sites = static_cast<int>(count(args["--max-sites"], "--max-sites", 1000));
         if (args.count("--seed")) options.seed = static_cast<unsigned>(count(args["--seed"], "--seed"));
+
+        options.symmetry = !args.count("--no-symmetry");
+        unlogged_cell = cell.name;
+        unlogged_budget = options.rlimit;
+        solving = &model;
         onset::Solution solution = model.solve(options);
         onset::CellLayout layout = onset::draw(model, solution);
         onset::write_gds(layout, args["--gds"]);
         onset::write_lef(layout, row, args["--lef"]);
-        std::cout << cell.name << ": " << solution.width / row.site_width << " sites, lower bound "
-                  << solution.lower_bound
-                  << (solution.start > solution.lower_bound ? ", started at " + std::to_string(solution.start) : "")
-                  << ", " << solution.checks << " checks, rlimit " << solution.rlimit_used
-                  << " of " << solution.rlimit_limit << "\n";
+        std::string report =
+            cell.name + ": " + std::to_string(solution.width / row.site_width) + " sites, lower bound " +
+            std::to_string(solution.lower_bound) +
+            (solution.start > solution.lower_bound ? ", started at " + std::to_string(solution.start) : "") + ", " +
+            std::to_string(solution.checks) + " checks, rlimit " + std::to_string(solution.rlimit_used) + " of " +
+            std::to_string(solution.rlimit_limit);
+        unlogged_cell.clear();
+        log_solve(report);
+        std::cout << report << "\n";
+        return 0;
     } catch (const onset::Error& e) {
         std::cerr << "onset-synth: " << e.what() << "\n";
-        return 1;
     } catch (const z3::exception& e) {
         std::cerr << "onset-synth: z3: " << e.msg() << "\n";
-        return 1;
     } catch (const std::exception& e) {
         std::cerr << "onset-synth: " << e.what() << "\n";
-        return 1;
     }
-    return 0;
+
+    // A check may stop past its limit, so the line counts the units spent.
+    if (!unlogged_cell.empty()) {
+        try {
+            log_solve(unlogged_cell + ": failed after rlimit " + std::to_string(solving ? solving->spent() : 0) +
+                      " of " + std::to_string(unlogged_budget));
+        } catch (const onset::Error& e) {
+            std::cerr << "onset-synth: " << e.what() << "\n";
+        }
+    }
+    return 1;
 }

@@ -21,7 +21,8 @@ Solution Model::solve_tap(const SolveOptions& options) {
     const long grid = g.grid;
     auto u = [grid](long nm) { return static_cast<int>(nm / grid); };
     z3::context ctx;
-    Solution solution;
+    current_ = Solution();
+    Solution& solution = current_;
     Search search(ctx, cell_.name, options, solution);
     auto add = [&search](const std::string& group, const z3::expr& e) { search.add(group, e); };
 
@@ -66,7 +67,8 @@ Solution Model::solve(const SolveOptions& options) {
     auto u = [grid](long nm) { return static_cast<int>(nm / grid); };
 
     z3::context ctx;
-    Solution solution;
+    current_ = Solution();
+    Solution& solution = current_;
     Search search(ctx, cell_.name, options, solution);
     auto add = [&search](const std::string& group, const z3::expr& e) { search.add(group, e); };
     Build build(ctx, search, cell_);
@@ -95,6 +97,7 @@ Solution Model::solve(const SolveOptions& options) {
     const size_t count = build.count;
     const bool given = build.given;
 
+    build.symmetry = options.symmetry;
     constrain_placement(build);
     constrain_routing(build);
 

@@ -92,6 +92,7 @@ struct SolveOptions {
     unsigned seed = 1;
     int max_sites = 64;
     bool trace = false;  // one line per check on stderr
+    bool symmetry = true;  // mirror and finger rules of a free placement
 };
 
 class Model {
@@ -99,6 +100,8 @@ public:
     Model(const Rules& rules, const Row& row, const CellSource& cell);
 
     Solution solve(const SolveOptions& options);
+    // rlimit units of the last solve, also after it failed
+    unsigned long spent() const { return current_.rlimit_used; }
 
     const Geometry& geometry() const { return geometry_; }
     const std::vector<FingerFrame>& frames() const { return frames_; }
@@ -121,6 +124,7 @@ private:
     Geometry geometry_;
     CellSource cell_;  // folded into fingers
     std::vector<FingerFrame> frames_;
+    Solution current_;
     // inner nodes of series stacks: nets on exactly two diffusion terminals of
     // one row, on no gate and no pin
     std::map<std::string, std::pair<size_t, size_t>> inner_;

@@ -17,6 +17,7 @@ void Model::constrain_placement(Build& build) const {
     z3::context& ctx = build.context;
     auto add = [&build](const std::string& group, const z3::expr& e) { build.search.add(group, e); };
     const size_t count = build.count;
+    const bool symmetry = build.symmetry;
     const z3::expr& width = build.width;
 
     std::vector<int> row_size(2, 0);
@@ -158,12 +159,12 @@ void Model::constrain_placement(Build& build) const {
     for (size_t i = 0; i + 1 < count; ++i) {
         const Device& a = cell_.devices[i];
         const Device& b = cell_.devices[i + 1];
-        if (!a.parent.empty() && a.parent == b.parent) add("place.fingers", v[i].pos < v[i + 1].pos);
+        if (symmetry && !a.parent.empty() && a.parent == b.parent) add("place.fingers", v[i].pos < v[i + 1].pos);
     }
 
     // a mirrored layout is as good as its original: the first NMOS sits in
     // the left half of its row
-    for (size_t i = 0; i < count && !given; ++i)
+    for (size_t i = 0; i < count && !given && symmetry; ++i)
         if (cell_.devices[i].type == 'n') {
             add("place.mirror", 2 * v[i].pos <= row_size[0] - 1);
             break;
@@ -177,6 +178,28 @@ void Model::constrain_placement(Build& build) const {
                         (v[j].pos == v[i].pos + 1 && build.right_is(i, net) && build.left_is(j, net)) ||
                             (v[i].pos == v[j].pos + 1 && build.right_is(j, net) && build.left_is(i, net))));
     }
+
+    // nets held to one diffusion in each row: their two terminals there face
+    // each other across one shared diffusion
+    for (const auto& net : cell_.one_diffusion)
+        for (char type : {'n', 'p'}) {
+            std::vector<size_t> on;
+            for (size_t i = 0; i < count; ++i) {
+                const Device& d = cell_.devices[i];
+                if (d.type != type) continue;
+                if (d.source == net) on.push_back(i);
+                if (d.drain == net) on.push_back(i);
+            }
+            if (on.size() < 2) continue;
+            const std::string row_name = type == 'n' ? "nmos" : "pmos";
+            if (on.size() > 2 || on[0] == on[1])
+                throw Error("cell " + cell_.name + ": routing.one_diffusion holds " + net + " to one diffusion, but " +
+                            std::to_string(on.size()) + " " + row_name + " terminals lie on " + net +
+                            (on[0] == on[1] ? " on one finger" : "") + ", and a diffusion joins at most two");
+            const size_t i = on[0], j = on[1];
+            add("place.diffusion", (v[j].pos == v[i].pos + 1 && build.right_is(i, net) && build.left_is(j, net)) ||
+                                       (v[i].pos == v[j].pos + 1 && build.right_is(j, net) && build.left_is(i, net)));
+        }
 
     // ---- Poly columns and gate contacts --------------------------------------
 

@@ -95,7 +95,9 @@ void Model::constrain_routing(Build& build) const {
                                                    t.via_site >= 0 && t.via_site < sites && t.left2 <= t.right2));
         z3::expr rise = z3::ite(t.track2 > t.track, t.track2 - t.track, t.track - t.track2) * u(row.m1_pitch);
         add("M2.d", z3::implies(t.bridge, rise >= u(g.m2_min_rise)));
-        for (int second = 0; second < 2; ++second) {
+        // a net that may not bridge has no Metal2 shapes to space
+        const bool may_bridge = names(cell_.metal2, name);
+        for (int second = 0; second < 2 && may_bridge; ++second) {
             z3::expr k = second ? t.track2 : t.track;
             z3::expr lo = second ? t.left2 : t.left;
             z3::expr hi = second ? t.right2 : t.right;
@@ -104,8 +106,9 @@ void Model::constrain_routing(Build& build) const {
                              track_y(k) + half_y, false});
             reaches[name].push_back({t.bridge, x - half_x, x + half_x, true, ctx.bool_val(second == 1)});
         }
-        rects.push_back({ctx.int_val(build.net_id(name)), t.bridge, t.left2, t.right2, track_y(t.track2) - half_wire,
-                         track_y(t.track2) + half_wire, false, 0, index + 1});
+        if (may_bridge)
+            rects.push_back({ctx.int_val(build.net_id(name)), t.bridge, t.left2, t.right2,
+                             track_y(t.track2) - half_wire, track_y(t.track2) + half_wire, false, 0, index + 1});
         wire = wire + (t.right - t.left) + (t.right2 - t.left2) + z3::ite(t.bridge, rise + site, ctx.int_val(0));
         trunk_of[name] = trunks.size();
         trunks.push_back(t);
@@ -253,12 +256,27 @@ void Model::constrain_routing(Build& build) const {
         for (size_t b = a + 1; b < trunks.size(); ++b) {
             const Trunk& p = trunks[a];
             const Trunk& q = trunks[b];
+            if (!names(cell_.metal2, p.net) || !names(cell_.metal2, q.net)) continue;
             auto low = [&](const Trunk& t) { return track_y(min_of(t.track, t.track2)) - m2_reach; };
             auto high = [&](const Trunk& t) { return track_y(max_of(t.track, t.track2)) + m2_reach; };
             add("M2.b", z3::implies(p.bridge && q.bridge, p.via_site != q.via_site ||
                                                               high(p) + u(g.m2_space) <= low(q) ||
                                                               high(q) + u(g.m2_space) <= low(p)));
         }
+
+    // a pin's Via1 landing keeps its Metal2 track free for the router, so
+    // another net's bridge on that track stays M2.b clear of it in y
+    const int keep = u(g.landing_half_y + g.m2_space);
+    for (const Trunk& pin : trunks) {
+        if (!build.pins.count(pin.net)) continue;
+        for (const Trunk& t : trunks) {
+            if (t.net == pin.net || !names(cell_.metal2, t.net)) continue;
+            z3::expr y = track_y(pin.track);
+            add("M2.b", z3::implies(t.bridge, t.via_site != pin.landing ||
+                                                  track_y(max_of(t.track, t.track2)) + m2_reach <= y - keep ||
+                                                  track_y(min_of(t.track, t.track2)) - m2_reach >= y + keep));
+        }
+    }
 
     // own terms, alive until the solve ends
     build.keep(std::move(rects));

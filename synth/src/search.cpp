@@ -62,6 +62,19 @@ bool Search::check(const std::vector<z3::expr>& extra, const std::string& what, 
         const char* answer = result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown";
         std::cerr << cell_ << ": " << what << ": " << answer << ", rlimit " << solution_.rlimit_used - before
                   << "\n";
+        // where the units went: z3's counters are totals over the solver's life
+        z3::stats stats = solver_.statistics();
+        auto total = [&stats](const char* key) -> std::string {
+            for (unsigned i = 0; i < stats.size(); ++i)
+                if (stats.key(i) == key)
+                    return std::to_string(stats.is_uint(i) ? static_cast<unsigned long>(stats.uint_value(i))
+                                                           : static_cast<unsigned long>(stats.double_value(i)));
+            return "-";
+        };
+        std::cerr << "  totals: conflicts " << total("conflicts") << ", decisions " << total("decisions")
+                  << ", propagations " << total("propagations") << ", simplex calls "
+                  << total("arith-make-feasible") << ", arith conflicts " << total("arith-conflicts")
+                  << ", tableau columns " << total("arith-max-columns") << "\n";
     }
     if (result == z3::unknown) exhausted(what, solver_.reason_unknown());
     // z3 looks at its limit now and then, so a check may end past it

@@ -312,6 +312,15 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
                 nets->push_back(*name);
             }
         }
+        if (routing->contains("one_diffusion")) {
+            auto* list = routing->get_as<toml::array>("one_diffusion");
+            if (!list) throw Error(at + ": one_diffusion is not an array");
+            for (const auto& entry : *list) {
+                auto name = entry.value<std::string>();
+                if (!name || !is_name(*name)) throw Error(at + ": every entry of one_diffusion must be a net name");
+                cell.one_diffusion.push_back(*name);
+            }
+        }
     } else if (doc.contains("routing")) {
         throw Error("layout source " + path + ": routing must be a table");
     }
@@ -348,7 +357,8 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
     }
     std::set<std::string> nets(known);
     for (const auto& d : cell.devices) nets.insert(d.gate);
-    for (auto [key, list] : {std::make_pair("metal2", &cell.metal2), std::make_pair("inner", &cell.inner)})
+    for (auto [key, list] : {std::make_pair("metal2", &cell.metal2), std::make_pair("inner", &cell.inner),
+                             std::make_pair("one_diffusion", &cell.one_diffusion)})
         for (const auto& net : *list)
             if (net != "*" && (!nets.count(net) || net == "VDD" || net == "VSS"))
                 throw Error("layout source " + path + " [routing]: " + key + " names " + net +

@@ -34,6 +34,7 @@ struct CellSource {
     int start_sites = 0;  // first width checked, where the layout source gives one
     std::vector<std::string> metal2;  // nets that may take a Metal2 bridge
     std::vector<std::string> inner;   // nets whose diffusion contacts may sit towards the other row
+    std::vector<std::string> one_diffusion;  // nets held to one diffusion in each row
     unsigned long rlimit = 0;  // the cell's own budget; 0 for the default
 
     static CellSource load(const std::string& path, const Rules& rules);

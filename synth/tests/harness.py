@@ -22,13 +22,13 @@ def fail(message):
     sys.exit(1)
 
 
-def parser(description):
+def parser(description, required=True):
     result = argparse.ArgumentParser(description=description)
-    result.add_argument("--synth", required=True, help="onset-synth binary")
-    result.add_argument("--root", required=True, help="project root")
-    result.add_argument("--rules", required=True, help="kit rule file (JSON)")
-    result.add_argument("--deck", required=True, help="kit maximal DRC deck")
-    result.add_argument("--scratch", required=True, help="scratch folder of this test")
+    result.add_argument("--synth", required=required, help="onset-synth binary")
+    result.add_argument("--root", required=required, help="project root")
+    result.add_argument("--rules", required=required, help="kit rule file (JSON)")
+    result.add_argument("--deck", required=required, help="kit maximal DRC deck")
+    result.add_argument("--scratch", required=required, help="scratch folder of this test")
     return result
 
 
@@ -52,7 +52,7 @@ def run(command, folder, environment=None):
         fail("no answer within %d s: %s" % (TIMEOUT, " ".join(command)))
 
 
-def synthesise(arguments, source, folder, rules=None, deck=None, extra=()):
+def synthesise(arguments, source, folder, rules=None, deck=None, extra=(), environment=None):
     command = [arguments.synth,
                "--row",   os.path.join(arguments.root, "tech", "row.toml"),
                "--cell",  source,
@@ -61,7 +61,7 @@ def synthesise(arguments, source, folder, rules=None, deck=None, extra=()):
                "--rules", rules or arguments.rules,
                "--deck",  deck or arguments.deck]
     command += list(extra)
-    return run(command, folder)
+    return run(command, folder, environment)
 
 
 def show(result):

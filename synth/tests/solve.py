@@ -6,24 +6,42 @@ import os
 
 import harness
 
-arguments = harness.parser("A layout source must solve within its width")
-arguments.add_argument("--cell", required=True, help="layout source, relative to the root")
-arguments.add_argument("--max-sites", required=True, type=int, help="widest acceptable result")
-arguments.add_argument("--lower-bound", type=int, help="lower bound the run must print, from a hand count")
-arguments = arguments.parse_args()
-folder = harness.fresh(arguments.scratch)
-
-result = harness.synthesise(arguments, os.path.join(arguments.root, arguments.cell), folder)
-if result.returncode != 0:
-    harness.fail("onset-synth refused the cell\n" + harness.show(result))
+parser = harness.parser("A layout source must solve within its width", required=False)
+parser.add_argument("--cell", help="layout source, relative to the root")
+parser.add_argument("--report", help="report line saved by the build, read instead of a run")
+parser.add_argument("--max-sites", required=True, type=int, help="widest acceptable result")
+parser.add_argument("--max-rlimit", type=int, help="most rlimit units the solve may use")
+parser.add_argument("--lower-bound", type=int, help="lower bound the run must print, from a hand count")
+arguments = parser.parse_args()
 
 # ---- Report line -------------------------------------------------------------
 
-match = harness.REPORT.fullmatch(result.stdout.strip())
+if arguments.report is None:
+    absent = [name for name in ("synth", "root", "rules", "deck", "scratch", "cell")
+              if getattr(arguments, name) is None]
+    if absent:
+        parser.error("the following arguments are required: " + ", ".join("--" + name for name in absent))
+    folder = harness.fresh(arguments.scratch)
+    result = harness.synthesise(arguments, os.path.join(arguments.root, arguments.cell), folder)
+    if result.returncode != 0:
+        harness.fail("onset-synth refused the cell\n" + harness.show(result))
+    text, shown = result.stdout, harness.show(result)
+else:
+    try:
+        with open(arguments.report) as stream:
+            text = stream.read()
+    except OSError as error:
+        harness.fail("cannot read report %s: %s" % (arguments.report, error.strerror))
+    shown = "--- %s\n%s" % (arguments.report, text)
+
+match = harness.REPORT.fullmatch(text.strip())
 if not match:
-    harness.fail("unparsed report\n" + harness.show(result))
+    harness.fail("unparsed report\n" + shown)
 name = match.group(1)
 sites, lower, checks, used, limit = (int(match.group(index)) for index in (2, 3, 4, 5, 6))
+
+# ---- Goals -------------------------------------------------------------------
+
 if used > limit:
     harness.fail("rlimit use %d over its limit %d" % (used, limit))
 if arguments.lower_bound is not None and lower != arguments.lower_bound:
@@ -32,5 +50,8 @@ if sites < lower:
     harness.fail("%s is %d sites wide, under its own lower bound %d" % (name, sites, lower))
 if sites > arguments.max_sites:
     harness.fail("%s is %d sites wide, more than %d" % (name, sites, arguments.max_sites))
-print("%s: %d sites (at most %d, lower bound %d), %d checks, rlimit %d of %d"
-      % (name, sites, arguments.max_sites, lower, checks, used, limit))
+if arguments.max_rlimit is not None and used > arguments.max_rlimit:
+    harness.fail("%s used %d rlimit units, more than %d" % (name, used, arguments.max_rlimit))
+print("%s: %d sites (at most %d, lower bound %d), %d checks, rlimit %d of %d%s"
+      % (name, sites, arguments.max_sites, lower, checks, used, limit,
+         "" if arguments.max_rlimit is None else " (at most %d)" % arguments.max_rlimit))

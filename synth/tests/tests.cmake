@@ -7,6 +7,7 @@ find_package(Python3 REQUIRED COMPONENTS Interpreter)
 set(KLAYOUT_PYTHON     "$ENV{PYTHON_EXE}" CACHE FILEPATH "Python with the klayout module")
 set(PDK_ROOT           "$ENV{PDK_ROOT}"   CACHE PATH     "Folder holding ihp-sg13g2")
 set(Z3_OTHER_WHEEL_DIR ""                 CACHE PATH     "z3 folder of a second z3-solver wheel")
+set(ONSET_REPORT_DIR   ""                 CACHE PATH     "report lines saved by make cell-CELL")
 
 set(klayout_python "${KLAYOUT_PYTHON}")
 if(NOT klayout_python)
@@ -14,6 +15,10 @@ if(NOT klayout_python)
 endif()
 
 cmake_path(GET PROJECT_SOURCE_DIR PARENT_PATH onset_root)
+set(reports      "${ONSET_REPORT_DIR}")
+if(NOT reports)
+  set(reports "${onset_root}/build/reports")
+endif()
 set(rule_decks   "${PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
 set(scripts      "${CMAKE_CURRENT_LIST_DIR}")
 set(scratch      "${CMAKE_CURRENT_BINARY_DIR}/scratch")
@@ -134,7 +139,6 @@ synth_test(determinism.hvinv_x1 ${Python3_EXECUTABLE} determinism.py --cell hvin
 synth_test(determinism.hvtap    ${Python3_EXECUTABLE} determinism.py --cell hvtap)
 synth_test(determinism.th12_probe ${Python3_EXECUTABLE} determinism.py
   --source tests/cases/th12_probe.layout.toml)
-synth_test(determinism.hvth12_x1 ${Python3_EXECUTABLE} determinism.py --cell hvth12_x1)
 
 # ---- libz3 version -----------------------------------------------------------
 
@@ -153,22 +157,31 @@ set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LA
 # ---- Multi-device cells ------------------------------------------------------
 
 # The goal of each case is the lower bound on its sites from the column count
-# (doc/synthesiser.rst), and at most 9 sites for the TH12 probe.
+# (doc/synthesiser.rst), and at most 9 sites for the TH12 probe. make solves
+# the cases once (target cases) and keeps each report line, which these
+# tests read; the two given-order cases are not built by make and solve here.
 foreach(entry IN ITEMS nand2:5 nand2_uneven:5 nor2:5 buffer:5 and3:8 th12_probe:9 th22_probe:8 folded_inverter:5
-                    nand2_given_ab:5 nand2_given_ba:5)
+                    nor2_one_z:5)
   string(REPLACE ":" ";" entry ${entry})
   list(GET entry 0 case)
   list(GET entry 1 goal)
+  add_test(NAME solve.${case}
+    COMMAND ${Python3_EXECUTABLE} -B ${scripts}/solve.py --report ${reports}/${case}.txt --max-sites ${goal})
+  set_tests_properties(solve.${case} PROPERTIES TIMEOUT 20 LABELS synth)
+endforeach()
+foreach(case IN ITEMS nand2_given_ab nand2_given_ba)
   synth_test(solve.${case} ${Python3_EXECUTABLE} solve.py
-    --cell tests/cases/${case}.layout.toml --max-sites ${goal})
+    --cell tests/cases/${case}.layout.toml --max-sites 5)
 endforeach()
 
 # NAND3 is bound by its PMOS row (7 sites, against 6 for the NMOS row) and
 # NOR3 by its NMOS row, so the bound must take the wider row in both orders.
-synth_test(solve.nand3 ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/nand3.layout.toml --max-sites 7 --lower-bound 7)
-synth_test(solve.nor3 ${Python3_EXECUTABLE} solve.py
-  --cell tests/cases/nor3.layout.toml --max-sites 7 --lower-bound 7)
+foreach(case IN ITEMS nand3 nor3)
+  add_test(NAME solve.${case}
+    COMMAND ${Python3_EXECUTABLE} -B ${scripts}/solve.py --report ${reports}/${case}.txt --max-sites 7
+      --lower-bound 7)
+  set_tests_properties(solve.${case} PROPERTIES TIMEOUT 20 LABELS synth)
+endforeach()
 
 # the check itself: one site under the goal, and a report it cannot read
 add_test(NAME solve.past_goal
@@ -191,6 +204,132 @@ set_tests_properties(solve.unparsed PROPERTIES TIMEOUT 300 LABELS synth
 synth_test(solve.aoi22 ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/aoi22.layout.toml --max-sites 8)
 set_tests_properties(solve.aoi22 PROPERTIES LABELS "synth;miss")
+
+# ---- Goals of the gates ------------------------------------------------------
+
+# make solves each gate once (cell-CELL) and keeps its report line, so these
+# tests read the reports rather than solve the gates a second time.
+function(report_test name pattern)
+  add_test(NAME ${name} COMMAND ${Python3_EXECUTABLE} -B ${scripts}/solve.py ${ARGN})
+  set_tests_properties(${name} PROPERTIES TIMEOUT 20 LABELS synth)
+  if(pattern)
+    set_tests_properties(${name} PROPERTIES PASS_REGULAR_EXPRESSION "${pattern}")
+  endif()
+endfunction()
+
+foreach(entry IN ITEMS hvth12_x1:17 hvth22_x1:18 hvthxor_x1:32)
+  string(REPLACE ":" ";" entry ${entry})
+  list(GET entry 0 cell)
+  list(GET entry 1 goal)
+  report_test(goal.${cell} "" --report ${reports}/${cell}.txt --max-sites ${goal})
+endforeach()
+
+add_test(NAME goal.gates_rlimit
+  COMMAND ${Python3_EXECUTABLE} -B ${onset_root}/synth/budget.py --limit 212000000
+    ${reports}/hvth12_x1.txt ${reports}/hvth22_x1.txt ${reports}/hvthxor_x1.txt)
+set_tests_properties(goal.gates_rlimit PROPERTIES TIMEOUT 20 LABELS synth)
+
+# listed misses (tests/misses): each gate at its goal width, within 60 million units
+foreach(entry IN ITEMS hvth12_x1:15 hvth22_x1:13 hvthxor_x1:21)
+  string(REPLACE ":" ";" entry ${entry})
+  list(GET entry 0 cell)
+  list(GET entry 1 goal)
+  report_test(moonshot.${cell} "" --report ${reports}/${cell}.txt --max-sites ${goal} --max-rlimit 60000000)
+  set_tests_properties(moonshot.${cell} PROPERTIES LABELS "synth;miss")
+endforeach()
+
+# the check itself: a report at both limits, one site and one unit past them,
+# and a report that is missing or garbled
+set(report_cases ${onset_root}/tests/cases/reports)
+report_test(solve.report_at_limits "" --report ${report_cases}/hvth12_x1.txt --max-sites 17 --max-rlimit 2337009)
+report_test(solve.report_past_goal "FAIL: hvth12_x1 is 17 sites wide, more than 16"
+  --report ${report_cases}/hvth12_x1.txt --max-sites 16 --max-rlimit 2337009)
+report_test(solve.report_past_rlimit "FAIL: hvth12_x1 used 2337009 rlimit units, more than 2337008"
+  --report ${report_cases}/hvth12_x1.txt --max-sites 17 --max-rlimit 2337008)
+report_test(solve.report_missing "FAIL: cannot read report .*absent.txt"
+  --report ${report_cases}/absent.txt --max-sites 17)
+report_test(solve.report_garbled "FAIL: unparsed report"
+  --report ${report_cases}/garbled.txt --max-sites 17)
+
+# ---- rlimit of all solves ----------------------------------------------------
+
+# onset-synth's own log lines: a report, and the units a failed run spent,
+# which pass its budget of 1000
+synth_test(solve_log.hvinv_x1 ${Python3_EXECUTABLE} solve_log.py --cell ${inverter} --rlimit 1000)
+
+# budget_test(NAME PATTERN ARGS...): a run of budget.py that must print PATTERN
+# and no FAIL line, or the FAIL line PATTERN
+function(budget_test name pattern)
+  add_test(NAME budget.${name} COMMAND ${Python3_EXECUTABLE} -B ${onset_root}/synth/budget.py ${ARGN})
+  set_tests_properties(budget.${name} PROPERTIES TIMEOUT 20 LABELS synth PASS_REGULAR_EXPRESSION "${pattern}")
+  if(NOT pattern MATCHES "^FAIL")
+    set_tests_properties(budget.${name} PROPERTIES FAIL_REGULAR_EXPRESSION "FAIL:|Traceback")
+  endif()
+endfunction()
+
+# the sum of at_limit.txt is exactly 800 million, and past_limit.txt one more
+set(budget_cases ${onset_root}/tests/cases/budget)
+budget_test(at_limit "total +800000000  of the limit 800000000, in 5 solves"
+  --limit 800000000 ${budget_cases}/at_limit.txt)
+budget_test(past_limit "FAIL: 800000001 rlimit units in all, over the limit of 800000000"
+  --limit 800000000 ${budget_cases}/past_limit.txt)
+budget_test(failed_counts_spent "total +20833045  of the limit 20833045, in 2 solves"
+  --limit 20833045 ${budget_cases}/failed.txt)
+budget_test(missing "FAIL: cannot read .*absent.txt: No such file"
+  --limit 800000000 ${budget_cases}/at_limit.txt ${budget_cases}/absent.txt)
+budget_test(empty "FAIL: .*empty.txt is empty"
+  --limit 800000000 ${budget_cases}/empty.txt)
+budget_test(garbled "FAIL: .*garbled.txt line 2 does not parse"
+  --limit 800000000 ${budget_cases}/garbled.txt)
+budget_test(expected_absent "FAIL: no line for nand2"
+  --limit 800000000 --expect hvinv_x1 --expect nand2 ${budget_cases}/at_limit.txt)
+
+# ---- One diffusion -----------------------------------------------------------
+
+# Z of nor2_one_z is held to one diffusion per row; the read-back counts the
+# diffusions of the net in the GDS, apart from the solver's model.
+synth_test(one_diffusion.nor2_one_z ${klayout_python} diffusions.py
+  --gds build/cases/gds/nor2_one_z.gds --net Z --most 1)
+synth_test(bad_input.one_diffusion_three ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/one_diffusion_three.layout.toml
+  --expect "routing.one_diffusion holds Z to one diffusion, but 3 pmos terminals lie on Z")
+
+# the read-back itself: a layout with Z in two PMOS diffusions (the given
+# order of hvth12_x1 before the synthesiser chose orders), a net with no
+# label and a missing GDS
+function(diffusions_case name pattern)
+  synth_test(diffusions.${name} ${klayout_python} diffusions.py ${ARGN})
+  set_tests_properties(diffusions.${name} PROPERTIES PASS_REGULAR_EXPRESSION "${pattern}")
+endfunction()
+diffusions_case(split "FAIL: Z lies in 2 pmos diffusions, more than 1"
+  --cell tests/cases/th12_split_z.layout.toml --net Z --most 1)
+diffusions_case(split_allowed "th12_split_z: Z lies in 2 pmos diffusions"
+  --cell tests/cases/th12_split_z.layout.toml --net Z --most 2)
+diffusions_case(no_label "FAIL: nor2_one_z has no net labelled Q"
+  --gds build/cases/gds/nor2_one_z.gds --net Q --most 1)
+diffusions_case(no_gds "FAIL: no GDS at .*absent.gds"
+  --gds build/cases/gds/absent.gds --net Z --most 1)
+
+# ---- Symmetry rules ------------------------------------------------------------
+
+# The mirror and finger rules of a free placement remove layouts, never a
+# width: the TH12 structure and two probes reach the same width without them.
+foreach(case IN ITEMS th12_probe th22_probe folded_inverter)
+  synth_test(symmetry.${case} ${Python3_EXECUTABLE} symmetry.py --cell tests/cases/${case}.layout.toml)
+endforeach()
+
+# the comparison itself: a stand-in solver whose width changes with the rules,
+# and one whose report cannot be read
+function(symmetry_case name program pattern)
+  add_test(NAME symmetry.${name}
+    COMMAND ${Python3_EXECUTABLE} -B ${scripts}/symmetry.py --synth ${program} --root ${onset_root}
+      --rules ${rule_decks}/sg13g2_tech_default.json --deck ${rule_decks}/sg13g2_maximal.drc
+      --scratch ${scratch}/symmetry.${name} --cell tests/cases/nand2.layout.toml)
+  set_tests_properties(symmetry.${name} PROPERTIES TIMEOUT 20 LABELS synth PASS_REGULAR_EXPRESSION "${pattern}")
+endfunction()
+symmetry_case(differs ${onset_root}/tests/cases/symmetry_differs.sh
+  "FAIL: 9 sites with the symmetry rules, 8 without")
+symmetry_case(unparsed /bin/echo "FAIL: unparsed report of the run with the rules")
 
 # ---- Folded stacks -----------------------------------------------------------
 

@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# diffusions.py   Diffusions of one net in each row, from the GDS
+# ------------------------------------------------------------------------------
+
+import os
+
+import harness
+
+try:
+    import klayout.db as db
+except ImportError:
+    harness.fail("klayout.db cannot be imported: configure with KLAYOUT_PYTHON set to KLayout's Python")
+
+arguments = harness.parser("Diffusions of one net in each row, from the GDS")
+arguments.add_argument("--cell", help="layout source to synthesise, relative to the root")
+arguments.add_argument("--gds", help="a GDS to read instead, relative to the root")
+arguments.add_argument("--net", required=True, help="net, by its Metal1 label")
+arguments.add_argument("--most", required=True, type=int, help="most diffusions allowed in each row")
+arguments = arguments.parse_args()
+if bool(arguments.cell) == bool(arguments.gds):
+    harness.fail("give one of --cell and --gds")
+folder = harness.fresh(arguments.scratch)
+
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+METAL1   = (8, 0)
+LABEL    = (8, 25)
+VIA1     = (19, 0)
+METAL2   = (10, 0)
+NWELL    = (31, 0)
+
+# ---- Layout ------------------------------------------------------------------
+
+if arguments.cell:
+    result = harness.synthesise(arguments, os.path.join(arguments.root, arguments.cell), folder)
+    if result.returncode != 0:
+        harness.fail("onset-synth refused the cell\n" + harness.show(result))
+    path = os.path.join(folder, "out.gds")
+else:
+    path = os.path.join(arguments.root, arguments.gds)
+if not os.path.isfile(path):
+    harness.fail("no GDS at %s" % path)
+
+layout = db.Layout()
+try:
+    layout.read(path)
+except RuntimeError as error:
+    harness.fail("cannot read %s: %s" % (path, error))
+top = layout.top_cell()
+if top is None:
+    harness.fail("%s holds no cell" % path)
+
+# ---- Connectivity ------------------------------------------------------------
+
+# Source and drain regions are active less poly, so each diffusion between
+# two gates is its own shape.
+extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+layers = {}
+for name, pair in (("activ", ACTIV), ("poly", GATPOLY), ("cont", CONT), ("metal1", METAL1), ("via1", VIA1),
+                   ("metal2", METAL2)):
+    layers[name] = extractor.make_polygon_layer(layout.layer(*pair), name)
+labels = extractor.make_text_layer(layout.layer(*LABEL), "labels")
+diffusion = layers["activ"] - layers["poly"]
+extractor.register(diffusion, "diffusion")
+for name in ("cont", "metal1", "via1", "metal2"):
+    extractor.connect(layers[name])
+extractor.connect(diffusion)
+extractor.connect(diffusion, layers["cont"])
+extractor.connect(layers["cont"], layers["metal1"])
+extractor.connect(layers["metal1"], layers["via1"])
+extractor.connect(layers["via1"], layers["metal2"])
+extractor.connect(layers["metal1"], labels)
+extractor.extract_netlist()
+
+circuit = extractor.netlist().circuit_by_name(top.name)
+net = circuit.net_by_name(arguments.net) if circuit else None
+if net is None:
+    harness.fail("%s has no net labelled %s" % (top.name, arguments.net))
+
+# ---- Count per row -----------------------------------------------------------
+
+# The NWell edge splits the rows: diffusion above it is P+, below it N+.
+well = db.Region(top.begin_shapes_rec(layout.layer(*NWELL)))
+if well.is_empty():
+    harness.fail("%s has no NWell" % top.name)
+edge = well.bbox().bottom
+regions = extractor.shapes_of_net(net, diffusion, True)
+count = {"nmos": 0, "pmos": 0}
+for polygon in regions.each():
+    count["pmos" if polygon.bbox().bottom >= edge else "nmos"] += 1
+if count["nmos"] + count["pmos"] == 0:
+    harness.fail("net %s of %s touches no diffusion" % (arguments.net, top.name))
+for row in ("nmos", "pmos"):
+    print("%s: %s lies in %d %s diffusion%s" % (top.name, arguments.net, count[row], row,
+                                              "" if count[row] == 1 else "s"))
+    if count[row] > arguments.most:
+        harness.fail("%s lies in %d %s diffusions, more than %d" % (arguments.net, count[row], row, arguments.most))

@@ -40,7 +40,7 @@ Two commands are used from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | builds `onset-synth`, the site LEF, the track script, the GDS and LEF of every cell and test case, the extracted netlists, the Liberty of both corners and the Verilog models under `build/` |
-| `make check` | runs `make`, the unit tests (ctest and the Python tests of `char/` and `benches/`), the context report, `signoff run signoff/onset.toml`, and the drawn checks of the test cases (`make cases-signoff`, with `signoff/cases.toml`) |
+| `make check` | runs `make`, the unit tests (ctest and the Python tests of `char/` and `benches/`), the context report, `signoff run signoff/onset.toml`, the drawn checks of the test cases (`make cases-signoff`, with `signoff/cases.toml`), and the sum of the rlimit units of every solve of the run (`synth/budget.py`, at most 800 million) |
 
 `.ci/run` installs the Debian packages and then runs `make check`. The Python
 packages are installed into virtual environments under `build/` by the
