@@ -20,8 +20,11 @@ first synthesiser, R23 to R26 from a reading of the rebuilt synthesiser by
 a reader who had no part in it, R27 to R31 from the runs that built the
 central gates, R32 to R38 from a reading of that work by a reader who
 had no part in it, R39 to R41 from the runs that characterised the central
-cells, and R42 to R47 from a reading of that work by a reader who had no
-part in it.
+cells, R42 to R47 from a reading of that work by a reader who had no
+part in it, R48 to R52 from the third reading of the plan, which changed
+the ordering of the gates, the benches and the routed block, R53 to R56
+from the runs that let the model order the gates, and R57 to R63 from a
+reading of that work by a reader who had no part in it.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -449,6 +452,144 @@ A finding whose part is not built yet is open, and its part is a row of
      - low
      - The ramp is the slew over the span of the thresholds
      - ``char/tests/test_spice.py``
+   * - R48
+     - Free ordering at the cost measured on commit aceb53d breaks the
+       60-minute limit: free hvth12_x1 took 223 million units, free
+       hvth22_x1 more than 400 million, and hvthxor_x1 196 million with its
+       order given, solved three times in each CI run
+     - high
+     - One budget of 800 million units for every solve of a CI run, summed
+       and printed by ``make check``; a gate takes the free order only where
+       its solve fits its share. hvth12_x1 is ordered by the model from its
+       lower bound (124.8 million units), and hvth22_x1 and hvthxor_x1
+       keep their orders with a pending row that states their free solves.
+       hvth12_x1 left the determinism pair
+     - ``make check`` step ``rlimit of all solves``; ctest ``budget.*``,
+       ``solve_log.hvinv_x1`` and ``goal.gates_rlimit``
+   * - R49
+     - The sleep fix cannot be stated once orders are gone: sharing Z's
+       drain between the two X-gated PMOS fingers is an order, which the
+       search's objective does not see
+     - high
+     - ``routing.one_diffusion`` holds a net to one diffusion in each row
+       as a constraint, and refuses a net with more than two terminals in
+       a row before the solve. hvth12_x1 holds Z to one diffusion. The
+       other gates wait for the sleep-leakage bench
+     - ctest ``one_diffusion.hvth12_x1`` and ``one_diffusion.nand2_one_z``
+       (a KLayout count of the net's diffusions in the GDS),
+       ``bad_input.one_diffusion_three`` and ``diffusions.*``; open for
+       the other gates with ``library:bench:sleep_leakage``
+   * - R50
+     - A symmetry rule that orders interchangeable inputs refuses layouts
+       that the CDL does not allow to be exchanged (A sits at VDD in
+       hvth12_x1's PMOS stack), so the true least width is reported unsat
+     - medium
+     - Only the mirror image and the order of the fingers of one device
+       are used, both of which carry the CDL onto itself. ``--no-symmetry``
+       leaves them out
+     - ctest ``symmetry.th12_probe``, ``symmetry.th22_probe`` and
+       ``symmetry.folded_inverter`` (same width both ways), and
+       ``symmetry.differs``
+   * - R51
+     - The sleep-leakage ratio may fail at a corner that was not measured
+       once Z's junction is halved
+     - high
+     - No change of method: the scratch run of the plan measured all four
+       corner and temperature pairs, and tt at 25 C is the worst
+     - open: the sleep_leakage bench is not built
+       (``library:bench:sleep_leakage``)
+   * - R52
+     - A one-site fill fails the kit's DRC alone (NW.a, TGO.f)
+     - high
+     - No change: signoff's drc places each row cell between taps, and the
+       fill's own drc item decides
+     - open: hvfill is not built (``library:cell:hvfill``)
+   * - R53
+     - A free solve of hvth12_x1 from 17 sites on the model of commit
+       aceb53d spent 169 million units and was then refused, because X's
+       bridge passed over the Via1 landing of pin B, which the model left
+       to a check after the solve (R33)
+     - medium
+     - Another net's bridge on a pin landing's Metal2 track keeps M2.b from
+       the landing as a constraint of the model. The same source solved at
+       17 sites on commit 7891e42 (142 million units)
+     - every solve; the check after the solve stays
+   * - R54
+     - The solve log counted the whole budget for a failed solve, while z3
+       stops only when it next looks at its count (7,299 units spent on a
+       budget of 1,000 for hvinv_x1), and a source refused for its order
+       counted a budget it never spent
+     - low
+     - The log line of a failed solve gives the units spent, kept by the
+       model through the failure
+     - ctest ``solve_log.hvinv_x1``
+   * - R55
+     - The test cases were solved twice in each CI run, by ``make`` and
+       again by ctest's solve tests, which doubled their units
+     - low
+     - ``make`` keeps each case's report line, and the solve tests read it
+     - ctest ``solve.CASE``
+   * - R56
+     - hvth12_x1's given order put Z in two PMOS diffusions, at the two
+       ends of its output stage, which the plan's sleep fix needs to avoid
+     - medium
+     - The order is now the model's, with Z held to one diffusion (R57)
+     - ctest ``one_diffusion.hvth12_x1``
+   * - R57
+     - The free order made hvth12_x1 16 sites wide by keeping Z in two PMOS
+       diffusions, the layout whose sleep ratio the plan measured at 0.828
+       against 0.8; held to one diffusion, 16 sites is unsat
+     - high
+     - hvth12_x1 holds Z to one diffusion and is 17 sites, with 15 and 16
+       shown unsat in the same solve from its lower bound
+     - ctest ``one_diffusion.hvth12_x1`` and ``goal.hvth12_x1`` (17 sites)
+   * - R58
+     - The one-diffusion test passed with the constraint removed, because
+       the plain NOR2 already shares Z
+     - medium
+     - The test case is a NAND2, whose plain layout puts Z at both ends of
+       its PMOS row
+     - ctest ``one_diffusion.nand2_one_z`` and ``diffusions.split`` on the
+       plain nand2
+   * - R59
+     - A given order with a net held to one diffusion was refused as unsat,
+       because the turns of the fingers were fixed before the solve and a
+       tie kept the unturned finger, which split the net
+     - medium
+     - The pass that turns the fingers weighs a shared diffusion of such a
+       net above all other shares
+     - ctest ``solve.nand2_given_one_z`` and
+       ``one_diffusion.nand2_given_one_z``
+   * - R60
+     - The symmetry tests passed with an unsound mirror rule on the first
+       PMOS too, because in every case the first NMOS and the first PMOS
+       were on one gate
+     - medium
+     - A case of two inverters whose first NMOS and first PMOS lie on
+       different gates
+     - ctest ``symmetry.two_inverters``
+   * - R61
+     - The budget sum missed a solve killed by a time-out, which leaves no
+       line, and the two solves of the solve-log test went to a log of
+       their own
+     - low
+     - Each solve logs its start, and a start without a last line counts
+       its budget; the solve-log test copies its lines into the run's log
+     - ctest ``budget.unfinished`` and ``solve_log.hvinv_x1``
+   * - R62
+     - The goal test of hvth12_x1 allowed 17 sites while the cell was 16,
+       so a lost site would pass
+     - low
+     - The cell is 17 sites with Z in one diffusion, and 15 and 16 are
+       unsat, so the goal of 17 is exact
+     - ctest ``goal.hvth12_x1``
+   * - R63
+     - The comparison of hvth12_x1 with and without the symmetry rules
+       started at 16 sites, so it could not show a lost 15
+     - low
+     - hvth12_x1 now starts at its lower bound. Its solve without the
+       rules from 15 sites was run once outside CI
+     - the run named in ``doc/synthesiser.rst`` section 6
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

@@ -313,7 +313,12 @@ most 9 sites for the TH12 probe. The probes are the TH12 and TH22 gates
 without their sleep transistor on X. Two more NAND2 cases give the order
 of their fingers, A before B and B before A, and must meet the lower bound,
 which needs every finger turned to share its diffusion; they are solve
-tests only. ``make cases-signoff`` runs the kit's
+tests only. The case nand2_one_z holds Z to one diffusion, where the plain
+nand2 puts it at both ends of its PMOS row, and nand2_given_one_z does the
+same with its order given. The ctest entries ``one_diffusion.CASE`` count
+the diffusions of Z in the GDS with KLayout, apart from the solver's model.
+The case two_inverters, whose first NMOS and first PMOS lie on different
+gates, serves the symmetry tests of section 3.4. ``make cases-signoff`` runs the kit's
 DRC and LVS, the abutment check and the LEF check of signoff on every case
 that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
 beside each case). The table below is from the ``.ci/run`` of commit
@@ -439,14 +444,157 @@ them to 17, 18 and 32 sites. ``goal.gates_rlimit`` holds the three together
 to 212 million units. The goals of 15, 13 and 21 sites, each within 60
 million units, are listed misses (``moonshot.CELL`` in ``tests/misses``).
 
-6 Not built yet
+6 Cost of the free order
+========================
+
+The three threshold gates first landed with their finger orders given,
+because the model's own ordering was out of budget. On the model of commit
+aceb53d, with the orders removed, hvth12_x1 was unsat at 15 sites after 111
+million units and 16 sites wide after 223 million in all. Every solve of a
+CI run together must stay under 800 million units, so each change to the
+model below was tried alone on that model and kept only where it paid.
+Each figure is the rlimit use of one solve of the gate in a scratch build,
+with the gate's order given unless the row says otherwise, on a shared
+8-core machine. Wall times vary with the load there and are given only
+where the units alone would mislead.
+
+.. list-table:: Changes to the model tried on the three gates
+   :header-rows: 1
+   :widths: 24 16 16 16 28
+
+   * - Change
+     - hvth12_x1 (million units)
+     - hvth22_x1 (million units)
+     - hvthxor_x1 (million units)
+     - Result
+   * - none (commit aceb53d)
+     - 2.34
+     - 14.0
+     - 195.5
+     - the reference
+   * - bridge shapes only for nets named in ``routing.metal2``
+     - 1.36
+     - 9.30
+     - unchanged, every net named
+     - kept
+   * - symmetry rules off (``--no-symmetry``), free order from 16 sites
+     - 174.3, against 120.8 with them (commit 7891e42)
+     - not run
+     - not run
+     - rules kept
+   * - track bound in the placement
+     - not built
+     - not built
+     - not built
+     - dropped, see below
+   * - discrete grid: tracks as their y, landings and vias on site
+       centres, one width variable, simplex solver
+     - 10.1
+     - not run
+     - not run
+     - dropped
+   * - the same grid in difference logic (Floyd-Warshall solver)
+     - 0.82, but 8.3 s against 4.8 s
+     - 0.88 (12.5 s against 30.7 s)
+     - undecided about 3 minutes into the full check, then stopped
+     - dropped
+   * - refusals from failed routing checks, free order at 16 and 15
+       sites
+     - 21 rounds and 82.8 million at 16 sites, undecided, then stopped
+     - 48 rounds and 121.3 million at 15 sites, undecided, then stopped
+     - not run
+     - dropped
+   * - the same with each refusal shrunk by two more checks, with the
+       first row
+     - 18 rounds and 68.6 million at 16 sites, undecided, then stopped
+     - not run
+     - not run
+     - dropped
+   * - gate contact centred on its trunk's track, with the first row
+     - not run
+     - 9.83, against 9.30, and the layout was then refused for a bridge
+       over a pin landing
+     - not run
+     - dropped
+   * - z3 with ``smt.relevancy=0``
+     - placement check at 15 sites, free order: 53.9, against 6.3
+     - 7.23
+     - not run
+     - dropped
+   * - z3 with ``smt.phase_selection=0``
+     - placement check at 15 sites, free order: 63.4, against 6.3
+     - 9.58
+     - not run
+     - dropped
+   * - z3 with ``smt.arith.solver=2``
+     - not run
+     - undecided at 100 million
+     - not run
+     - dropped
+   * - pin landings as a constraint (section 3.3), with the first row
+     - 1.18
+     - 7.65
+     - 260.6
+     - kept, because a free solve of hvth12_x1 from 17 sites on commit
+       aceb53d ended in the refusal after the solve (169 million units)
+   * - ``routing.metal2`` of hvthxor_x1 narrowed to the seven nets whose
+       bridges the layout of commit aceb53d used, with the two rows above
+     - unchanged
+     - unchanged
+     - 71.9
+     - kept
+   * - free order from 16, 18 and 32 sites, with the kept rows
+     - 120.8, 16 sites
+     - 307.1, 18 sites
+     - undecided at 400 million
+     - kept for hvth12_x1 only, then replaced by the next row
+   * - free order with Z held to one diffusion in each row, from 16
+       sites and from the lower bound
+     - 97.7 from 16 sites, 124.8 from 15 sites (15 and 16 unsat, 17
+       sites)
+     - not run
+     - not run
+     - kept for hvth12_x1, from its lower bound
+
+The rows of commit 7891e42 are runs of that commit's synthesiser, and the
+last row is a run of the synthesiser of commit fa8dd3e on the layout
+source of this change. The others are runs of scratch builds that added
+the one change to commit aceb53d. A row's figure for a free order is the
+whole solve from the stated width.
+
+The track bound was not built. A net whose pieces lie on both sides of a
+column needs its own Metal1 track across that column, and the row has
+nine signal tracks, but hvth12_x1 has 7 signal nets and hvth22_x1 8, so
+the bound can refuse none of their placements. It could refuse some of
+hvthxor_x1's 11 nets, whose free solve does not decide within 400 million
+units either way. The discrete grid made the simplex model larger, and in
+difference logic it used fewer units for the same or more time, so its
+units are not comparable with the other rows. Each refusal held 11 to 35
+placement literals of the unsat core, so it refused few placements, and
+each round's placement check cost 1 to 16 million units. The solver parameters moved the cost of one
+gate and raised the placement check of the free order ten times.
+
+The free order alone made hvth12_x1 16 sites wide, one site narrower than
+its given order, but both of those layouts put Z in two PMOS diffusions,
+at the ends of its output stage. In the scratch run that the plan quotes
+(ONSET architecture, section 7), the given layout slept at 0.828 of its
+awake current against the limit of 0.8, and the junction under Z's PMOS
+drains carried 0.57 pA of about 0.9 pA. hvth12_x1 is
+therefore ordered by the model from its lower bound with Z held to one
+diffusion (``routing.one_diffusion``). 15 and 16 sites are unsat, so its
+17 sites are the least for its layout source, shown in every CI run. That
+is the width of its given order, with Z's drain shared. hvth22_x1 and
+hvthxor_x1 keep their given orders.
+
+7 Not built yet
 ===============
 
 No net takes a Metal2 bridge or a contact towards the other row unless the
-layout source names it, and the case aoi22, which names none, stops at the
-default budget (listed miss ``solve.aoi22``). A
-net has at most two trunks. The central gates start at the width that
-their layout source gives, so no width between the lower bound and that
-one is checked, and their wiring is not bisected. Both are rows of
-``signoff/pending`` (``library:synth:placement`` and
-``library:synth:wiring``).
+layout source names it. A net has at most two trunks. hvth22_x1 and
+hvthxor_x1 keep their given orders and start at the width that their
+layout source gives, so no width between their lower bounds and that one
+is checked, and their wiring is not bisected. These are rows of
+``signoff/pending`` (``library:synth:placement``,
+``library:synth:first_width`` and ``library:synth:wiring``). Only
+hvth12_x1 holds Z to one diffusion. The sleep-leakage bench, which is not
+built, decides whether the other gates need it.

@@ -11,6 +11,7 @@ import sys
 SOLVED = re.compile(r"(\w+): (\d+) sites, lower bound (\d+)(?:, started at \d+)?, (\d+) checks, "
                     r"rlimit (\d+) of (\d+)")
 FAILED = re.compile(r"(\w+): failed after rlimit (\d+) of (\d+)")
+STARTED = re.compile(r"(\w+): started, rlimit budget (\d+)")
 
 
 def fail(message):
@@ -24,7 +25,8 @@ def whole_number(text):
     return int(text)
 
 
-# (cell, units, how) for each line of one file
+# (cell, units, how) for each finished solve of one file, and (cell, budget)
+# for each start
 def read(path):
     try:
         with open(path) as file:
@@ -34,17 +36,20 @@ def read(path):
     if not text.strip():
         fail("%s is empty" % path)
 
-    entries = []
+    entries, starts = [], []
     for number, line in enumerate(text.splitlines(), 1):
         solved = SOLVED.fullmatch(line.strip())
         failed = FAILED.fullmatch(line.strip())
-        if solved:
+        started = STARTED.fullmatch(line.strip())
+        if started:
+            starts.append((started.group(1), int(started.group(2))))
+        elif solved:
             entries.append((solved.group(1), int(solved.group(5)), "used of %s" % solved.group(6)))
         elif failed:
             entries.append((failed.group(1), int(failed.group(2)), "spent of %s by a failed solve" % failed.group(3)))
         else:
             fail("%s line %d does not parse: %r" % (path, number, line))
-    return entries
+    return entries, starts
 
 
 arguments = argparse.ArgumentParser(description="Sum of the rlimit units of all solves")
@@ -54,7 +59,19 @@ arguments.add_argument("--expect", action="append", default=[], metavar="NAME",
                        help="cell that must have a line (repeatable)")
 arguments = arguments.parse_args()
 
-entries = [entry for path in arguments.logs for entry in read(path)]
+entries, starts = [], []
+for path in arguments.logs:
+    finished, started = read(path)
+    entries += finished
+    starts += started
+
+# A run killed before its last line leaves only its start, and counts its
+# budget, the most of its cell's budgets where several runs are unfinished.
+for cell in sorted({cell for cell, _ in starts}):
+    budgets = [budget for name, budget in starts if name == cell]
+    unfinished = len(budgets) - sum(1 for name, _, _ in entries if name == cell)
+    for _ in range(max(unfinished, 0)):
+        entries.append((cell, max(budgets), "budget of a run that did not finish"))
 
 # ---- Table -------------------------------------------------------------------
 

@@ -13,9 +13,9 @@ module hvth12_x1 (A, B, S, Z);
     assign Z = ~S & (A | B);
 
     specify
-        (A => Z) = (0.1515, 0.1542);
-        (B => Z) = (0.1328, 0.1488);
-        (S => Z) = (0.0743, 0.0764);
+        (A => Z) = (0.1419, 0.1458);
+        (B => Z) = (0.1230, 0.1392);
+        (S => Z) = (0.0680, 0.0720);
     endspecify
 endmodule
 `endcelldefine

@@ -129,6 +129,8 @@ int main(int argc, char** argv) {
         unlogged_cell = cell.name;
         unlogged_budget = options.rlimit;
         solving = &model;
+        // a run killed before its last line still shows in the log
+        log_solve(cell.name + ": started, rlimit budget " + std::to_string(options.rlimit));
         onset::Solution solution = model.solve(options);
         onset::CellLayout layout = onset::draw(model, solution);
         onset::write_gds(layout, args["--gds"]);

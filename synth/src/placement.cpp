@@ -27,9 +27,14 @@ void Model::constrain_placement(Build& build) const {
 
     // a given order: the k-th entry of a gate net is that net's k-th finger
     // in the row, and each finger is turned so that as many neighbours as
-    // possible share a diffusion (first the unturned one, where two are equal)
+    // possible share a diffusion (first the unturned one, where two are equal).
+    // A diffusion of a net held to one diffusion outweighs all other shares,
+    // so that a tie never splits it.
     const bool given = build.given;
     std::vector<int> slot(count, -1), turned(count, 0);
+    auto names_one = [&](const std::string& net) {
+        return std::find(cell_.one_diffusion.begin(), cell_.one_diffusion.end(), net) != cell_.one_diffusion.end();
+    };
     for (char type : {'n', 'p'}) {
         const auto& order = type == 'n' ? cell_.order_n : cell_.order_p;
         if (!given) break;
@@ -56,7 +61,9 @@ void Model::constrain_placement(Build& build) const {
         for (size_t k = 1; k < fingers.size(); ++k)
             for (int turn = 0; turn < 2; ++turn)
                 for (int before = 0; before < 2; ++before) {
-                    int value = score[k - 1][before] + (side(k - 1, before, true) == side(k, turn, false) ? 1 : 0);
+                    const std::string& net = side(k - 1, before, true);
+                    int share = net != side(k, turn, false) ? 0 : names_one(net) ? static_cast<int>(count) + 1 : 1;
+                    int value = score[k - 1][before] + share;
                     if (before == 0 || value > score[k][turn]) {
                         score[k][turn] = value;
                         from[k][turn] = before;

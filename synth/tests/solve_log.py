@@ -32,16 +32,31 @@ try:
         lines = stream.read().splitlines()
 except OSError as error:
     harness.fail("no solve log: %s" % error.strerror)
-if len(lines) != 2:
-    harness.fail("the log holds %d lines, not 2: %r" % (len(lines), lines))
-if lines[0] != solved.stdout.strip():
-    harness.fail("the first line %r is not the report %r" % (lines[0], solved.stdout.strip()))
+# the runs of this test count in the run's own sum too
+inherited = os.environ.get("ONSET_SOLVE_LOG")
+if inherited:
+    with open(inherited, "a") as stream:
+        stream.write("".join(line + "\n" for line in lines))
+
+if len(lines) != 4:
+    harness.fail("the log holds %d lines, not 4: %r" % (len(lines), lines))
+report = harness.REPORT.fullmatch(solved.stdout.strip())
+if not report:
+    harness.fail("unparsed report\n" + harness.show(solved))
+name = report.group(1)
+for number in (0, 2):
+    expected = "%s: started, rlimit budget " % name
+    if not lines[number].startswith(expected):
+        harness.fail("line %d %r does not start with %r" % (number + 1, lines[number], expected))
+if lines[1] != solved.stdout.strip():
+    harness.fail("the second line %r is not the report %r" % (lines[1], solved.stdout.strip()))
+lines = [lines[1], lines[3]]
 
 # A check stops only once z3 looks at its count, so the units of the failed
 # run may pass its budget, and the line must show them rather than the budget.
 match = re.fullmatch(r"(\w+): failed after rlimit (\d+) of (\d+)", lines[1])
 if not match:
-    harness.fail("the second line does not parse: %r" % lines[1])
+    harness.fail("the last line does not parse: %r" % lines[1])
 spent, budget = int(match.group(2)), int(match.group(3))
 if budget != int(arguments.rlimit):
     harness.fail("the failed line names a budget of %d, not %s" % (budget, arguments.rlimit))

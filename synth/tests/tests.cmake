@@ -161,7 +161,7 @@ set_tests_properties(z3_version.pinned z3_version.other PROPERTIES TIMEOUT 20 LA
 # the cases once (target cases) and keeps each report line, which these
 # tests read; the two given-order cases are not built by make and solve here.
 foreach(entry IN ITEMS nand2:5 nand2_uneven:5 nor2:5 buffer:5 and3:8 th12_probe:9 th22_probe:8 folded_inverter:5
-                    nor2_one_z:5)
+                    nand2_one_z:5)
   string(REPLACE ":" ";" entry ${entry})
   list(GET entry 0 case)
   list(GET entry 1 goal)
@@ -169,7 +169,7 @@ foreach(entry IN ITEMS nand2:5 nand2_uneven:5 nor2:5 buffer:5 and3:8 th12_probe:
     COMMAND ${Python3_EXECUTABLE} -B ${scripts}/solve.py --report ${reports}/${case}.txt --max-sites ${goal})
   set_tests_properties(solve.${case} PROPERTIES TIMEOUT 20 LABELS synth)
 endforeach()
-foreach(case IN ITEMS nand2_given_ab nand2_given_ba)
+foreach(case IN ITEMS nand2_given_ab nand2_given_ba nand2_given_one_z)
   synth_test(solve.${case} ${Python3_EXECUTABLE} solve.py
     --cell tests/cases/${case}.layout.toml --max-sites 5)
 endforeach()
@@ -275,6 +275,8 @@ budget_test(past_limit "FAIL: 800000001 rlimit units in all, over the limit of 8
   --limit 800000000 ${budget_cases}/past_limit.txt)
 budget_test(failed_counts_spent "total +20833045  of the limit 20833045, in 2 solves"
   --limit 20833045 ${budget_cases}/failed.txt)
+budget_test(unfinished "aoi22 +20000000  budget of a run that did not finish"
+  --limit 30000000 ${budget_cases}/unfinished.txt)
 budget_test(missing "FAIL: cannot read .*absent.txt: No such file"
   --limit 800000000 ${budget_cases}/at_limit.txt ${budget_cases}/absent.txt)
 budget_test(empty "FAIL: .*empty.txt is empty"
@@ -286,35 +288,41 @@ budget_test(expected_absent "FAIL: no line for nand2"
 
 # ---- One diffusion -----------------------------------------------------------
 
-# Z of nor2_one_z is held to one diffusion per row; the read-back counts the
-# diffusions of the net in the GDS, apart from the solver's model.
-synth_test(one_diffusion.nor2_one_z ${klayout_python} diffusions.py
-  --gds build/cases/gds/nor2_one_z.gds --net Z --most 1)
+# Z of nand2_one_z and of hvth12_x1 is held to one diffusion per row, where
+# the plain nand2 puts it at both ends of its PMOS row; the read-back counts
+# the net's diffusions in the GDS, apart from the solver's model. The given
+# NAND2 order shares Z only where its tie in the turns goes Z's way.
+foreach(entry IN ITEMS build/cases/gds/nand2_one_z.gds build/gds/hvth12_x1.gds)
+  get_filename_component(case ${entry} NAME_WE)
+  synth_test(one_diffusion.${case} ${klayout_python} diffusions.py --gds ${entry} --net Z --most 1)
+endforeach()
+synth_test(one_diffusion.nand2_given_one_z ${klayout_python} diffusions.py
+  --cell tests/cases/nand2_given_one_z.layout.toml --net Z --most 1)
 synth_test(bad_input.one_diffusion_three ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/one_diffusion_three.layout.toml
   --expect "routing.one_diffusion holds Z to one diffusion, but 3 pmos terminals lie on Z")
 
-# the read-back itself: a layout with Z in two PMOS diffusions (the given
-# order of hvth12_x1 before the synthesiser chose orders), a net with no
-# label and a missing GDS
+# the read-back itself: the plain nand2 at one diffusion and at two, a net
+# with no label and a missing GDS
 function(diffusions_case name pattern)
   synth_test(diffusions.${name} ${klayout_python} diffusions.py ${ARGN})
   set_tests_properties(diffusions.${name} PROPERTIES PASS_REGULAR_EXPRESSION "${pattern}")
 endfunction()
 diffusions_case(split "FAIL: Z lies in 2 pmos diffusions, more than 1"
-  --cell tests/cases/th12_split_z.layout.toml --net Z --most 1)
-diffusions_case(split_allowed "th12_split_z: Z lies in 2 pmos diffusions"
-  --cell tests/cases/th12_split_z.layout.toml --net Z --most 2)
-diffusions_case(no_label "FAIL: nor2_one_z has no net labelled Q"
-  --gds build/cases/gds/nor2_one_z.gds --net Q --most 1)
+  --gds build/cases/gds/nand2.gds --net Z --most 1)
+diffusions_case(split_allowed "nand2: Z lies in 2 pmos diffusions"
+  --gds build/cases/gds/nand2.gds --net Z --most 2)
+diffusions_case(no_label "FAIL: nand2_one_z has no net labelled Q"
+  --gds build/cases/gds/nand2_one_z.gds --net Q --most 1)
 diffusions_case(no_gds "FAIL: no GDS at .*absent.gds"
   --gds build/cases/gds/absent.gds --net Z --most 1)
 
 # ---- Symmetry rules ------------------------------------------------------------
 
 # The mirror and finger rules of a free placement remove layouts, never a
-# width: the TH12 structure and two probes reach the same width without them.
-foreach(case IN ITEMS th12_probe th22_probe folded_inverter)
+# width: the TH12 structure, two probes and two inverters whose first NMOS
+# and first PMOS lie on different gates reach the same width without them.
+foreach(case IN ITEMS th12_probe th22_probe folded_inverter two_inverters)
   synth_test(symmetry.${case} ${Python3_EXECUTABLE} symmetry.py --cell tests/cases/${case}.layout.toml)
 endforeach()
 

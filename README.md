@@ -18,17 +18,22 @@ come from the typical Liberty (`doc/characterisation.rst`). In the
 original, logic, liberty, arcs and rebuilt, and the three planted faults are
 caught (faults), so the run ends `SIGNOFF OPEN` on the rows of
 `signoff/pending`. The threshold gates fold their stacked devices into
-fingers and route on Metal1 with Metal2 bridges. Their layout sources give
-the order of the fingers and the first width, so their widths are not shown
-to be the least (`doc/cells.rst`). Each central cell has a datasheet under
-`doc/cells/`.
+fingers and route on Metal1 with Metal2 bridges. The synthesiser orders
+the fingers of hvth12_x1 itself, with Z held to one diffusion in each row,
+and shows its 17 sites to be the least for its layout source. The layout
+sources of hvth22_x1 and hvthxor_x1 still give the order of their fingers
+and their first width, because their free solves do not fit the CI budget,
+so their widths are not shown to be the least (`doc/cells.rst`,
+`doc/synthesiser.rst` section 6). Each central cell has
+a datasheet under `doc/cells/`.
 
 The synthesiser decides each cell by satisfiability checks on one z3
-solver, under one rlimit budget per cell. Ten test cases under
+solver, under one rlimit budget per cell, and every solve of one CI run
+together is held under 800 million units. Eleven test cases under
 `tests/cases/` solve within the default budget and pass the kit's DRC and
 LVS, the abutment check and the LEF check in `make cases-signoff`
-(`doc/synthesiser.rst` section 5). The case aoi22 does not solve within the
-default budget and is a listed miss.
+(`doc/synthesiser.rst` section 5). The case aoi22 solves one site above
+its lower bound and is a listed miss.
 
 Every cell, view, bench, fault and die part that is not built yet is a row
 of `signoff/pending`, and no release is cut while that file holds a row.
