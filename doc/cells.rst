@@ -92,25 +92,30 @@ n1 and p1 of the CDL.
 3 Layouts
 =========
 
-Each threshold gate's layout source gives the order of the fingers in each
-row, the first width to check, and the nets that may take a Metal2 bridge
-or a contact towards the other row. The synthesiser turns the fingers,
-pairs the poly columns, places every coordinate and routes the cell
-(``doc/synthesiser.rst`` sections 3 and 4). The orders keep the inner node
-of each series stack between its supply's contacts, so that it crosses no
-other net's strap.
+The synthesiser orders the fingers of hvth12_x1 itself, from the lower
+bound up, with Z held to one diffusion in each row. Its checks at 15 and
+16 sites are unsat, so its 17 sites are the least for its layout source,
+and that is shown again by every CI run. Z's drain is shared by the two
+X-gated PMOS fingers, which halves the junction that leaks into Z while
+the gate sleeps. The layout sources of hvth22_x1 and hvthxor_x1 still give
+the order of the fingers in each row and the first width to check,
+because their free solves do not fit the CI budget (``doc/synthesiser.rst``
+section 6). Their orders keep the inner node of each series stack between
+its supply's contacts, so that it crosses no other net's strap. Every
+layout source names the nets that may take a Metal2 bridge or a contact
+towards the other row, and the synthesiser turns the fingers, pairs the
+poly columns, places every coordinate and routes the cell
+(``doc/synthesiser.rst`` sections 3 and 4).
 
-The table below is from the ``.ci/run`` of commit f45c309 on a fresh clone
+The table below is from the ``.ci/run`` of commit 18de842 on a fresh clone
 under ``taskset -c 0,1`` (two cells solved at a time on the two cores),
 with the budgets of the layout sources. The bridges were counted on the
-Metal2 layer of the GDS of the same commit, built by ``make``. The lower bound is the column count of ``doc/synthesiser.rst``
-section 5. Widths between the lower bound and the first width checked were
-not checked for the threshold gates, so their widths are not shown to be
-the least. In a scratch build of this issue with free placement and a
-bridge allowed for every net, one check of hvth22_x1 at its lower bound of
-12 sites was unsat after 131 million units, and the one full check of
-hvthxor_x1 at 32 sites below takes 196 million. Each gate therefore starts
-at a width that its first full check meets.
+Metal2 layer of the GDS built by ``make`` from the same commit. The lower
+bound is the column count of ``doc/synthesiser.rst`` section 5. Widths
+between the lower bound and the first width checked were not checked for
+hvth22_x1 and hvthxor_x1, so their widths are not shown to be the least.
+A free solve of hvth22_x1 from 18 sites took 307 million units, and one of
+hvthxor_x1 from 32 sites was undecided at 400 million (commit 7891e42).
 
 .. list-table:: Layouts
    :header-rows: 1
@@ -129,7 +134,7 @@ at a width that its first full check meets.
      - 7.26
      - 3
      - 0
-     - 0.11 of 20 million
+     - 0.06 of 20 million
      - 0.2
    * - hvtap
      - 2
@@ -145,31 +150,31 @@ at a width that its first full check meets.
      - 41.13
      - 15
      - 1
-     - 2.3 of 50 million
-     - 4.2
+     - 124.8 of 150 million
+     - 200.6
    * - hvth22_x1
      - 18
      - 8.64
      - 43.55
      - 12
-     - 4
-     - 14.0 of 100 million
-     - 30.0
+     - 5
+     - 7.6 of 100 million
+     - 12.4
    * - hvthxor_x1
      - 32
      - 15.36
      - 77.41
      - 21
-     - 7
-     - 195.5 of 600 million
-     - 362.9
+     - 5
+     - 71.9 of 200 million
+     - 112.9
 
 The areas are the sites times 0.48 um by 5.04 um, and signoff's lvs
-reports the same figures (CELL.area_um2). Both fault builds, hvthxor_x1
-with B and C swapped and hvth22_x1 without Cnt.f, solved within these
-budgets in the faults of signoff in the same run. A scratch run of the
-swapped hvthxor_x1 with an earlier build of this issue used 238 million
-units.
+reports the same figures (CELL.area_um2). In the faults of signoff in the
+same run, hvthxor_x1 with B and C swapped solved twice at 32 sites with
+54.2 million units each, and hvth22_x1 without Cnt.f with 3.3 million. The
+three gates together took 204.3 million units, and every solve of the run
+397.4 million of the 800 million allowed (``doc/ci_budget.rst``).
 
 4 Context
 =========
@@ -218,16 +223,16 @@ is taken by each library's own thresholds, 10% to 90% for ONSET and 20% to
      - Fall
      - Slowest arc
    * - hvth22_x1
-     - 145.4
-     - 177.0
+     - 145.9
+     - 178.1
      - A to Z
    * - sg13g2_nand2_1
      - 67.5
      - 79.3
      - B to Y
    * - hvthxor_x1
-     - 202.2
-     - 243.4
+     - 188.2
+     - 226.6
      - A to Z
    * - sg13g2_a22oi_1
      - 116.4
@@ -246,13 +251,13 @@ fall delays.
      - FO4 delay (ps)
      - Load (fF)
    * - hvinv_x1
-     - 128.2
-     - 21.9
+     - 127.2
+     - 21.7
    * - sg13g2_inv_1
      - 61.4
      - 11.5
 
-The ONSET gates are 1.7 to 2.5 times slower than the kit's cells at this
+The ONSET gates are 1.6 to 2.3 times slower than the kit's cells at this
 point, and the FO4 delay of hvinv_x1 is 2.1 times that of sg13g2_inv_1. The
 kit's cells switch 1.2 V with 0.13 um devices, where ONSET's switch 3.3 V
 with devices of 0.45 um and 0.40 um, and each threshold gate has two
@@ -260,6 +265,7 @@ stages where each of the kit's cells has one.
 
 The test ``benches/tests/test_context.py`` compares the FO4 delay of
 hvinv_x1 read from the Liberty with a chain of five extracted hvinv_x1 in
-ngspice, each driving four, within 5% on each edge. In the same CI run
-the Liberty gave 135.1 ps rising and 121.4 ps falling, and the chain
-135.9 ps and 120.5 ps.
+ngspice, each driving four, within 5% on each edge. In the CI run of commit
+5c5f478 the Liberty gave 135.1 ps rising and 121.4 ps falling, and the
+chain 135.9 ps and 120.5 ps. In the run of commit 18de842 the Liberty gave
+134.0 ps and 120.4 ps, and the test passed.

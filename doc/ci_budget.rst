@@ -16,13 +16,13 @@ is measured once per issue under ``taskset -c 0,1``.
 2 Measured run
 ==============
 
-The run below was made for the issue that characterised the central cells.
-It ran ``.ci/run`` at commit 5c5f478 on a fresh clone, with a copy of the
-shared folder beside it, under ``taskset -c 0,1`` and with an empty HOME,
-and passed. The Debian packages were already on the machine, so a new
-machine spends longer on installs. ``make`` solves two cells at a time, the
-test cases one after another, and runs two ngspice decks at a time in the
-characterisation.
+The run below was made for the issue that let the synthesiser order the
+fingers of the gates. It ran ``.ci/run`` at commit 18de842 on a fresh
+clone, with a copy of the shared folder beside it, under
+``taskset -c 0,1`` and with an empty HOME, and passed. The Debian packages
+were already on the machine, so a new machine spends longer on installs.
+``make`` solves two cells at a time, the test cases one after another, and
+runs two ngspice decks at a time in the characterisation.
 
 .. list-table:: Step times on 2 cores
    :header-rows: 1
@@ -30,59 +30,82 @@ characterisation.
    * - Step
      - Time
    * - Installs (Debian packages)
-     - 5 s
+     - 6 s
    * - z3-solver 4.13.3.0 wheel
-     - 12 s
+     - 11 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
-     - 14 s
+     - 11 s
    * - Build of onset-synth
-     - 39 s
-   * - Synthesis of 5 cells (hvthxor_x1 291 s, hvth22_x1 17 s, hvth12_x1
-       3 s, the rest under 1 s)
-     - 294 s
+     - 47 s
+   * - Synthesis of 5 cells (hvth12_x1 200.6 s, hvthxor_x1 112.9 s,
+       hvth22_x1 12.4 s, the rest under 1 s)
+     - 201 s
    * - Site LEF and track script
      - 0 s
-   * - Synthesis of 10 test cases (th22_probe 35.9 s, th12_probe 21.0 s,
-       and3 15.1 s, the rest under 7 s each)
-     - 90 s
+   * - Synthesis of 11 test cases (nor3 7.4 s, th12_probe 7.6 s,
+       th22_probe 7.0 s, nand3 6.1 s, the rest under 4 s each)
+     - 35 s
    * - Extraction of 5 cells (``signoff extract``)
      - 4 s
    * - Characterisation at typ_3p30V_25C (32 ngspice runs)
-     - 147 s
+     - 114 s
    * - Characterisation at slow_3p00V_125C (32 ngspice runs)
-     - 133 s
+     - 113 s
    * - Verilog models
      - 0 s
-   * - Listed misses (1 ctest case, solve.aoi22)
-     - 23 s
-   * - Unit tests (55 ctest cases)
-     - 80 s
-   * - Characteriser and bench tests (67 Python tests)
+   * - Listed misses (4 ctest cases)
+     - 20 s
+   * - Unit tests (88 ctest cases)
+     - 52 s
+   * - Characteriser and bench tests (72 Python tests)
      - 5 s
    * - Context report
      - 1 s
-   * - ``signoff run``, of which faults 425 s, arcs 51 s and logic 34 s
-     - 477 s
+   * - ``signoff run``, of which faults 218 s, arcs 67 s and logic 54 s
+     - 287 s
    * - Drawn checks of the test cases (``make cases-signoff``)
-     - 59 s
+     - 44 s
+   * - Sum of the rlimit units of all solves
+     - 0 s
    * - Whole run
-     - 1384 s
+     - 952 s
 
-The run before it, for the issue that built the central gates at commit
-f45c309, took 943 s. Of the 441 s added, 289 s are the extraction, the
-characterisation and its tests, and most of the rest is the fault
-thxor_b_c_swapped_logic, which solves hvthxor_x1 a third time inside
-``signoff run``, and signoff's own logic and arcs checks. A first run of
-this issue, at commit 2fc06d6 with ``reltol=1e-5``, took 1446 s, of which
-229 s were the characterisation, so the times of a step vary by a tenth or
-more from run to run on this machine.
+3 Solver budget
+===============
 
-3 Plan
+Every solve of one CI run together must stay under 800 million rlimit
+units. ``make check`` sums the solve log of the run and prints each solve
+beside the total (``doc/synthesiser.rst`` section 4). In the run above the
+56 solves took 397.4 million units. The table below groups them.
+
+.. list-table:: rlimit units of the run of commit 18de842
+   :header-rows: 1
+
+   * - Solves
+     - Units (million)
+   * - The five cells (hvth12_x1 124.8, hvthxor_x1 71.9, hvth22_x1 7.6)
+     - 204.4
+   * - The fault builds in ``signoff run`` (hvthxor_x1 twice, hvth22_x1)
+     - 111.8
+   * - The 11 test cases built by ``make``
+     - 24.9
+   * - ctest solves (symmetry pairs, given orders, determinism, edges,
+       refusals) and the listed miss aoi22
+     - 56.3
+   * - Whole run
+     - 397.4
+
+The run of commit aceb53d, before the model ordered hvth12_x1, solved
+hvthxor_x1 three times at about 195 million units each and took 1,401 s
+on 2 cores. The earlier run of this issue at commit fa8dd3e, with
+hvth12_x1 16 sites wide and Z in two diffusions, took 1,015 s and 394.6
+million units.
+
+4 Plan
 ======
 
 The plan's estimates for the finished library add up to 59 minutes on
-2 cores. Characterisation of the five central cells at two corners took
-under 5 minutes of the 12 estimated for the whole library. The faults
-inside ``signoff run`` took 7 minutes of the 18 estimated, with three of
-the six faults built, two of which solve hvthxor_x1 again. Each later
-issue measures its run again and updates this table.
+2 cores. The synthesis of the five central cells took 201 s of the 8
+minutes estimated for 14 cells, and the faults inside ``signoff run`` took
+under 4 minutes of the 18 estimated, with three of the six faults built.
+Each later issue measures its run again and updates these tables.

@@ -588,7 +588,8 @@ A finding whose part is not built yet is open, and its part is a row of
        started at 16 sites, so it could not show a lost 15
      - low
      - hvth12_x1 now starts at its lower bound. Its solve without the
-       rules from 15 sites was run once outside CI
+       rules from 15 sites, run once outside CI, also came out 17 sites
+       wide (546.4 million units, against 124.8 million with them)
      - the run named in ``doc/synthesiser.rst`` section 6
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or

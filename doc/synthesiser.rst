@@ -322,14 +322,13 @@ gates, serves the symmetry tests of section 3.4. ``make cases-signoff`` runs the
 DRC and LVS, the abutment check and the LEF check of signoff on every case
 that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
 beside each case). The table below is from the ``.ci/run`` of commit
-f45c309 on a fresh clone under ``taskset -c 0,1``, with the default rlimit
+18de842 on a fresh clone under ``taskset -c 0,1``, with the default rlimit
 and seed. The cases were solved one after another, so each had a core of
 its own, and the times are wall-clock times of ``make``. The row of aoi22
-is from the listed-miss test of the same run. Its checks are the
-placement check at 8 sites (sat, 2.8 million units), the full check at 8
-sites (unsat, 10.6 million), the placement check at 9 sites (sat, 0.8
-million) and the full check at 9 sites, which the budget stops (figures
-from ``onset-synth --trace`` at commit f45c309).
+is from the listed-miss test of the same run. Its full check at 8 sites is
+unsat after 6.2 million units, and it solves at 9 sites (figures from
+``onset-synth --trace`` at commit 7891e42, whose model is the same for a
+layout source without a given order or a one-diffusion net).
 
 .. list-table:: Test cases
    :header-rows: 1
@@ -346,98 +345,103 @@ from ``onset-synth --trace`` at commit f45c309).
      - 4
      - 5
      - 5
-     - 4
-     - 0.82 million
-     - 0.9
+     - 5
+     - 0.40 million
+     - 0.5
      - goal met
    * - nand2_uneven
      - 4
      - 5
      - 5
-     - 5
-     - 0.36 million
-     - 0.5
+     - 4
+     - 0.34 million
+     - 0.4
      - goal met
    * - nor2
      - 4
      - 5
      - 5
      - 5
-     - 1.6 million
-     - 3.1
+     - 0.87 million
+     - 1.0
      - goal met
    * - nand3
      - 6
      - 7
      - 7
-     - 5
-     - 4.3 million
-     - 6.2
+     - 6
+     - 3.3 million
+     - 6.1
      - goal met
    * - nor3
      - 6
      - 7
      - 7
-     - 5
-     - 4.1 million
-     - 5.6
+     - 6
+     - 4.3 million
+     - 7.4
      - goal met
    * - buffer
      - 4
      - 5
      - 5
      - 5
-     - 0.40 million
+     - 0.27 million
      - 0.4
      - goal met
    * - and3
      - 8
      - 8
      - 8
-     - 6
-     - 12.0 million
-     - 13.4
+     - 5
+     - 3.2 million
+     - 3.8
      - goal met
    * - th12_probe
      - 8
      - 8
      - 9
      - 6
-     - 10.2 million
-     - 17.3
+     - 5.9 million
+     - 7.6
      - goal (9 sites) met
    * - th22_probe
      - 8
      - 8
      - 8
-     - 6
-     - 12.1 million
-     - 27.1
+     - 5
+     - 5.6 million
+     - 7.0
      - goal met
    * - folded_inverter
      - 2 (the NMOS in 2 fingers)
      - 5
      - 5
      - 5
-     - 0.49 million
-     - 0.6
+     - 0.16 million
+     - 0.2
      - goal met
+   * - nand2_one_z
+     - 4
+     - 5
+     - 5
+     - 4
+     - 0.48 million
+     - 0.4
+     - goal met, Z in one diffusion
    * - aoi22
      - 8
      - 8
-     - none
-     - 4, the last undecided
-     - 20 million (budget reached)
-     - 22 (the test)
-     - listed miss
+     - 9
+     - 8
+     - 16.6 million
+     - 20 (the test)
+     - listed miss, one site over its goal
 
-With ``--rlimit 400000000``, in a run of the synthesiser of commit 49bad2a,
-aoi22 comes out 9 sites wide after 7 checks and 26.3 million units. Its
-layout source names no net for Metal2 or for a contact towards the other
-row.
-
-The central gates are solved once by ``make`` (target ``cell-CELL``), which
-keeps each report line in ``build/reports/CELL.txt``. The ctest entries
+The central gates and the test cases are solved once by ``make`` (targets
+``cell-CELL`` and ``cases``), which keeps each report line in
+``build/reports/CELL.txt``. The solve tests of the cases read these lines
+too, so that no case is solved twice in a run. The ctest entries
 ``goal.hvth12_x1``, ``goal.hvth22_x1`` and ``goal.hvthxor_x1`` read these
 lines with ``solve.py --report`` rather than solve the gates again, and hold
 them to 17, 18 and 32 sites. ``goal.gates_rlimit`` holds the three together
@@ -479,6 +483,12 @@ where the units alone would mislead.
      - kept
    * - symmetry rules off (``--no-symmetry``), free order from 16 sites
      - 174.3, against 120.8 with them (commit 7891e42)
+     - not run
+     - not run
+     - rules kept
+   * - symmetry rules off, free order with Z in one diffusion from the
+       lower bound
+     - 546.4, against 124.8 with them, 17 sites both ways (commit fa8dd3e)
      - not run
      - not run
      - rules kept
