@@ -317,6 +317,10 @@ tests only. The case nand2_one_z holds Z to one diffusion, where the plain
 nand2 puts it at both ends of its PMOS row, and nand2_given_one_z does the
 same with its order given. The ctest entries ``one_diffusion.CASE`` count
 the diffusions of Z in the GDS with KLayout, apart from the solver's model.
+Their counts were compared once with pictures of the two NAND2 layouts of
+commit 18de842 drawn by KLayout: the plain nand2 has Z's contacts at both
+ends of its PMOS row and VDD's in the middle, and nand2_one_z the other way
+round, as the counts of 2 and 1 say.
 The case two_inverters, whose first NMOS and first PMOS lie on different
 gates, serves the symmetry tests of section 3.4. ``make cases-signoff`` runs the kit's
 DRC and LVS, the abutment check and the LEF check of signoff on every case
