@@ -66,12 +66,13 @@ for path in arguments.logs:
     starts += started
 
 # A run killed before its last line leaves only its start, and counts its
-# budget, the most of its cell's budgets where several runs are unfinished.
+# budget. Which of a cell's starts went unfinished is not known, so the
+# largest of its budgets are counted.
 for cell in sorted({cell for cell, _ in starts}):
-    budgets = [budget for name, budget in starts if name == cell]
+    budgets = sorted((budget for name, budget in starts if name == cell), reverse=True)
     unfinished = len(budgets) - sum(1 for name, _, _ in entries if name == cell)
-    for _ in range(max(unfinished, 0)):
-        entries.append((cell, max(budgets), "budget of a run that did not finish"))
+    for budget in budgets[:max(unfinished, 0)]:
+        entries.append((cell, budget, "budget of a run that did not finish"))
 
 # ---- Table -------------------------------------------------------------------
 

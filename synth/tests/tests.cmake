@@ -277,6 +277,11 @@ budget_test(failed_counts_spent "total +20833045  of the limit 20833045, in 2 so
   --limit 20833045 ${budget_cases}/failed.txt)
 budget_test(unfinished "aoi22 +20000000  budget of a run that did not finish"
   --limit 30000000 ${budget_cases}/unfinished.txt)
+# one of two runs unfinished counts the larger budget, in either order
+foreach(order IN ITEMS small_first large_first)
+  budget_test(unfinished_${order} "total +350  of the limit 350, in 2 solves"
+    --limit 350 ${budget_cases}/unfinished_${order}.txt)
+endforeach()
 budget_test(missing "FAIL: cannot read .*absent.txt: No such file"
   --limit 800000000 ${budget_cases}/at_limit.txt ${budget_cases}/absent.txt)
 budget_test(empty "FAIL: .*empty.txt is empty"
