@@ -269,19 +269,22 @@ million units. The units therefore go into the arithmetic of each conflict
 rather than into a long Boolean search.
 
 When the environment variable ``ONSET_SOLVE_LOG`` names a file, every run
-that reaches the solve appends one line to it in a single write: the report
-line of a cell that solves, or ``CELL: failed after rlimit U of B`` for a
-run that fails from the solve on, where U is the count where its last check
-stopped. U may exceed the budget B, because z3 looks at its count only now
-and then. Runs that stop before the solve append nothing, as do runs with
+that reaches the solve appends ``CELL: started, rlimit budget B`` to it,
+and at its end the report line of a cell that solves, or
+``CELL: failed after rlimit U of B`` for a run that fails, where U is the
+count where its last check stopped. Each line goes out in one write. U may
+exceed the budget B, because z3 looks at its count only now and then. A
+run killed before its end leaves only its start line, and the sum counts
+its budget, taking the largest budgets of the cell where it cannot tell
+which of several runs were killed. Runs that stop before the solve append nothing, as do runs with
 ``--site-lef``, and a layout source refused for its order inside the solve
 counts the units spent before the refusal, which are none. The Makefile
 points the variable at ``build/solves.log`` and exports it, so the solves
 of ctest and of the fault builds inside ``signoff run`` are logged too.
 ``make check`` empties the file first and ends with ``synth/budget.py``,
-which prints each line's units and the sum, and fails when the sum is over
-800 million units, when a line does not parse, or when a cell of the library
-or a test case has no line.
+which prints each solve's units and the sum, and fails when the sum is
+over 800 million units, when a line does not parse, or when a cell of the
+library or a test case has no line.
 
 5 Lower bound and test cases
 ============================
