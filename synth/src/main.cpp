@@ -42,9 +42,10 @@ unsigned long count(const std::string& text, const std::string& option, unsigned
     return std::stoul(text);
 }
 
-// Every run that reaches the solve adds one line to ONSET_SOLVE_LOG, so that
-// CI can sum the rlimit of all its solves. The line goes out in one write on
-// an O_APPEND descriptor, because parallel runs share the file.
+// Every run that reaches the solve adds its start and its result to
+// ONSET_SOLVE_LOG, so that CI can sum the rlimit of all its solves. Each line
+// goes out in one write on an O_APPEND descriptor, because parallel runs
+// share the file.
 void log_solve(const std::string& line) {
     const char* path = std::getenv("ONSET_SOLVE_LOG");
     if (!path || !*path) return;
