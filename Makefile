@@ -32,8 +32,8 @@ SYNTH_DIR   := $(BUILD)/synth
 SYNTH       := $(SYNTH_DIR)/onset-synth
 ROW         := tech/row.toml
 
-# Every solve appends its report line here, also those of the ctest scratch
-# folders and of signoff's fault copies, which inherit the exported path.
+# Every solve appends its start and its result here, also those of the ctest
+# scratch folders and of signoff's fault copies, which inherit the path.
 ONSET_SOLVE_LOG ?= $(abspath $(BUILD))/solves.log
 export ONSET_SOLVE_LOG
 # limit on the sum of rlimit units over all solves of one make check
