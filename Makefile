@@ -23,6 +23,12 @@ Z3_OTHER_VENV := $(BUILD)/venv-z3-other
 Z3_DIR       = $(shell $(Z3_VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
 Z3_OTHER_DIR = $(shell $(Z3_OTHER_VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
 
+# klayout-pex needs Python 3.12 or later, which Debian's python3.13 gives
+KPEX_PIN    := 0.6.12
+KPEX_PYTHON ?= /usr/bin/python3.13
+KPEX_VENV   := $(BUILD)/venv-kpex
+KPEX_CELLS   = $(shell $(PYTHON) benches/kpex_logic.py --logic-cells $(CELLS))
+
 # characterisation corners, and one ngspice run per core
 TYPICAL     := typ_3p30V_25C
 SLOW        := slow_3p00V_125C
@@ -45,7 +51,7 @@ define step
 	@echo "==> $(1)"; start=$$(date +%s); $(2) || exit 1; echo "==> $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all synth site cells cases extract char verilog views datasheets test context signoff cases-signoff check clean
+.PHONY: all synth site cells cases extract kpex char verilog views datasheets test context signoff cases-signoff check clean
 
 # ---- Library -----------------------------------------------------------------
 
@@ -95,6 +101,22 @@ cases: synth
 extract: cells
 	$(call step,extraction,signoff extract signoff/onset.toml $(CELLS) > /dev/null)
 
+# klayout-pex netlists of the cells with logic, two extractions at a time
+$(KPEX_VENV)/.done:
+	$(call step,klayout-pex $(KPEX_PIN),$(KPEX_PYTHON) -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q klayout-pex==$(KPEX_PIN))
+	@touch $@
+
+kpex: $(KPEX_VENV)/.done cells
+	@test -n "$(KPEX_CELLS)" || { echo "kpex: no cell with logic in CELLS"; exit 1; }
+	$(call step,klayout-pex netlists of $(words $(KPEX_CELLS)) cells,$(MAKE) --no-print-directory -j2 $(KPEX_CELLS:%=kpex-%))
+
+kpex-%:
+	@rm -rf $(BUILD)/kpex/run/$*; mkdir -p $(BUILD)/kpex/run; start=$$EPOCHREALTIME; \
+	$(KPEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --gds $(BUILD)/gds/$*.gds --cell $* --2.5D --mode CC --threads 1 \
+	  --out_dir $(BUILD)/kpex/run/$* > $(BUILD)/kpex/run/$*.log 2>&1 || { tail -20 $(BUILD)/kpex/run/$*.log; exit 1; }; \
+	cp $(BUILD)/kpex/run/$*/$*__$*/$*_k25d_pex_netlist.spice $(BUILD)/kpex/$*.spice; \
+	awk -v cell=$* -v start=$$start -v end=$$EPOCHREALTIME 'BEGIN { printf "==> klayout-pex %s: %.1f s\n", cell, end - start }'
+
 # characterise CORNER: one Liberty, its ngspice runs shared among JOBS workers
 characterise = $(PYTHON) char/characterise.py --corner $(1) --cells $(CELLS) --jobs $(JOBS) --run $(BUILD)/char \
 	--liberty $(BUILD)/lib/onset_$(1).lib
@@ -113,16 +135,17 @@ views: all
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
-# cell datasheets from the committed Liberty and LEF; RUN names the run that
-# made them, and reaches the script through the environment so that the shell
-# never reads it as a command
-export RUN
+# cell datasheets from the committed Liberty and LEF and from the bench runs of
+# the last signoff run; RUN names the run that made the Liberty and BENCH_RUN
+# the signoff run. Both reach the script through the environment so that the
+# shell never reads them as commands.
+export RUN BENCH_RUN
 datasheets:
-	$(PYTHON) char/datasheet.py --cells $(CELLS) --run "$$RUN" --out doc/cells
+	$(PYTHON) char/datasheet.py --cells $(CELLS) --run "$$RUN" --bench-run "$$BENCH_RUN" --out doc/cells
 
 # ---- Checks ------------------------------------------------------------------
 
-test: all
+test: all kpex
 # Listed misses run first, so that the gating summary is the last one printed.
 	$(call step,listed misses (tests/misses),PYTHON_EXE=$(PYTHON_EXE) ctest --test-dir $(BUILD)/synth --output-on-failure -j2 -L miss || echo "listed misses still fail")
 	$(call step,unit tests,PYTHON_EXE=$(PYTHON_EXE) ctest --test-dir $(BUILD)/synth --output-on-failure -j2 -LE miss)
@@ -133,7 +156,7 @@ test: all
 context: all
 	$(call step,context,$(PYTHON) benches/context.py --lib $(BUILD)/lib/onset_$(TYPICAL).lib --lef $(BUILD)/lef)
 
-signoff: all
+signoff: all kpex
 	$(call step,signoff run,signoff run signoff/onset.toml)
 
 # the kit's DRC and LVS, abutment and LEF of the synthesiser's test cases
@@ -150,4 +173,4 @@ check:
 
 clean:
 	rm -rf $(BUILD)/synth $(BUILD)/fault-synth $(BUILD)/gds $(BUILD)/lef $(BUILD)/tech $(BUILD)/cases $(BUILD)/signoff \
-	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog $(BUILD)/reports $(BUILD)/solves.log
+	  $(BUILD)/extracted $(BUILD)/kpex $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog $(BUILD)/reports $(BUILD)/solves.log

@@ -19,6 +19,10 @@ class DatasheetError(Exception):
 
 
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
+
+# run folders of signoff's sleep_leakage bench: corner, temperature, folder
+LEAKAGE_RUNS = [("typ_3p30V_25C", 25, "typ_3p30V_25C"), ("typ_3p30V_25C", 125, "typ_3p30V_25C_temp_125"),
+                ("slow_3p00V_125C", 25, "slow_3p00V_125C_temp_25"), ("slow_3p00V_125C", 125, "slow_3p00V_125C")]
 COLOURS = ("#1f4e79", "#c55a11", "#548235", "#7030a0", "#bf9000", "#2e75b6", "#843c0c", "#375623",
            "#5b2c6f", "#7f6000")
 
@@ -144,7 +148,61 @@ def stage_lines(name, library, slew, point):
                                                                "Ratio"], rows)
 
 
-def datasheet(name, entry, libraries, lef_path, run, point, out):
+def post_figures(path):
+    """Figures that a bench's post script printed, name to value."""
+    try:
+        with open(path) as stream:
+            lines = [line.strip() for line in stream if line.strip()]
+    except OSError as error:
+        raise DatasheetError("cannot read the bench figures %s: %s" % (path, error))
+    found = {}
+    for line in lines:
+        if line.startswith("#"):
+            continue
+        parts = line.split("=")
+        try:
+            found[parts[0].strip()] = float(parts[1]) if len(parts) == 2 else None
+        except ValueError:
+            found[parts[0].strip()] = None
+        if found[parts[0].strip()] is None:
+            raise DatasheetError("%s: cannot read '%s'" % (path, line))
+    return found
+
+
+def bench_figure(figures, name, path):
+    if name not in figures:
+        raise DatasheetError("%s gives no %s" % (path, name))
+    return figures[name]
+
+
+def sleep_lines(name, spec, bench_run):
+    """Sleep and awake currents and the NULL phase, from signoff's bench runs."""
+    rows = []
+    for corner, temperature, folder in LEAKAGE_RUNS:
+        path = os.path.join(spec, "sleep_leakage", folder, "post.log")
+        figures = post_figures(path)
+        awake, asleep = (bench_figure(figures, "%s_%s_pa" % (name, state), path) for state in ("awake", "sleep"))
+        rows.append([corner, "%d" % temperature, "%.3g" % awake, "%.3g" % asleep, "%.3f" % (asleep / awake)])
+    lines = ["The current into VDD, which also feeds the NWell, is taken at the DC operating point with NULL inputs, "
+             "with S low (awake) and high (asleep). The figures are from the sleep_leakage bench of %s, on the "
+             "netlist that signoff extracts." % bench_run, ""]
+    lines += table("Supply current with NULL inputs", ["Corner", "Temperature (C)", "Awake (pA)", "Asleep (pA)",
+                                                        "Ratio"], rows)
+    rows = []
+    for corner in CORNERS:
+        path = os.path.join(spec, "null_phase", corner, "post.log")
+        figures = post_figures(path)
+        residual = bench_figure(figures, name + "_residual", path)
+        rows.append([corner, "%.3f" % bench_figure(figures, name + "_fall", path),
+                     "%.4f" % residual if residual >= 0.00005 else "under 0.0001"])
+    lines += ["With the inputs held at each DATA vector that drives Z high and 20 fF on Z, S rises. The fall is the "
+              "time from S at 50%% to Z below 10%% of VDD, and the residual is Z 50 ns after S, each the worst of the "
+              "vectors, from the null_phase bench of %s." % bench_run, ""]
+    lines += table("NULL phase", ["Corner", "Fall (ns)", "Residual (% of VDD)"], rows)
+    return lines
+
+
+def datasheet(name, entry, libraries, lef_path, run, point, out, spec=None, bench_run=None):
     width, height = lef.size(lef_path, name)
     title = "%s datasheet" % name
     lines = [
@@ -235,6 +293,10 @@ def datasheet(name, entry, libraries, lef_path, run, point, out):
         states = "at each input state, with S low and high" if "S" in entry["inputs"] else "at each input state"
         lines += ["Leakage is the supply power %s, from the same run." % states, ""]
         lines += table("Leakage (pW)", ["Corner", "Mean of the states", "Least", "Greatest"], rows)
+
+        if "S" in entry.get("inputs", []):
+            lines += rule("6 Sleep")
+            lines += sleep_lines(name, spec, bench_run)
     with open(os.path.join(out, name + ".rst"), "w") as stream:
         stream.write("\n".join(lines).rstrip() + "\n")
 
@@ -247,12 +309,16 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--run", required=True, help="the run that made the committed Liberty")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--spec", default=os.path.join("build", "signoff", "onset", "spec"),
+                        help="signoff's spec folder, whose bench runs give the sleep figures")
+    parser.add_argument("--bench-run", default="", help="the signoff run that made the bench figures")
     arguments = parser.parse_args(argv)
     try:
+        for label, text in (("run", arguments.run), ("bench run", arguments.bench_run)):
+            if "\n" in text or "\r" in text:
+                raise DatasheetError("the %s's name holds a line break" % label)
         if not arguments.run.strip():
             raise DatasheetError("no run is named (RUN=...)")
-        if "\n" in arguments.run or "\r" in arguments.run:
-            raise DatasheetError("the run's name holds a line break")
         with open(arguments.settings, "rb") as stream:
             settings = tomllib.load(stream)
         libraries = {corner: liberty.read(os.path.join(arguments.lib, "onset_%s.lib" % corner)) for corner in CORNERS}
@@ -261,8 +327,10 @@ def main(argv=None):
             entry = settings["cell"].get(name)
             if entry is None:
                 raise DatasheetError("%s has no entry in %s" % (name, arguments.settings))
+            if "S" in entry.get("inputs", []) and not arguments.bench_run.strip():
+                raise DatasheetError("%s is sleep-gated, and no bench run is named (BENCH_RUN=...)" % name)
             datasheet(name, entry, libraries, os.path.join(arguments.lef, name + ".lef"), arguments.run,
-                      settings["verilog"], arguments.out)
+                      settings["verilog"], arguments.out, arguments.spec, arguments.bench_run)
     except (DatasheetError, lef.LefError, liberty.LibertyError, KeyError, IndexError) as error:
         print("datasheet: %s" % error, file=sys.stderr)
         return 1

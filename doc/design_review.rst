@@ -23,8 +23,10 @@ had no part in it, R39 to R41 from the runs that characterised the central
 cells, R42 to R47 from a reading of that work by a reader who had no
 part in it, R48 to R52 from the third reading of the plan, which changed
 the ordering of the gates, the benches and the routed block, R53 to R56
-from the runs that let the model order the gates, and R57 to R63 from a
-reading of that work by a reader who had no part in it.
+from the runs that let the model order the gates, R57 to R63 from a
+reading of that work by a reader who had no part in it, and R64 to R66
+from the runs that built the NULL-phase, sleep-leakage and klayout-pex
+benches.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -88,7 +90,8 @@ A finding whose part is not built yet is open, and its part is a row of
      - medium
      - Sleep over awake ratio of at most 0.8 at every corner, and the
        absolute limit at 125 C of both process corners
-     - open: the sleep_leakage bench is not built
+     - spec rows ``sleep_leakage_ratio`` and ``sleep_leakage_current`` in
+       ``signoff run`` (``doc/benches.rst`` section 3)
    * - R8
      - Fault builds that extract or characterise fail, and count as no catch
      - medium
@@ -477,8 +480,9 @@ A finding whose part is not built yet is open, and its part is a row of
        other gates wait for the sleep-leakage bench
      - ctest ``one_diffusion.hvth12_x1`` and ``one_diffusion.nand2_one_z``
        (a KLayout count of the net's diffusions in the GDS),
-       ``bad_input.one_diffusion_three`` and ``diffusions.*``; open for
-       the other gates with ``library:bench:sleep_leakage``
+       ``bad_input.one_diffusion_three`` and ``diffusions.*``. The other
+       gates meet the ratio in their given orders (spec row
+       ``sleep_leakage_ratio``, ``doc/benches.rst`` section 3)
    * - R50
      - A symmetry rule that orders interchangeable inputs refuses layouts
        that the CDL does not allow to be exchanged (A sits at VDD in
@@ -494,10 +498,10 @@ A finding whose part is not built yet is open, and its part is a row of
      - The sleep-leakage ratio may fail at a corner that was not measured
        once Z's junction is halved
      - high
-     - No change of method: the scratch run of the plan measured all four
-       corner and temperature pairs, and tt at 25 C is the worst
-     - open: the sleep_leakage bench is not built
-       (``library:bench:sleep_leakage``)
+     - No change of method: the bench runs all four corner and
+       temperature pairs, and tt at 25 C is the worst (0.736)
+     - spec row ``sleep_leakage_ratio`` at each corner, and the four
+       pairs of ``doc/benches.rst`` section 3
    * - R52
      - A one-site fill fails the kit's DRC alone (NW.a, TGO.f)
      - high
@@ -591,6 +595,33 @@ A finding whose part is not built yet is open, and its part is a row of
        rules from 15 sites, run once outside CI, also came out 17 sites
        wide (546.4 million units, against 124.8 million with them)
      - the run named in ``doc/synthesiser.rst`` section 6
+   * - R64
+     - The plan's sleep ratios of 0.79 to 0.83 at tt and 25 C came from
+       klayout-pex netlists with no ``pre_layout`` on the devices, so the
+       kit's model took its pre-layout gate overlap. On the same GDS with
+       ``pre_layout=0``, as Magic writes it, hvth12_x1 drew 0.71 pA awake
+       and 0.52 pA asleep (0.736) instead of 1.10 and 0.91 pA (0.83)
+     - medium
+     - The sleep benches run on signoff's Magic netlists, and kpex_logic
+       writes ``pre_layout=0`` on every device. Both netlists gave the same
+       currents within 0.1% in a scratch run at all four corner and
+       temperature pairs
+     - ``benches/tests/test_kpex_logic.py`` (netlist preparation) and
+       ``doc/benches.rst`` section 3
+   * - R65
+     - Z a little below ground 50 ns after S would give a negative residual,
+       which meets a lone maximum only by its sign
+     - low
+     - The residual is Z's distance from ground as a share of VDD
+     - ``test_sleep.NullPhaseTest.test_undershoot_counts``
+   * - R66
+     - The ff section of the kit's model gave a sleep ratio of 0.83 for
+       hvth12_x1 at 25 C, above the specification's 0.8
+     - low
+     - None: ff is no corner of the library, whose rows hold at tt and ss.
+       ``doc/benches.rst`` states it, so that users of fast
+       parts expect less saving in sleep
+     - ``doc/benches.rst`` section 3 (scratch run, not in CI)
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

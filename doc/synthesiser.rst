@@ -613,5 +613,5 @@ layout source gives, so no width between their lower bounds and that one
 is checked, and their wiring is not bisected. These are rows of
 ``signoff/pending`` (``library:synth:placement``,
 ``library:synth:first_width`` and ``library:synth:wiring``). Only
-hvth12_x1 holds Z to one diffusion. The sleep-leakage bench, which is not
-built, decides whether the other gates need it.
+hvth12_x1 holds Z to one diffusion. The other gates meet the sleep-leakage
+ratio without it (``doc/benches.rst`` section 3).

@@ -11,18 +11,21 @@ import unittest
 import datasheet
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
 
 
 class DatasheetTest(unittest.TestCase):
 
-    def run_writer(self, cells, run):
+    def run_writer(self, cells, run, spec="spec", bench_run="bench run"):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         errors = io.StringIO()
         with contextlib.redirect_stderr(errors):
             status = datasheet.main(["--cells"] + cells + ["--run", run, "--out", folder.name,
                                                            "--lib", os.path.join(ROOT, "lib"),
-                                                           "--lef", os.path.join(ROOT, "lef")])
+                                                           "--lef", os.path.join(ROOT, "lef"),
+                                                           "--spec", os.path.join(CASES, spec),
+                                                           "--bench-run", bench_run])
         return status, errors.getvalue(), folder.name
 
     def test_run_with_line_break(self):
@@ -48,6 +51,31 @@ class DatasheetTest(unittest.TestCase):
         self.assertIn("from test run.", text)
         self.assertNotIn("S low", text)
         self.assertTrue(os.path.exists(os.path.join(folder, "hvinv_x1_typ_3p30V_25C.svg")))
+
+    def test_sleep_section(self):
+        status, _, folder = self.run_writer(["hvth12_x1"], "test run")
+        self.assertEqual(status, 0)
+        with open(os.path.join(folder, "hvth12_x1.rst")) as stream:
+            text = stream.read()
+        self.assertIn("6 Sleep", text)
+        self.assertIn("sleep_leakage bench of bench run", text)
+        # awake 80 pA and asleep 40 pA at the slow corner and 125 C
+        self.assertRegex(text, r"- slow_3p00V_125C\n     - 125\n     - 80\n     - 40\n     - 0.500")
+        self.assertRegex(text, r"- slow_3p00V_125C\n     - 0.300\n     - 0.0002")
+
+    def test_sleep_figures_bad(self):
+        for spec, words in (("spec_garbled", "cannot read 'hvth12_x1_sleep_pa = forty'"),
+                            ("spec_missing", "cannot read the bench figures"),
+                            ("no_such_spec", "cannot read the bench figures")):
+            with self.subTest(spec=spec):
+                status, errors, _ = self.run_writer(["hvth12_x1"], "test run", spec=spec)
+                self.assertEqual(status, 1)
+                self.assertIn(words, errors)
+
+    def test_sleep_without_bench_run(self):
+        status, errors, _ = self.run_writer(["hvth12_x1"], "test run", bench_run=" ")
+        self.assertEqual(status, 1)
+        self.assertIn("no bench run is named", errors)
 
 
 class TicksTest(unittest.TestCase):
