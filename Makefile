@@ -51,7 +51,7 @@ define step
 	@echo "==> $(1)"; start=$$(date +%s); $(2) || exit 1; echo "==> $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all synth site cells cases extract kpex char verilog views datasheets test context signoff cases-signoff check clean
+.PHONY: all synth site cells cases extract kpex char verilog decks views datasheets test context signoff cases-signoff check clean
 
 # ---- Library -----------------------------------------------------------------
 
@@ -127,6 +127,11 @@ char: extract
 
 verilog: char
 	$(call step,Verilog models,$(PYTHON) char/verilog.py --liberty $(BUILD)/lib/onset_$(TYPICAL).lib --out $(BUILD)/verilog --cells $(CELLS))
+
+# bench decks of the sleep-gated cells, from char/char.toml and the CDL
+decks:
+	$(PYTHON) benches/sleep.py null_phase --deck benches/null_phase.sp
+	$(PYTHON) benches/sleep.py sleep_leakage --deck benches/sleep_leakage.sp
 
 # refresh the committed generated views from the build
 views: all

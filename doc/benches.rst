@@ -51,8 +51,10 @@ limits are listed below.
      - klayout-pex 2.5D
 
 The sleep-gated cells are those whose inputs in ``char/char.toml`` hold S.
-``benches/sleep.py`` takes the list from there and fails when a deck lacks
-a cell or one of its vectors, so a new gate must be added to both decks.
+``benches/sleep.py`` writes both decks from that list and from the port
+order of each cell's CDL (``make decks``), and a test fails when a
+committed deck differs from the one it writes. Its post scripts fail when
+a deck's output lacks a cell or one of its vectors.
 
 2 NULL phase
 ============
@@ -105,15 +107,18 @@ that source is the cell's supply current. VDD also feeds the PMOS bulk, so
 the reverse-biased junctions under the PMOS drains count. The bench takes
 the DC operating point, which is the settled state, because a transient at
 a picoampere into a few femtofarads would need seconds to settle. The
-kit's PSP models ignore gmin in this state, so the operating point gave
-the same current with gmin at its default and at 1e-18 S.
+operating point gave the same currents with gmin at its default and at
+1e-18 S, so gmin adds nothing to them.
 
 With NULL inputs X is high and Z is low. Awake, the X-gated PMOS of the
 output pull-up is off with VDD across it. Asleep, the S-gated PMOS is off
 too, so the pull-up is a stack of two off devices and leaks less. The
-threshold network's off NMOS and the junction under Z's PMOS drains do not
-depend on S, and they set how far the ratio can fall. The figures below
-are from the same run as section 2.
+threshold network's off NMOS (about 0.24 pA of hvth12_x1's 0.71 pA at the
+typical corner and 25 C) does not depend on S, and it sets how far the
+ratio can fall. The drain junctions add little. In a scratch run with
+every junction area and perimeter of hvth12_x1's netlist set to zero, the
+currents fell by 2% or less. The figures below are from the same run as
+section 2.
 
 .. list-table:: Supply current with NULL inputs (pA) and ratio
    :header-rows: 1
@@ -158,9 +163,9 @@ The ratio row holds at each corner's own temperature, and the current row
 at 25 C and 125 C of both corners. The worst ratio is 0.736 (hvth12_x1,
 typical corner, 25 C) and the worst current 0.177 nA (hvth12_x1, typical
 corner, 125 C). hvth12_x1 holds Z to one diffusion in each row
-(``routing.one_diffusion``), which halves the junction under Z's PMOS
-drains. hvth22_x1 and hvthxor_x1 keep the finger orders of their layout
-sources and meet the limit without that.
+(``routing.one_diffusion``), which halves Z's PMOS drain junction and its
+capacitance, but that junction's leakage is too small to move the ratio.
+hvth22_x1 and hvthxor_x1 keep the finger orders of their layout sources.
 
 The ff section of the kit's model is no corner of the library. In a
 scratch run on the same netlists it gave a ratio of 0.83 for hvth12_x1 at
@@ -210,7 +215,8 @@ Icarus testbench instantiates the committed Verilog model, compiled with
 its specify delays (``-gspecify``), changes each input at the middle of
 its ramp and prints Z at the same times. An x or z counts as a mismatch.
 Each mismatch is printed with its step, its edge, the inputs and both
-values.
+values. Only settled levels are compared, and delays are left to signoff's
+logic and arcs checks.
 
 signoff hands a command bench the Magic netlist of the cell that its
 entry names, and discards the figures of a command that never reads it.
@@ -282,11 +288,14 @@ hvinv_x1 to 16.2 s for hvthxor_x1). Each ``signoff sim`` run took 16 s to
 waveforms and on the files of ``tests/cases/sleep/``. It checks each level
 one step either side (Z at 89.9% and 90.1% of VDD before S, a floor at
 10.1% and 9.9%, a run that ends 49.99 ns and 50.01 ns after S), the worst
-case with the larger value in either of two cells, an undershoot, a
-missing vector, unknown columns, and garbled, short, empty and missing
-files, each of which must fail.
+case with the larger value in either of two cells and in either of two
+vectors of one cell, an undershoot, a missing vector, unknown columns, and
+garbled, short, empty and missing files, each of which must fail. The
+committed decks must equal the ones that the script writes, their
+instance and load lines are compared with lines written out by hand, and
+a CDL with another port order or without S is tried.
 
-Two figures are compared with estimates from single devices of the kit's
+Three figures are compared with estimates from single devices of the kit's
 model at the typical corner, drawn with ``pre_layout=0`` as the extraction
 draws them.
 
@@ -301,6 +310,11 @@ draws them.
      - 0.769 pA, from the off-current of 0.119 pA/um (NMOS) over 2.0 um and
        0.156 pA/um (PMOS) over 3.4 um
      - 0.710 pA
+     - 20%
+   * - Asleep supply current
+     - 0.505 pA, from the same NMOS off-current over 2.0 um and 0.267 pA
+       through a stack of two off 3.4 um PMOS simulated alone
+     - 0.522 pA
      - 20%
    * - NULL-phase fall
      - 0.193 ns, from C dV / I(V) of the 1.0 um sleep NMOS at full gate

@@ -96,9 +96,9 @@ The synthesiser orders the fingers of hvth12_x1 itself, from the lower
 bound up, with Z held to one diffusion in each row. Its checks at 15 and
 16 sites are unsat, so its 17 sites are the least for its layout source,
 and that is shown again by every CI run. Z's drain is shared by the two
-X-gated PMOS fingers, which halves the junction that leaks into Z while
-the gate sleeps. hvth22_x1 and hvthxor_x1 meet the sleep-leakage ratio
-without it (``doc/benches.rst`` section 3). The layout sources of hvth22_x1 and hvthxor_x1 still give
+X-gated PMOS fingers, which halves Z's drain junction and capacitance.
+The junction's leakage proved too small to move the sleep-leakage ratio,
+and every gate meets that ratio (``doc/benches.rst`` section 3). The layout sources of hvth22_x1 and hvthxor_x1 still give
 the order of the fingers in each row and the first width to check,
 because their free solves do not fit the CI budget (``doc/synthesiser.rst``
 section 6). Their orders keep the inner node of each series stack between

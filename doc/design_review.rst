@@ -24,9 +24,10 @@ cells, R42 to R47 from a reading of that work by a reader who had no
 part in it, R48 to R52 from the third reading of the plan, which changed
 the ordering of the gates, the benches and the routed block, R53 to R56
 from the runs that let the model order the gates, R57 to R63 from a
-reading of that work by a reader who had no part in it, and R64 to R66
+reading of that work by a reader who had no part in it, R64 to R66
 from the runs that built the NULL-phase, sleep-leakage and klayout-pex
-benches.
+benches, and R67 to R71 from a reading of the benches by a reader who had
+no part in them.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -621,6 +622,50 @@ A finding whose part is not built yet is open, and its part is a row of
      - None: ff is no corner of the library, whose rows hold at tt and ss.
        ``doc/benches.rst`` states it, so that users of fast
        parts expect less saving in sleep
+     - ``doc/benches.rst`` section 3 (scratch run, not in CI)
+   * - R67
+     - The asleep current was checked against nothing: with S and VDD of
+       the asleep hvth12_x1 exchanged in the deck, the bench read 5.6e-17 A
+       as its current, the worst ratio fell from 0.736 to 0.654, and every
+       test passed
+     - medium
+     - Both decks are written by ``benches/sleep.py`` from the cell list
+       and the CDL port order (``make decks``), and the asleep current of
+       hvth12_x1 is compared with the input NMOS plus a simulated stack of
+       two off PMOS (0.505 pA against 0.522 pA)
+     - ``test_sleep.DeckTest`` and ``test_sleep.HandTest.test_asleep_leakage``
+   * - R68
+     - The judged total of kpex_logic was never shown above zero: with the
+       two lines that add each netlist's mismatches removed, the bench
+       printed ``mismatches = 0`` for the swapped hvthxor_x1 and every test
+       passed
+     - medium
+     - The whole bench runs on a swapped hvthxor_x1, once in the klayout-pex
+       netlist and once in the Magic reference, and must print 20
+     - ``test_kpex_logic.MainTest.test_total_from_kpex`` and
+       ``test_total_from_reference``
+   * - R69
+     - Deck wiring was not checked: an instance wired to another vector than
+       its name, or a load of 20 aF, passed the post script
+     - low
+     - The decks are generated (R67), and their instance and load lines are
+       compared with lines written out by hand
+     - ``test_sleep.DeckTest``
+   * - R70
+     - Each cell's fall was not tested as the worst of its vectors: taking
+       the least passed every test
+     - low
+     - Two vectors of one cell with unequal falls, in both orders
+     - ``test_sleep.NullPhaseTest.test_cell_fall_both_orders``
+   * - R71
+     - The plan and the documents held that the junction under Z's PMOS
+       drains leaks about half of a gate's current. On the netlists that
+       signoff extracts, zero junction area and perimeter moved the
+       currents of hvth12_x1 by 2% or less
+     - low
+     - The documents now give the off NMOS of the threshold network as the
+       part that does not depend on S. ``routing.one_diffusion`` stays on
+       hvth12_x1 for Z's capacitance
      - ``doc/benches.rst`` section 3 (scratch run, not in CI)
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or

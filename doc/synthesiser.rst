@@ -124,8 +124,8 @@ diffusions, and N and P columns that meet keep Gat.b.
 A net named in ``routing.one_diffusion`` lies in one diffusion of each
 row. Where it has two terminals in a row, the two fingers are neighbours
 and face each other across the net's diffusion, which halves the drain
-junction that the net carries (Z of a sleeping gate leaks through it). The
-constraint holds the placement, so it is not an order.
+junction and the capacitance that the net carries. The constraint holds
+the placement, so it is not an order.
 
 Where the layout source gives the order of each row (both rows, or
 neither), the positions are constants. Each finger is then turned so that as many neighbours as
@@ -596,7 +596,10 @@ its given order, but both of those layouts put Z in two PMOS diffusions,
 at the ends of its output stage. In the scratch run that the plan quotes
 (ONSET architecture, section 7), the given layout slept at 0.828 of its
 awake current against the limit of 0.8, and the junction under Z's PMOS
-drains carried 0.57 pA of about 0.9 pA. hvth12_x1 is
+drains was thought to carry 0.57 pA of about 0.9 pA. That run took
+klayout-pex netlists without ``pre_layout=0``. The sleep-leakage bench
+later found the junctions under 2% of the current and the ratio at 0.736
+(``doc/benches.rst`` section 3). hvth12_x1 is
 therefore ordered by the model from its lower bound with Z held to one
 diffusion (``routing.one_diffusion``). 15 and 16 sites are unsat, so its
 17 sites are the least for its layout source, shown in every CI run. That

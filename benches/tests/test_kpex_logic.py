@@ -321,13 +321,13 @@ class SimulationTest(unittest.TestCase):
 
 class MainTest(unittest.TestCase):
 
-    def main(self, netlists, reference, root=ROOT):
+    def main(self, netlists, reference, root=ROOT, config="library.toml"):
         folder = tempfile.mkdtemp(prefix="kpex_logic_")
         self.addCleanup(shutil.rmtree, folder, True)
         path, _ = header(folder)
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-            status = kpex_logic.main(["--config", os.path.join(CASES, "library.toml"), "--netlists", netlists,
+            status = kpex_logic.main(["--config", os.path.join(CASES, config), "--netlists", netlists,
                                       "--header", path, "--reference", reference, "--run", folder, "--root", root,
                                       "--verilog", os.path.join(ROOT, "verilog")])
         return status, output.getvalue().splitlines(), errors.getvalue()
@@ -340,6 +340,39 @@ class MainTest(unittest.TestCase):
         self.assertIn("hvinv_x1_magic_mismatches = 0", lines)
         self.assertIn("not simulated: hvth23_x1", lines)
         self.assertEqual(lines[-2:], ["mismatches = 0", "unchecked = 1"])
+
+    def swapped_folder(self, text):
+        """A netlists folder whose hvthxor_x1 is text, newer than its GDS."""
+        folder = tempfile.mkdtemp(prefix="kpex_netlists_")
+        self.addCleanup(shutil.rmtree, folder, True)
+        with open(os.path.join(folder, "hvthxor_x1.spice"), "w") as stream:
+            stream.write(text)
+        return folder
+
+    def test_total_from_kpex(self):
+        """B and C swapped in the klayout-pex netlist give the 20 mismatches
+        of SimulationTest.test_swapped_inputs, and the Magic reference none."""
+        netlists = self.swapped_folder(swap(kpex_netlist(self, "hvthxor_x1"), "B", "C"))
+        reference = os.path.join(ROOT, "build", "extracted", "hvthxor_x1.spice")
+        status, lines, errors = self.main(netlists, reference, config="library_thxor.toml")
+        self.assertEqual(status, 0, errors)
+        self.assertIn("hvthxor_x1_mismatches = 20", lines)
+        self.assertIn("hvthxor_x1_magic_mismatches = 0", lines)
+        self.assertEqual(lines[-2:], ["mismatches = 20", "unchecked = 0"])
+
+    def test_total_from_reference(self):
+        """The same swap in the Magic reference alone counts in the total too."""
+        netlists = self.swapped_folder(kpex_netlist(self, "hvthxor_x1"))
+        with open(os.path.join(ROOT, "build", "extracted", "hvthxor_x1.spice")) as stream:
+            magic = swap(stream.read(), "B", "C")
+        reference = os.path.join(netlists, "reference.spice")
+        with open(reference, "w") as stream:
+            stream.write(magic)
+        status, lines, errors = self.main(netlists, reference, config="library_thxor.toml")
+        self.assertEqual(status, 0, errors)
+        self.assertIn("hvthxor_x1_mismatches = 0", lines)
+        self.assertIn("hvthxor_x1_magic_mismatches = 20", lines)
+        self.assertEqual(lines[-2:], ["mismatches = 20", "unchecked = 0"])
 
     def test_missing_netlist(self):
         with tempfile.TemporaryDirectory() as empty:

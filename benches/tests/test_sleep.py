@@ -96,6 +96,40 @@ class VectorTest(unittest.TestCase):
             sleep.sleep_cells(os.path.join(CASES, "no_such_char.toml"))
 
 
+# ---- Decks -------------------------------------------------------------------
+
+class DeckTest(unittest.TestCase):
+
+    def test_committed_decks_current(self):
+        cells = sleep.sleep_cells()
+        for bench, write in sleep.DECKS.items():
+            with self.subTest(bench=bench), open(os.path.join(ROOT, "benches", bench + ".sp")) as stream:
+                self.assertEqual(stream.read(), write(cells), "make decks rewrites benches/%s.sp" % bench)
+
+    def test_wiring(self):
+        cells = sleep.sleep_cells()
+        null_phase = sleep.null_phase_deck(cells).splitlines()
+        self.assertIn("Xhvth12_x1_10 vdd 0 s z_hvth12_x1_10 vdd 0 hvth12_x1", null_phase)
+        self.assertIn("Chvth12_x1_10 z_hvth12_x1_10 0 20f", null_phase)
+        self.assertIn("Xhvthxor_x1_0111 0 vdd vdd vdd s z_hvthxor_x1_0111 vdd 0 hvthxor_x1", null_phase)
+        leakage = sleep.sleep_leakage_deck(cells).splitlines()
+        self.assertIn("Vdd_hvth22_x1_sleep vdd_hvth22_x1_sleep 0 {vdd}", leakage)
+        self.assertIn("Xhvth22_x1_sleep 0 0 s z_hvth22_x1_sleep vdd_hvth22_x1_sleep 0 hvth22_x1", leakage)
+        self.assertIn("Xhvth22_x1_awake 0 0 0 z_hvth22_x1_awake vdd_hvth22_x1_awake 0 hvth22_x1", leakage)
+
+    def test_port_order_from_cdl(self):
+        # the case's CDL gives hvth22_x1 as VSS VDD Z S B A
+        cells = {"hvth22_x1": sleep.sleep_cells()["hvth22_x1"]}
+        self.assertIn("Xhvth22_x1_11 0 vdd z_hvth22_x1_11 s vdd vdd hvth22_x1",
+                      sleep.null_phase_deck(cells, CASES).splitlines())
+
+    def test_bad_cdl(self):
+        cells = sleep.sleep_cells()
+        for name in ("hvth12_x1", "hvthxor_x1"):
+            with self.subTest(cell=name), self.assertRaises(sleep.BenchError):
+                sleep.null_phase_deck({name: cells[name]}, CASES)
+
+
 # ---- NULL phase --------------------------------------------------------------
 
 class NullPhaseTest(unittest.TestCase):
@@ -123,6 +157,13 @@ class NullPhaseTest(unittest.TestCase):
                                            ("hvthxor_x1", "1111"): {"tau_ns": 0.3}}))
         self.assertAlmostEqual(first["fall_ns"], 0.3 * math.log(10), delta=0.005)
         self.assertAlmostEqual(second["fall_ns"], 0.3 * math.log(10), delta=0.005)
+
+    def test_cell_fall_both_orders(self):
+        for slow, fast in (("1100", "0011"), ("0011", "1100")):
+            found = run_null_phase(waveforms({("hvthxor_x1", slow): {"tau_ns": 0.25},
+                                              ("hvthxor_x1", fast): {"tau_ns": 0.15}}))
+            with self.subTest(slow=slow):
+                self.assertAlmostEqual(found["hvthxor_x1_fall"], 0.25 * math.log(10), delta=0.005)
 
     def test_undershoot_counts(self):
         found = run_null_phase(waveforms({("hvth22_x1", "11"): {"floor": -0.04}}))
@@ -298,7 +339,24 @@ class HandTest(unittest.TestCase):
         print("hvth12_x1 awake: bench %.4f pA, hand 2 x %.4f + 3.4 x %.4f pA/um = %.4f pA"
               % (bench, off_n * 1e12, off_p * 1e12, hand))
         self.assertLess(abs(bench / hand - 1), 0.2)
-        self.assertLess(found["hvth12_x1_sleep_pa"], bench)
+
+    def test_asleep_leakage(self):
+        # Asleep, the input NMOS still leak as when awake, and the output
+        # pull-up is a stack of two off PMOS of 3.4 um, S-gated at VDD and
+        # X-gated at Z, which is simulated alone with Z at ground.
+        with tempfile.TemporaryDirectory() as folder:
+            found, corner = run_deck("sleep_leakage", folder)
+            rows = dc_lines(folder, corner, [
+                "vn vn 0 %g" % corner.vdd, "vp vp 0 %g" % corner.vdd,
+                "xn vn 0 0 0 sg13_hv_nmos w=1u l=0.45u pre_layout=0",
+                "xs middle vp vp vp sg13_hv_pmos w=3.4u l=0.40u pre_layout=0",
+                "xx 0 vp middle vp sg13_hv_pmos w=3.4u l=0.40u pre_layout=0"], "op", ["i(vn)", "i(vp)"])
+        off_n, stack = -rows[0][1], -rows[0][3]
+        hand = (2 * 1.0 * off_n + stack) * 1e12
+        bench = found["hvth12_x1_sleep_pa"]
+        print("hvth12_x1 asleep: bench %.4f pA, hand 2 x %.4f pA/um + stack %.4f pA = %.4f pA"
+              % (bench, off_n * 1e12, stack * 1e12, hand))
+        self.assertLess(abs(bench / hand - 1), 0.2)
 
     def test_fall(self):
         # Z is discharged through the sleep NMOS (1.0 um) alone, since X is

@@ -6,6 +6,7 @@ import contextlib
 import io
 import os
 import tempfile
+import tomllib
 import unittest
 
 import datasheet
@@ -14,9 +15,25 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
 
 
+def spec_folder(test, change=None, leave_out=None):
+    """A spec folder of bench runs from bench_figures.toml, with one
+    folder's output replaced by change or left out."""
+    with open(os.path.join(CASES, "bench_figures.toml"), "rb") as stream:
+        runs = tomllib.load(stream)
+    folder = tempfile.TemporaryDirectory()
+    test.addCleanup(folder.cleanup)
+    for name, entry in runs.items():
+        if name == leave_out:
+            continue
+        os.makedirs(os.path.join(folder.name, name))
+        with open(os.path.join(folder.name, name, "post.log"), "w") as stream:
+            stream.write((change or {}).get(name, entry["post"]))
+    return folder.name
+
+
 class DatasheetTest(unittest.TestCase):
 
-    def run_writer(self, cells, run, spec="spec", bench_run="bench run"):
+    def run_writer(self, cells, run, spec=None, bench_run="bench run"):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         errors = io.StringIO()
@@ -24,7 +41,7 @@ class DatasheetTest(unittest.TestCase):
             status = datasheet.main(["--cells"] + cells + ["--run", run, "--out", folder.name,
                                                            "--lib", os.path.join(ROOT, "lib"),
                                                            "--lef", os.path.join(ROOT, "lef"),
-                                                           "--spec", os.path.join(CASES, spec),
+                                                           "--spec", spec or spec_folder(self),
                                                            "--bench-run", bench_run])
         return status, errors.getvalue(), folder.name
 
@@ -64,9 +81,14 @@ class DatasheetTest(unittest.TestCase):
         self.assertRegex(text, r"- slow_3p00V_125C\n     - 0.300\n     - 0.0002")
 
     def test_sleep_figures_bad(self):
-        for spec, words in (("spec_garbled", "cannot read 'hvth12_x1_sleep_pa = forty'"),
-                            ("spec_missing", "cannot read the bench figures"),
-                            ("no_such_spec", "cannot read the bench figures")):
+        garbled = spec_folder(self, {"sleep_leakage/slow_3p00V_125C":
+                                     "hvth12_x1_awake_pa = 80\nhvth12_x1_sleep_pa = forty\n"})
+        missing = spec_folder(self, leave_out="null_phase/slow_3p00V_125C")
+        no_fall = spec_folder(self, {"null_phase/typ_3p30V_25C": "hvth12_x1_residual = 0.0001\n"})
+        for spec, words in ((garbled, "cannot read 'hvth12_x1_sleep_pa = forty'"),
+                            (no_fall, "gives no hvth12_x1_fall"),
+                            (missing, "cannot read the bench figures"),
+                            (os.path.join(CASES, "no_such_spec"), "cannot read the bench figures")):
             with self.subTest(spec=spec):
                 status, errors, _ = self.run_writer(["hvth12_x1"], "test run", spec=spec)
                 self.assertEqual(status, 1)
