@@ -323,39 +323,37 @@ class HandTest(unittest.TestCase):
     estimates from single devices of the kit's model, drawn as the
     extraction draws them (pre_layout=0)."""
 
+    @classmethod
+    def setUpClass(cls):
+        # one 1 um NMOS and one 1 um PMOS off with VDD across them, and a
+        # stack of two off 3.4 um PMOS with its lower end at ground
+        with tempfile.TemporaryDirectory() as folder:
+            cls.leakage, corner = run_deck("sleep_leakage", folder)
+            rows = dc_lines(folder, corner, [
+                "vn vn 0 %g" % corner.vdd, "vp vp 0 %g" % corner.vdd, "vs vs 0 %g" % corner.vdd,
+                "xn vn 0 0 0 sg13_hv_nmos w=1u l=0.45u pre_layout=0",
+                "xp 0 vp vp vp sg13_hv_pmos w=1u l=0.40u pre_layout=0",
+                "xs middle vs vs vs sg13_hv_pmos w=3.4u l=0.40u pre_layout=0",
+                "xx 0 vs middle vs sg13_hv_pmos w=3.4u l=0.40u pre_layout=0"], "op", ["i(vn)", "i(vp)", "i(vs)"])
+        cls.off_n, cls.off_p, cls.stack = -rows[0][1], -rows[0][3], -rows[0][5]
+
     def test_awake_leakage(self):
         # Awake with NULL inputs, X is high and Z low. The two input NMOS
         # (1.0 um each) and the two X-gated PMOS fingers (3.4 um together)
         # are off with VDD across them, and every other device is on.
-        with tempfile.TemporaryDirectory() as folder:
-            found, corner = run_deck("sleep_leakage", folder)
-            rows = dc_lines(folder, corner, [
-                "vn vn 0 %g" % corner.vdd, "vp vp 0 %g" % corner.vdd,
-                "xn vn 0 0 0 sg13_hv_nmos w=1u l=0.45u pre_layout=0",
-                "xp 0 vp vp vp sg13_hv_pmos w=1u l=0.40u pre_layout=0"], "op", ["i(vn)", "i(vp)"])
-        off_n, off_p = -rows[0][1], -rows[0][3]
-        hand = (2 * 1.0 * off_n + 3.4 * off_p) * 1e12
-        bench = found["hvth12_x1_awake_pa"]
+        hand = (2 * 1.0 * self.off_n + 3.4 * self.off_p) * 1e12
+        bench = self.leakage["hvth12_x1_awake_pa"]
         print("hvth12_x1 awake: bench %.4f pA, hand 2 x %.4f + 3.4 x %.4f pA/um = %.4f pA"
-              % (bench, off_n * 1e12, off_p * 1e12, hand))
+              % (bench, self.off_n * 1e12, self.off_p * 1e12, hand))
         self.assertLess(abs(bench / hand - 1), 0.2)
 
     def test_asleep_leakage(self):
         # Asleep, the input NMOS still leak as when awake, and the output
-        # pull-up is a stack of two off PMOS of 3.4 um, S-gated at VDD and
-        # X-gated at Z, which is simulated alone with Z at ground.
-        with tempfile.TemporaryDirectory() as folder:
-            found, corner = run_deck("sleep_leakage", folder)
-            rows = dc_lines(folder, corner, [
-                "vn vn 0 %g" % corner.vdd, "vp vp 0 %g" % corner.vdd,
-                "xn vn 0 0 0 sg13_hv_nmos w=1u l=0.45u pre_layout=0",
-                "xs middle vp vp vp sg13_hv_pmos w=3.4u l=0.40u pre_layout=0",
-                "xx 0 vp middle vp sg13_hv_pmos w=3.4u l=0.40u pre_layout=0"], "op", ["i(vn)", "i(vp)"])
-        off_n, stack = -rows[0][1], -rows[0][3]
-        hand = (2 * 1.0 * off_n + stack) * 1e12
-        bench = found["hvth12_x1_sleep_pa"]
+        # pull-up is the stack, S-gated at VDD and X-gated at Z.
+        hand = (2 * 1.0 * self.off_n + self.stack) * 1e12
+        bench = self.leakage["hvth12_x1_sleep_pa"]
         print("hvth12_x1 asleep: bench %.4f pA, hand 2 x %.4f pA/um + stack %.4f pA = %.4f pA"
-              % (bench, off_n * 1e12, stack * 1e12, hand))
+              % (bench, self.off_n * 1e12, self.stack * 1e12, hand))
         self.assertLess(abs(bench / hand - 1), 0.2)
 
     def test_fall(self):
