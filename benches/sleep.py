@@ -131,8 +131,8 @@ def sleep_leakage_deck(cells, root=ROOT):
     lines = banner("sleep_leakage", "Supply current of the sleep-gated cells", "sleep_leakage")
     lines += ["* Each sleep-gated cell is placed twice with NULL inputs, awake (S low) and",
               "* asleep (S high), each on a supply of its own named vdd_CELL_STATE. The",
-              "* current is the DC operating point, which is the settled state: at a",
-              "* picoampere on a few femtofarads a transient would need seconds to settle.",
+              "* current is the DC operating point, which is the settled state. At these",
+              "* currents a transient needs tens of milliseconds to settle.",
               "* The supply feeds the PMOS bulk too, so the NWell junctions count.", ""]
     lines += section("Sleep")
     lines += ["Vs s 0 {vdd}", ""]

@@ -161,11 +161,12 @@ def post_figures(path):
             continue
         parts = line.split("=")
         try:
-            found[parts[0].strip()] = float(parts[1]) if len(parts) == 2 else None
+            value = float(parts[1]) if len(parts) == 2 else None
         except ValueError:
-            found[parts[0].strip()] = None
-        if found[parts[0].strip()] is None:
+            value = None
+        if value is None or not math.isfinite(value):
             raise DatasheetError("%s: cannot read '%s'" % (path, line))
+        found[parts[0].strip()] = value
     return found
 
 
@@ -181,8 +182,9 @@ def sleep_lines(name, spec, bench_run):
     for corner, temperature, folder in LEAKAGE_RUNS:
         path = os.path.join(spec, "sleep_leakage", folder, "post.log")
         figures = post_figures(path)
-        awake, asleep = (bench_figure(figures, "%s_%s_pa" % (name, state), path) for state in ("awake", "sleep"))
-        rows.append([corner, "%d" % temperature, "%.3g" % awake, "%.3g" % asleep, "%.3f" % (asleep / awake)])
+        awake, asleep, ratio = (bench_figure(figures, "%s_%s" % (name, figure), path)
+                                for figure in ("awake_pa", "sleep_pa", "ratio"))
+        rows.append([corner, "%d" % temperature, "%.3g" % awake, "%.3g" % asleep, "%.3f" % ratio])
     lines = ["The current into VDD, which also feeds the NWell, is taken at the DC operating point with NULL inputs, "
              "with S low (awake) and high (asleep). The figures are from the sleep_leakage bench of %s, on the "
              "netlist that signoff extracts." % bench_run, ""]

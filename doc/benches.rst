@@ -67,8 +67,8 @@ inverter would pull Z low by itself and hide a missing sleep pull-down.
 The post script checks that each Z is above 90% of VDD before S rises,
 then takes the fall from S at 50% to Z below 10% and the residual as the
 distance of Z from ground 50 ns after S, as a share of VDD. The transient
-runs to 57 ns with a 20 ps step. A 5 ps step moved the worst fall by 0.4%
-and took six times as long.
+runs to 57 ns with a 20 ps step. In two scratch runs a 5 ps step moved
+the worst fall by 0.4% and took four to six times as long.
 
 The figures below come from ``signoff run --only spec,faults`` on the
 working tree based on commit b2bceb1 with this bench added. Each is the
@@ -105,8 +105,9 @@ Each sleep-gated cell is placed twice with NULL inputs, once awake (S low)
 and once asleep (S high), each on its own supply source. The current into
 that source is the cell's supply current. VDD also feeds the PMOS bulk, so
 the reverse-biased junctions under the PMOS drains count. The bench takes
-the DC operating point, which is the settled state, because a transient at
-a picoampere into a few femtofarads would need seconds to settle. The
+the DC operating point, which is the settled state. In a scratch transient
+the asleep hvth12_x1 came within 0.1% of it after 11 ms at the typical
+corner and 25 C, and after about 0.1 s at the slow corner and 25 C. The
 operating point gave the same currents with gmin at its default and at
 1e-18 S, so gmin adds nothing to them.
 
@@ -172,8 +173,8 @@ scratch run on the same netlists it gave a ratio of 0.83 for hvth12_x1 at
 25 C, above the specification's 0.8, so a fast part is expected to save
 less in sleep.
 
-The same currents were simulated on the klayout-pex netlists of the same
-GDS with their bulk nets tied to the rails. With ``pre_layout=0`` on every
+In a scratch run the same currents were simulated on the klayout-pex
+netlists of the same GDS, with their bulk nets tied to the rails. With ``pre_layout=0`` on every
 device, as Magic writes it, they agreed with the table within 0.1% at all
 four points. Without it the kit's model takes its pre-layout gate overlap,
 which raised the current of hvth12_x1 at the typical corner and 25 C from
@@ -289,7 +290,8 @@ waveforms and on the files of ``tests/cases/sleep/``. It checks each level
 one step either side (Z at 89.9% and 90.1% of VDD before S, a floor at
 10.1% and 9.9%, a run that ends 49.99 ns and 50.01 ns after S), the worst
 case with the larger value in either of two cells and in either of two
-vectors of one cell, an undershoot, a missing vector, unknown columns, and
+vectors of one cell, an undershoot, a missing vector, a vector that does
+not drive Z high beside the full set, unknown columns, and
 garbled, short, empty and missing files, each of which must fail. The
 committed decks must equal the ones that the script writes, their
 instance and load lines are compared with lines written out by hand, and
@@ -327,9 +329,11 @@ draws them.
 klayout-pex gives (``tests/cases/kpex_logic/``) and checks the renamed
 nets, the rails, the continuation lines and ``pre_layout=0``, then
 simulates it with no mismatch. A garbled transistor, a thin-oxide model, a
-missing VDD port, a well net on a drain, a resistor line, a truncated
+missing VDD port, a well net on a drain, a resistor line, an element
+named twice, a port that ``char/char.toml`` does not give, a truncated
 netlist, a missing or stale netlist, a missing layout or reference, a
-failed ngspice or Icarus run, and garbled, truncated or repeated result
+corner header without a readable vdd, a failed ngspice or Icarus run, an
+Icarus run that writes to stderr, and garbled, truncated or repeated result
 lines must each fail. The walk is checked to take every edge once and to
 return to its start. Samples 1 mV either side of 90% and of 10% of VDD
 read as X on the inner side and as a level on the outer side. A resistor divider that

@@ -27,7 +27,8 @@ from the runs that let the model order the gates, R57 to R63 from a
 reading of that work by a reader who had no part in it, R64 to R66
 from the runs that built the NULL-phase, sleep-leakage and klayout-pex
 benches, and R67 to R71 from a reading of the benches by a reader who had
-no part in them.
+no part in them, and R72 to R74 from a second such reading, which also ran
+the planted fault.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -667,6 +668,34 @@ A finding whose part is not built yet is open, and its part is a row of
        part that does not depend on S. ``routing.one_diffusion`` stays on
        hvth12_x1 for Z's capacitance
      - ``doc/benches.rst`` section 3 (scratch run, not in CI)
+   * - R72
+     - The datasheet writer took ``nan`` from a bench's output and printed
+       a residual of "under 0.0001", and it worked the sleep ratio out from
+       currents rounded to four decimals (0.517 where the bench gave
+       0.5159)
+     - low
+     - A figure that is not finite stops the writer, and the ratio is the
+       bench's own
+     - ``test_datasheet.DatasheetTest.test_sleep_figures_bad`` and
+       ``test_sleep_section``
+   * - R73
+     - The documents said that a transient of the sleep current would need
+       seconds to settle, where a scratch transient settled within 0.1% in
+       11 ms at the typical corner and about 0.1 s at the slow corner
+     - low
+     - The deck comment and ``doc/benches.rst`` give the measured times.
+       The bench keeps the operating point
+     - ``doc/benches.rst`` section 3 (scratch run, not in CI)
+   * - R74
+     - Five refusals had no test: a netlist port outside ``char/char.toml``,
+       a corner header without vdd, an element named twice, an Icarus run
+       that writes to stderr, and a waveform of a vector that leaves Z low
+       beside the full set. Each check removed alone passed every test
+     - low
+     - One case for each, each shown to fail with its check removed
+     - ``test_kpex_logic`` (``test_extra_port``, ``test_header``,
+       ``test_icarus_stderr``, ``test_bad_lines``) and
+       ``test_sleep.NullPhaseTest.test_extra_vector``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

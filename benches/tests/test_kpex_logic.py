@@ -134,7 +134,8 @@ class PrepareTest(unittest.TestCase):
                 ("pre_layout given", good.replace("pd=4.08e-06", "pd=4.08e-06 pre_layout=1"), "already given"),
                 ("nmos bulk inside", good.replace("X$1 Z A \\$3 sub!", "X$1 Z A \\$3 \\$9"), "bulk on n9"),
                 ("text after end", good + "Cext_9 A Z 1f\n", "after .ends"),
-                ("name taken", good.replace("Cext_4 A B", "Cext_4 n3 B"), "names n3 are taken")):
+                ("name taken", good.replace("Cext_4 A B", "Cext_4 n3 B"), "names n3 are taken"),
+                ("element twice", good.replace("Cext_5 Z sub!", "Cext_4 Z sub!"), "element Cext_4 is named twice")):
             with self.subTest(name=name):
                 with self.assertRaisesRegex(kpex_logic.BenchError, re.escape(message)):
                     kpex_logic.prepare(text, "nand2", name)
@@ -299,6 +300,27 @@ class SimulationTest(unittest.TestCase):
         with self.assertRaisesRegex(kpex_logic.BenchError, "iverilog failed"):
             run(self, "hvinv_x1", read(os.path.join(CASES, "divider.spice")), ["A"], "Z",
                 os.path.join(CASES, "nand2.v"), prepared=False)
+
+    def test_extra_port(self):
+        text = read(os.path.join(CASES, "divider.spice")).replace(".subckt hvinv_x1 A Z VDD VSS",
+                                                                   ".subckt hvinv_x1 A E Z VDD VSS")
+        with self.assertRaisesRegex(kpex_logic.BenchError, "ports outside char.toml: E"):
+            run(self, "hvinv_x1", text, ["A"], "Z", os.path.join(ROOT, "verilog", "hvinv_x1.v"), prepared=False)
+
+    def test_icarus_stderr(self):
+        with self.assertRaisesRegex(kpex_logic.BenchError, "vvp failed"):
+            run(self, "hvinv_x1", kpex_netlist(self, "hvinv_x1"), ["A"], "Z",
+                os.path.join(CASES, "inverter_stderr.v"))
+
+    def test_header(self):
+        folder = tempfile.mkdtemp(prefix="kpex_logic_")
+        self.addCleanup(shutil.rmtree, folder, True)
+        path, vdd = header(folder)
+        self.assertEqual(kpex_logic.header_vdd(path), vdd)
+        for name, message in (("header_no_vdd.spice", "sets no vdd"), ("header_garbled_vdd.spice", "not a number"),
+                              ("no_such_header.spice", "no corner header")):
+            with self.subTest(name=name), self.assertRaisesRegex(kpex_logic.BenchError, message):
+                kpex_logic.header_vdd(os.path.join(CASES, name))
 
     def test_magic_netlist(self):
         """The same walk on Magic's netlist of hvth12_x1 (signoff extract)

@@ -27,7 +27,7 @@ SLEEP_NS = 5.05
 
 # ---- Synthetic waveforms -----------------------------------------------------
 
-def waveforms(changes=None, end_ns=57.0):
+def waveforms(changes=None, end_ns=57.0, extra=()):
     """wrdata text with every case of every sleep-gated cell. Z falls from
     'before' times VDD as an exponential of time constant tau_ns, S at 50%
     on, towards 'floor' times VDD. changes maps (cell, vector) to a dict
@@ -41,6 +41,7 @@ def waveforms(changes=None, end_ns=57.0):
                 continue
             shape.update(change)
             cases.append((cell, vector, shape))
+    cases += [(cell, vector, {"tau_ns": 0.1, "floor": 0.0, "before": 1.0}) for cell, vector in extra]
     names = ["time", "v(vdd)", "v(s)"] + ["v(z_%s_%s)" % (cell, vector) for cell, vector, _ in cases]
     lines = [" ".join(names)]
     steps = int(round(end_ns / 0.01))
@@ -199,6 +200,11 @@ class NullPhaseTest(unittest.TestCase):
                          ("v(s)", "v(sleep)")):
             with self.subTest(new=new), self.assertRaises(sleep.BenchError):
                 run_null_phase(text.replace(old, new, 1))
+
+    def test_extra_vector(self):
+        # every vector is there, and one more that leaves hvth22_x1's Z low
+        with self.assertRaisesRegex(sleep.BenchError, "10 is no vector of hvth22_x1"):
+            run_null_phase(waveforms(extra=[("hvth22_x1", "10")]))
 
     def test_garbled_files(self):
         for name in ("garbled_number.txt", "short_row.txt", "no_names.txt", "empty.txt", "time_still.txt",

@@ -76,8 +76,9 @@ class DatasheetTest(unittest.TestCase):
             text = stream.read()
         self.assertIn("6 Sleep", text)
         self.assertIn("sleep_leakage bench of bench run", text)
-        # awake 80 pA and asleep 40 pA at the slow corner and 125 C
-        self.assertRegex(text, r"- slow_3p00V_125C\n     - 125\n     - 80\n     - 40\n     - 0.500")
+        # awake 80 pA and asleep 40 pA at the slow corner and 125 C, with
+        # the bench's own ratio (0.4321 in the case) rather than 40 / 80
+        self.assertRegex(text, r"- slow_3p00V_125C\n     - 125\n     - 80\n     - 40\n     - 0.432\n")
         self.assertRegex(text, r"- slow_3p00V_125C\n     - 0.300\n     - 0.0002")
 
     def test_sleep_figures_bad(self):
@@ -85,8 +86,14 @@ class DatasheetTest(unittest.TestCase):
                                      "hvth12_x1_awake_pa = 80\nhvth12_x1_sleep_pa = forty\n"})
         missing = spec_folder(self, leave_out="null_phase/slow_3p00V_125C")
         no_fall = spec_folder(self, {"null_phase/typ_3p30V_25C": "hvth12_x1_residual = 0.0001\n"})
+        not_a_number = spec_folder(self, {"null_phase/typ_3p30V_25C":
+                                          "hvth12_x1_residual = nan\nhvth12_x1_fall = 0.2\n"})
+        no_ratio = spec_folder(self, {"sleep_leakage/typ_3p30V_25C":
+                                      "hvth12_x1_awake_pa = 1.0\nhvth12_x1_sleep_pa = 0.5\n"})
         for spec, words in ((garbled, "cannot read 'hvth12_x1_sleep_pa = forty'"),
                             (no_fall, "gives no hvth12_x1_fall"),
+                            (not_a_number, "cannot read 'hvth12_x1_residual = nan'"),
+                            (no_ratio, "gives no hvth12_x1_ratio"),
                             (missing, "cannot read the bench figures"),
                             (os.path.join(CASES, "no_such_spec"), "cannot read the bench figures")):
             with self.subTest(spec=spec):
