@@ -70,9 +70,9 @@ distance of Z from ground 50 ns after S, as a share of VDD. The transient
 runs to 57 ns with a 20 ps step. In two scratch runs a 5 ps step moved
 the worst fall by 0.4% and took four to six times as long.
 
-The figures below come from ``signoff run --only spec,faults`` on the
-working tree based on commit b2bceb1 with this bench added. Each is the
-worst vector of its cell.
+The figures below come from the ``signoff run`` of ``.ci/run`` at commit
+b5ee9aa (``doc/ci_budget.rst`` section 2). Each is the worst vector of its
+cell.
 
 .. list-table:: NULL phase, 20 fF on Z
    :header-rows: 1
@@ -95,8 +95,8 @@ worst vector of its cell.
      - 0.0001 or less
 
 With the sleep pull-down removed from hvth12_x1 (the planted fault
-``th12_no_sleep_pulldown``), Z stayed at 103.8% of VDD at the slow corner
-50 ns after S rose, and the residual row failed.
+``th12_no_sleep_pulldown``), Z stayed at 103.8% of VDD at both corners
+50 ns after S rose, and the residual row failed in the same run.
 
 3 Leakage in sleep
 ==================
@@ -228,9 +228,7 @@ function in ``char/char.toml`` but no complete run, together with cells
 that have no entry there or an entry with neither a function nor
 ``physical = true``.
 
-The figures below come from ``signoff sim signoff/onset.toml kpex_logic``
-at each corner, on the working tree based on commit b2bceb1 with this
-bench added.
+The figures below come from the same ``.ci/run`` at commit b5ee9aa.
 
 .. list-table:: Steps and mismatches against the Verilog models
    :header-rows: 1
@@ -276,11 +274,12 @@ bench added.
      - 0
      - 0
 
-Every sample lay within 0.1 mV of its rail at both corners. On hvthxor_x1
-the klayout-pex and Magic netlists agreed within 0.1 mV at every step. The
-extraction took 30 s for the four cells, two at a time (10.6 s for
-hvinv_x1 to 16.2 s for hvthxor_x1). Each ``signoff sim`` run took 16 s to
-18 s, signoff's own extraction of hvthxor_x1 included.
+In ``signoff sim`` runs on the working tree based on commit b2bceb1 with
+this bench added, every sample lay within 0.1 mV of its rail at both
+corners, and on hvthxor_x1 the klayout-pex and Magic netlists agreed
+within 0.1 mV at every step. Each of those runs took 16 s to 18 s,
+signoff's own extraction of hvthxor_x1 included. In the CI run the
+extraction of the four cells took 28 s, two at a time.
 
 5 Checks of the benches
 =======================
