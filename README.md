@@ -15,9 +15,9 @@ Liberty at the typical and slow corners, made by the project's own ngspice
 runs on the netlists of `signoff extract`, and a Verilog model whose delays
 come from the typical Liberty (`doc/characterisation.rst`). In the
 `signoff run` of `make check` they pass drc, abutment, lvs, pex, lef,
-original, logic, liberty, arcs and rebuilt, and the three planted faults are
-caught (faults), so the run ends `SIGNOFF OPEN` on the rows of
-`signoff/pending`. The threshold gates fold their stacked devices into
+original, logic, liberty, arcs and rebuilt, six rows of spec pass, and the
+four planted faults are caught (faults), so the run ends `SIGNOFF OPEN` on
+the rows of `signoff/pending`. The threshold gates fold their stacked devices into
 fingers and route on Metal1 with Metal2 bridges. The synthesiser orders
 the fingers of hvth12_x1 itself, with Z held to one diffusion in each row,
 and shows its 17 sites to be the least for its layout source. The layout
