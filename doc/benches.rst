@@ -298,7 +298,8 @@ a CDL with another port order or without S is tried.
 
 Three figures are compared with estimates from single devices of the kit's
 model at the typical corner, drawn with ``pre_layout=0`` as the extraction
-draws them.
+draws them. The table gives what the tests printed in the ``.ci/run`` at
+commit d8e1038.
 
 .. list-table:: Bench figures of hvth12_x1 against estimates
    :header-rows: 1

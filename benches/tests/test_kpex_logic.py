@@ -371,30 +371,28 @@ class MainTest(unittest.TestCase):
             stream.write(text)
         return folder
 
-    def test_total_from_kpex(self):
-        """B and C swapped in the klayout-pex netlist give the 20 mismatches
-        of SimulationTest.test_swapped_inputs, and the Magic reference none."""
-        netlists = self.swapped_folder(swap(kpex_netlist(self, "hvthxor_x1"), "B", "C"))
-        reference = os.path.join(ROOT, "build", "extracted", "hvthxor_x1.spice")
-        status, lines, errors = self.main(netlists, reference, config="library_thxor.toml")
-        self.assertEqual(status, 0, errors)
-        self.assertIn("hvthxor_x1_mismatches = 20", lines)
-        self.assertIn("hvthxor_x1_magic_mismatches = 0", lines)
-        self.assertEqual(lines[-2:], ["mismatches = 20", "unchecked = 0"])
-
-    def test_total_from_reference(self):
-        """The same swap in the Magic reference alone counts in the total too."""
-        netlists = self.swapped_folder(kpex_netlist(self, "hvthxor_x1"))
-        with open(os.path.join(ROOT, "build", "extracted", "hvthxor_x1.spice")) as stream:
-            magic = swap(stream.read(), "B", "C")
+    def check_total(self, kpex, magic, kpex_count, magic_count):
+        """The whole bench on hvthxor_x1 with the given netlist texts."""
+        netlists = self.swapped_folder(kpex)
         reference = os.path.join(netlists, "reference.spice")
         with open(reference, "w") as stream:
             stream.write(magic)
         status, lines, errors = self.main(netlists, reference, config="library_thxor.toml")
         self.assertEqual(status, 0, errors)
-        self.assertIn("hvthxor_x1_mismatches = 0", lines)
-        self.assertIn("hvthxor_x1_magic_mismatches = 20", lines)
-        self.assertEqual(lines[-2:], ["mismatches = 20", "unchecked = 0"])
+        self.assertIn("hvthxor_x1_mismatches = %d" % kpex_count, lines)
+        self.assertIn("hvthxor_x1_magic_mismatches = %d" % magic_count, lines)
+        self.assertEqual(lines[-2:], ["mismatches = %d" % (kpex_count + magic_count), "unchecked = 0"])
+
+    def test_total_from_kpex(self):
+        """B and C swapped in the klayout-pex netlist give the 20 mismatches
+        of SimulationTest.test_swapped_inputs, and the Magic reference none."""
+        magic = read(os.path.join(ROOT, "build", "extracted", "hvthxor_x1.spice"))
+        self.check_total(swap(kpex_netlist(self, "hvthxor_x1"), "B", "C"), magic, 20, 0)
+
+    def test_total_from_reference(self):
+        """The same swap in the Magic reference alone counts in the total too."""
+        magic = read(os.path.join(ROOT, "build", "extracted", "hvthxor_x1.spice"))
+        self.check_total(kpex_netlist(self, "hvthxor_x1"), swap(magic, "B", "C"), 0, 20)
 
     def test_missing_netlist(self):
         with tempfile.TemporaryDirectory() as empty:

@@ -45,6 +45,13 @@ class DatasheetTest(unittest.TestCase):
                                                            "--bench-run", bench_run])
         return status, errors.getvalue(), folder.name
 
+    def sheet(self, cell):
+        """The datasheet of cell, written from the test's bench figures."""
+        status, errors, folder = self.run_writer([cell], "test run")
+        self.assertEqual(status, 0, errors)
+        with open(os.path.join(folder, cell + ".rst")) as stream:
+            return stream.read(), folder
+
     def test_run_with_line_break(self):
         status, errors, _ = self.run_writer(["hvinv_x1"], "make\n==> cell hvinv_x1: 0.2 s")
         self.assertEqual(status, 1)
@@ -61,19 +68,13 @@ class DatasheetTest(unittest.TestCase):
         self.assertIn("nocell has no entry", errors)
 
     def test_inverter_sheet(self):
-        status, _, folder = self.run_writer(["hvinv_x1"], "test run")
-        self.assertEqual(status, 0)
-        with open(os.path.join(folder, "hvinv_x1.rst")) as stream:
-            text = stream.read()
+        text, folder = self.sheet("hvinv_x1")
         self.assertIn("from test run.", text)
         self.assertNotIn("S low", text)
         self.assertTrue(os.path.exists(os.path.join(folder, "hvinv_x1_typ_3p30V_25C.svg")))
 
     def test_sleep_section(self):
-        status, _, folder = self.run_writer(["hvth12_x1"], "test run")
-        self.assertEqual(status, 0)
-        with open(os.path.join(folder, "hvth12_x1.rst")) as stream:
-            text = stream.read()
+        text, _ = self.sheet("hvth12_x1")
         self.assertIn("6 Sleep", text)
         self.assertIn("sleep_leakage bench of bench run", text)
         # awake 80 pA and asleep 40 pA at the slow corner and 125 C, with
