@@ -25,8 +25,10 @@ inline bool names(const std::vector<std::string>& list, const std::string& net) 
            std::find(list.begin(), list.end(), net) != list.end();
 }
 
+// slot[k]: the finger sits in slot k of its row, counted from the left
 struct Finger {
-    z3::expr pos, flip, gx, axl, axr, cl, cr, gcx, gcy, inner_left, inner_right;
+    std::vector<z3::expr> slot;
+    z3::expr flip, gx, axl, axr, cl, cr, gcx, gcy, inner_left, inner_right;
 };
 
 // a net's first and second trunk
@@ -48,7 +50,8 @@ struct Build {
     const CellSource& cell;
     const size_t count;
     const bool given;  // placement from the layout source
-    bool symmetry = true;  // mirror and finger rules
+    bool symmetry = true;    // mirror and finger rules
+    bool partitions = true;  // the fingers of one stage in adjacent slots
 
     // nets and width
     std::vector<std::string> nets;
@@ -58,10 +61,12 @@ struct Build {
 
     // placement
     std::vector<Finger> fingers;
+    std::map<std::pair<size_t, size_t>, z3::expr> next;  // {i, j}: j sits right of i
     std::map<std::string, z3::expr> merged;
     std::vector<z3::expr> left_contacted, right_contacted;
     std::map<std::pair<size_t, size_t>, z3::expr> align;
     std::vector<z3::expr> has_contact;
+    std::vector<std::vector<std::pair<z3::expr, long>>> gate_levels;  // lower y of each gate contact, in nm
 
     // routing
     std::vector<Trunk> trunks;

@@ -24,6 +24,7 @@ const char* const usage =
     "usage: onset-synth --row ROW.toml --cell CELL.layout.toml --gds OUT.gds --lef OUT.lef\n"
     "                   [--rules JSON] [--deck MAXIMAL.drc] [--devices TECH.json]\n"
     "                   [--rlimit N] [--seed N] [--max-sites N] [--trace] [--no-symmetry]\n"
+    "                   [--no-partitions]\n"
     "       onset-synth --row ROW.toml --site-lef OUT.lef --tracks OUT.tcl\n"
     "       onset-synth --z3-version\n";
 
@@ -65,7 +66,8 @@ int main(int argc, char** argv) {
     std::map<std::string, std::string> args;
     for (int i = 1; i < argc; ++i) {
         std::string key = argv[i];
-        if (key == "--z3-version" || key == "--trace" || key == "--no-symmetry") {
+        if (key == "--z3-version" || key == "--trace" || key == "--no-symmetry" ||
+            key == "--no-partitions") {
             args[key] = "1";
             continue;
         }
@@ -127,6 +129,7 @@ int main(int argc, char** argv) {
         if (args.count("--seed")) options.seed = static_cast<unsigned>(count(args["--seed"], "--seed"));
 
         options.symmetry = !args.count("--no-symmetry");
+        options.partitions = !args.count("--no-partitions");
         unlogged_cell = cell.name;
         unlogged_budget = options.rlimit;
         solving = &model;

@@ -111,6 +111,7 @@ Solution Model::solve(const SolveOptions& options) {
     const bool given = build.given;
 
     build.symmetry = options.symmetry;
+    build.partitions = options.partitions;
     constrain_placement(build);
     constrain_routing(build);
 
@@ -132,14 +133,10 @@ Solution Model::solve(const SolveOptions& options) {
     solution.start = std::max(solution.lower_bound, cell_.start_sites);
     // facts of a placement, held in the bisection
     std::vector<z3::expr> facts;
-    for (size_t i = 0; i < count && !given; ++i)
-        for (size_t j = i + 1; j < count; ++j)
-            if (cell_.devices[i].type == cell_.devices[j].type) {
-                z3::expr order = ctx.bool_const(("order." + cell_.devices[i].name + "." + cell_.devices[j].name).c_str());
-                search.define(order == (v[i].pos < v[j].pos));
-                facts.push_back(order);
-            }
-    for (size_t i = 0; i < count && !given; ++i) facts.push_back(v[i].flip);
+    for (size_t i = 0; i < count && !given; ++i) {
+        facts.insert(facts.end(), v[i].slot.begin(), v[i].slot.end());
+        facts.push_back(v[i].flip);
+    }
     for (const auto& [key, a] : align)
         if (!given) facts.push_back(a);
     for (const auto& [net, m] : merged) facts.push_back(m);
@@ -157,7 +154,8 @@ Solution Model::solve(const SolveOptions& options) {
     solution.width = value(sites) * row.site_width;
     for (size_t i = 0; i < count; ++i) {
         FingerPlace f;
-        f.position = static_cast<int>(value(v[i].pos));
+        for (size_t k = 0; k < v[i].slot.size(); ++k)
+            if (truth(v[i].slot[k])) f.position = static_cast<int>(k);
         f.flip = truth(v[i].flip);
         f.gate_x = value(v[i].gx) * grid;
         f.active_left = value(v[i].axl) * grid;

@@ -92,7 +92,8 @@ struct SolveOptions {
     unsigned seed = 1;
     int max_sites = 64;
     bool trace = false;  // one line per check on stderr
-    bool symmetry = true;  // mirror and finger rules of a free placement
+    bool symmetry = true;    // mirror and finger rules of a free placement
+    bool partitions = true;  // the fingers of one stage in adjacent slots
 };
 
 class Model {

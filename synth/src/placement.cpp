@@ -23,7 +23,7 @@ void Model::constrain_placement(Build& build) const {
     std::vector<int> row_size(2, 0);
     for (const auto& d : cell_.devices) row_size[d.type == 'p']++;
 
-    // ---- Fingers -------------------------------------------------------------
+    // ---- Given order ---------------------------------------------------------
 
     // a given order: the k-th entry of a gate net is that net's k-th finger
     // in the row, and each finger is turned so that as many neighbours as
@@ -76,15 +76,106 @@ void Model::constrain_placement(Build& build) const {
         }
     }
 
+    // ---- Fingers -------------------------------------------------------------
+
+    std::vector<std::vector<size_t>> rows(2);
+    for (size_t i = 0; i < count; ++i) rows[cell_.devices[i].type == 'p'].push_back(i);
+    auto row_of = [&](size_t i) -> const std::vector<size_t>& { return rows[cell_.devices[i].type == 'p']; };
+
     auto& v = build.fingers;
     for (size_t i = 0; i < count; ++i) {
         std::string n = cell_.devices[i].name;
         auto var = [&](const char* what) { return ctx.int_const((n + "." + what).c_str()); };
-        z3::expr pos = given ? ctx.int_val(slot[i]) : var("pos");
+        std::vector<z3::expr> slots;
+        for (int k = 0; k < row_size[cell_.devices[i].type == 'p']; ++k)
+            slots.push_back(given ? ctx.bool_val(slot[i] == k)
+                                  : ctx.bool_const((n + ".slot" + std::to_string(k)).c_str()));
         z3::expr flip = given ? ctx.bool_val(turned[i] == 1) : ctx.bool_const((n + ".flip").c_str());
-        v.push_back({pos, flip, var("gx"), var("axl"), var("axr"), var("cl"), var("cr"), var("gcx"), var("gcy"),
+        v.push_back({slots, flip, var("gx"), var("axl"), var("axr"), var("cl"), var("cr"), var("gcx"), var("gcy"),
                      ctx.bool_const((n + ".inner_left").c_str()), ctx.bool_const((n + ".inner_right").c_str())});
     }
+
+    // ---- Slots ---------------------------------------------------------------
+
+    // one finger to a slot and one slot to a finger, as clauses
+    auto at_most_one = [&](const std::string& group, const std::vector<z3::expr>& terms) {
+        for (size_t a = 0; a < terms.size(); ++a)
+            for (size_t b = a + 1; b < terms.size(); ++b) add(group, !terms[a] || !terms[b]);
+    };
+    for (const auto& members : rows) {
+        const size_t slots = members.size();
+        for (size_t i : members) {
+            z3::expr_vector any(ctx);
+            for (const auto& s : v[i].slot) any.push_back(s);
+            add("place.order", z3::mk_or(any));
+            at_most_one("place.order", v[i].slot);
+        }
+        for (size_t k = 0; k < slots; ++k) {
+            std::vector<z3::expr> column;
+            z3::expr_vector any(ctx);
+            for (size_t i : members) {
+                column.push_back(v[i].slot[k]);
+                any.push_back(v[i].slot[k]);
+            }
+            add("place.order", z3::mk_or(any));
+            at_most_one("place.order", column);
+        }
+    }
+
+    // next[{i, j}]: finger j sits in the slot right of finger i. The clauses
+    // define it exactly, because an uncontacted node and a net held to one
+    // diffusion rely on it.
+    auto& next = build.next;
+    for (size_t i = 0; i < count; ++i)
+        for (size_t j : row_of(i)) {
+            if (i == j) continue;
+            const int slots = static_cast<int>(row_of(i).size());
+            if (given) {
+                next.emplace(std::make_pair(i, j), ctx.bool_val(slot[j] == slot[i] + 1));
+                continue;
+            }
+            z3::expr a = ctx.bool_const(("next." + cell_.devices[i].name + "." + cell_.devices[j].name).c_str());
+            for (int k = 0; k + 1 < slots; ++k) {
+                build.search.define(!v[i].slot[k] || !v[j].slot[k + 1] || a);
+                build.search.define(!a || !v[i].slot[k] || v[j].slot[k + 1]);
+            }
+            build.search.define(!a || !v[i].slot[slots - 1]);
+            next.emplace(std::make_pair(i, j), a);
+        }
+    auto after = [&](size_t i, size_t j) { return next.at({i, j}); };
+
+    // ---- Stage partitions ----------------------------------------------------
+
+    // The fingers of one stage fill adjacent slots of each row: a window of
+    // as many slots as the stage has fingers there, starting at one slot.
+    if (build.partitions && !given)
+        for (const auto& members : rows) {
+            const int slots = static_cast<int>(members.size());
+            std::map<int, std::vector<size_t>> stages;
+            for (size_t i : members)
+                if (cell_.devices[i].stage >= 0) stages[cell_.devices[i].stage].push_back(i);
+            for (const auto& [stage, fingers] : stages) {
+                const int size = static_cast<int>(fingers.size());
+                if (size == slots) continue;
+                std::vector<z3::expr> starts;
+                z3::expr_vector any(ctx);
+                for (int b = 0; b + size <= slots; ++b) {
+                    starts.push_back(ctx.bool_const(("stage" + std::to_string(stage) + "." +
+                                                     cell_.devices[fingers[0]].type + ".start" + std::to_string(b))
+                                                        .c_str()));
+                    any.push_back(starts.back());
+                }
+                add("place.partition", z3::mk_or(any));
+                at_most_one("place.partition", starts);
+                for (size_t i : fingers)
+                    for (int k = 0; k < slots; ++k) {
+                        z3::expr_vector window(ctx);
+                        for (int b = std::max(0, k - size + 1); b <= k && b + size <= slots; ++b)
+                            window.push_back(starts[b]);
+                        add("place.partition", z3::implies(v[i].slot[k], z3::mk_or(window)));
+                    }
+            }
+        }
 
     // inner nodes left uncontacted, each between its two gates in one diffusion
     auto& merged = build.merged;
@@ -98,15 +189,52 @@ void Model::constrain_placement(Build& build) const {
         right_contacted.push_back(z3::ite(v[i].flip, !build.is_merged(d.source), !build.is_merged(d.drain)));
     }
 
+    // the right terminal of finger i and the left one of finger j on one net
+    auto meet = [&](size_t i, size_t j) {
+        const Device& a = cell_.devices[i];
+        const Device& b = cell_.devices[j];
+        z3::expr_vector cases(ctx);
+        for (int fa = 0; fa < 2; ++fa)
+            for (int fb = 0; fb < 2; ++fb) {
+                const std::string& right = fa ? a.source : a.drain;
+                const std::string& left = fb ? b.drain : b.source;
+                if (right == left)
+                    cases.push_back((fa ? v[i].flip : !v[i].flip) && (fb ? v[j].flip : !v[j].flip));
+            }
+        return cases.empty() ? ctx.bool_val(false) : z3::mk_or(cases);
+    };
+    // an uncontacted inner node between finger i and finger j on its right
+    auto open = [&](size_t i, size_t j) {
+        for (const auto& [net, pair] : inner_)
+            if ((pair.first == i && pair.second == j) || (pair.first == j && pair.second == i))
+                return merged.at(net) && build.right_is(i, net) && build.left_is(j, net);
+        return ctx.bool_val(false);
+    };
+
+    // ---- Columns of each finger ----------------------------------------------
+
+    // Each diffusion contact sits exactly Cnt.f right of the gate on its
+    // left, and any slack widens the gap on its right. A contact shared
+    // with a wider diffusion on the right is held further out by the step,
+    // so only the lower bound applies there.
+    const int to_gate = u(g.cont_to_gate);
+    std::vector<z3::expr> widened;
+    for (size_t i = 0; i < count; ++i) {
+        z3::expr_vector steps(ctx);
+        for (size_t j : row_of(i))
+            if (j != i && cell_.devices[j].width > cell_.devices[i].width)
+                steps.push_back(after(i, j) && !open(i, j) && meet(i, j));
+        widened.push_back(steps.empty() ? ctx.bool_val(false) : z3::mk_or(steps));
+    }
     for (size_t i = 0; i < count; ++i) {
         const auto& d = cell_.devices[i];
         const auto& x = v[i];
         const int length = u(d.length);
-        add("place.order", x.pos >= 0 && x.pos < row_size[d.type == 'p']);
         add("Cnt.c", z3::implies(left_contacted[i], x.axl + u(g.cont_active) <= x.cl));
         add("Cnt.c", z3::implies(right_contacted[i], x.cr + u(g.cont) + u(g.cont_active) <= x.axr));
-        add("Cnt.f", z3::implies(left_contacted[i], x.cl + u(g.cont) + u(g.cont_to_gate) <= x.gx));
-        add("Cnt.f", z3::implies(right_contacted[i], x.gx + length + u(g.cont_to_gate) <= x.cr));
+        add("Cnt.f", z3::implies(left_contacted[i], x.cl + u(g.cont) + to_gate <= x.gx));
+        add("Cnt.f", z3::implies(right_contacted[i], x.gx + length + to_gate <= x.cr));
+        add("Cnt.f", z3::implies(right_contacted[i] && !widened[i], x.cr == x.gx + length + to_gate));
         add("place.share", z3::implies(!left_contacted[i], x.cl == x.axl));
         add("place.share", z3::implies(!right_contacted[i], x.cr == x.axr));
         // only a contacted column of a net listed for it has a choice of end
@@ -126,31 +254,28 @@ void Model::constrain_placement(Build& build) const {
             add("row.pband", ctx.int_val(u(frame.active.lo)) >= ctx.int_val(u(g.p_bottom_limit)));
     }
 
-    // ---- Order and diffusion sharing -----------------------------------------
+    // ---- Neighbours ----------------------------------------------------------
 
-    for (size_t i = 0; i < count; ++i) {
-        for (size_t j = 0; j < count; ++j) {
+    // Each step from a finger to the one on its right is a difference
+    // constraint guarded by the Booleans that choose its kind.
+    for (size_t i = 0; i < count; ++i)
+        for (size_t j : row_of(i)) {
+            if (i == j) continue;
             const Device& da = cell_.devices[i];
             const Device& db = cell_.devices[j];
-            if (i == j || da.type != db.type) continue;
             const auto& a = v[i];
             const auto& b = v[j];
             const int la = u(da.length);
-            add("place.order", a.pos != b.pos);
-            add("place.order", z3::implies(a.pos < b.pos, a.gx + la <= b.gx));
-            z3::expr adjacent = b.pos == a.pos + 1;
+            const z3::expr adjacent = after(i, j);
+            const z3::expr uncontacted = open(i, j);
+            const z3::expr same = meet(i, j);
 
-            // an inner node between the two gates, left uncontacted
-            z3::expr open = ctx.bool_val(false);
-            for (const auto& [net, pair] : inner_)
-                if ((pair.first == i && pair.second == j) || (pair.first == j && pair.second == i))
-                    open = merged.at(net) && build.right_is(i, net) && build.left_is(j, net);
-            add("Gat.b1", z3::implies(adjacent && open, b.gx >= a.gx + la + u(g.gate_space_active) &&
-                                                            a.axr == b.gx && b.axl == a.gx + la));
+            add("Gat.b1", z3::implies(adjacent && uncontacted, b.gx == a.gx + la + u(g.gate_space_active) &&
+                                                                  a.axr == b.gx && b.axl == a.gx + la));
 
             // a contacted diffusion shared by the two; where the widths differ,
             // the step in the wider active keeps Gat.d from the narrower's poly
-            z3::expr share = adjacent && !open && build.right_net(i) == build.left_net(j);
+            z3::expr share = adjacent && !uncontacted && same;
             add("place.share", z3::implies(share, a.cr == b.cl && a.inner_right == b.inner_left));
             if (da.width == db.width)
                 add("place.share", z3::implies(share, a.axr <= b.gx && b.axl >= a.gx + la));
@@ -158,33 +283,35 @@ void Model::constrain_placement(Build& build) const {
                 add("Gat.d", z3::implies(share, a.axr + u(g.poly_active) <= b.gx && b.axl >= a.gx + la));
             else
                 add("Gat.d", z3::implies(share, a.axr <= b.gx && b.axl >= a.gx + la + u(g.poly_active)));
-            add("Act.b", z3::implies(adjacent && build.right_net(i) != build.left_net(j),
-                                     b.axl >= a.axr + u(g.act_space)));
+            add("Act.b", z3::implies(adjacent && !same, b.axl >= a.axr + u(g.act_space)));
         }
-    }
+
     // the fingers of one device are interchangeable, so they keep their order
     for (size_t i = 0; i + 1 < count; ++i) {
         const Device& a = cell_.devices[i];
         const Device& b = cell_.devices[i + 1];
-        if (symmetry && !a.parent.empty() && a.parent == b.parent) add("place.fingers", v[i].pos < v[i + 1].pos);
+        if (!symmetry || given || a.parent.empty() || a.parent != b.parent) continue;
+        const size_t slots = v[i].slot.size();
+        for (size_t k = 0; k < slots; ++k)
+            for (size_t l = 0; l <= k; ++l) add("place.fingers", !v[i].slot[k] || !v[i + 1].slot[l]);
     }
 
     // a mirrored layout is as good as its original: the first NMOS sits in
     // the left half of its row
     for (size_t i = 0; i < count && !given && symmetry; ++i)
         if (cell_.devices[i].type == 'n') {
-            add("place.mirror", 2 * v[i].pos <= row_size[0] - 1);
+            for (int k = 0; k < row_size[0]; ++k)
+                if (2 * k > row_size[0] - 1) add("place.mirror", !v[i].slot[k]);
             break;
         }
 
     // an uncontacted inner node has its two devices side by side
-    for (const auto& [net, pair] : inner_) {
-        auto [i, j] = pair;
-        add("place.share",
-            z3::implies(merged.at(net),
-                        (v[j].pos == v[i].pos + 1 && build.right_is(i, net) && build.left_is(j, net)) ||
-                            (v[i].pos == v[j].pos + 1 && build.right_is(j, net) && build.left_is(i, net))));
-    }
+    auto facing = [&](size_t i, size_t j, const std::string& net) {
+        return (after(i, j) && build.right_is(i, net) && build.left_is(j, net)) ||
+               (after(j, i) && build.right_is(j, net) && build.left_is(i, net));
+    };
+    for (const auto& [net, pair] : inner_)
+        add("place.share", z3::implies(merged.at(net), facing(pair.first, pair.second, net)));
 
     // nets held to one diffusion in each row: their two terminals there face
     // each other across one shared diffusion
@@ -203,9 +330,7 @@ void Model::constrain_placement(Build& build) const {
                 throw Error("cell " + cell_.name + ": routing.one_diffusion holds " + net + " to one diffusion, but " +
                             std::to_string(on.size()) + " " + row_name + " terminals lie on " + net +
                             (on[0] == on[1] ? " on one finger" : "") + ", and a diffusion joins at most two");
-            const size_t i = on[0], j = on[1];
-            add("place.diffusion", (v[j].pos == v[i].pos + 1 && build.right_is(i, net) && build.left_is(j, net)) ||
-                                       (v[i].pos == v[j].pos + 1 && build.right_is(j, net) && build.left_is(i, net)));
+            add("place.diffusion", facing(on[0], on[1], net));
         }
 
     // ---- Poly columns and gate contacts --------------------------------------
@@ -270,6 +395,40 @@ void Model::constrain_placement(Build& build) const {
         add("Cnt.e", z3::implies(own, d.type == 'n' ? x.gcy >= u(frame.active.hi + g.cont_poly_active)
                                                     : x.gcy + cont + u(g.cont_poly_active) <= u(frame.active.lo)));
         add("gate.contact", z3::implies(!own, x.gcx == 0 && x.gcy == 0));
+
+        // The contact's y is one of a few levels: hard against its own
+        // diffusion, or centred on a Metal1 track, so that every Metal1 edge
+        // in y follows from Booleans.
+        std::vector<long> levels;
+        const long track_centre = g.cont / 2;
+        if (d.type == 'n') {
+            const long lowest = frame.active.hi + g.cont_poly_active;
+            levels.push_back(lowest);
+            for (int k = row.m1_first; k <= row.m1_last; ++k) {
+                long y = row.track_y(k) - track_centre;
+                if (y > lowest && y + g.cont + g.cont_poly_active <= g.p_top) levels.push_back(y);
+            }
+        } else {
+            const long highest = frame.active.lo - g.cont_poly_active - g.cont;
+            levels.push_back(highest);
+            for (int k = row.m1_first; k <= row.m1_last; ++k) {
+                long y = row.track_y(k) - track_centre;
+                if (y < highest && y - g.cont_poly_active >= g.n_bottom) levels.push_back(y);
+            }
+        }
+        std::vector<std::pair<z3::expr, long>> choices;
+        std::vector<z3::expr> picks;
+        z3::expr_vector any(ctx);
+        for (long y : levels) {
+            z3::expr pick = ctx.bool_const((d.name + ".gate_y" + std::to_string(y)).c_str());
+            choices.push_back({pick, y});
+            picks.push_back(pick);
+            any.push_back(pick);
+            add("gate.contact", z3::implies(pick, own && x.gcy == u(y)));
+        }
+        add("gate.contact", z3::implies(own, z3::mk_or(any)));
+        at_most_one("gate.contact", picks);
+        build.gate_levels.push_back(choices);
         for (auto& [key, a] : align) {
             if (key.first != i) continue;
             const auto& p = v[key.second];

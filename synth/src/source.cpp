@@ -248,8 +248,11 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
             } catch (const Error& e) {
                 throw Error(at + ": " + e.what());
             }
-            cell.devices.insert(cell.devices.end(), down.begin(), down.end());
-            cell.devices.insert(cell.devices.end(), up.begin(), up.end());
+            for (auto* part : {&down, &up})
+                for (auto& device : *part) {
+                    device.stage = index - 1;
+                    cell.devices.push_back(device);
+                }
         }
     } else if (doc.contains("stage")) {
         throw Error("layout source " + path + ": stage must be an array of tables");

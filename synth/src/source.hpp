@@ -20,6 +20,7 @@ struct Device {
     long length = 0;  // nm
     int fingers = 0;  // 0: as few as fit the band
     std::string parent;  // the device a finger was folded from
+    int stage = -1;      // index of the stage that made it; -1 for an explicit device
 };
 
 struct CellSource {
