@@ -214,27 +214,34 @@ void Model::constrain_placement(Build& build) const {
     // ---- Columns of each finger ----------------------------------------------
 
     // Each diffusion contact sits exactly Cnt.f right of the gate on its
-    // left, and any slack widens the gap on its right. A contact shared
+    // left, and any slack widens the gap on its right. A contact at the left
+    // end of a diffusion sits exactly Cnt.f left of its gate, and every
+    // contacted end lies exactly Cnt.c past its contact. A contact shared
     // with a wider diffusion on the right is held further out by the step,
     // so only the lower bound applies there.
     const int to_gate = u(g.cont_to_gate);
-    std::vector<z3::expr> widened;
+    std::vector<z3::expr> widened, shared_left;
     for (size_t i = 0; i < count; ++i) {
-        z3::expr_vector steps(ctx);
-        for (size_t j : row_of(i))
-            if (j != i && cell_.devices[j].width > cell_.devices[i].width)
+        z3::expr_vector steps(ctx), before(ctx);
+        for (size_t j : row_of(i)) {
+            if (j == i) continue;
+            if (cell_.devices[j].width > cell_.devices[i].width)
                 steps.push_back(after(i, j) && !open(i, j) && meet(i, j));
+            before.push_back(after(j, i) && !open(j, i) && meet(j, i));
+        }
         widened.push_back(steps.empty() ? ctx.bool_val(false) : z3::mk_or(steps));
+        shared_left.push_back(before.empty() ? ctx.bool_val(false) : z3::mk_or(before));
     }
     for (size_t i = 0; i < count; ++i) {
         const auto& d = cell_.devices[i];
         const auto& x = v[i];
         const int length = u(d.length);
-        add("Cnt.c", z3::implies(left_contacted[i], x.axl + u(g.cont_active) <= x.cl));
-        add("Cnt.c", z3::implies(right_contacted[i], x.cr + u(g.cont) + u(g.cont_active) <= x.axr));
+        add("Cnt.c", z3::implies(left_contacted[i], x.axl + u(g.cont_active) == x.cl));
+        add("Cnt.c", z3::implies(right_contacted[i], x.cr + u(g.cont) + u(g.cont_active) == x.axr));
         add("Cnt.f", z3::implies(left_contacted[i], x.cl + u(g.cont) + to_gate <= x.gx));
         add("Cnt.f", z3::implies(right_contacted[i], x.gx + length + to_gate <= x.cr));
         add("Cnt.f", z3::implies(right_contacted[i] && !widened[i], x.cr == x.gx + length + to_gate));
+        add("Cnt.f", z3::implies(left_contacted[i] && !shared_left[i], x.gx == x.cl + u(g.cont) + to_gate));
         add("place.share", z3::implies(!left_contacted[i], x.cl == x.axl));
         add("place.share", z3::implies(!right_contacted[i], x.cr == x.axr));
         // only a contacted column of a net listed for it has a choice of end
