@@ -217,9 +217,10 @@ void Model::constrain_placement(Build& build) const {
     // left, and any slack widens the gap on its right. A contact at the left
     // end of a diffusion sits exactly Cnt.f left of its gate, and every
     // contacted end lies exactly Cnt.c past its contact. A contact shared
-    // with a wider diffusion on the right is held further out by the step,
-    // so only the lower bound applies there.
+    // with a wider diffusion on the right sits exactly Gat.d + Cnt.c out,
+    // where the step in the wider diffusion allows it.
     const int to_gate = u(g.cont_to_gate);
+    const int stepped = std::max(to_gate, u(g.poly_active + g.cont_active));
     std::vector<z3::expr> widened, shared_left;
     for (size_t i = 0; i < count; ++i) {
         z3::expr_vector steps(ctx), before(ctx);
@@ -241,6 +242,7 @@ void Model::constrain_placement(Build& build) const {
         add("Cnt.f", z3::implies(left_contacted[i], x.cl + u(g.cont) + to_gate <= x.gx));
         add("Cnt.f", z3::implies(right_contacted[i], x.gx + length + to_gate <= x.cr));
         add("Cnt.f", z3::implies(right_contacted[i] && !widened[i], x.cr == x.gx + length + to_gate));
+        add("Gat.d", z3::implies(right_contacted[i] && widened[i], x.cr == x.gx + length + stepped));
         add("Cnt.f", z3::implies(left_contacted[i] && !shared_left[i], x.gx == x.cl + u(g.cont) + to_gate));
         add("place.share", z3::implies(!left_contacted[i], x.cl == x.axl));
         add("place.share", z3::implies(!right_contacted[i], x.cr == x.axr));
