@@ -12,7 +12,8 @@ BUILD       := build
 CELLS       := hvfill_1 hvfill_2 hvinv_x1 hvtap hvth12_x1 hvth22_x1 hvthxor_x1 hvtie
 # test cases of the synthesiser that solve within their goal (tests/misses
 # lists the others, which only the tests run)
-CASES       := nand2 nand2_uneven nor2 nand3 nor3 buffer and3 th12_probe th22_probe folded_inverter nand2_one_z
+CASES       := nand2 nand2_uneven nor2 nand3 nor3 buffer and3 th12_probe th22_probe folded_inverter nand2_one_z \
+               site_left site_right
 
 # z3 releases differ in rlimit use and in which of two equal layouts they
 # return, so the wheel is pinned and a second one serves the refusal test

@@ -31,7 +31,10 @@ no part in them, and R72 to R74 from a second such reading, which also ran
 the planted fault. R75 to R80 come from the runs that built the fills, the
 tie, the antenna areas and the routed block ``onset_core``, and R81 to R91
 from a reading of that work by a reader who had no part in it, who also
-placed and routed blocks at 70%, 80% and 85% use.
+placed and routed blocks at 70%, 80% and 85% use. R92 to R96 are the
+fourth reading of the plan, which moved the model's choices into
+Booleans (the plan numbers them R53 to R57), and R97 to R100 come from
+the runs that built that model.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -831,6 +834,81 @@ A finding whose part is not built yet is open, and its part is a row of
      - ``doc/block.rst`` gives ``make -o cells -o site -o char block`` for a
        run of the block steps alone
      - ``doc/block.rst`` section 3
+   * - R92
+     - Via1 and pin landings cannot be tabled before the solve: turning one
+       gap on the left from uncontacted to contacted moves every later
+       column 0.13 um and changes which site centre lies beside a column
+       (the plan's fourth reading, its R53)
+     - high
+     - Landings and bridges sit at site centres by an integer site index,
+       and every Metal1 relation between a landing and a column stays a
+       difference atom in x beside Boolean relations in y
+     - ``site_side.site_left`` and ``site_side.site_right`` (two NAND3
+       orders put Z's NMOS contacts on either side of a site centre), and
+       the kit's DRC of both in ``make cases-signoff``
+   * - R93
+     - The per-cell goals add up to more than the run budget (the plan's
+       fourth reading, its R54)
+     - high
+     - Goals per solve times the cell's solves in one run, summed under
+       800 million units
+     - the rlimit sum of ``make check`` (``synth/budget.py``) and
+       ``goal.gates_rlimit``
+   * - R94
+     - Width and cost goals can be met by starting at the width where a
+       search ends, skipping the unsat checks below it (the plan's fourth
+       reading, its R55)
+     - high
+     - No gate gives a first width, and the goal tests refuse a report
+       that started above the lower bound
+     - ``goal.hvth12_x1``, ``goal.hvth22_x1``, ``goal.hvthxor_x1`` and
+       ``solve.report_not_least``
+   * - R95
+     - A given order stands without a pending row that states the cost of
+       the free solve (the plan's fourth reading, its R56)
+     - medium
+     - hvthxor_x1 keeps its order with the row ``library:synth:placement``,
+       which states the measured cost of its free solve
+     - ``signoff/pending``
+   * - R96
+     - The build order put combinational cells before the registers (the
+       plan's fourth reading, its R57)
+     - medium
+     - The registers come next, then hvth23_x1, hvth44_x1 and hvbuf_x4
+     - open: the registers are not built
+   * - R97
+     - With Cnt.f left out, a shared diffusion's right finger must start
+       Cnt.c left of the contact and so under the left finger's gate, and
+       the planted fault's hvth22_x1 was unsat at every width, a failed
+       build rather than a DRC catch
+     - high
+     - The patch also drops the bound that keeps the right finger off the
+       left finger's gate, which Cnt.f alone made hold; the design keeps it
+     - the fault ``poly_contact_dropped`` in ``signoff run``
+   * - R98
+     - A contact beside a step to a wider diffusion had only a lower bound,
+       and the first Boolean model drew it 0.16 and 0.265 um from its gate
+       in th12_probe and buffer
+     - medium
+     - Such a contact sits exactly Gat.d + Cnt.c (0.14 um) from the gate on
+       its left
+     - ``rule_gaps.th12_probe`` and ``rule_gaps.hvth22_x1``
+   * - R99
+     - The register rail and TH44 structures without routing lists were
+       unsat at every width, with cores that hold no width
+     - medium
+     - Their layout sources let every net take a Metal2 bridge, and the
+       TH23 case also lets every net contact towards the other row
+     - ``solve.reg_rail``, ``solve.reg_bit``, ``solve.th44_case`` and
+       ``solve.th23_case`` (listed misses)
+   * - R100
+     - Two AOI21 orders that first put Z's contacts on either side of a
+       site centre fell on one side once every contact was drawn exactly
+       at Cnt.f
+     - low
+     - The site cases are NAND3 orders that mirror each other, which put
+       the column at opposite ends of the row
+     - ``site_side.*``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

@@ -21,10 +21,19 @@ descriptions of ``sg13g2_maximal.drc``. The least device widths
 (``nmosHV_minW`` and ``pmosHV_minW``, 0.30 um) come from the kit's PCell
 file ``sg13g2_tech.json``. A missing file or key stops the run.
 
-The model holds every x coordinate of diffusion, gates, contacts and
-Metal1 as an integer on the 5 nm grid, and so is the y coordinate of each
-gate contact. The other y coordinates follow from the row template, the
-device widths and the Metal1 tracks that the model picks for each net.
+The choices of the model are Booleans over a discrete grid. Each finger
+takes one slot of its row and may be flipped, and a Boolean for each
+ordered pair of fingers in one row holds when the second finger sits in
+the slot right of the first. The Metal1 track of each trunk and the level
+of each gate contact are chosen by Booleans too, so every Metal1 edge in y
+follows from Booleans. The x coordinates stay arithmetic. The gate, the
+diffusion contacts and the active edges of each finger, the gate contacts
+and the trunk ends are integers on the 5 nm grid, and pin landings and
+bridges are placed on site centres by integer site indices. The columns of
+neighbouring fingers are tied by difference constraints, each guarded by
+the Boolean of the pair and with a step set by the kind of the neighbours
+(section 3.2). The rule values enter the model as such steps, and as the
+offsets of the Metal1 relations, computed from the rule file at run time.
 
 2 Layout source
 ===============
@@ -111,7 +120,7 @@ hvinv_x1 were worked by hand (A 1.25 um², Z 1.05 um²).
 -----------
 
 A device wider than its band (1.50 um for NMOS, 2.07 um for PMOS, from
-``doc/row_template.rst`` section 4) is split into the fewest equal fingers
+ONSET row template, section 4) is split into the fewest equal fingers
 that fit, each on the device's own gate, source and drain nets. The inner
 node of a folded series stack is one net on four or more diffusion terminals,
 so it is contacted in every diffusion where it lies and strapped by its
@@ -122,40 +131,101 @@ the row.
 3.2 Placement
 -------------
 
-Each finger gets a position in its row and a flip bit. Neighbours share a
-contacted diffusion where the touching terminals are one net, and otherwise
-keep Act.b between their diffusions. Where the two widths differ, the wider
-diffusion ends in a step that keeps Gat.d (0.07 um) from the narrower
-finger's poly, which passes the step on its way into the gap between the
-rows. The shared contacts are those of the wider finger, drawn once.
+Each finger has a slot Boolean for every slot of its row and a flip
+Boolean. Clauses give each finger one slot and each slot one finger. For
+every ordered pair of fingers i and j in one row, a Boolean ``next`` holds
+when j sits in the slot right of i. Clauses of at most three literals over
+the slot Booleans define it exactly, because an uncontacted inner node and a net
+held to one diffusion depend on it.
+
+The x of every column of a finger (gate, diffusion contacts and active
+edges) is an integer on the 5 nm grid. Each ``next`` Boolean guards the
+difference constraints between the columns of its two fingers, and the
+kind of the two neighbours sets the step. The table below gives the space
+between the two gates for each kind, and the least pitch from gate to gate
+at the gate lengths of section 2.
+
+.. list-table:: Steps between neighbouring fingers
+   :header-rows: 1
+
+   * - Neighbours
+     - Space between the gates
+     - Least NMOS pitch
+     - Least PMOS pitch
+   * - Uncontacted inner node
+     - exactly Gat.b1 (0.25 um)
+     - 0.70 um
+     - 0.65 um
+   * - Shared contacted diffusion, equal widths
+     - at least 2 Cnt.f + Cnt.a (0.38 um)
+     - 0.83 um
+     - 0.78 um
+   * - Shared contacted diffusion, unequal widths
+     - at least 0.41 um
+     - 0.86 um
+     - 0.81 um
+   * - Diffusion break, Act.b (0.21 um) between the actives
+     - at least 0.89 um
+     - 1.34 um
+     - 1.29 um
+
+In a shared diffusion of equal widths the contact lies exactly Cnt.f
+(0.11 um) right of the left gate, and any slack lies between the contact
+and the right gate. Where the widths differ, the wider diffusion ends in a
+step that keeps Gat.d (0.07 um) from the narrower finger's poly, which
+passes the step on its way into the gap between the rows. With the wider
+diffusion on the right, the contact then lies exactly Gat.d + Cnt.c
+(0.14 um) right of the left gate. With the wider diffusion on the left, its
+step sets the space, and the contact keeps Cnt.f. The shared contacts are
+those of the wider finger, drawn once.
+
+A contact at the left end of a diffusion lies exactly Cnt.f left of its
+gate, and every contacted end of a diffusion lies exactly Cnt.c past its
+contact. Every other diffusion contact lies exactly Cnt.f from the gate on
+its left, or Gat.d + Cnt.c beside a step, and any slack widens a gap on its
+right. For this reason the fault build ``poly_contact_dropped`` of
+signoff, which
+leaves Cnt.f out of the model, draws contacts against the poly in every
+layout.
 
 An inner node of a series stack is a net on exactly two diffusion terminals
-of equal width in one row, and on no gate and no pin. When its two fingers
-are neighbours with the node between them, the node is left uncontacted and
-the two gates stand Gat.b1 (0.25 um) apart, against 0.38 um at the
-contacted pitch. Such a node has no Metal1. Placed apart, it is contacted
-and routed like any other net.
+of equal width in one row, and on no gate and no pin. A Boolean per node
+leaves it uncontacted, which needs its two fingers to be neighbours with
+the node between them. The two gates then stand exactly Gat.b1 apart, and
+the node has no Metal1. Otherwise the node is contacted and routed like any
+other net.
+
+The fingers of one stage fill adjacent slots of each row. For each stage
+and row there is a start Boolean for every window of as many slots as the
+stage has fingers in that row. Exactly one start holds, and each finger of
+the stage lies in the chosen window. A stage that fills its row needs no
+window, and explicit devices belong to no stage. ``--no-partitions``
+leaves the partitions out.
 
 An NMOS and a PMOS finger with the same gate net may share one poly column,
-which steps from 0.45 um to 0.40 um at the pSD edge. The NMOS of a shared
-column carries its gate contact, and every unshared column has its own. A
-gate contact sits at any x inside its poly (Cnt.d) and at any y between its
-own diffusion and the other row, Cnt.e (0.14 um) from every diffusion. A
-column that reaches towards the other row keeps Gat.d from that row's
-diffusions, and N and P columns that meet keep Gat.b.
+chosen by an align Boolean, which steps from 0.45 um to 0.40 um at the pSD
+edge. The NMOS of a shared column carries its gate contact, and every
+unshared column has its own. The x of a gate contact is an integer inside
+its poly (Cnt.d). Its y is one of a few levels, each chosen by a Boolean.
+The contact lies hard against its own diffusion at Cnt.e (0.14 um), or is
+centred on a Metal1 track inside the row, and it keeps Cnt.e from every
+diffusion. A column that reaches towards the other row keeps Gat.d from
+that row's diffusions, and N and P columns that meet keep Gat.b.
 
 A net named in ``routing.one_diffusion`` lies in one diffusion of each
 row. Where it has two terminals in a row, the two fingers are neighbours
 and face each other across the net's diffusion, which halves the drain
-junction and the capacitance that the net carries. The constraint holds
-the placement, so it is not an order.
+junction and the capacitance that the net carries. The rule restricts the
+placement but prescribes no order.
 
 Where the layout source gives the order of each row (both rows, or
-neither), the positions are constants. Each finger is then turned so that as many neighbours as
-possible share a diffusion, found by a pass over the row that keeps the
-unturned finger where two choices share equally, and the k-th NMOS and the
-k-th PMOS finger of a gate net share one poly column. The model then
-decides the coordinates, the contacts and the routing.
+neither), the slots and the ``next`` Booleans are constants. Each finger is
+then turned so that as many neighbours as possible share a diffusion, found
+by a pass over the row that keeps the unturned finger where two choices
+share equally, and the k-th NMOS and the k-th PMOS finger of a gate net
+share one poly column. The model then decides the coordinates, the
+contacts and the routing. A given order takes neither the stage partitions
+nor the symmetry rules of section 3.4.
 
 3.3 Contacts and routing
 ------------------------
@@ -167,27 +237,52 @@ row. A net can then cross a row above or below another net's contact, as
 in a PMOS diffusion VDD A p1 C X D p1 B VDD, where p1's trunk passes over
 X's diffusion while X's single contact leaves downwards.
 
-Each signal net gets one horizontal Metal1 trunk on a track, which ends at
-the outermost pieces it joins. A net named in ``routing.metal2`` may take a
-second trunk on another track, joined to the first by a Metal2 bridge on
-one site's vertical track with a Via1 on each trunk. The bridge covers its
-vias by M2.c at the sides and M2.c1 at the ends, and its tracks lie far
-enough apart for M2.d. Two bridges on one site's track keep M2.b in y. A
-trunk may lie on any track between the rails, over diffusion too, where no
-other net's strap crosses it. A net meets M1.d through a trunk's length, or
-through one strap, pin landing or Via1 landing that meets it alone. Straps
-over the diffusion contacts run in y to one of the net's trunks, or to the
-rail for supply nets, and each gate contact is joined to a trunk by a strap
-in y. A pin net also gets a landing for a Via1 on a crossing of its first
-trunk's track and a Metal2 track. A pin's own bridge may start at that
-landing, and the LEF then holds the bridge in the pin. Another net's bridge
-on the Metal2 track of a pin's landing keeps M2.b in y from the landing,
-so that the router can still reach the pin on that track. The same rule is
-checked again after the solve, and a layout that breaks it is refused with
-the pin and the net named. A net that is not named in ``routing.metal2``
-has no bridge shapes in the model. Every pair of Metal1 shapes is either
-M1.b apart, or belongs to one net and overlaps by a full wire width in x or
-in y.
+Each signal net gets one horizontal Metal1 trunk, which ends at the
+outermost pieces it joins. Its track is a ladder of Booleans in order
+encoding, one Boolean "track above k" for each track but the first, each
+implying the one below it. A trunk may lie on any track between the rails,
+over diffusion too, where no other net's strap crosses it. A net named in
+``routing.metal2`` may take a second trunk, whose track is a second ladder.
+The two trunks are joined by a Metal2 bridge on one site's vertical track
+with a Via1 on each trunk, and the bridge covers its vias by M2.c at the
+sides and M2.c1 at the ends. A net that is not named in ``routing.metal2``
+has no bridge shapes in the model.
+
+Straps over the diffusion contacts run in y to one of the net's trunks, or
+to the rail for supply nets, and each gate contact is joined to a trunk by
+a strap in y. A net meets M1.d through a trunk's length, or through one
+strap, pin landing or Via1 landing that meets it alone. A pin net also gets
+a landing for a Via1 on a crossing of its first trunk's track and a Metal2
+track. A pin's own bridge may start at that landing, and the LEF then holds
+the bridge in the pin. Pin landings and bridges lie on site centres, each
+at an integer site index.
+
+The y extent of every Metal1 shape is the hull of its parts, and each part
+is one of several alternatives under its guard. The alternatives are the
+stack of contacts of a strap, by net and by contact end, the trunk line
+that a strap reaches, by first or second trunk, and the pad of a gate
+contact, by its level. Each edge of an alternative is a constant or a
+track's y plus a constant. A y relation between two shapes is therefore
+written as a Boolean that implies it. The Boolean is a literal of a
+ladder, or "track b at least d above track a", which clauses over the two
+ladders imply. The x relations stay difference atoms. Every pair of Metal1
+shapes is M1.b apart in x, or M1.b apart in y, or belongs to
+one net and overlaps by a full wire width in x or in y. Two trunks lie on
+different tracks, a pitch apart, or keep M1.b in x. Two shapes of one row
+that are both diffusion straps or gate contacts are spaced by the steps of
+the placement.
+
+The Metal2 rules are written on the ladders too. The two tracks of a bridge
+lie far enough apart for M2.d. Two bridges on one site's track keep M2.b in
+y. Another net's bridge on the Metal2 track of a pin's landing keeps M2.b
+in y from the landing, so that the router can still reach the pin on that
+track. The same rule is checked again after the solve, and a layout that
+breaks it is refused with the pin and the net named.
+
+The wiring length that section 4 bisects is the sum of the trunk lengths,
+with one site and the rise of the bridge added for each bridge. The rise
+is a sum over the ladder Booleans, one track pitch for each Boolean on
+which the two ladders of the bridge differ.
 
 3.4 Groups
 ----------
@@ -202,13 +297,19 @@ The constraints are asserted in named groups. The table below lists them.
    * - ``width``
      - the cell width in sites
    * - ``row.nband``, ``row.pband``
-     - each finger fits its band of the row (``doc/row_template.rst``)
+     - each finger fits its band of the row (ONSET row template,
+       section 4)
    * - ``row.side``
      - diffusion margins at the cell sides
-   * - ``place.order``, ``place.share``, ``place.mirror``,
-       ``place.fingers``
-     - positions, order, shared diffusions, the first NMOS in the left
-       half of its row, and the order of the fingers of one device
+   * - ``place.order``
+     - one slot for each finger and one finger for each slot
+   * - ``place.share``
+     - shared diffusions and uncontacted inner nodes
+   * - ``place.partition``
+     - stage partitions
+   * - ``place.mirror``, ``place.fingers``
+     - the first NMOS in the left half of its row, and the fingers of one
+       device in slot order
    * - ``place.inner``
      - which contacted columns may hold their contact towards the other row
    * - ``place.diffusion``
@@ -219,9 +320,9 @@ The constraints are asserted in named groups. The table below lists them.
      - contact enclosures and spacings to diffusion and gate
    * - ``Gat.b``, ``Gat.b1``, ``Gat.d``
      - poly spacing in the gap, between gates over one diffusion, and to
-       diffusion
+       diffusion, with the contacts beside a step
    * - ``poly.align``, ``gate.contact``
-     - shared poly columns and gate contacts
+     - shared poly columns, gate contacts and their levels
    * - ``trunk``, ``pin.access``
      - trunks, straps and pin landings
    * - ``M1.b``, ``M1.side``, ``M1.d``
@@ -232,6 +333,10 @@ The constraints are asserted in named groups. The table below lists them.
    * - ``TGO.a``, ``pSD.b``, ``pSD.d1``, ``pSD.k``, ``Act.d``
      - tie placement and pSD of a tap cell
 
+The clauses that define the ``next`` Booleans, the track ladders and the
+Boolean y relations belong to no group. Each gives a Boolean its meaning
+and rules out no layout, so no unsat core names them.
+
 The mirror image of a free placement is a layout of equal width and wiring,
 so the ``place.mirror`` group removes half of the placements without losing
 a width. The fingers of one device are on the same nets, so swapping two
@@ -240,8 +345,24 @@ Both rules map the CDL onto itself. Inputs that are interchangeable in the
 cell's function are not, because the CDL fixes which of them sits at the
 rail of a stack, and no rule orders them. ``--no-symmetry`` leaves both
 rules out, and the ctest entries ``symmetry.CASE`` solve the TH12 probe
-(hvth12_x1's networks at probe widths), the TH22 probe and the folded
-inverter with and without them and require the same width.
+(hvth12_x1's networks at probe widths), the TH22 probe, the folded
+inverter and two_inverters with and without them and require the same
+width. The stage partitions do not map the CDL onto itself, so they may
+cost a width. The ctest entries ``partitions.CASE`` solve the two probes,
+two_inverters, and3 and buffer with and without them and require the same
+width.
+
+3.5 Independent checker
+-----------------------
+
+The independent checker that the requirements ask for, which measures
+width, spacing and enclosure again on the emitted GDS without the solver's
+model, is the drc check of signoff. It runs the kit's own DRC deck on the GDS of every
+cell and test case and never reads the model, so the project writes no
+checker of its own beside it. The project's own geometry tests cover what
+signoff does not look at: the read-back of the GDS (``gds_readback.*``),
+the antenna areas (``antenna.*``), and the exact Gat.b1 and Cnt.f spacings
+that KLayout measures in the ctest entries ``rule_gaps.*``.
 
 4 Solving
 =========

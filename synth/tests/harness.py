@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 # a guard only: the solver's limits are counts, never seconds
-TIMEOUT = 120
+TIMEOUT = 600
 
 # the line onset-synth prints for a solved cell
 REPORT = re.compile(r"(\w+): (\d+) sites, lower bound (\d+)(?:, started at \d+)?, (\d+) checks, "

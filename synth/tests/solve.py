@@ -12,6 +12,8 @@ parser.add_argument("--report", help="report line saved by the build, read inste
 parser.add_argument("--max-sites", required=True, type=int, help="widest acceptable result")
 parser.add_argument("--max-rlimit", type=int, help="most rlimit units the solve may use")
 parser.add_argument("--lower-bound", type=int, help="lower bound the run must print, from a hand count")
+parser.add_argument("--least", action="store_true",
+                    help="the search must start at the lower bound, so that every narrower width is proven unsat")
 arguments = parser.parse_args()
 
 # ---- Report line -------------------------------------------------------------
@@ -50,8 +52,11 @@ if sites < lower:
     harness.fail("%s is %d sites wide, under its own lower bound %d" % (name, sites, lower))
 if sites > arguments.max_sites:
     harness.fail("%s is %d sites wide, more than %d" % (name, sites, arguments.max_sites))
+if arguments.least and match.group(0).find(", started at ") >= 0:
+    harness.fail("%s started above its lower bound of %d sites, so its width is not proven least" % (name, lower))
 if arguments.max_rlimit is not None and used > arguments.max_rlimit:
     harness.fail("%s used %d rlimit units, more than %d" % (name, used, arguments.max_rlimit))
-print("%s: %d sites (at most %d, lower bound %d), %d checks, rlimit %d of %d%s"
+print("%s: %d sites (at most %d, lower bound %d), %d checks, rlimit %d of %d%s%s"
       % (name, sites, arguments.max_sites, lower, checks, used, limit,
-         "" if arguments.max_rlimit is None else " (at most %d)" % arguments.max_rlimit))
+         "" if arguments.max_rlimit is None else " (at most %d)" % arguments.max_rlimit,
+         ", proven least: %d to %d sites unsat" % (lower, sites - 1) if arguments.least and sites > lower else ""))

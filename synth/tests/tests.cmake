@@ -242,6 +242,14 @@ synth_test(solve.aoi22 ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/aoi22.layout.toml --max-sites 8)
 set_tests_properties(solve.aoi22 PROPERTIES LABELS "synth;miss")
 
+# The structures of the cells to come, each from its lower bound within the
+# units of its layout source: a register rail, a register bit, TH44 and TH23.
+foreach(case IN ITEMS reg_rail reg_bit th44_case th23_case)
+  synth_test(solve.${case} ${Python3_EXECUTABLE} solve.py
+    --cell tests/cases/${case}.layout.toml --max-sites 64 --least)
+  set_tests_properties(solve.${case} PROPERTIES LABELS "synth;miss" TIMEOUT 900)
+endforeach()
+
 # ---- Goals of the gates ------------------------------------------------------
 
 # make solves each gate once (cell-CELL) and keeps its report line, so these
@@ -254,19 +262,22 @@ function(report_test name pattern)
   endif()
 endfunction()
 
-foreach(entry IN ITEMS hvth12_x1:17 hvth22_x1:18 hvthxor_x1:32)
-  string(REPLACE ":" ";" entry ${entry})
-  list(GET entry 0 cell)
-  list(GET entry 1 goal)
-  report_test(goal.${cell} "" --report ${reports}/${cell}.txt --max-sites ${goal})
-endforeach()
+# Every gate is searched from its lower bound, so each width below its own is
+# proven unsat for its layout source (--least). hvth12_x1 and hvthxor_x1 are
+# held to their units per solve as well.
+report_test(goal.hvth12_x1 "" --report ${reports}/hvth12_x1.txt --max-sites 17 --least --max-rlimit 40000000)
+report_test(goal.hvth22_x1 "" --report ${reports}/hvth22_x1.txt --max-sites 18 --least)
+report_test(goal.hvthxor_x1 "" --report ${reports}/hvthxor_x1.txt --max-sites 32 --least --max-rlimit 60000000)
 
 add_test(NAME goal.gates_rlimit
   COMMAND ${Python3_EXECUTABLE} -B ${onset_root}/synth/budget.py --limit 212000000
     ${reports}/hvth12_x1.txt ${reports}/hvth22_x1.txt ${reports}/hvthxor_x1.txt)
 set_tests_properties(goal.gates_rlimit PROPERTIES TIMEOUT 20 LABELS synth)
 
-# listed misses (tests/misses): each gate at its goal width, within 60 million units
+# listed misses (tests/misses): hvth22_x1 within its units per solve, and each
+# gate at its moonshot width within 60 million units
+report_test(goal_units.hvth22_x1 "" --report ${reports}/hvth22_x1.txt --max-sites 18 --max-rlimit 20000000)
+set_tests_properties(goal_units.hvth22_x1 PROPERTIES LABELS "synth;miss")
 foreach(entry IN ITEMS hvth12_x1:15 hvth22_x1:13 hvthxor_x1:21)
   string(REPLACE ":" ";" entry ${entry})
   list(GET entry 0 cell)
@@ -287,6 +298,10 @@ report_test(solve.report_missing "FAIL: cannot read report .*absent.txt"
   --report ${report_cases}/absent.txt --max-sites 17)
 report_test(solve.report_garbled "FAIL: unparsed report"
   --report ${report_cases}/garbled.txt --max-sites 17)
+report_test(solve.report_least "proven least: 15 to 16 sites unsat"
+  --report ${report_cases}/hvth12_x1_least.txt --max-sites 17 --least)
+report_test(solve.report_not_least "FAIL: hvth12_x1 started above its lower bound of 15 sites"
+  --report ${report_cases}/hvth12_x1.txt --max-sites 17 --least)
 
 # ---- rlimit of all solves ----------------------------------------------------
 
@@ -359,6 +374,77 @@ diffusions_case(no_label "FAIL: nand2_one_z has no net labelled Q"
 diffusions_case(no_gds "FAIL: no GDS at .*absent.gds"
   --gds build/cases/gds/absent.gds --net Z --most 1)
 
+# ---- Gate and contact spacings -----------------------------------------------
+
+# Along each diffusion of the GDS an uncontacted gap is exactly Gat.b1
+# (0.25 um) and a contact lies exactly Cnt.f (0.11 um) from the gate on its
+# left, or Gat.d + Cnt.c (0.14 um) beside a step in a wider diffusion. Neither
+# value is a whole number of sites or tracks. With Gat.b1 set one grid step
+# past the kit's value in a copy of the rule file, the gap follows it.
+synth_test(rule_gaps.and3 ${klayout_python} rule_gaps.py
+  --gds build/cases/gds/and3.gds --uncontacted 0.25 --contact 0.11)
+synth_test(rule_gaps.hvth22_x1 ${klayout_python} rule_gaps.py
+  --gds build/gds/hvth22_x1.gds --contact 0.11 --step 0.14)
+synth_test(rule_gaps.th12_probe ${klayout_python} rule_gaps.py
+  --gds build/cases/gds/th12_probe.gds --uncontacted 0.25 --contact 0.11 --step 0.14)
+synth_test(rule_gaps.gat_b1_past ${klayout_python} rule_gaps.py
+  --cell tests/cases/and3.layout.toml --set-rule Gat_b1=0.255 --uncontacted 0.255 --contact 0.11)
+
+# the check itself, on diffusions that make_cases.py draws into each test's
+# scratch folder: exact spacings, one grid step past each, a step and none
+set(rule_gaps_cases --generate tests/cases/rule_gaps/make_cases.py)
+function(rule_gaps_case name pattern)
+  synth_test(rule_gaps.${name} ${klayout_python} rule_gaps.py ${ARGN})
+  set_tests_properties(rule_gaps.${name} PROPERTIES PASS_REGULAR_EXPRESSION "${pattern}")
+endfunction()
+synth_test(rule_gaps.exact ${klayout_python} rule_gaps.py ${rule_gaps_cases}
+  --gds ${scratch}/rule_gaps.exact/exact.gds --uncontacted 0.25 --contact 0.11)
+synth_test(rule_gaps.step ${klayout_python} rule_gaps.py ${rule_gaps_cases}
+  --gds ${scratch}/rule_gaps.step/step.gds --uncontacted 0.25 --contact 0.11 --step 0.14)
+rule_gaps_case(gap_past "FAIL: gap_past: uncontacted gap of 0.255 um at 0.790, 0.000 um, expected 0.250 um"
+  ${rule_gaps_cases} --gds ${scratch}/rule_gaps.gap_past/gap_past.gds --uncontacted 0.25 --contact 0.11)
+rule_gaps_case(contact_past
+  "FAIL: contact_past: contact at 2.435, 0.220 um lies 0.115 um from the gate on its left, expected 0.110 um"
+  ${rule_gaps_cases} --gds ${scratch}/rule_gaps.contact_past/contact_past.gds --uncontacted 0.25 --contact 0.11)
+rule_gaps_case(no_step
+  "FAIL: no_step: contact at 2.460, 0.220 um lies 0.140 um from the gate on its left, with no diffusion step"
+  ${rule_gaps_cases} --gds ${scratch}/rule_gaps.no_step/no_step.gds --uncontacted 0.25 --contact 0.11 --step 0.14)
+rule_gaps_case(lone_gate "FAIL: lone_gate has no uncontacted gap between two gates to check"
+  ${rule_gaps_cases} --gds ${scratch}/rule_gaps.lone_gate/lone_gate.gds --uncontacted 0.25 --contact 0.11)
+rule_gaps_case(garbled "FAIL: cannot read .*garbled.gds: Stream has unknown format"
+  ${rule_gaps_cases} --gds ${scratch}/rule_gaps.garbled/garbled.gds --contact 0.11)
+rule_gaps_case(no_gds "FAIL: no GDS at .*absent.gds"
+  --gds build/cases/gds/absent.gds --contact 0.11)
+rule_gaps_case(both_sources "FAIL: give one of --cell and --gds"
+  --cell tests/cases/nand3.layout.toml --gds build/cases/gds/nand3.gds --contact 0.11)
+rule_gaps_case(gat_b1_kit_value "FAIL: and3: uncontacted gap of 0.255 um at .*, expected 0.250 um"
+  --cell tests/cases/and3.layout.toml --set-rule Gat_b1=0.255 --uncontacted 0.25 --contact 0.11)
+
+# ---- Site side ---------------------------------------------------------------
+
+# Two NAND3 orders, the mirror of each other, put Z's NMOS contacts on either
+# side of a site centre at the same width; make cases-signoff runs the kit's
+# DRC and LVS on both.
+synth_test(site_side.site_left ${klayout_python} site_side.py
+  --gds build/cases/gds/site_left.gds --net Z --row n --side left)
+synth_test(site_side.site_right ${klayout_python} site_side.py
+  --gds build/cases/gds/site_right.gds --net Z --row n --side right)
+
+# the check itself: each case on the wrong side, a net with no contacts in
+# the row and a missing GDS
+function(site_side_case name pattern)
+  synth_test(site_side.${name} ${klayout_python} site_side.py ${ARGN})
+  set_tests_properties(site_side.${name} PROPERTIES PASS_REGULAR_EXPRESSION "${pattern}")
+endfunction()
+site_side_case(left_as_right "FAIL: Z column lies left of its site centre, not right"
+  --gds build/cases/gds/site_left.gds --net Z --row n --side right)
+site_side_case(right_as_left "FAIL: Z column lies right of its site centre, not left"
+  --gds build/cases/gds/site_right.gds --net Z --row n --side left)
+site_side_case(no_column "FAIL: net A of site_left has no diffusion contact in the nmos row"
+  --gds build/cases/gds/site_left.gds --net A --row n --side left)
+site_side_case(no_gds "FAIL: no GDS at .*absent.gds"
+  --gds build/cases/gds/absent.gds --net Z --row n --side left)
+
 # ---- Symmetry rules ------------------------------------------------------------
 
 # The mirror and finger rules of a free placement remove layouts, never a
@@ -366,6 +452,13 @@ diffusions_case(no_gds "FAIL: no GDS at .*absent.gds"
 # and first PMOS lie on different gates reach the same width without them.
 foreach(case IN ITEMS th12_probe th22_probe folded_inverter two_inverters)
   synth_test(symmetry.${case} ${Python3_EXECUTABLE} symmetry.py --cell tests/cases/${case}.layout.toml)
+endforeach()
+
+# The stage partitions put the fingers of one stage in adjacent slots; the
+# two-stage cases reach the same width without them.
+foreach(case IN ITEMS th12_probe th22_probe two_inverters and3 buffer)
+  synth_test(partitions.${case} ${Python3_EXECUTABLE} symmetry.py --cell tests/cases/${case}.layout.toml
+    --prune partitions)
 endforeach()
 
 # the comparison itself: a stand-in solver whose width changes with the rules,
@@ -379,7 +472,13 @@ function(symmetry_case name program pattern)
 endfunction()
 symmetry_case(differs ${onset_root}/tests/cases/symmetry_differs.sh
   "FAIL: 9 sites with the symmetry rules, 8 without")
-symmetry_case(unparsed /bin/echo "FAIL: unparsed report of the run with the rules")
+symmetry_case(unparsed /bin/echo "FAIL: unparsed report of the run with the symmetry rules")
+add_test(NAME partitions.differs
+  COMMAND ${Python3_EXECUTABLE} -B ${scripts}/symmetry.py --synth ${onset_root}/tests/cases/symmetry_differs.sh
+    --root ${onset_root} --rules ${rule_decks}/sg13g2_tech_default.json --deck ${rule_decks}/sg13g2_maximal.drc
+    --scratch ${scratch}/partitions.differs --cell tests/cases/nand2.layout.toml --prune partitions)
+set_tests_properties(partitions.differs PROPERTIES TIMEOUT 20 LABELS synth
+  PASS_REGULAR_EXPRESSION "FAIL: 9 sites with the stage partitions, 8 without")
 
 # ---- Folded stacks -----------------------------------------------------------
 
@@ -420,9 +519,9 @@ lvs_merge_case(no_cell "FAIL: signoff extract did not match nocell to its CDL"
 # and its ANTENNADIFFAREA the AD and AS of signoff extract's netlist.
 # hvinv_x1 by hand: A holds 1.0 x 0.45 + 2.0 x 0.40 = 1.25 um2 of gate. Z
 # holds the PMOS drain, 2.0 um wide and 0.34 um long (Cnt.c 0.07 + Cnt.a 0.16
-# + Cnt.f 0.11), and the NMOS drain, 1.0 um wide and 0.37 um long, because
-# its gate sits 0.03 um past Cnt.f from the contact in the drawn layout:
-# 0.68 + 0.37 = 1.05 um2.
+# + Cnt.f 0.11), and the NMOS drain, 1.0 um wide and 0.34 um long in the same
+# way, because every contacted end lies exactly Cnt.c past its contact and
+# every end contact exactly Cnt.f from its gate: 0.68 + 0.34 = 1.02 um2.
 set(antenna_cells hvinv_x1 hvth12_x1 hvth22_x1 hvthxor_x1 hvtie)
 function(antenna_test name pattern)
   add_test(NAME antenna.${name} COMMAND ${Python3_EXECUTABLE} -B ${scripts}/antenna.py --root ${onset_root} ${ARGN})
@@ -434,8 +533,8 @@ function(antenna_test name pattern)
   endif()
 endfunction()
 antenna_test(cells "PASS: antenna areas of 5 cells" --cells ${antenna_cells})
-antenna_test(hand_hvinv_x1 "Z: gate 0.0000 and diffusion 1.0500 um2 equal the hand figures"
-  --cells hvinv_x1 --expect A:1.25:0 --expect Z:0:1.05)
+antenna_test(hand_hvinv_x1 "Z: gate 0.0000 and diffusion 1.0200 um2 equal the hand figures"
+  --cells hvinv_x1 --expect A:1.25:0 --expect Z:0:1.02)
 
 # the check itself, on hvinv_x1 LEF cases against its CDL and extraction
 set(antenna_cases tests/cases/antenna)
@@ -443,9 +542,9 @@ antenna_test(gate_inside "PASS" --cells hvinv_x1 --lef-dir ${antenna_cases}/gate
 antenna_test(gate_past "FAIL: hvinv_x1 A: ANTENNAGATEAREA 1.250001 um2, the CDL's gates sum to 1.250000"
   --cells hvinv_x1 --lef-dir ${antenna_cases}/gate_past)
 antenna_test(diffusion_inside "PASS" --cells hvinv_x1 --lef-dir ${antenna_cases}/diffusion_inside)
-antenna_test(diffusion_past "FAIL: hvinv_x1 Z: ANTENNADIFFAREA 1.055300 um2"
+antenna_test(diffusion_past "FAIL: hvinv_x1 Z: ANTENNADIFFAREA 1.025200 um2"
   --cells hvinv_x1 --lef-dir ${antenna_cases}/diffusion_past)
-antenna_test(diffusion_under "FAIL: hvinv_x1 Z: ANTENNADIFFAREA 1.044700 um2"
+antenna_test(diffusion_under "FAIL: hvinv_x1 Z: ANTENNADIFFAREA 1.014800 um2"
   --cells hvinv_x1 --lef-dir ${antenna_cases}/diffusion_under)
 antenna_test(no_gate "FAIL: hvinv_x1 input A has no ANTENNAGATEAREA"
   --cells hvinv_x1 --lef-dir ${antenna_cases}/no_gate)
@@ -488,9 +587,9 @@ antenna_gds_test(gds_gate_past "FAIL: hvinv_x1 A: ANTENNAGATEAREA 1.2500011 um2"
   --cells hvinv_x1 --lef-dir ${antenna_cases}/gate_past)
 antenna_gds_test(gds_diffusion_inside "PASS" --cells hvinv_x1 --lef-dir ${antenna_cases}/diffusion_inside)
 antenna_gds_test(gds_diffusion_past
-  "FAIL: hvinv_x1 Z: ANTENNADIFFAREA 1.055300 um2, the GDS's diffusion on its net 1.050000"
+  "FAIL: hvinv_x1 Z: ANTENNADIFFAREA 1.025200 um2, the GDS's diffusion on its net 1.020000"
   --cells hvinv_x1 --lef-dir ${antenna_cases}/diffusion_past)
-antenna_gds_test(gds_diffusion_under "FAIL: hvinv_x1 Z: ANTENNADIFFAREA 1.044700 um2"
+antenna_gds_test(gds_diffusion_under "FAIL: hvinv_x1 Z: ANTENNADIFFAREA 1.014800 um2"
   --cells hvinv_x1 --lef-dir ${antenna_cases}/diffusion_under)
 antenna_gds_test(gds_no_gate "FAIL: hvinv_x1 input A has no ANTENNAGATEAREA"
   --cells hvinv_x1 --lef-dir ${antenna_cases}/no_gate)

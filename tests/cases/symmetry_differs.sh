@@ -1,8 +1,8 @@
 #!/bin/sh
 # ------------------------------------------------------------------------------
-# symmetry_differs.sh   Stand-in solver whose width moves with the rules
+# symmetry_differs.sh   Stand-in solver whose width moves with a rule
 # ------------------------------------------------------------------------------
 case " $* " in
-    *" --no-symmetry "*) echo "stand_in: 8 sites, lower bound 8, 3 checks, rlimit 100 of 200" ;;
+    *" --no-symmetry "*|*" --no-partitions "*) echo "stand_in: 8 sites, lower bound 8, 3 checks, rlimit 100 of 200" ;;
     *)                   echo "stand_in: 9 sites, lower bound 8, 3 checks, rlimit 100 of 200" ;;
 esac

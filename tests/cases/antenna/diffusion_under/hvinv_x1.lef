@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# hvinv_x1.lef   Antenna case: diffusion 0.0053 um2 under the extraction's, past 0.5 percent
+# hvinv_x1.lef   Antenna case: diffusion 0.0052 um2 under the extraction's, past 0.5 percent
 # ------------------------------------------------------------------------------
 MACRO hvinv_x1
   PIN A
@@ -11,7 +11,7 @@ MACRO hvinv_x1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.0447 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.0148 LAYER Metal1 ;
   END Z
   PIN VDD
     DIRECTION INOUT ;

@@ -5,7 +5,7 @@ MACRO hvinv_x1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.05 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.02 LAYER Metal1 ;
   END Z
   PIN VDD
     DIRECTION INOUT ;
