@@ -39,3 +39,8 @@ pulldown = "X1 | S | R"
 pullup   = "R & S & X1"
 wn_um    = 1.0
 wp_um    = 4.0
+
+# ---- Routing -----------------------------------------------------------------
+
+[routing]
+metal2   = ["*"]

@@ -21,3 +21,8 @@ pulldown = "X | S | R"
 pullup   = "R & S & X"
 wn_um    = 1.0
 wp_um    = 4.0
+
+# ---- Routing -----------------------------------------------------------------
+
+[routing]
+metal2   = ["*"]

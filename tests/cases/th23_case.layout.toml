@@ -21,3 +21,9 @@ pulldown = "X | S"
 pullup   = "S & X"
 wn_um    = 1.0
 wp_um    = 3.4
+
+# ---- Routing -----------------------------------------------------------------
+
+[routing]
+metal2   = ["*"]
+inner    = ["*"]
