@@ -110,31 +110,28 @@ n1 and p1 of the CDL.
 3 Layouts
 =========
 
-The synthesiser orders the fingers of hvth12_x1 itself, from the lower
-bound up, with Z held to one diffusion in each row. Its checks at 15 and
-16 sites are unsat, so its 17 sites are the least for its layout source,
-and that is shown again by every CI run. Z's drain is shared by the two
-X-gated PMOS fingers, which halves Z's drain junction and capacitance.
-The junction's leakage proved too small to move the sleep-leakage ratio,
-and every gate meets that ratio (``doc/benches.rst`` section 3). The layout sources of hvth22_x1 and hvthxor_x1 still give
-the order of the fingers in each row and the first width to check,
-because their free solves do not fit the CI budget (``doc/synthesiser.rst``
-section 6). Their orders keep the inner node of each series stack between
-its supply's contacts, so that it crosses no other net's strap. Every
-layout source names the nets that may take a Metal2 bridge or a contact
-towards the other row, and the synthesiser turns the fingers, pairs the
-poly columns, places every coordinate and routes the cell
-(``doc/synthesiser.rst`` sections 3 and 4).
+The synthesiser orders the fingers of hvth12_x1 and hvth22_x1 itself,
+from the lower bound up, and hvth12_x1 holds Z to one diffusion in each
+row. The checks of hvth12_x1 at 15 and 16 sites and of hvth22_x1 at 12
+sites are unsat, so their 17 and 13 sites are the least for their layout
+sources, and every CI run shows it again. Z's drain in hvth12_x1 is shared
+by the two X-gated PMOS fingers, which halves Z's drain junction and
+capacitance. The junction's leakage proved too small to move the
+sleep-leakage ratio, and every gate meets that ratio (``doc/benches.rst``
+section 3). The layout source of hvthxor_x1 still gives the order of the
+fingers in each row, because its free solve does not fit the CI budget
+(``doc/synthesiser.rst`` section 6), but the search starts at its lower
+bound, so its 25 sites are the least for that order. Its order keeps the
+inner node of each series stack between its supply's contacts, so that it
+crosses no other net's strap. Every layout source names the nets that may
+take a Metal2 bridge or a contact towards the other row, and the
+synthesiser turns the fingers, pairs the poly columns, places every
+coordinate and routes the cell (``doc/synthesiser.rst`` sections 3 and 4).
 
-The table below is from the ``.ci/run`` of commit 18de842 on a fresh clone
-under ``taskset -c 0,1`` (two cells solved at a time on the two cores),
-with the budgets of the layout sources. The bridges were counted on the
-Metal2 layer of the GDS built by ``make`` from the same commit. The lower
-bound is the column count of ``doc/synthesiser.rst`` section 5. Widths
-between the lower bound and the first width checked were not checked for
-hvth22_x1 and hvthxor_x1, so their widths are not shown to be the least.
-A free solve of hvth22_x1 from 18 sites took 307 million units, and one of
-hvthxor_x1 from 32 sites was undecided at 400 million (commit 7891e42).
+The table below is from the RUN_NAME, with the budgets of the layout
+sources. The bridges were counted on the Metal2 layer of the GDS built by
+``make`` from the same commit. The lower bound is the column count of
+``doc/synthesiser.rst`` section 5.
 
 .. list-table:: Layouts
    :header-rows: 1

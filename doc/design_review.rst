@@ -33,8 +33,10 @@ tie, the antenna areas and the routed block ``onset_core``, and R81 to R91
 from a reading of that work by a reader who had no part in it, who also
 placed and routed blocks at 70%, 80% and 85% use. R92 to R96 are the
 fourth reading of the plan, which moved the model's choices into
-Booleans (the plan numbers them R53 to R57), and R97 to R100 come from
-the runs that built that model.
+Booleans (the plan numbers them R53 to R57), R97 to R100 come from the
+runs that built that model, and R101 to R104 from a reading of that work
+by a reader who had no part in it, who also ran generated cells through
+the kit's DRC.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -884,7 +886,7 @@ A finding whose part is not built yet is open, and its part is a row of
      - high
      - The patch also drops the bound that keeps the right finger off the
        left finger's gate, which Cnt.f alone made hold; the design keeps it
-     - the fault ``poly_contact_dropped`` in ``signoff run``
+     - the fault ``poly_contact_dropped`` in ``signoff run`` (see R101)
    * - R98
      - A contact beside a step to a wider diffusion had only a lower bound,
        and the first Boolean model drew it 0.16 and 0.265 um from its gate
@@ -909,6 +911,37 @@ A finding whose part is not built yet is open, and its part is a row of
      - The site cases are NAND3 orders that mirror each other, which put
        the column at opposite ends of the row
      - ``site_side.*``
+   * - R101
+     - With the bound of R97 dropped too, the faulty model's hvth22_x1 was
+       still undecided at 12 sites after its 100 million units, so the
+       fault's build would fail, which signoff counts as no catch
+     - high
+     - The fault rebuilds hvinv_x1, which the faulty model solves in 0.13
+       million units and the kit's DRC fails on eight Cnt.f violations
+     - the fault ``poly_contact_dropped`` in ``signoff run``
+   * - R102
+     - The committed LEF still gave hvth22_x1 18 sites and hvthxor_x1 32
+       after their sources changed, against 13 and 25 rebuilt
+     - high
+     - ``make views`` and ``make datasheets`` after the change of sources
+     - signoff's ``rebuilt`` check
+   * - R103
+     - The pending rows, the cell document and the listed misses still
+       described hvth22_x1 with a given order, and its free solve of 52.2
+       million units is over its goal of 20 million a solve
+     - medium
+     - Rows, documents and misses rewritten from the measured figures; the
+       goal stays and is a listed miss with a pending row, and the three
+       gates together stay under the 212 million of ``goal.gates_rlimit``
+     - ``goal_units.hvth22_x1`` (listed miss) and ``goal.gates_rlimit``
+   * - R104
+     - V1.b was never read from the kit's rule file, so removing it changed
+       nothing
+     - low
+     - V1.b is read, and a row template whose track pitch or site width
+       leaves two Via1 closer than V1.b is refused
+     - ``bad_input.rules_without_v1_b``, ``bad_input.v1_b_past_pitch`` and
+       ``v1_b_at_pitch``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

@@ -160,8 +160,9 @@ track fewer.
 ===============
 
 Gate contacts sit in the gap between the rows, at any x inside their poly
-and at any y on the 5 nm grid that keeps Cnt.e (0.14 um) from every active
-of the cell. A strap in y joins each to its net's trunk, which runs on a
+and at one of a few levels in y, each of which keeps Cnt.e (0.14 um) from
+every active of the cell: hard against the finger's own diffusion, or
+centred on a Metal1 track. A strap in y joins each to its net's trunk, which runs on a
 Metal1 track. The table below gives, for the tracks in the gap, the widest
 fingers under which a trunk on that track can take a gate contact directly.
 Only track 5 is open at every width.

@@ -378,13 +378,17 @@ When it is unsat the width is passed at the cost of a placement check. When
 it is sat, a check with every group decides the width. An unsat check whose
 core does not hold the site count, or an unsat check at the widest cell
 allowed (64 sites, or ``--max-sites``), stops the run and names the groups
-of the core.
+of the core. Every width from the start to one site below the result is
+thus proven unsat, and a search that starts at the lower bound shows its
+width to be the least for its layout source. The report line then names no
+start (``started at``), and the goal tests of the gates require that with
+``solve.py --least``.
 
 Where the placement is free, the total trunk length (with one site's width
 and the rise of each bridge added for every bridge) is then bounded by
-bisection with the placement of the first sat model held (the order of
-every pair of fingers in a row, the flips, the shared poly columns and the
-merged inner nodes, each an assumption), each step one more check, until the
+bisection with the placement of the first sat model held (the slot and
+the flip of every finger, the shared poly columns and the merged inner
+nodes, each an assumption), each step one more check, until the
 interval is narrower than one site width (0.48 um) or than an eighth of the
 first layout's length. Where the layout source gives the placement, the
 first routed layout is kept, because there a step costs as much as the
@@ -599,8 +603,11 @@ them to 17, 18 and 32 sites. ``goal.gates_rlimit`` holds the three together
 to 212 million units. The goals of 15, 13 and 21 sites, each within 60
 million units, are listed misses (``moonshot.CELL`` in ``tests/misses``).
 
-6 Cost of the free order
-========================
+6 Cost of the model
+===================
+
+6.1 Integer model
+-----------------
 
 The three threshold gates first landed with their finger orders given,
 because the model's own ordering was out of budget. On the model of commit
@@ -748,17 +755,132 @@ therefore ordered by the model from its lower bound with Z held to one
 diffusion (``routing.one_diffusion``). 15 and 16 sites are unsat, so its
 17 sites are the least for its layout source, shown in every CI run. That
 is the width of its given order, with Z's drain shared. hvth22_x1 and
-hvthxor_x1 keep their given orders.
+hvthxor_x1 kept their given orders on the integer model.
+
+6.2 Boolean model
+-----------------
+
+On the integer model the units went into disjunctions over pairs of
+integer coordinates, the order of two fingers and the spacing of two
+Metal1 shapes. The model of section 3 decides those choices in Booleans,
+and each step was measured alone on the gates before the next was added.
+Each figure below is the rlimit use of one whole solve in million units,
+on one core, with the default seed. A free order is searched from the
+lower bound, so the figure includes every unsat check below the width
+found.
+
+.. list-table:: Units per solve of the three gates
+   :header-rows: 1
+   :widths: 28 16 18 18 20
+
+   * - Model
+     - hvth12_x1, free order
+     - hvth22_x1
+     - hvthxor_x1, order given
+     - Result
+   * - integer model, commit cdd2218 (CI run of d18bc85)
+     - 124.8, 17 sites
+     - 7.6, order and 18 sites given
+     - 71.9, 32 sites given
+     - the reference
+   * - slots, flips and neighbours in Booleans, routing still integer
+       (a scratch build between cdd2218 and 3ae0ba6)
+     - 57.6, 17 sites
+     - free: 12 sites unsat after 46.4, then 115.3 for the sat check at
+       13 sites (stopped there)
+     - 64.2, 32 sites given
+     - kept
+   * - the same with track ladders and Boolean y relations in the
+       routing (commit 3ae0ba6)
+     - 18.4, 17 sites
+     - free: 81.8, 13 sites
+     - 12.8, 32 sites given
+     - kept
+   * - the same with every contacted end exactly Cnt.c past its contact
+       and every contact beside a step exactly Gat.d + Cnt.c from its gate
+       (commit 1c7c187)
+     - 22.5, 17 sites
+     - free: 52.2, 13 sites
+     - 38.4, 25 sites from the lower bound of 21
+     - kept, because it draws the least diffusion and exact spacings
+   * - stage partitions left out (``--no-partitions``, commit 1c7c187)
+     - 26.6, 17 sites
+     - free: 155.5, 13 sites
+     - not run, the order is given
+     - partitions kept
+   * - bounds on each finger's gate from its slot (scratch build of
+       commit 1c7c187)
+     - 17.7, 17 sites
+     - free: 61.6, 13 sites
+     - not run
+     - dropped, because it raised hvth22_x1 by a fifth
+   * - free order of hvthxor_x1 (commit 1c7c187)
+     - not run
+     - not run
+     - XOR_FREE
+     - the order stays given
+
+The partitions lost no width on any test case or gate (``partitions.*``
+entries and the rows above). The exact contact positions raised the units
+of hvth12_x1 and hvthxor_x1 over the row before them, but they are what
+section 3.2 states and what the fault ``poly_contact_dropped`` relies on.
+hvthxor_x1's given order was searched from 32 sites until then, and from
+its lower bound it reaches 25 sites, against 32 on the integer model.
+
+The structures of the cells still to come were measured the same way. The
+placement check of the integer model is from the runs filed with this
+change on commit cdd2218. The others are runs of commit 1c7c187 with
+budgets of 800 million units.
+
+.. list-table:: Units of the structures of the cells to come
+   :header-rows: 1
+   :widths: 18 10 22 18 16 16
+
+   * - Structure
+     - Lower bound
+     - Placement check at the lower bound, integer model
+     - The same, Boolean model
+     - The same, without partitions
+     - Full check at the lower bound
+   * - register rail (``reg_rail``)
+     - 18 sites
+     - sat after 661
+     - sat after 12.6
+     - sat after 86.3
+     - unsat after 221.7
+   * - register bit (``reg_bit``)
+     - 34 sites
+     - undecided at 800
+     - BIT_P
+     - not run
+     - BIT_F
+   * - TH44 (``th44_case``)
+     - 19 sites
+     - sat after 782
+     - sat after 36.2
+     - not run
+     - unsat after 176.7
+   * - TH23 (``th23_case``)
+     - 25 sites
+     - undecided at 800
+     - T23_P
+     - not run
+     - T23_F
+
+The placement is no longer where the units go. The full check at the
+lower bound, which holds the routing, costs the register rail and TH44
+more than their whole budgets of 40 million units, so these structures
+stay listed misses (``solve.CASE`` in ``tests/misses``), each with a
+pending row.
 
 7 Not built yet
 ===============
 
 No net takes a Metal2 bridge or a contact towards the other row unless the
-layout source names it. A net has at most two trunks. hvth22_x1 and
-hvthxor_x1 keep their given orders and start at the width that their
-layout source gives, so no width between their lower bounds and that one
-is checked, and their wiring is not bisected. These are rows of
-``signoff/pending`` (``library:synth:placement``,
-``library:synth:first_width`` and ``library:synth:wiring``). Only
-hvth12_x1 holds Z to one diffusion. The other gates meet the sleep-leakage
-ratio without it (``doc/benches.rst`` section 3).
+layout source names it. A net has at most two trunks. hvthxor_x1 keeps the
+order of its layout source, so its wiring is not bisected, and hvth22_x1
+takes more units than its goal. The structures of the register bits and of
+TH23 and TH44 do not solve within their budgets. These are rows of
+``signoff/pending``. Only hvth12_x1 holds Z to one diffusion. The other
+gates meet the sleep-leakage ratio without it (``doc/benches.rst``
+section 3).

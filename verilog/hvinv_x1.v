@@ -13,7 +13,7 @@ module hvinv_x1 (A, Z);
     assign Z = ~A;
 
     specify
-        (A => Z) = (0.0563, 0.0484);
+        (A => Z) = (0.0569, 0.0491);
     endspecify
 endmodule
 `endcelldefine

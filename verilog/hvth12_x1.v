@@ -13,9 +13,9 @@ module hvth12_x1 (A, B, S, Z);
     assign Z = ~S & (A | B);
 
     specify
-        (A => Z) = (0.1419, 0.1458);
-        (B => Z) = (0.1230, 0.1392);
-        (S => Z) = (0.0680, 0.0720);
+        (A => Z) = (0.1458, 0.1466);
+        (B => Z) = (0.1268, 0.1401);
+        (S => Z) = (0.0765, 0.0777);
     endspecify
 endmodule
 `endcelldefine

@@ -13,9 +13,9 @@ module hvth22_x1 (A, B, S, Z);
     assign Z = ~S & A & B;
 
     specify
-        (A => Z) = (0.1459, 0.1781);
-        (B => Z) = (0.1414, 0.1586);
-        (S => Z) = (0.0853, 0.0842);
+        (A => Z) = (0.1083, 0.1417);
+        (B => Z) = (0.1068, 0.1261);
+        (S => Z) = (0.0675, 0.0708);
     endspecify
 endmodule
 `endcelldefine

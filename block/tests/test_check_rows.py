@@ -88,12 +88,12 @@ class HandTest(unittest.TestCase):
     def test_two_taps_and_an_inverter(self):
         # The hand calculation below takes these actives of the built cells.
         self.assertEqual(actives("hvtap"), [(330, 420, 630, 1060), (330, 3980, 630, 4620)])
-        self.assertEqual(actives("hvinv_x1"), [(175, 270, 1335, 1270), (180, 2640, 1260, 4640)])
+        self.assertEqual(actives("hvinv_x1"), [(110, 270, 1240, 1270), (180, 2640, 1260, 4640)])
 
         # Taps at x 0 and 36.00 um, the inverter at 17.28 um. The ties of the
         # two taps face each other from x 0.63 to 36.33 um. Halfway, at x
         # 18.48 um, a point lies 17.85 um from both, and both actives of the
-        # inverter reach it (NMOS 17.455 to 18.615 um, PMOS 17.46 to 18.54 um).
+        # inverter reach it (NMOS 17.39 to 18.52 um, PMOS 17.46 to 18.54 um).
         # The PMOS active starts at y 2.64 um, 1.34 um under the NWell ties
         # (3.98 to 4.62 um): hypot(17.85, 1.34) = 17.900 um. The NMOS active
         # ends at y 1.27 um, 0.21 um over the substrate ties (0.42 to 1.06 um):
@@ -171,7 +171,7 @@ class MissingActiveTest(unittest.TestCase):
                   "layout.move_layer(activ, layout.layer(1, 1)); layout.delete_layer(activ)\n"
                   "layout.write(sys.argv[2])\n")
         subprocess.run([PYTHON, "-c", script, os.path.join(ROOT, "build", "gds", "hvinv_x1.gds"), path], check=True)
-        self.assertEqual(actives("hvinv_x1"), [(175, 270, 1335, 1270), (180, 2640, 1260, 4640)])
+        self.assertEqual(actives("hvinv_x1"), [(110, 270, 1240, 1270), (180, 2640, 1260, 4640)])
 
         code, output = check(case("ends_096.def"))
         self.assertEqual(code, 0, output)

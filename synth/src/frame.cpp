@@ -98,6 +98,14 @@ Geometry::Geometry(const Rules& r, const Row& row) {
     m2_endcap = r.nm("M2_c1");
     m2_min_rise = std::max(grid, ceil_to((r.area_nm2("Mn_d") + m2_width - 1) / m2_width, grid) - via - 2 * m2_endcap);
 
+    // Via1 sit only at crossings of Metal1 tracks and site centres, so the
+    // two pitches keep V1.b between any two of them
+    const long via_space = r.nm("V1_b");
+    if (row.m1_pitch - via < via_space || row.site_width - via < via_space)
+        throw Error("the row template's track pitch " + std::to_string(row.m1_pitch) + " nm or site width " +
+                    std::to_string(row.site_width) + " nm leaves two Via1 of " + std::to_string(via) +
+                    " nm closer than V1.b (" + std::to_string(via_space) + " nm)");
+
     landing_half_x = via / 2 + via_side;
     long height = std::max(via + 2 * via_endcap, (m1_area + 2 * landing_half_x - 1) / (2 * landing_half_x));
     landing_half_y = ceil_to(height, 2 * grid) / 2;

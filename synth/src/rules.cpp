@@ -19,7 +19,7 @@ namespace {
 const char* const json_keys[] = {
     "grid",  "Act_a", "Act_b", "Act_c", "Act_d", "Gat_a3", "Gat_a4", "Gat_b", "Gat_b1", "Gat_c",
     "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e",  "Cnt_f",  "M1_a",  "M1_b",   "M1_c1",
-    "M1_d",  "V1_a",  "V1_c",  "V1_c1", "pSD_a", "pSD_c",  "pSD_d",  "pSD_d1", "pSD_i1", "pSD_j1",
+    "M1_d",  "V1_a",  "V1_b",  "V1_c",  "V1_c1", "pSD_a", "pSD_c",  "pSD_d",  "pSD_d1", "pSD_i1", "pSD_j1",
     "pSD_k", "pSD_b", "pSD_c1", "TGO_a", "TGO_c", "NW_f1_digibnd", "Mn_a", "Mn_b", "Mn_c", "Mn_d"};
 
 // ---- Rules stated only in descriptions of the maximal deck -------------------

@@ -12,6 +12,7 @@ arguments = harness.parser("Refused input must end in a clear error")
 arguments.add_argument("--cell", required=True, help="layout source, relative to the root")
 arguments.add_argument("--row", help="row template, relative to the root (default tech/row.toml)")
 arguments.add_argument("--drop-rule", help="key removed from a copy of the rule file")
+arguments.add_argument("--set-rule", help="NAME=UM: the key's value in a copy of the rule file")
 arguments.add_argument("--drop-deck-rule", help="rule whose output line is removed from a copy of the deck")
 arguments.add_argument("--rlimit", help="solver resource limit")
 arguments.add_argument("--max-sites", help="widest cell the solver may try")
@@ -25,12 +26,16 @@ folder = harness.fresh(arguments.scratch)
 # ---- Damaged kit files -------------------------------------------------------
 
 rules = arguments.rules
-if arguments.drop_rule:
+if arguments.drop_rule or arguments.set_rule:
     with open(arguments.rules) as stream:
         document = json.load(stream)
-    if arguments.drop_rule not in document["drc_rules"]:
-        harness.fail("kit rule file has no %s to remove" % arguments.drop_rule)
-    del document["drc_rules"][arguments.drop_rule]
+    key = arguments.drop_rule or arguments.set_rule.split("=", 1)[0]
+    if key not in document["drc_rules"]:
+        harness.fail("kit rule file has no %s to change" % key)
+    if arguments.drop_rule:
+        del document["drc_rules"][key]
+    else:
+        document["drc_rules"][key] = float(arguments.set_rule.split("=", 1)[1])
     rules = os.path.join(folder, "rules.json")
     with open(rules, "w") as stream:
         json.dump(document, stream, indent=4)

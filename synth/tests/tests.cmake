@@ -70,6 +70,17 @@ synth_test(bad_input.missing_rules ${Python3_EXECUTABLE} check_failure.py
 synth_test(bad_input.rules_without_cnt_f ${Python3_EXECUTABLE} check_failure.py
   --cell ${inverter} --drop-rule Cnt_f
   --expect "has no numeric value for Cnt_f")
+synth_test(bad_input.rules_without_v1_b ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --drop-rule V1_b
+  --expect "has no numeric value for V1_b")
+# Via1 sit at track and site crossings, 0.42 - 0.19 = 0.23 um apart at the
+# least; V1.b one grid step past that is refused
+synth_test(bad_input.v1_b_past_pitch ${Python3_EXECUTABLE} check_failure.py
+  --cell ${inverter} --set-rule V1_b=0.235
+  --expect "leaves two Via1 of 190 nm closer than V1.b (235 nm)")
+# and V1.b at exactly 0.23 um is taken
+synth_test(v1_b_at_pitch ${klayout_python} rule_gaps.py
+  --cell ${inverter} --set-rule V1_b=0.23 --contact 0.11)
 synth_test(bad_input.deck_without_nw_c1_dig ${Python3_EXECUTABLE} check_failure.py
   --cell ${inverter} --drop-deck-rule NW.c1.dig
   --expect "states no value for NW.c1.dig")
@@ -274,11 +285,14 @@ add_test(NAME goal.gates_rlimit
     ${reports}/hvth12_x1.txt ${reports}/hvth22_x1.txt ${reports}/hvthxor_x1.txt)
 set_tests_properties(goal.gates_rlimit PROPERTIES TIMEOUT 20 LABELS synth)
 
-# listed misses (tests/misses): hvth22_x1 within its units per solve, and each
-# gate at its moonshot width within 60 million units
+# hvth22_x1 at its moonshot width of 13 sites within 60 million units
+report_test(moonshot.hvth22_x1 "" --report ${reports}/hvth22_x1.txt --max-sites 13 --least --max-rlimit 60000000)
+
+# listed misses (tests/misses): hvth22_x1 within its units per solve, and the
+# other gates at their moonshot widths within 60 million units
 report_test(goal_units.hvth22_x1 "" --report ${reports}/hvth22_x1.txt --max-sites 18 --max-rlimit 20000000)
 set_tests_properties(goal_units.hvth22_x1 PROPERTIES LABELS "synth;miss")
-foreach(entry IN ITEMS hvth12_x1:15 hvth22_x1:13 hvthxor_x1:21)
+foreach(entry IN ITEMS hvth12_x1:15 hvthxor_x1:21)
   string(REPLACE ":" ";" entry ${entry})
   list(GET entry 0 cell)
   list(GET entry 1 goal)

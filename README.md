@@ -18,22 +18,31 @@ come from the typical Liberty (`doc/characterisation.rst`). In the
 original, logic, liberty, arcs, rebuilt and routed, six rows of spec pass, and the
 four planted faults are caught (faults), so the run ends `SIGNOFF OPEN` on
 the rows of `signoff/pending`. The threshold gates fold their stacked devices into
-fingers and route on Metal1 with Metal2 bridges. The synthesiser orders
-the fingers of hvth12_x1 itself, with Z held to one diffusion in each row,
-and shows its 17 sites to be the least for its layout source. The layout
-sources of hvth22_x1 and hvthxor_x1 still give the order of their fingers
-and their first width, because their free solves do not fit the CI budget,
-so their widths are not shown to be the least (`doc/cells.rst`,
-`doc/synthesiser.rst` section 6). Each central cell has
-a datasheet under `doc/cells/`.
+fingers and route on Metal1 with Metal2 bridges. The synthesiser decides
+its choices in Booleans: a slot and a flip for each finger, the kind of
+each step between neighbours, the Metal1 track of each trunk and the level
+of each gate contact, with the x of every column held by difference
+constraints whose steps are the kit's rule values. It orders the fingers
+of hvth12_x1 and hvth22_x1 itself from their lower bounds and shows their
+17 and 13 sites to be the least for their layout sources. hvthxor_x1
+keeps the finger order of its layout source, because its free solve does
+not fit the CI budget, and is searched from its lower bound to 25 sites,
+the least for that order (`doc/cells.rst`, `doc/synthesiser.rst`
+section 6). Each central cell has a datasheet under `doc/cells/`.
 
 The synthesiser decides each cell by satisfiability checks on one z3
 solver, under one rlimit budget per cell, and every solve of one CI run
-together is held under 800 million units. Eleven test cases under
+together is held under 800 million units. Thirteen test cases under
 `tests/cases/` solve within the default budget and pass the kit's DRC and
 LVS, the abutment check and the LEF check in `make cases-signoff`
 (`doc/synthesiser.rst` section 5). The case aoi22 solves one site above
-its lower bound and is a listed miss.
+its lower bound, and the structures of the cells still to come (a register
+rail, a register bit, TH44 and TH23) do not solve within their budgets, so
+they are listed misses. The request's independent checker, which
+re-measures width, spacing and enclosure on the emitted GDS without the
+solver's model, is signoff's drc: it runs the kit's own deck on every GDS
+and never reads the model, and the project writes no checker of its own
+beside it.
 
 The row cells `hvtie` (tie-high and tie-low), `hvfill_1` and `hvfill_2` are
 built with every view, and every signal pin of the LEF carries its antenna
