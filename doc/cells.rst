@@ -128,8 +128,9 @@ take a Metal2 bridge or a contact towards the other row, and the
 synthesiser turns the fingers, pairs the poly columns, places every
 coordinate and routes the cell (``doc/synthesiser.rst`` sections 3 and 4).
 
-The table below is from the RUN_NAME, with the budgets of the layout
-sources. The bridges were counted on the Metal2 layer of the GDS built by
+The table below is from the ``.ci/run`` of commit df5b0cf on a fresh clone
+under ``taskset -c 0,1`` (two cells solved at a time on the two cores),
+with the budgets of the layout sources. The bridges were counted on the Metal2 layer of the GDS built by
 ``make`` from the same commit. The lower bound is the column count of
 ``doc/synthesiser.rst`` section 5.
 
@@ -141,6 +142,7 @@ sources. The bridges were counted on the Metal2 layer of the GDS built by
      - Width (um)
      - Area (um²)
      - Lower bound (sites)
+     - Widths proven unsat
      - Metal2 bridges
      - rlimit used of budget
      - Solve time (s)
@@ -149,48 +151,56 @@ sources. The bridges were counted on the Metal2 layer of the GDS built by
      - 1.44
      - 7.26
      - 3
+     - none
      - 0
-     - 0.06 of 20 million
-     - 0.2
+     - 0.17 of 20 million
+     - 0.1
    * - hvtap
      - 2
      - 0.96
      - 4.84
      - 1
+     - 1
      - 0
      - 0.001 of 20 million
-     - 0.1
+     - 0.0
    * - hvth12_x1
      - 17
      - 8.16
      - 41.13
      - 15
+     - 15 and 16
      - 1
-     - 124.8 of 150 million
-     - 200.6
+     - 22.5 of 40 million
+     - 28.0
    * - hvth22_x1
-     - 18
-     - 8.64
-     - 43.55
+     - 13
+     - 6.24
+     - 31.45
      - 12
-     - 5
-     - 7.6 of 100 million
-     - 12.4
-   * - hvthxor_x1
-     - 32
-     - 15.36
-     - 77.41
+     - 12
+     - 1
+     - 52.2 of 100 million
+     - 73.4
+   * - hvthxor_x1, order given
+     - 25
+     - 12.00
+     - 60.48
      - 21
-     - 5
-     - 71.9 of 200 million
-     - 112.9
+     - 21 to 24 for its order
+     - 4
+     - 38.4 of 60 million
+     - 60.2
 
 The areas are the sites times 0.48 um by 5.04 um, and signoff's lvs
-reports the same figures (CELL.area_um2). In the faults of signoff in the
-same run, hvthxor_x1 with B and C swapped solved twice at 32 sites with
-54.2 million units each, and hvth22_x1 without Cnt.f with 3.3 million. The
-three gates together took 204.3 million units, and every solve of the run
-397.4 million of the 800 million allowed (``doc/ci_budget.rst``).
+reports the same figures (CELL.area_um2). Against the integer model
+(``.ci/run`` of commit d18bc85), hvth22_x1 lost 5 of its 18 sites and
+hvthxor_x1 7 of its 32. In the faults of signoff in the same run,
+hvthxor_x1 with B and C swapped solved twice at 25 sites with 38.8 million
+units each, hvth12_x1 without its sleep pull-down with 3.7 million, and
+hvinv_x1 without Cnt.f with 0.13 million. The three gates together took
+113.1 million units, and every solve of the run 501.5 million of the 800
+million allowed (``doc/ci_budget.rst``).
 
 4 Context
 =========
@@ -208,15 +218,15 @@ kit's ``sg13g2_stdcell.lef``.
      - Area (um²)
      - Ratio
    * - hvth22_x1
-     - 43.55
+     - 31.45
      - sg13g2_nand2_1
      - 7.26 (1.92 x 3.78)
-     - 6.0
+     - 4.3
    * - hvthxor_x1
-     - 77.41
+     - 60.48
      - sg13g2_a22oi_1
      - 10.89 (2.88 x 3.78)
-     - 7.1
+     - 5.6
 
 The ONSET cells hold 3.3 V thick-oxide devices (L 0.45 um and 0.40 um) on a
 5.04 um row, with folded 3.4 um pull-ups and the sleep transistors, which
@@ -239,16 +249,16 @@ is taken by each library's own thresholds, 10% to 90% for ONSET and 20% to
      - Fall
      - Slowest arc
    * - hvth22_x1
-     - 145.9
-     - 178.1
+     - 108.3
+     - 141.7
      - A to Z
    * - sg13g2_nand2_1
      - 67.5
      - 79.3
      - B to Y
    * - hvthxor_x1
-     - 188.2
-     - 226.6
+     - 179.5
+     - 214.6
      - A to Z
    * - sg13g2_a22oi_1
      - 116.4
@@ -267,13 +277,13 @@ fall delays.
      - FO4 delay (ps)
      - Load (fF)
    * - hvinv_x1
-     - 127.2
-     - 21.7
+     - 131.3
+     - 22.4
    * - sg13g2_inv_1
      - 61.4
      - 11.5
 
-The ONSET gates are 1.6 to 2.3 times slower than the kit's cells at this
+The ONSET gates are 1.5 to 2.2 times slower than the kit's cells at this
 point, and the FO4 delay of hvinv_x1 is 2.1 times that of sg13g2_inv_1. The
 kit's cells switch 1.2 V with 0.13 um devices, where ONSET's switch 3.3 V
 with devices of 0.45 um and 0.40 um, and each threshold gate has two
@@ -283,5 +293,6 @@ The test ``benches/tests/test_context.py`` compares the FO4 delay of
 hvinv_x1 read from the Liberty with a chain of five extracted hvinv_x1 in
 ngspice, each driving four, within 5% on each edge. In the CI run of commit
 5c5f478 the Liberty gave 135.1 ps rising and 121.4 ps falling, and the
-chain 135.9 ps and 120.5 ps. In the run of commit 18de842 the Liberty gave
-134.0 ps and 120.4 ps, and the test passed.
+chain 135.9 ps and 120.5 ps. In the run of commit df5b0cf, after the
+redraw of every cell, the Liberty gave 138.3 ps and 124.3 ps, and the test
+passed.

@@ -16,14 +16,13 @@ is measured once per issue under ``taskset -c 0,1``.
 2 Measured run
 ==============
 
-The run below was made for the issue that added the fills, the tie, the
-antenna areas and the routed block ``onset_core``. It ran ``.ci/run`` at
-commit d18bc85 on a fresh clone, with a copy of the shared folder beside
-it, under ``taskset -c 0,1`` and with an empty HOME, and passed. The Debian
-packages were already on the machine, so a new machine spends longer on
-installs. ``make`` solves two cells at a time, the test cases one after
-another, runs two ngspice decks at a time in the characterisation and two
-klayout-pex extractions at a time.
+The run below was made for the issue that moved the synthesiser's model
+into Booleans. It ran ``.ci/run`` at commit df5b0cf on a fresh clone, with
+a copy of the shared folder beside it, under ``taskset -c 0,1`` and with an
+empty HOME, and passed. The Debian packages were already on the machine,
+so a new machine spends longer on installs. ``make`` solves two cells at a
+time, the test cases one after another, runs two ngspice decks at a time
+in the characterisation and two klayout-pex extractions at a time.
 
 .. list-table:: Step times on 2 cores
    :header-rows: 1
@@ -31,63 +30,62 @@ klayout-pex extractions at a time.
    * - Step
      - Time
    * - Installs (Debian packages)
-     - 5 s
+     - 4 s
    * - z3-solver 4.13.3.0 wheel
-     - 12 s
+     - 6 s
    * - z3-solver 4.13.4.0 wheel, for the refusal test
-     - 11 s
+     - 7 s
    * - Build of onset-synth
-     - 45 s
-   * - Synthesis of 8 cells (hvth12_x1 171.6 s, hvthxor_x1 94.9 s,
-       hvth22_x1 12.6 s, the rest under 1 s)
-     - 172 s
+     - 28 s
+   * - Synthesis of 8 cells (hvth22_x1 73.4 s, hvthxor_x1 60.2 s,
+       hvth12_x1 28.0 s, the rest under 1 s)
+     - 89 s
    * - Site LEF and track script
      - 0 s
-   * - Synthesis of 11 test cases (nor3 9.3 s, th22_probe 7.9 s,
-       th12_probe 6.2 s, nand3 5.3 s, the rest under 4 s each)
-     - 34 s
+   * - Synthesis of 13 test cases (th22_probe 3.4 s, nor3 3.1 s, the rest
+       under 3 s each)
+     - 15 s
    * - Extraction of 8 cells (``signoff extract``)
-     - 4 s
+     - 2 s
    * - Characterisation at typ_3p30V_25C (33 ngspice runs)
-     - 111 s
+     - 76 s
    * - Characterisation at slow_3p00V_125C (33 ngspice runs)
-     - 109 s
+     - 95 s
    * - Verilog models
-     - 0 s
+     - 1 s
    * - klayout-pex 0.6.12 into its Python 3.13 venv
-     - 29 s
-   * - klayout-pex netlists of 5 cells (hvthxor_x1 15.1 s, the rest
-       10.3 s to 13.2 s)
-     - 35 s
-   * - Listed misses (4 ctest cases)
-     - 24 s
-   * - Unit tests (128 ctest cases)
-     - 51 s
+     - 19 s
+   * - klayout-pex netlists of 5 cells
+     - 23 s
+   * - Listed misses (8 ctest cases, of which the four structures of the
+       cells to come take 55.5 s, 108.6 s, 46.9 s and 75.4 s)
+     - 177 s
+   * - Unit tests (160 ctest cases)
+     - 47 s
    * - Characteriser tests (93 Python tests)
-     - 5 s
+     - 4 s
    * - Bench tests (69 Python tests)
-     - 43 s
+     - 33 s
    * - Block tests (92 Python tests)
-     - 45 s
+     - 37 s
    * - Context report
      - 1 s
-   * - ``onset_core``: generator, OpenROAD flow (9 s, of which detailed
-       route 8.1 s), stream, ties, taps and row ends (2 s), Via1 access
-       points of the block (0 s) and of every cell (15 s)
-     - 26 s
-   * - ``signoff run``, of which faults 204 s, arcs 115 s, spec 104 s,
-       logic 83 s and routed 63 s, in parallel
-     - 321 s
+   * - ``onset_core``: generator, OpenROAD flow, stream, ties, taps and
+       row ends, Via1 access points of the block and of every cell
+     - 14 s
+   * - ``signoff run``, of which faults 134 s, arcs 77 s, spec 69 s,
+       logic 56 s and routed 45 s, in parallel
+     - 212 s
    * - Drawn checks of the test cases (``make cases-signoff``)
-     - 38 s
+     - 33 s
    * - Sum of the rlimit units of all solves
      - 0 s
    * - Whole run
-     - 1,124 s
+     - 924 s
 
-The routed block thus adds 26 s to ``make`` and 45 s of tests, and its
-``routed`` check runs beside the longer checks inside ``signoff run``.
-The previous issue's run, at commit b5ee9aa, took 1,096 s.
+The previous issue's run, at commit d18bc85, took 1,124 s. The synthesis
+of the cells fell from 172 s to 89 s and the faults from 204 s to 134 s,
+while the listed misses rose from 24 s to 177 s with the four structures.
 
 3 Solver budget
 ===============
@@ -95,40 +93,47 @@ The previous issue's run, at commit b5ee9aa, took 1,096 s.
 Every solve of one CI run together must stay under 800 million rlimit
 units. ``make check`` sums the solve log of the run and prints each solve
 beside the total (``doc/synthesiser.rst`` section 4). In the run above the
-63 solves took 442.0 million units. The table below groups them.
+82 solves took 501.5 million units. The table below groups them.
 
-.. list-table:: rlimit units of the run of commit d18bc85
+.. list-table:: rlimit units of the run of commit df5b0cf
    :header-rows: 1
 
    * - Solves
      - Units (million)
-   * - The eight cells (hvth12_x1 124.8, hvthxor_x1 71.9, hvth22_x1 7.6;
+   * - The eight cells (hvth22_x1 52.2, hvthxor_x1 38.4, hvth12_x1 22.5;
        the fills solve nothing)
-     - 204.5
-   * - The fault builds in ``signoff run`` (hvthxor_x1 twice at 54.2,
-       hvth12_x1 without its sleep pull-down at 44.4, hvth22_x1 at 3.3)
-     - 156.2
-   * - The 11 test cases built by ``make``
-     - 24.9
-   * - ctest solves (symmetry pairs, given orders, determinism, edges,
-       refusals, read-backs) and the listed miss aoi22
-     - 56.4
+     - 113.4
+   * - The fault builds in ``signoff run`` (hvthxor_x1 twice at 38.8,
+       hvth12_x1 without its sleep pull-down at 3.7, hvinv_x1 without
+       Cnt.f at 0.13)
+     - 81.4
+   * - The 13 test cases built by ``make``
+     - 17.3
+   * - The listed misses (the register bit 84.7, TH23 64.4, the register
+       rail 40.0, TH44 40.0, aoi22 6.2)
+     - 235.3
+   * - ctest solves (symmetry and partition pairs, given orders,
+       determinism, edges, refusals, read-backs, rule values)
+     - 54.1
    * - Whole run
-     - 442.0
+     - 501.5
 
-The tie and the fills add 0.2 million units to the run of b5ee9aa. The
-run of commit aceb53d, before the model ordered hvth12_x1, solved
-hvthxor_x1 three times at about 195 million units each and took 1,401 s
-on 2 cores.
+In the same run the three gates solved two at a time on the two cores at
+0.70 million units a second each (113.1 million units in 161.6 s of
+solving), or 1.43 s per million. The run of commit d18bc85 solved 442.0
+million units, of which 204.5 went to the cells and 156.2 to the fault
+builds. The structures of the cells to come now take 229.1 million units
+as listed misses, each at its own budget, and leave 298.5 million of the
+800 million for the registers and the remaining cells.
 
 4 Plan
 ======
 
 The plan's estimates for the finished library add up to 59 minutes on
-2 cores. In the run above the synthesis of the eight cells took 172 s of
+2 cores. In the run above the synthesis of the eight cells took 89 s of
 the 8 minutes estimated for 14 cells, the klayout-pex venv and netlists
-took 64 s of the 6 minutes estimated with the checker, the block
-``onset_core`` took 26 s of the 6 minutes estimated for the block and the
-die, and the faults inside ``signoff run`` took under 4 minutes of the 18
+took 42 s of the 6 minutes estimated with the checker, the block
+``onset_core`` took 14 s of the 6 minutes estimated for the block and the
+die, and the faults inside ``signoff run`` took under 3 minutes of the 18
 estimated, with four of the six faults built. Each later issue measures
 its run again and updates these tables.

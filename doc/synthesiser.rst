@@ -413,8 +413,10 @@ of hvthxor_x1 at 32 sites with its order given made 21,655 conflicts and
 155,340 simplex calls on a tableau of 10,694 columns for its 194 million
 units, about 9,000 units a conflict. The full check of hvth12_x1 at 16
 sites with its order free made 15,104 conflicts on 5,494 columns for 80
-million units. The units therefore go into the arithmetic of each conflict
-rather than into a long Boolean search.
+million units. On that integer model the units therefore went into the
+arithmetic of each conflict rather than into a long Boolean search, which
+is why the model of section 3 decides its choices in Booleans (section
+6.2).
 
 When the environment variable ``ONSET_SOLVE_LOG`` names a file, every run
 that reaches the solve appends ``CELL: started, rlimit budget B`` to it,
@@ -477,13 +479,12 @@ gates, serves the symmetry tests of section 3.4. ``make cases-signoff`` runs the
 DRC and LVS, the abutment check and the LEF check of signoff on every case
 that solves (configuration ``signoff/cases.toml``, with a hand-written CDL
 beside each case). The table below is from the ``.ci/run`` of commit
-18de842 on a fresh clone under ``taskset -c 0,1``, with the default rlimit
-and seed. The cases were solved one after another, so each had a core of
-its own, and the times are wall-clock times of ``make``. The row of aoi22
-is from the listed-miss test of the same run. Its full check at 8 sites is
-unsat after 6.2 million units, and it solves at 9 sites (figures from
-``onset-synth --trace`` at commit 7891e42, whose model is the same for a
-layout source without a given order or a one-diffusion net).
+df5b0cf on a fresh clone under ``taskset -c 0,1``, with the default rlimit
+and seed unless a case gives its own. The cases were solved one after
+another, and the times are wall-clock times of ``make``. The rows of aoi22
+and of the four structures are from the listed-miss tests of the same
+run, with the units of the solve log. A check that ends past its budget
+reports where z3 stopped, because z3 looks at its count only now and then.
 
 .. list-table:: Test cases
    :header-rows: 1
@@ -501,107 +502,179 @@ layout source without a given order or a one-diffusion net).
      - 5
      - 5
      - 5
-     - 0.40 million
-     - 0.5
+     - 0.49 million
+     - 0.3
      - goal met
    * - nand2_uneven
      - 4
      - 5
      - 5
-     - 4
-     - 0.34 million
-     - 0.4
+     - 5
+     - 0.43 million
+     - 0.2
      - goal met
    * - nor2
      - 4
      - 5
      - 5
      - 5
-     - 0.87 million
-     - 1.0
+     - 0.51 million
+     - 0.4
      - goal met
    * - nand3
      - 6
      - 7
      - 7
-     - 6
-     - 3.3 million
-     - 6.1
+     - 5
+     - 1.35 million
+     - 1.3
      - goal met
    * - nor3
      - 6
      - 7
      - 7
-     - 6
-     - 4.3 million
-     - 7.4
+     - 5
+     - 2.13 million
+     - 3.1
      - goal met
    * - buffer
      - 4
      - 5
      - 5
      - 5
-     - 0.27 million
-     - 0.4
+     - 0.38 million
+     - 0.2
      - goal met
    * - and3
      - 8
      - 8
      - 8
      - 5
-     - 3.2 million
-     - 3.8
+     - 2.37 million
+     - 2.2
      - goal met
    * - th12_probe
      - 8
      - 8
      - 9
      - 6
-     - 5.9 million
-     - 7.6
+     - 3.02 million
+     - 2.3
      - goal (9 sites) met
    * - th22_probe
      - 8
      - 8
      - 8
-     - 5
-     - 5.6 million
-     - 7.0
+     - 6
+     - 4.70 million
+     - 3.4
      - goal met
    * - folded_inverter
      - 2 (the NMOS in 2 fingers)
      - 5
      - 5
      - 5
-     - 0.16 million
-     - 0.2
+     - 0.23 million
+     - 0.1
      - goal met
    * - nand2_one_z
      - 4
      - 5
      - 5
-     - 4
-     - 0.48 million
-     - 0.4
+     - 5
+     - 0.71 million
+     - 0.6
      - goal met, Z in one diffusion
+   * - site_left
+     - 6
+     - 7
+     - 7
+     - 2
+     - 0.51 million
+     - 0.3
+     - goal met, Z left of a site centre
+   * - site_right
+     - 6
+     - 7
+     - 7
+     - 2
+     - 0.51 million
+     - 0.3
+     - goal met, Z right of a site centre
    * - aoi22
      - 8
      - 8
      - 9
-     - 8
-     - 16.6 million
-     - 20 (the test)
+     - 7
+     - 6.17 million
+     - 6.7 (the test)
      - listed miss, one site over its goal
+   * - reg_rail
+     - 10 (15 fingers)
+     - 18
+     - none
+     - 2
+     - 40.0 million, its budget
+     - 55.5 (the test)
+     - listed miss, the full check at 18 sites undecided
+   * - reg_bit
+     - 20 (30 fingers)
+     - 34
+     - none
+     - 1
+     - 84.7 million, past its budget of 80
+     - 108.6 (the test)
+     - listed miss, the placement check at 34 sites undecided
+   * - th44_case
+     - 12 (18 fingers)
+     - 19
+     - none
+     - 2
+     - 40.0 million, its budget
+     - 46.9 (the test)
+     - listed miss, the full check at 19 sites undecided
+   * - th23_case
+     - 14 (26 fingers)
+     - 25
+     - none
+     - 1
+     - 64.4 million, past its budget of 60
+     - 75.4 (the test)
+     - listed miss, the placement check at 25 sites undecided
 
 The central gates and the test cases are solved once by ``make`` (targets
 ``cell-CELL`` and ``cases``), which keeps each report line in
 ``build/reports/CELL.txt``. The solve tests of the cases read these lines
 too, so that no case is solved twice in a run. The ctest entries
 ``goal.hvth12_x1``, ``goal.hvth22_x1`` and ``goal.hvthxor_x1`` read these
-lines with ``solve.py --report`` rather than solve the gates again, and hold
-them to 17, 18 and 32 sites. ``goal.gates_rlimit`` holds the three together
-to 212 million units. The goals of 15, 13 and 21 sites, each within 60
-million units, are listed misses (``moonshot.CELL`` in ``tests/misses``).
+lines with ``solve.py --report`` rather than solve the gates again. They
+hold the gates to 17, 18 and 32 sites, require each search to have started
+at its lower bound (``--least``), and hold hvth12_x1 to 40 million and
+hvthxor_x1 to 60 million units. ``moonshot.hvth22_x1`` holds hvth22_x1 to
+13 sites within 60 million units. ``goal.gates_rlimit`` holds the three
+together to 212 million units. hvth22_x1 within its goal of 20 million
+units (``goal_units.hvth22_x1``) and the goals of 15 and 21 sites for
+hvth12_x1 and hvthxor_x1, each within 60 million units, are listed misses
+(``tests/misses``).
+
+Four cases stand for the cells still to come, each with a hand-written
+CDL: a register rail (``reg_rail``, X = !(D | Q) and Q = !(X | S | R),
+10 devices in 15 fingers), a register bit of two such rails sharing S and R
+(``reg_bit``, 20 devices in 30 fingers), a TH44 structure (``th44_case``,
+12 devices in 18 fingers) and a TH23 structure (``th23_case``, 14 devices
+in 26 fingers). Each is searched from its lower bound within the budget
+that the plan gives the cell it stands for (40, 80, 40 and 60 million
+units), and none solves within it, so all four are listed misses
+(``solve.CASE``) and rows of ``signoff/pending``. Their costs are in
+section 6.2.
+
+The cases ``site_left`` and ``site_right`` are NAND3 with the finger orders
+A, B, C and C, B, A given, the mirror of each other. The contact column of Z
+in the NMOS row lies 0.065 um left of its site centre in the first and
+0.065 um right of one in the second, and the ctest entries ``site_side.*``
+measure that side in the GDS with KLayout. Both pass the kit's DRC in
+``make cases-signoff``, so a column on either side of a site centre is
+drawn clean next to the Via1 landings and Metal2 tracks there.
 
 6 Cost of the model
 ===================
@@ -817,7 +890,8 @@ found.
    * - free order of hvthxor_x1 (commit 1c7c187)
      - not run
      - not run
-     - XOR_FREE
+     - placement check at 21 sites sat after 42.3, full check at 21
+       sites undecided at 800
      - the order stays given
 
 The partitions lost no width on any test case or gate (``partitions.*``
@@ -851,9 +925,9 @@ budgets of 800 million units.
    * - register bit (``reg_bit``)
      - 34 sites
      - undecided at 800
-     - BIT_P
+     - undecided at 800
      - not run
-     - BIT_F
+     - not reached
    * - TH44 (``th44_case``)
      - 19 sites
      - sat after 782
@@ -863,15 +937,19 @@ budgets of 800 million units.
    * - TH23 (``th23_case``)
      - 25 sites
      - undecided at 800
-     - T23_P
+     - sat after 307.5
      - not run
-     - T23_F
+     - undecided at 800 in all
 
-The placement is no longer where the units go. The full check at the
-lower bound, which holds the routing, costs the register rail and TH44
-more than their whole budgets of 40 million units, so these structures
-stay listed misses (``solve.CASE`` in ``tests/misses``), each with a
-pending row.
+On the register rail and TH44 the placement is no longer where the units
+go. The full check at the lower bound, which holds the routing, costs each
+of them more than its whole budget of 40 million units. On the register
+bit and TH23 the placement check itself still does not fit: TH23's is sat
+only after 307.5 million units, and the register bit's is undecided at 800
+million, so tighter lower bounds, implied constraints or a pure SAT
+encoding of the width are still needed there. All four structures stay
+listed misses (``solve.CASE`` in ``tests/misses``), each with a pending
+row.
 
 7 Not built yet
 ===============
