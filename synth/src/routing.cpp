@@ -344,21 +344,28 @@ void Model::constrain_routing(Build& build) const {
     // ladders and the guards of their alternatives, and implies the relation.
     int relation_count = 0;
     auto relation = [&]() { return ctx.bool_const(("m1.y" + std::to_string(relation_count++)).c_str()); };
+    // Clauses that make a flag imply hi(x) + c <= lo(y) (or lo(x) + c <= hi(y)
+    // where upward) for every pair of alternatives of two parts; false where
+    // one pair can never meet it.
+    auto relate = [&](const Part& p, const Part& q, long c, bool upward, std::vector<z3::expr>& clauses) {
+        bool never = false;
+        for (const auto& x : p)
+            for (const auto& y : q) {
+                z3::expr holds = upward ? tracks.below(x.lo, c, y.hi) : tracks.below(x.hi, c, y.lo);
+                if (holds.is_true()) continue;
+                z3::expr when = (x.guard && y.guard).simplify();
+                if (when.is_false()) continue;
+                if (holds.is_false() && when.is_true()) never = true;
+                clauses.push_back(!when || holds);
+            }
+        return !never;
+    };
     // the hull of a above the hull of b by c: every pair of alternatives
     auto clear_below = [&](const Shape& a, long c, const Shape& b) -> z3::expr {
         std::vector<z3::expr> clauses;
         bool never = false;
         for (const auto& p : a.parts)
-            for (const auto& q : b.parts)
-                for (const auto& x : p)
-                    for (const auto& y : q) {
-                        z3::expr holds = tracks.below(x.hi, c, y.lo);
-                        if (holds.is_true()) continue;
-                        z3::expr when = (x.guard && y.guard).simplify();
-                        if (when.is_false()) continue;
-                        if (holds.is_false() && when.is_true()) never = true;
-                        clauses.push_back(!when || holds);
-                    }
+            for (const auto& q : b.parts) never = !relate(p, q, c, false, clauses) || never;
         if (never) return ctx.bool_val(false);
         if (clauses.empty()) return ctx.bool_val(true);
         z3::expr flag = relation();
@@ -373,19 +380,9 @@ void Model::constrain_routing(Build& build) const {
                 if (p.empty() || q.empty()) continue;
                 std::vector<z3::expr> clauses;
                 z3::expr_vector covered(ctx), covered_other(ctx);
-                bool never = false;
                 for (const auto& x : p) covered.push_back(x.guard);
                 for (const auto& y : q) covered_other.push_back(y.guard);
-                for (const auto& x : p)
-                    for (const auto& y : q) {
-                        z3::expr holds = tracks.below(x.lo, c, y.hi);
-                        if (holds.is_true()) continue;
-                        z3::expr when = (x.guard && y.guard).simplify();
-                        if (when.is_false()) continue;
-                        if (holds.is_false() && when.is_true()) never = true;
-                        clauses.push_back(!when || holds);
-                    }
-                if (never) continue;
+                if (!relate(p, q, c, true, clauses)) continue;
                 // both parts present, and every pair of their alternatives related
                 z3::expr flag = relation();
                 search.define(!flag || z3::mk_or(covered));

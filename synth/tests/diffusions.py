@@ -2,7 +2,6 @@
 # diffusions.py   Diffusions of one net in each row, from the GDS
 # ------------------------------------------------------------------------------
 
-import os
 
 import harness
 
@@ -25,24 +24,7 @@ folder = harness.fresh(arguments.scratch)
 
 # ---- Layout ------------------------------------------------------------------
 
-if arguments.cell:
-    result = harness.synthesise(arguments, os.path.join(arguments.root, arguments.cell), folder)
-    if result.returncode != 0:
-        harness.fail("onset-synth refused the cell\n" + harness.show(result))
-    path = os.path.join(folder, "out.gds")
-else:
-    path = os.path.join(arguments.root, arguments.gds)
-if not os.path.isfile(path):
-    harness.fail("no GDS at %s" % path)
-
-layout = db.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    harness.fail("cannot read %s: %s" % (path, error))
-top = layout.top_cell()
-if top is None:
-    harness.fail("%s holds no cell" % path)
+layout, top, _ = harness.read_layout(db, arguments, folder)
 
 # ---- Connectivity ------------------------------------------------------------
 

@@ -66,3 +66,28 @@ def synthesise(arguments, source, folder, rules=None, deck=None, extra=(), envir
 
 def show(result):
     return "exit %d\n--- stdout\n%s--- stderr\n%s" % (result.returncode, result.stdout, result.stderr)
+
+
+# The GDS of --cell, synthesised into the folder, or the one --gds names,
+# read with KLayout's db module: (layout, top cell, report line or None).
+def read_layout(db, arguments, folder, rules=None):
+    report = None
+    if arguments.cell:
+        result = synthesise(arguments, os.path.join(arguments.root, arguments.cell), folder, rules=rules)
+        if result.returncode != 0:
+            fail("onset-synth refused the cell\n" + show(result))
+        report = result.stdout.strip()
+        path = os.path.join(folder, "out.gds")
+    else:
+        path = os.path.join(arguments.root, arguments.gds)
+    if not os.path.isfile(path):
+        fail("no GDS at %s" % path)
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        fail("cannot read %s: %s" % (path, str(error).splitlines()[0]))
+    top = layout.top_cell()
+    if top is None:
+        fail("%s holds no cell" % path)
+    return layout, top, report

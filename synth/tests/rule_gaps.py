@@ -79,24 +79,7 @@ if arguments.set_rule:
     with open(rules, "w") as stream:
         json.dump(document, stream, indent=4)
 
-if arguments.cell:
-    result = harness.synthesise(arguments, os.path.join(arguments.root, arguments.cell), folder, rules=rules)
-    if result.returncode != 0:
-        harness.fail("onset-synth refused the cell\n" + harness.show(result))
-    path = os.path.join(folder, "out.gds")
-else:
-    path = os.path.join(arguments.root, arguments.gds)
-if not os.path.isfile(path):
-    harness.fail("no GDS at %s" % path)
-
-layout = db.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    harness.fail("cannot read %s: %s" % (path, str(error).splitlines()[0]))
-top = layout.top_cell()
-if top is None:
-    harness.fail("%s holds no cell" % path)
+layout, top, _ = harness.read_layout(db, arguments, folder, rules=rules)
 
 # Lengths are compared in database units, so an option must land on the grid.
 unit = Decimal(repr(layout.dbu))

@@ -39,25 +39,9 @@ except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as er
 
 # ---- Layout ------------------------------------------------------------------
 
-if arguments.cell:
-    result = harness.synthesise(arguments, os.path.join(arguments.root, arguments.cell), folder)
-    if result.returncode != 0:
-        harness.fail("onset-synth refused the cell\n" + harness.show(result))
-    print(result.stdout.strip())
-    path = os.path.join(folder, "out.gds")
-else:
-    path = os.path.join(arguments.root, arguments.gds)
-if not os.path.isfile(path):
-    harness.fail("no GDS at %s" % path)
-
-layout = db.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    harness.fail("cannot read %s: %s" % (path, error))
-top = layout.top_cell()
-if top is None:
-    harness.fail("%s holds no cell" % path)
+layout, top, report = harness.read_layout(db, arguments, folder)
+if report:
+    print(report)
 
 pitch = int(round(pitch_um / layout.dbu))
 offset = int(round(offset_um / layout.dbu))
