@@ -70,9 +70,9 @@ distance of Z from ground 50 ns after S, as a share of VDD. The transient
 runs to 57 ns with a 20 ps step. In two scratch runs a 5 ps step moved
 the worst fall by 0.4% and took four to six times as long.
 
-The figures below come from the ``signoff run`` of ``.ci/run`` at commit
-b5ee9aa (``doc/ci_budget.rst`` section 2). Each is the worst vector of its
-cell.
+The figures below come from the ``signoff run`` of the ``.ci/run`` of
+commit df5b0cf (*ONSET CI budget*, section 2). Each is the worst vector of
+its cell.
 
 .. list-table:: NULL phase, 20 fF on Z
    :header-rows: 1
@@ -82,20 +82,20 @@ cell.
      - Fall, slow_3p00V_125C (ns)
      - Residual, both corners (% of VDD)
    * - hvth12_x1
-     - 0.206
-     - 0.294
+     - 0.218
+     - 0.314
      - 0.0001 or less
    * - hvth22_x1
-     - 0.231
-     - 0.334
+     - 0.205
+     - 0.293
      - 0.0001 or less
    * - hvthxor_x1
-     - 0.221
-     - 0.318
+     - 0.215
+     - 0.309
      - 0.0001 or less
 
 With the sleep pull-down removed from hvth12_x1 (the planted fault
-``th12_no_sleep_pulldown``), Z stayed at 103.8% of VDD at both corners
+``th12_no_sleep_pulldown``), Z stayed at 103.3% of VDD at both corners
 50 ns after S rose, and the residual row failed in the same run.
 
 3 Leakage in sleep
@@ -105,16 +105,17 @@ Each sleep-gated cell is placed twice with NULL inputs, once awake (S low)
 and once asleep (S high), each on its own supply source. The current into
 that source is the cell's supply current. VDD also feeds the PMOS bulk, so
 the reverse-biased junctions under the PMOS drains count. The bench takes
-the DC operating point, which is the settled state. In a scratch transient
-the asleep hvth12_x1 came within 0.1% of it after 11 ms at the typical
-corner and 25 C, and after about 0.1 s at the slow corner and 25 C. The
-operating point gave the same currents with gmin at its default and at
-1e-18 S, so gmin adds nothing to them.
+the DC operating point, which is the settled state. The scratch runs of
+this section were made on the layouts that preceded the current ones. In a
+scratch transient the asleep hvth12_x1 came within 0.1% of it after 11 ms
+at the typical corner and 25 C, and after about 0.1 s at the slow corner
+and 25 C. The operating point gave the same currents with gmin at its
+default and at 1e-18 S, so gmin adds nothing to them.
 
 With NULL inputs X is high and Z is low. Awake, the X-gated PMOS of the
 output pull-up is off with VDD across it. Asleep, the S-gated PMOS is off
 too, so the pull-up is a stack of two off devices and leaks less. The
-threshold network's off NMOS (about 0.24 pA of hvth12_x1's 0.71 pA at the
+threshold network's off NMOS (about 0.24 pA of hvth12_x1's 0.705 pA at the
 typical corner and 25 C) does not depend on S, and it sets how far the
 ratio can fall. The drain junctions add little. In a scratch run with
 every junction area and perimeter of hvth12_x1's netlist set to zero, the
@@ -130,43 +131,44 @@ section 2.
      - ss, 25 C
      - ss, 125 C
    * - hvth12_x1 awake / asleep
-     - 0.710 / 0.522
-     - 278 / 177
-     - 0.105 / 0.068
-     - 85.6 / 57.5
+     - 0.705 / 0.518
+     - 278 / 176
+     - 0.0996 / 0.0633
+     - 85.4 / 57.2
    * - hvth12_x1 ratio
-     - 0.736
+     - 0.734
+     - 0.635
      - 0.636
-     - 0.654
-     - 0.671
+     - 0.670
    * - hvth22_x1 awake / asleep
-     - 0.506 / 0.318
-     - 212 / 110
-     - 0.075 / 0.039
-     - 72.6 / 44.5
+     - 0.503 / 0.315
+     - 211 / 110
+     - 0.0718 / 0.0355
+     - 71.9 / 43.8
    * - hvth22_x1 ratio
-     - 0.629
-     - 0.521
-     - 0.516
-     - 0.612
+     - 0.627
+     - 0.520
+     - 0.495
+     - 0.609
    * - hvthxor_x1 awake / asleep
-     - 0.542 / 0.354
-     - 229 / 128
-     - 0.087 / 0.051
-     - 76.9 / 48.7
+     - 0.537 / 0.349
+     - 229 / 127
+     - 0.0817 / 0.0454
+     - 76.4 / 48.2
    * - hvthxor_x1 ratio
-     - 0.654
-     - 0.558
-     - 0.583
-     - 0.634
+     - 0.651
+     - 0.557
+     - 0.556
+     - 0.631
 
 The ratio row holds at each corner's own temperature, and the current row
-at 25 C and 125 C of both corners. The worst ratio is 0.736 (hvth12_x1,
-typical corner, 25 C) and the worst current 0.177 nA (hvth12_x1, typical
+at 25 C and 125 C of both corners. The worst ratio is 0.734 (hvth12_x1,
+typical corner, 25 C) and the worst current 0.176 nA (hvth12_x1, typical
 corner, 125 C). hvth12_x1 holds Z to one diffusion in each row
 (``routing.one_diffusion``), which halves Z's PMOS drain junction and its
 capacitance, but that junction's leakage is too small to move the ratio.
-hvth22_x1 and hvthxor_x1 keep the finger orders of their layout sources.
+hvthxor_x1 keeps the finger order of its layout source, and the fingers of
+hvth12_x1 and hvth22_x1 are ordered by the synthesiser's model.
 
 The ff section of the kit's model is no corner of the library. In a
 scratch run on the same netlists it gave a ratio of 0.83 for hvth12_x1 at
@@ -174,9 +176,10 @@ scratch run on the same netlists it gave a ratio of 0.83 for hvth12_x1 at
 less in sleep.
 
 In a scratch run the same currents were simulated on the klayout-pex
-netlists of the same GDS, with their bulk nets tied to the rails. With ``pre_layout=0`` on every
-device, as Magic writes it, they agreed with the table within 0.1% at all
-four points. Without it the kit's model takes its pre-layout gate overlap,
+netlists of the same GDS, with their bulk nets tied to the rails. With
+``pre_layout=0`` on every device, as Magic writes it, they agreed within
+0.1% at all four points with the currents of the Magic netlists of those
+layouts. Without it the kit's model takes its pre-layout gate overlap,
 which raised the current of hvth12_x1 at the typical corner and 25 C from
 0.71 pA to 1.10 pA awake and moved its ratio to 0.83. The kpex_logic bench
 therefore writes ``pre_layout=0`` on every device.
@@ -234,7 +237,7 @@ function or constant outputs in ``char/char.toml`` but no complete run, together
 that have no entry there or an entry with neither a function nor
 ``physical = true``.
 
-The figures below come from the ``.ci/run`` at commit d18bc85.
+The figures below come from the ``.ci/run`` of commit df5b0cf.
 
 .. list-table:: Steps and mismatches against the Verilog models
    :header-rows: 1
@@ -290,7 +293,7 @@ this bench added, every sample lay within 0.1 mV of its rail at both
 corners, and on hvthxor_x1 the klayout-pex and Magic netlists agreed
 within 0.1 mV at every step. Each of those runs took 16 s to 18 s,
 signoff's own extraction of hvthxor_x1 included. In the CI run of
-d18bc85 the extraction of the five cells took 35 s, two at a time.
+df5b0cf the extraction of the five cells took 23 s, two at a time.
 
 5 Checks of the benches
 =======================
@@ -309,8 +312,8 @@ a CDL with another port order or without S is tried.
 
 Three figures are compared with estimates from single devices of the kit's
 model at the typical corner, drawn with ``pre_layout=0`` as the extraction
-draws them. The table gives what the tests printed in the ``.ci/run`` at
-commit d8e1038.
+draws them. The table gives what the tests printed in the ``.ci/run`` of
+commit df5b0cf.
 
 .. list-table:: Bench figures of hvth12_x1 against estimates
    :header-rows: 1
@@ -322,18 +325,18 @@ commit d8e1038.
    * - Awake supply current
      - 0.769 pA, from the off-current of 0.119 pA/um (NMOS) over 2.0 um and
        0.156 pA/um (PMOS) over 3.4 um
-     - 0.710 pA
+     - 0.705 pA
      - 20%
    * - Asleep supply current
      - 0.505 pA, from the same NMOS off-current over 2.0 um and 0.267 pA
        through a stack of two off 3.4 um PMOS simulated alone
-     - 0.522 pA
+     - 0.518 pA
      - 20%
    * - NULL-phase fall
-     - 0.193 ns, from C dV / I(V) of the 1.0 um sleep NMOS at full gate
-       drive into 21.3 fF (load and wiring of Z and of the pull-up's middle
+     - 0.194 ns, from C dV / I(V) of the 1.0 um sleep NMOS at full gate
+       drive into 21.6 fF (load and wiring of Z and of the pull-up's middle
        node) from VDD to 10%, plus 0.05 ns of S's ramp
-     - 0.206 ns
+     - 0.218 ns
      - 30%
 
 ``benches/tests/test_kpex_logic.py`` prepares a NAND2 written in the form

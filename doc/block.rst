@@ -143,7 +143,7 @@ The settings can be changed through the environment variables below.
 =========
 
 Every figure of this section and of sections 5 and 6 comes from the
-``.ci/run`` of commit d18bc85 on a fresh clone, under ``taskset -c 0,1``
+``.ci/run`` of commit df5b0cf on a fresh clone, under ``taskset -c 0,1``
 and with an empty HOME, with the default counts and settings.
 
 The size of the block is given below.
@@ -154,19 +154,19 @@ The size of the block is given below.
    * - Item
      - Value
    * - Die
-     - 62.40 um by 60.48 um
+     - 59.04 um by 55.44 um
    * - Core
-     - 52.80 um by 50.40 um
+     - 49.44 um by 45.36 um
    * - Rows
-     - 10 rows of 110 sites, flipped in turn
+     - 9 rows of 103 sites, flipped in turn
    * - Utilisation with taps and end cells
      - 59.5%
    * - Utilisation of the logic cells alone
-     - 53.6%
+     - 53.3%
    * - Nets
      - 54, of which 14 reach ports
 
-The block places the instances below, 305 in all.
+The block places the instances below, 267 in all.
 
 .. list-table::
    :header-rows: 1
@@ -184,11 +184,11 @@ The block places the instances below, 305 in all.
    * - ``hvtie``
      - 2
    * - ``hvtap``
-     - 32 (20 end cells, 12 taps)
+     - 29 (18 end cells, 11 taps)
    * - ``hvfill_2``
-     - 215
+     - 179
    * - ``hvfill_1``
-     - 16
+     - 17
 
 The routing result is given below.
 
@@ -198,13 +198,11 @@ The routing result is given below.
    * - Item
      - Value
    * - Violations after detailed-route pass 1
-     - 1
-   * - Violations after pass 2
-     - 0
+     - 0, so no further pass ran
    * - Wire length
-     - 1,208 um (Metal1 10 um, Metal2 671 um, Metal3 526 um)
+     - 1,166 um (Metal1 38 um, Metal2 656 um, Metal3 471 um)
    * - Vias
-     - 227 (126 Via1, 101 Via2)
+     - 244 (150 Via1, 94 Via2)
    * - ``check_antennas``
      - 0 violating nets and 0 violating pins
 
@@ -220,7 +218,7 @@ violation.
 template. The tie distance is the Euclidean distance from the farthest
 point of each active to the nearest tie of its well. Tap spacings are
 taken between tap origins, and the pattern that it holds is the one of
-``doc/row_template.rst`` section 7. The end gap runs from a row's end to
+*ONSET row template*, section 7. The end gap runs from a row's end to
 its nearest cell that is neither a tap nor a fill, and the row-end space
 from a row's end to the die's edge or to the next row end on its line.
 The figures of the CI run are given below.
@@ -232,10 +230,10 @@ The figures of the CI run are given below.
      - Value
      - Limit
    * - PMOS active to its NWell tie, largest
-     - 9.006 um (th22_0)
+     - 9.006 um (inverter_14)
      - 20 um (LU.a)
    * - NMOS active to its substrate tie, largest
-     - 8.813 um (th12_1)
+     - 8.813 um (th22_4)
      - 20 um (LU.b)
    * - Taps of an inner row, largest spacing
      - 35.52 um
@@ -247,13 +245,13 @@ The figures of the CI run are given below.
      - 17.76 um
      - 18 um within one site (0.48 um)
    * - End gap, least
-     - 0.96 um (ROW_7)
+     - 0.96 um (ROW_1)
      - at least 0.96 um
    * - Row-end space, least
      - 4.80 um
      - at least 0.96 um
    * - Rows with every site under exactly one instance
-     - 10 of 10
+     - 9 of 9
      - every row
 
 ``block/access_points.py`` counts, for each master and pin, the valid
@@ -264,7 +262,8 @@ collecting once it has enough points spread apart, so each figure is a
 lower bound of what the pin offers. It runs once on a design of its own
 that places every master in each of the four orientations, and once on
 the routed block, and both gave the counts below, the same in every
-orientation. The limit is 2, and no pin is a listed miss.
+orientation. The limit is 2, which Z of ``hvth22_x1`` meets exactly, and
+no pin is a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -272,15 +271,15 @@ orientation. The limit is 2, and no pin is a listed miss.
    * - Master
      - Distinct Via1 access points per pin
    * - ``hvinv_x1``
-     - A 4, Z 3
+     - A 5, Z 3
    * - ``hvth12_x1``
-     - A 4, B 5, S 9, Z 4
+     - A 5, B 4, S 9, Z 4
    * - ``hvth22_x1``
-     - A 5, B 6, S 5, Z 10
+     - A 3, B 6, S 4, Z 2
    * - ``hvthxor_x1``
-     - A 5, B 6, C 4, D 7, S 4, Z 9
+     - A 5, B 7, C 4, D 6, S 3, Z 6
    * - ``hvtie``
-     - H 3, L 5
+     - H 5, L 3
 
 ``hvtap``, ``hvfill_1`` and ``hvfill_2`` have no signal pin.
 
@@ -298,13 +297,13 @@ The times below were printed by the same run, on 2 cores with
    * - Generator
      - 0 s
    * - Read, floorplan, power grid, placement, fill and antenna models
-     - 0.2 s
+     - 0.1 s
    * - Global route
      - 0.1 s
    * - Detailed route
-     - 8.1 s
+     - 3.6 s
    * - Whole flow (``openroad``)
-     - 9 s
+     - 4 s
    * - Stream of the GDS
      - 0 s
    * - Ties, taps and row ends
@@ -312,11 +311,11 @@ The times below were printed by the same run, on 2 cores with
    * - Via1 access points in the block
      - 0 s
    * - Via1 access points of every cell
-     - 15 s
+     - 8 s
    * - Block tests in ``make test``
-     - 45 s
+     - 37 s
    * - signoff's ``routed`` check, in parallel with the other checks
-     - 63 s
+     - 45 s
 
 7 Labels of the streamed GDS
 ============================
@@ -347,9 +346,10 @@ itself.
 
 A reader who had no part in the flow ran it at commit 8b4e771 with the
 settings below, in scratch folders outside CI. The placement and routing
-steps of the flow are unchanged since then. signoff's ``routed`` check was
-run on three of the blocks through a copy of the configuration under
-another name.
+steps of the flow are unchanged since then, but the cells are not. At that
+commit ``hvth22_x1`` was 18 sites wide and ``hvthxor_x1`` 32, against 13
+and 25 now. signoff's ``routed`` check was run on three of the blocks
+through a copy of the configuration under another name.
 
 .. list-table::
    :header-rows: 1

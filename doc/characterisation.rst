@@ -86,9 +86,10 @@ runs of a corner share a pool of ``JOBS`` workers, one thread each
 At each grid point and for each output edge, the delay table takes the
 side state with the largest delay, together with that state's energy, and
 the slew table takes the side state with the largest slew. The two can be
-different states. On hvthxor_x1 the slowest delay of A to Z rising comes
-with C and D low, while C low and D high gives a slew up to 10% larger, and
-a table of the first state's slews would hand the next stage too sharp an
+different states. In the ``.ci/run`` of commit df5b0cf, the slowest delay
+of A to Z rising on hvthxor_x1 came with C and D low at every grid point,
+while C low and D high gave a slew up to 10.7% larger (typ_3p30V_25C). A
+table of the first state's slews would hand the next stage too sharp an
 edge. The states can also differ between grid points, and each point holds
 the slowest state's figure there. hvtap has no logic and enters
 the Liberty with its area alone, as a ``dont_use`` cell. The fills
@@ -121,13 +122,13 @@ Each grid point is one transient. The input rises at 0.2 ns and falls half a
 period later, where the half period is 1 ns, plus 1.5 times the ramp, plus
 0.1 ns for each fF of load. Z must lie within 1% of the swing of its rail at
 the start and at the end of each half, or the run fails. ngspice chooses its
-own time step under ``reltol=1e-6``, with steps of at most 100 ps. On the
-A arc of hvth12_x1 at the typical corner, this agreed within 0.29%
-(0.15 ps) on every delay and slew with a 2 ps step, at the default reltol
-and at 1e-5 alike, and took 6.8 s against 52.6 s. Under ``reltol=1e-5``
-with 100 ps steps the slews were up to 1.9% (1.3 ps) out, and with a 20 ps
-step at the default reltol up to 16%. Steps of 1 ps or less aborted
-ngspice with "timestep too small".
+own time step under ``reltol=1e-6``, with steps of at most 100 ps. In a
+scratch run on the earlier layout of hvth12_x1, on its A arc at the typical
+corner, this agreed within 0.29% (0.15 ps) on every delay and slew with a
+2 ps step, at the default reltol and at 1e-5 alike, and took 6.8 s against
+52.6 s. Under ``reltol=1e-5`` with 100 ps steps the slews were up to 1.9%
+(1.3 ps) out, and with a 20 ps step at the default reltol up to 16%. Steps
+of 1 ps or less aborted ngspice with "timestep too small".
 
 4 Measurements
 ==============
@@ -163,9 +164,9 @@ state. Both of its devices are on there, so no channel lies between VDD
 and VSS, and the kit's models carry no gate current. ngspice then returns
 a few 1e-18 A of either sign, which is rounding. A constant cell's current
 within 1e-15 A (``leakage_floor_a``) is therefore written as 0, and one
-below minus that floor fails. The least leakage state of hvinv_x1 draws
-1.2e-13 A, so a tie state with one device off would lie far above the
-floor.
+below minus that floor fails. The least leakage state of hvinv_x1 drew
+1.19e-13 A at typ_3p30V_25C in the ``.ci/run`` of commit df5b0cf, so a tie
+state with one device off would lie far above the floor.
 
 5 Failures
 ==========
@@ -234,12 +235,12 @@ Their results are in section 8.
 8 Results
 =========
 
-The figures below are from the ``.ci/run`` of commit 5c5f478 on a fresh
-clone under ``taskset -c 0,1`` (``doc/ci_budget.rst``), whose
-``signoff run`` passed logic (17 items), liberty (58), arcs (163) and
-rebuilt (14, the Liberty of both corners and the Verilog models among
-them) at both corners. The characterisation took 147 s at the typical
-corner and 133 s at the slow one, two ngspice runs at a time.
+The figures below are from the ``.ci/run`` of commit df5b0cf on a fresh
+clone under ``taskset -c 0,1`` (*ONSET CI budget*, section 2), whose
+``signoff run`` passed logic (25 items), liberty (80), arcs (169) and
+rebuilt (20, the Liberty of both corners and the Verilog models among
+them) at both corners. The characterisation took 76 s at the typical
+corner and 95 s at the slow one, two ngspice runs at a time.
 
 .. list-table:: Signoff's arcs check against the Liberty
    :header-rows: 1
@@ -248,42 +249,45 @@ corner and 133 s at the slow one, two ngspice runs at a time.
      - Items
      - Largest difference
    * - Delay or slew, one side state
-     - 50
-     - 1.57% (1.49 ps), hvth22_x1 S to Z rising at slow_3p00V_125C
+     - 54
+     - 2.89% (2.05 ps), hvth22_x1 S to Z rising at slow_3p00V_125C
    * - Delay, several side states, against the slowest
-     - 26
-     - 0.88% (2.5 ps), hvthxor_x1 A to Z falling at typ_3p30V_25C
+     - 27
+     - 1.01% (2.6 ps), hvthxor_x1 A to Z falling at typ_3p30V_25C
    * - Slew, several side states, against the largest
-     - 26
-     - 0.3%, hvthxor_x1 A to Z falling at typ_3p30V_25C
+     - 27
+     - 0.27% (2.4 ps), hvth12_x1 S to Z rising at typ_3p30V_25C
    * - Pin capacitance, against the largest charge over swing
      - 24
-     - 0.7%, hvthxor_x1 D at slow_3p00V_125C
+     - 0.8%, hvth22_x1 B at slow_3p00V_125C
    * - Rise plus fall energy
      - 8
-     - 1.2%, hvthxor_x1 at slow_3p00V_125C
+     - 1.8%, hvthxor_x1 at slow_3p00V_125C
    * - Leakage states
      - 21
-     - none in the printed digits, at the configured gmin and at 1e-15
+     - 0.06% (0.001 pW), hvth12_x1 in state A&!B&!S at typ_3p30V_25C, the
+       same at the configured gmin and at 1e-15
 
 In the same run the hand calculations of section 7 gave, for hvinv_x1 at
-typ_3p30V_25C, 0.8805 pW against 1.03 pW with A high and 0.3931 pW against
-0.3932 pW with A low, and a growth of the rise energy of 1.084 pJ against a
+typ_3p30V_25C, 0.8804 pW against 1.03 pW with A high and 0.3931 pW against
+0.3932 pW with A low, and a growth of the rise energy of 1.085 pJ against a
 C\ :sub:`L` VDD² of 1.078 pJ. The FO4 delay read from the Liberty was
-135.1 ps rising and 121.4 ps falling, against 135.9 ps and 120.5 ps from
+138.3 ps rising and 124.3 ps falling, against 139.0 ps and 123.2 ps from
 the chain.
 
 hvtie and the fills were added by ``char/characterise.py`` at both corners
 on the working tree based on commit 9f6e4da, two ngspice runs at a time,
 which took 136 s at the typical corner and 126 s at the slow one for every
-cell. The Liberty of the other cells was unchanged byte for byte. The
-leakage run of hvtie gave H at VDD and L at 0 V, with a supply current of
-2.49e-18 A at typ_3p30V_25C and -2.06e-18 A at slow_3p00V_125C, both
-within the floor, so both Liberty files give 0 pW. The hand calculation
-of section 7 gave -1.4e-6 pW (MP0 -4.3e-19 A per um, MN0 0 A), and with
-MN0 off the state would leak 0.393 pW.
+cell. The Liberty of the other cells was unchanged byte for byte. In the
+``.ci/run`` of commit df5b0cf, the leakage run of hvtie gave H at VDD and
+L at 0 V, with a supply current of 2.49e-18 A at typ_3p30V_25C and
+-2.06e-18 A at slow_3p00V_125C, both within the floor, so both Liberty
+files give 0 pW. The hand calculation of section 7 gave -1.4e-6 pW (MP0
+-4.3e-19 A per um, MN0 0 A), and with MN0 off the state would leak
+0.393 pW.
 
-signoff was run with ``--only logic,liberty,arcs`` on a configuration that
+On the working tree of 9f6e4da, signoff was run with
+``--only logic,liberty,arcs`` on a configuration that
 holds the cells and corners of ``signoff/onset.toml`` but reads
 ``build/lib``, ``build/lef`` and ``build/verilog``, since the committed
 views did not hold the new cells yet. It passed logic (25 items), liberty (80) and arcs (163) at both
