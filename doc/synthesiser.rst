@@ -135,8 +135,8 @@ Each finger has a slot Boolean for every slot of its row and a flip
 Boolean. Clauses give each finger one slot and each slot one finger. For
 every ordered pair of fingers i and j in one row, a Boolean ``next`` holds
 when j sits in the slot right of i. Clauses of at most three literals over
-the slot Booleans define it exactly, because an uncontacted inner node and a net
-held to one diffusion depend on it.
+the slot Booleans define it exactly, because an uncontacted inner node and
+a net held to one diffusion depend on it.
 
 The x of every column of a finger (gate, diffusion contacts and active
 edges) is an integer on the 5 nm grid. Each ``next`` Boolean guards the
@@ -183,10 +183,9 @@ A contact at the left end of a diffusion lies exactly Cnt.f left of its
 gate, and every contacted end of a diffusion lies exactly Cnt.c past its
 contact. Every other diffusion contact lies exactly Cnt.f from the gate on
 its left, or Gat.d + Cnt.c beside a step, and any slack widens a gap on its
-right. For this reason the fault build ``poly_contact_dropped`` of
-signoff, which
-leaves Cnt.f out of the model, draws contacts against the poly in every
-layout.
+right. For this reason the fault ``poly_contact_dropped`` of signoff,
+which leaves Cnt.f out of the model, draws contacts against the poly in
+every layout, and the kit's DRC catches it on whichever cell it rebuilds.
 
 An inner node of a series stack is a net on exactly two diffusion terminals
 of equal width in one row, and on no gate and no pin. A Boolean per node
@@ -255,7 +254,10 @@ strap, pin landing or Via1 landing that meets it alone. A pin net also gets
 a landing for a Via1 on a crossing of its first trunk's track and a Metal2
 track. A pin's own bridge may start at that landing, and the LEF then holds
 the bridge in the pin. Pin landings and bridges lie on site centres, each
-at an integer site index.
+at an integer site index. Every Via1 therefore sits at a crossing of a
+Metal1 track and a site centre, so the track pitch (0.42 um) and the site
+width (0.48 um), less the via (0.19 um), keep V1.b (0.22 um) between any
+two of them. A row template whose pitches would not is refused.
 
 The y extent of every Metal1 shape is the hull of its parts, and each part
 is one of several alternatives under its guard. The alternatives are the
