@@ -4,6 +4,8 @@
 
 import klayout.db as db
 
+import harness
+
 ACTIV   = (1, 0)
 GATPOLY = (5, 0)
 CONT    = (6, 0)
@@ -42,3 +44,23 @@ def connectivity(layout, top, poly):
     extractor.connect(layers["metal1"], layers["labels"])
     extractor.extract_netlist()
     return extractor, layers, diffusion
+
+
+# The NWell edge splits the rows: diffusion above it is P+, below it N+.
+def row_diffusions(layout, top, name):
+    """The source and drain shapes of the net labelled name, by row
+    ("nmos", "pmos"), with no poly joined. Returns the extractor, its
+    layers, the net and those shapes."""
+    extractor, layers, diffusion = connectivity(layout, top, poly=False)
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    net = circuit.net_by_name(name) if circuit else None
+    if net is None:
+        harness.fail("%s has no net labelled %s" % (top.name, name))
+    well = db.Region(top.begin_shapes_rec(layout.layer(*NWELL)))
+    if well.is_empty():
+        harness.fail("%s has no NWell" % top.name)
+    edge = well.bbox().bottom
+    rows = {"nmos": [], "pmos": []}
+    for polygon in extractor.shapes_of_net(net, diffusion, True).each():
+        rows["pmos" if polygon.bbox().bottom >= edge else "nmos"].append(polygon)
+    return extractor, layers, net, rows

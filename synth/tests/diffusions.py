@@ -26,26 +26,10 @@ folder = harness.fresh(arguments.scratch)
 
 layout, top, _ = harness.read_layout(db, arguments, folder)
 
-# ---- Connectivity ------------------------------------------------------------
-
-extractor, layers, diffusion = cellnets.connectivity(layout, top, poly=False)
-
-circuit = extractor.netlist().circuit_by_name(top.name)
-net = circuit.net_by_name(arguments.net) if circuit else None
-if net is None:
-    harness.fail("%s has no net labelled %s" % (top.name, arguments.net))
-
 # ---- Count per row -----------------------------------------------------------
 
-# The NWell edge splits the rows: diffusion above it is P+, below it N+.
-well = db.Region(top.begin_shapes_rec(layout.layer(*cellnets.NWELL)))
-if well.is_empty():
-    harness.fail("%s has no NWell" % top.name)
-edge = well.bbox().bottom
-regions = extractor.shapes_of_net(net, diffusion, True)
-count = {"nmos": 0, "pmos": 0}
-for polygon in regions.each():
-    count["pmos" if polygon.bbox().bottom >= edge else "nmos"] += 1
+_, _, _, rows = cellnets.row_diffusions(layout, top, arguments.net)
+count = {row: len(shapes) for row, shapes in rows.items()}
 if count["nmos"] + count["pmos"] == 0:
     harness.fail("net %s of %s touches no diffusion" % (arguments.net, top.name))
 for row in ("nmos", "pmos"):

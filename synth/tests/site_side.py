@@ -48,26 +48,14 @@ offset = int(round(offset_um / layout.dbu))
 
 # ---- Contact column ----------------------------------------------------------
 
-extractor, layers, diffusion = cellnets.connectivity(layout, top, poly=False)
-
-circuit = extractor.netlist().circuit_by_name(top.name)
-net = circuit.net_by_name(arguments.net) if circuit else None
-if net is None:
-    harness.fail("%s has no net labelled %s" % (top.name, arguments.net))
-
-# The NWell edge splits the rows: diffusion above it is P+, below it N+.
-well = db.Region(top.begin_shapes_rec(layout.layer(*cellnets.NWELL)))
-if well.is_empty():
-    harness.fail("%s has no NWell" % top.name)
-edge = well.bbox().bottom
 row = "nmos" if arguments.row == "n" else "pmos"
 
 # Gate contacts keep Cnt.e from every diffusion, so only the source and
 # drain contacts of the net overlap its diffusion.
+extractor, layers, net, rows = cellnets.row_diffusions(layout, top, arguments.net)
 regions = db.Region()
-for polygon in extractor.shapes_of_net(net, diffusion, True).each():
-    if (polygon.bbox().bottom >= edge) == (row == "pmos"):
-        regions.insert(polygon)
+for polygon in rows[row]:
+    regions.insert(polygon)
 contacts = extractor.shapes_of_net(net, layers["cont"], True).interacting(regions)
 
 # doubled coordinates keep a centre between two grid points an integer
