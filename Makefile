@@ -13,7 +13,7 @@ CELLS       := hvfill_1 hvfill_2 hvinv_x1 hvtap hvth12_x1 hvth22_x1 hvthxor_x1 h
 # test cases of the synthesiser that solve within their goal (tests/misses
 # lists the others, which only the tests run)
 CASES       := nand2 nand2_uneven nor2 nand3 nor3 buffer and3 th12_probe th22_probe folded_inverter nand2_one_z \
-               site_left site_right
+               site_left site_right reg_one_rail
 
 # z3 releases differ in rlimit use and in which of two equal layouts they
 # return, so the wheel is pinned and a second one serves the refusal test
@@ -129,7 +129,8 @@ char: extract
 verilog: char
 	$(call step,Verilog models,$(PYTHON) char/verilog.py --liberty $(BUILD)/lib/onset_$(TYPICAL).lib --out $(BUILD)/verilog --cells $(CELLS))
 
-# bench decks of the sleep-gated cells, from char/char.toml and the CDL
+# bench decks of the library's sleep-gated cells, from char/char.toml, the
+# library of signoff/onset.toml and the CDL
 decks:
 	$(PYTHON) benches/sleep.py null_phase --deck benches/null_phase.sp
 	$(PYTHON) benches/sleep.py sleep_leakage --deck benches/sleep_leakage.sp
@@ -170,8 +171,8 @@ block: cells site char
 	  || { tail -40 $(BLOCK_DIR)/flow.log; false; }; grep -E '^(==>|flow:)|Number of violations' $(BLOCK_DIR)/flow.log)
 	$(call step,onset_core GDS,$(PYTHON_EXE) block/stream.py --def $(BLOCK_DIR)/onset_core.def --cell-lef $(BUILD)/lef \
 	  --cell-gds $(BUILD)/gds --out $(BLOCK_DIR)/onset_core.gds)
-	$(call step,onset_core ties$(,) taps and row ends,$(PYTHON_EXE) -B block/check_rows.py --def $(BLOCK_DIR)/onset_core.def \
-	  --lef $(BUILD)/lef/*.lef --gds $(BUILD)/gds/*.gds)
+	$(call step,onset_core taps and row ends,$(PYTHON_EXE) -B block/check_rows.py --def $(BLOCK_DIR)/onset_core.def \
+	  --lef $(BUILD)/lef/*.lef)
 	$(call step,Via1 access points in onset_core,$(PYTHON) -B block/access_points.py --odb $(BLOCK_DIR)/onset_core.odb \
 	  --scratch $(BLOCK_DIR)/access_points_block)
 	$(call step,Via1 access points of every cell,$(PYTHON) -B block/access_points.py --cells \
@@ -182,6 +183,7 @@ block: cells site char
 test: all kpex
 # Listed misses run first, so that the gating summary is the last one printed.
 	$(call step,listed misses (tests/misses),PYTHON_EXE=$(PYTHON_EXE) ctest --test-dir $(BUILD)/synth --output-on-failure -j2 -L miss || echo "listed misses still fail")
+	$(call step,listed miss char.register_hand,PYTHONPATH=char:char/tests $(PYTHON) -B char/tests/register_hand.py || echo "listed miss still fails")
 	$(call step,unit tests,PYTHON_EXE=$(PYTHON_EXE) ctest --test-dir $(BUILD)/synth --output-on-failure -j2 -LE miss)
 	$(call step,characteriser tests,PYTHONPATH=char $(PYTHON) -B -m unittest discover -s char/tests)
 	$(call step,bench tests,$(PYTHON) -B -m unittest discover -s benches/tests)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import collections
 import os
 import re
 import subprocess
@@ -11,6 +12,7 @@ import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
 
+import logic  # noqa: E402
 import spice  # noqa: E402
 
 
@@ -74,16 +76,20 @@ def constant_cells(names, table):
     return [name for name in names if "outputs" in table.get(name, {})]
 
 
+def latch_cells(names, table):
+    return [name for name in names if "latches" in table.get(name, {})]
+
+
 def unchecked(names, table, simulated):
     """Library cells with logic, or with no entry to say otherwise, that
     have no complete run."""
     found = []
     for name in names:
         entry = table.get(name)
-        logic = entry is not None and ("function" in entry or "outputs" in entry)
-        if entry is None or (not logic and not entry.get("physical")):
+        logical = entry is not None and any(key in entry for key in ("function", "outputs", "latches"))
+        if entry is None or (not logical and not entry.get("physical")):
             found.append(name)
-        elif logic and name not in simulated:
+        elif logical and name not in simulated:
             found.append(name)
     return found
 
@@ -279,6 +285,170 @@ def steps(inputs):
     return [Step(index, inputs, before, after) for index, (before, after) in enumerate(zip(states, states[1:]))]
 
 
+# ---- Registers ---------------------------------------------------------------
+
+class Latches:
+    """The latch description of a register in char.toml. Each output is set
+    while its enable is high, taken to 0 by its clear and to 1 by its preset,
+    and held otherwise. A preset wins over a clear, and both over the enable."""
+
+    KEYS = ("output", "enable", "clear", "preset")
+
+    def __init__(self, name, entry):
+        self.name = name
+        inputs, latches = entry.get("inputs"), entry.get("latches")
+        if (not isinstance(inputs, list) or not inputs or not all(isinstance(pin, str) for pin in inputs)
+                or len(set(inputs)) != len(inputs)):
+            raise BenchError("char.toml gives %s no list of distinct inputs" % name)
+        if not isinstance(latches, list) or not latches:
+            raise BenchError("char.toml gives %s no list of latches" % name)
+        if "function" in entry or "output" in entry:
+            raise BenchError("char.toml gives %s latches and a function" % name)
+        self.inputs, self.outputs, self.rules, self.enables = list(inputs), [], [], set()
+        for latch in latches:
+            if not isinstance(latch, dict):
+                raise BenchError("char.toml gives %s a latch that is no table" % name)
+            unknown = sorted(set(latch) - set(self.KEYS))
+            if unknown:
+                raise BenchError("char.toml gives a latch of %s the unknown keys %s" % (name, " ".join(unknown)))
+            output = latch.get("output")
+            if not isinstance(output, str) or not output or output in self.inputs or output in self.outputs:
+                raise BenchError("char.toml gives a latch of %s the output %r" % (name, output))
+            if "enable" not in latch:
+                raise BenchError("char.toml gives %s/%s no enable" % (name, output))
+            self.outputs.append(output)
+            self.rules.append({key: self.function(latch[key], output, key) for key in self.KEYS[1:] if key in latch})
+            self.enables.update(token for token in self.rules[-1]["enable"].tokens if token in self.inputs)
+
+    def function(self, text, output, key):
+        if not isinstance(text, str):
+            raise BenchError("char.toml gives %s/%s the %s %r" % (self.name, output, key, text))
+        try:
+            return logic.Function(text, self.inputs)
+        except logic.LogicError as error:
+            raise BenchError("char.toml, %s/%s %s: %s" % (self.name, output, key, error))
+
+    def levels(self, vector):
+        return {name: vector >> position & 1 for position, name in enumerate(self.inputs)}
+
+    def next(self, vector, state):
+        """Held levels after the inputs settle at vector; None is unknown."""
+        levels, found = self.levels(vector), []
+        for rule, held in zip(self.rules, state):
+            if "preset" in rule and rule["preset"].value(levels):
+                found.append(1)
+            elif "clear" in rule and rule["clear"].value(levels):
+                found.append(0)
+            elif rule["enable"].value(levels):
+                found.append(1)
+            else:
+                found.append(held)
+        return tuple(found)
+
+    def edge(self, node, position):
+        vector = node[0] ^ (1 << position)
+        return vector, self.next(vector, node[1])
+
+    def path(self, start, goal):
+        """Shortest list of input positions from start to the first node for
+        which goal holds, every input tried in order at each node."""
+        before, queue = {start: None}, collections.deque([start])
+        while queue:
+            node = queue.popleft()
+            if goal(node):
+                positions = []
+                while before[node] is not None:
+                    node, position = before[node]
+                    positions.append(position)
+                return positions[::-1]
+            for position in range(len(self.inputs)):
+                following = self.edge(node, position)
+                if following not in before:
+                    before[following] = (node, position)
+                    queue.append(following)
+        return None
+
+    def reachable(self, start):
+        found, queue = {start}, collections.deque([start])
+        while queue:
+            node = queue.popleft()
+            for position in range(len(self.inputs)):
+                following = self.edge(node, position)
+                if following not in found:
+                    found.add(following)
+                    queue.append(following)
+        return found
+
+
+class LatchStep(Step):
+    """One input edge of a register, with the held levels before and after."""
+
+    def __init__(self, index, latches, before, after):
+        Step.__init__(self, index, latches.inputs, before[0], after[0])
+        self.outputs, self.node, self.held = latches.outputs, before, after[1]
+
+    def describe(self):
+        return "%s, held %s" % (Step.describe(self), held_levels(self.outputs, self.node[1]))
+
+
+class Sample:
+    """One output of a register at the end of one step."""
+
+    def __init__(self, step, output):
+        self.step, self.output, self.index = step, output, step.index
+
+    def describe(self):
+        return self.step.describe()
+
+
+def held_levels(outputs, state):
+    return " ".join("%s %s" % (output, "X" if held is None else held) for output, held in zip(outputs, state))
+
+
+def latch_steps(latches):
+    """Steps of a register: from all inputs low and every output unknown, the
+    shortest way to known levels, then every single-input edge from every
+    node (inputs and held levels) that the description reaches. Returns the
+    steps and the edges, each a node and an input position."""
+    start = (0, (None,) * len(latches.outputs))
+    positions = latches.path(start, lambda node: None not in node[1])
+    if positions is None:
+        raise BenchError("no input sequence takes every output of %s from X to a level" % latches.name)
+    node = start
+    for position in positions:
+        node = latches.edge(node, position)
+    edges = {(reached, position) for reached in latches.reachable(node) for position in range(len(latches.inputs))}
+
+    # An edge not yet taken from the node at hand comes first; otherwise the
+    # walk goes the shortest way to the nearest node that still has one.
+    remaining, nodes = set(edges), [start]
+    for position in positions:
+        nodes.append(latches.edge(nodes[-1], position))
+    while remaining:
+        node = nodes[-1]
+        free = [position for position in range(len(latches.inputs)) if (node, position) in remaining]
+        if free:
+            route = free[:1]
+        else:
+            route = latches.path(node, lambda other: any((other, position) in remaining
+                                                         for position in range(len(latches.inputs))))
+            if route is None:
+                raise BenchError("the walk of %s cannot return to %d of its edges" % (latches.name, len(remaining)))
+        for position in route:
+            remaining.discard((nodes[-1], position))
+            nodes.append(latches.edge(nodes[-1], position))
+    sequence = [LatchStep(index, latches, before, after) for index, (before, after) in enumerate(zip(nodes, nodes[1:]))]
+    return sequence, edges
+
+
+def describe_edge(latches, edge):
+    (vector, state), position = edge
+    levels = latches.levels(vector)
+    return "%s %s from inputs %s, held %s" % (latches.inputs[position], "falls" if levels[latches.inputs[position]]
+                                              else "rises", " ".join("%s %d" % item for item in levels.items()),
+                                              held_levels(latches.outputs, state))
+
+
 # ---- ngspice -----------------------------------------------------------------
 
 def source(pin, sequence, ramp_ns):
@@ -298,7 +468,9 @@ def source(pin, sequence, ramp_ns):
     return lines + [row + ")"]
 
 
-def spice_deck(cell, header, netlist, ports, inputs, output, sequence):
+def spice_deck(cell, header, netlist, ports, inputs, outputs, sequence):
+    """Deck of the whole walk. Sample k of step i is numbered i times the
+    number of outputs plus k."""
     stop = sequence[-1].sample_ns + STEP_NS / 10
     lines = [
         "* kpex_logic %s" % cell,
@@ -311,14 +483,14 @@ def spice_deck(cell, header, netlist, ports, inputs, output, sequence):
         lines += source(pin, sequence, RAMP_NS)
     lines += [
         "xdut %s %s" % (" ".join(ports), cell),
-        "cload %s 0 %gf" % (output, LOAD_FF),
-        ".control",
-        "set noaskquit",
-        "tran %s %.4fn" % (TIME_STEP, stop),
     ]
+    lines += ["cload_%s %s 0 %gf" % (output, output, LOAD_FF) for output in outputs]
+    lines += [".control", "set noaskquit", "tran %s %.4fn" % (TIME_STEP, stop)]
     for step in sequence:
-        lines += ["meas tran z%d find v(%s) at=%.4fn" % (step.index, output, step.sample_ns),
-                  "echo \"sample %d $&z%d\" >> results.txt" % (step.index, step.index)]
+        for offset, output in enumerate(outputs):
+            number = step.index * len(outputs) + offset
+            lines += ["meas tran z%d find v(%s) at=%.4fn" % (number, output, step.sample_ns),
+                      "echo \"sample %d $&z%d\" >> results.txt" % (number, number)]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -352,18 +524,21 @@ def level(voltage, vdd):
 
 # ---- Icarus ------------------------------------------------------------------
 
-def testbench(cell, inputs, output, sequence):
+def testbench(cell, inputs, outputs, sequence):
+    """Icarus testbench of the walk, its samples numbered as in the deck."""
     events = []
     for step in sequence:
         events.append((round((step.edge_ns + RAMP_NS / 2) * 1000), "%s = 1'b%d;" % (step.pin, step.rises)))
-        events.append((round(step.sample_ns * 1000), "$display(\"sample %d %%b\", %s);" % (step.index, output)))
+        for offset, output in enumerate(outputs):
+            events.append((round(step.sample_ns * 1000), "$display(\"sample %d %%b\", %s);"
+                           % (step.index * len(outputs) + offset, output)))
     events.sort(key=lambda event: event[0])
     lines = [
         "`timescale 1ns / 1ps",
         "module kpex_logic_bench;",
         "    reg %s;" % ", ".join("%s = 1'b0" % pin for pin in inputs),
-        "    wire %s;" % output,
-        "    %s dut (%s);" % (cell, ", ".join(".%s(%s)" % (pin, pin) for pin in inputs + [output])),
+        "    wire %s;" % ", ".join(outputs),
+        "    %s dut (%s);" % (cell, ", ".join(".%s(%s)" % (pin, pin) for pin in inputs + outputs)),
         "    initial begin",
     ]
     now = 0
@@ -420,12 +595,13 @@ class Result:
                            if found == "X" or found != model]
 
     def report(self, output):
-        lines = ["%s_steps = %d" % (self.label, len(self.sequence)),
+        lines = ["%s_steps = %d" % (self.label, len({item.index for item in self.sequence})),
                  "%s_mismatches = %d" % (self.label, len(self.mismatches))]
         for index in self.mismatches:
-            name = getattr(self.sequence[index], "output", output)
+            item = self.sequence[index]
+            name = getattr(item, "output", output)
             lines.append("%s step %d, %s: ngspice %s %.3f V (%s), Verilog %s %s"
-                         % (self.label, index, self.sequence[index].describe(), name, self.voltages[index],
+                         % (self.label, item.index, item.describe(), name, self.voltages[index],
                             self.levels[index], name, self.values[index]))
         return lines
 
@@ -439,15 +615,84 @@ def compare(label, cell, netlist, ports, inputs, output, header, vdd, model, fol
     if extra:
         raise BenchError("%s: the netlist has ports outside char.toml: %s" % (label, " ".join(extra)))
     sequence = steps(inputs)
-    deck = spice_deck(cell, header, netlist, ports, inputs, output, sequence)
+    deck = spice_deck(cell, header, netlist, ports, inputs, [output], sequence)
     try:
         found = spice.run_deck(os.path.join(folder, "ngspice"), deck, label)
     except spice.SpiceError as error:
         raise BenchError(str(error))
     voltages = parse_samples(found, len(sequence), label)
-    printed = run_icarus(os.path.join(folder, "icarus"), cell, model, testbench(cell, inputs, output, sequence), label)
+    printed = run_icarus(os.path.join(folder, "icarus"), cell, model, testbench(cell, inputs, [output], sequence),
+                         label)
     values = parse_display(printed, len(sequence), label)
     return Result(label, sequence, voltages, values, vdd)
+
+
+class LatchResult(Result):
+    """A register's run, with the edges of its description that the run did
+    not apply from their held levels and the samples at which the Verilog
+    model leaves the description."""
+
+    def __init__(self, label, latches, sequence, edges, voltages, values, vdd):
+        samples = [Sample(step, output) for step in sequence for output in latches.outputs]
+        Result.__init__(self, label, samples, voltages, values, vdd)
+        self.latches, self.edges = latches, edges
+        expected = ["x" if held is None else str(held) for step in sequence for held in step.held]
+        self.departures = [index for index, (value, wanted) in enumerate(zip(values, expected)) if value != wanted]
+
+        # An edge counts as applied only when ngspice and the model both held
+        # the node's levels at the end of the step before it.
+        count, applied = len(latches.outputs), set()
+        for step in sequence[1:]:
+            if None in step.node[1]:
+                continue
+            before = range((step.index - 1) * count, step.index * count)
+            wanted = [str(held) for held in step.node[1]]
+            if [self.levels[index] for index in before] == wanted and [values[index] for index in before] == wanted:
+                applied.add((step.node, latches.inputs.index(step.pin)))
+        self.unapplied = sorted(edges - applied)
+        self.unreached = sorted({node for node, _ in edges} - {node for node, _ in applied})
+
+    def report(self, output=""):
+        lines = Result.report(self, output)
+        lines.insert(2, "%s_unapplied = %d" % (self.label, len(self.unapplied)))
+        for node in self.unreached:
+            lines.append("%s never held %s at inputs %s" % (self.label, held_levels(self.latches.outputs, node[1]),
+                         " ".join("%s %d" % item for item in self.latches.levels(node[0]).items())))
+        for edge in self.unapplied:
+            lines.append("%s did not apply %s" % (self.label, describe_edge(self.latches, edge)))
+        return lines
+
+    def check_model(self):
+        """The Verilog model must follow char.toml's latch description."""
+        if self.departures:
+            index = self.departures[0]
+            sample = self.sequence[index]
+            raise BenchError("%s: after step %d, %s, the Verilog model gives %s = %s, char.toml's latches %s"
+                             % (self.label, sample.index, sample.describe(), sample.output, self.values[index],
+                                sample.step.held[sample.step.outputs.index(sample.output)]))
+
+
+def compare_latches(label, cell, netlist, ports, latches, header, vdd, model, folder):
+    """One register along its walk in ngspice and in Icarus."""
+    inputs, outputs = latches.inputs, latches.outputs
+    for pin in inputs + outputs:
+        if pin not in ports:
+            raise BenchError("%s: the netlist has no port %s" % (label, pin))
+    extra = [port for port in ports if port not in inputs + outputs + ["VDD", "VSS"]]
+    if extra:
+        raise BenchError("%s: the netlist has ports outside char.toml: %s" % (label, " ".join(extra)))
+    sequence, edges = latch_steps(latches)
+    count = len(sequence) * len(outputs)
+    try:
+        found = spice.run_deck(os.path.join(folder, "ngspice"),
+                               spice_deck(cell, header, netlist, ports, inputs, outputs, sequence), label)
+    except spice.SpiceError as error:
+        raise BenchError(str(error))
+    voltages = parse_samples(found, count, label)
+    printed = run_icarus(os.path.join(folder, "icarus"), cell, model, testbench(cell, inputs, outputs, sequence),
+                         label)
+    values = parse_display(printed, count, label)
+    return LatchResult(label, latches, sequence, edges, voltages, values, vdd)
 
 
 # ---- Constant cells ----------------------------------------------------------
@@ -562,12 +807,13 @@ def main(argv=None):
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--root", default=".", help="the folder that the configuration's paths start from")
     parser.add_argument("--logic-cells", nargs="+", metavar="CELL",
-                        help="print those of these cells that have a function or constant outputs, and stop")
+                        help="print those of these cells that have a function, constant outputs or latches, and stop")
     arguments = parser.parse_args(argv)
     try:
         table = read_toml(arguments.char).get("cell", {})
         if arguments.logic_cells:
-            print(" ".join(logic_cells(arguments.logic_cells, table) + constant_cells(arguments.logic_cells, table)))
+            print(" ".join(logic_cells(arguments.logic_cells, table) + constant_cells(arguments.logic_cells, table)
+                           + latch_cells(arguments.logic_cells, table)))
             return 0
         for name in ("header", "reference", "run"):
             if not getattr(arguments, name):
@@ -576,11 +822,12 @@ def main(argv=None):
         names, layout = library_cells(config), layouts(config, arguments.root)
         cells = logic_cells(names, table)
         constants = constant_cells(names, table)
+        registers = {cell: Latches(cell, table[cell]) for cell in latch_cells(names, table)}
         vdd = header_vdd(arguments.header)
 
         # A netlist older than its layout is refused, because signoff never
         # rebuilds build/kpex and a stale one would pass the old layout.
-        for cell in cells + constants:
+        for cell in cells + constants + list(registers):
             path = os.path.join(arguments.netlists, cell + ".spice")
             if not os.path.exists(path):
                 raise BenchError("no klayout-pex netlist %s" % path)
@@ -592,7 +839,7 @@ def main(argv=None):
             raise BenchError("no reference netlist %s" % arguments.reference)
         with open(arguments.reference) as stream:
             reference = stream.read()
-        references = [cell for cell in subckt_names(reference) if cell in cells]
+        references = [cell for cell in subckt_names(reference) if cell in cells or cell in registers]
         if not references:
             raise BenchError("%s holds no library cell with logic" % arguments.reference)
 
@@ -616,17 +863,39 @@ def main(argv=None):
             total += len(result.mismatches)
             simulated.append(cell)
 
+        # A register counts as simulated only when every edge of its
+        # description was applied from the levels that it holds.
+        for cell, latches in registers.items():
+            prepared, ports, folder = prepared_netlist(cell, arguments.netlists, arguments.run)
+            result = compare_latches(cell, cell, prepared, ports, latches, arguments.header, vdd,
+                                     os.path.join(arguments.verilog, cell + ".v"), folder)
+            print("\n".join(result.report()))
+            result.check_model()
+            total += len(result.mismatches)
+            if not result.unapplied:
+                simulated.append(cell)
+
         # Magic's netlist from signoff, through the same walk
+        partial = []
         for cell in references:
-            inputs, output = cell_pins(cell, table)
             label = cell + "_magic"
-            result = compare(label, cell, arguments.reference, subckt_ports(reference, cell, arguments.reference),
-                             inputs, output, arguments.header, vdd, os.path.join(arguments.verilog, cell + ".v"),
-                             os.path.join(arguments.run, label))
-            print("\n".join(result.report(output)))
+            ports = subckt_ports(reference, cell, arguments.reference)
+            model = os.path.join(arguments.verilog, cell + ".v")
+            if cell in registers:
+                result = compare_latches(label, cell, arguments.reference, ports, registers[cell], arguments.header,
+                                         vdd, model, os.path.join(arguments.run, label))
+                print("\n".join(result.report()))
+                result.check_model()
+                if result.unapplied:
+                    partial.append(label)
+            else:
+                inputs, output = cell_pins(cell, table)
+                result = compare(label, cell, arguments.reference, ports, inputs, output, arguments.header, vdd,
+                                 model, os.path.join(arguments.run, label))
+                print("\n".join(result.report(output)))
             total += len(result.mismatches)
 
-        missed = unchecked(names, table, simulated)
+        missed = unchecked(names, table, simulated) + partial
         if missed:
             print("not simulated: " + " ".join(missed))
         print("mismatches = %d" % total)

@@ -10,7 +10,9 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import kpex_logic  # noqa: E402
 import logic  # noqa: E402
 
 
@@ -20,47 +22,122 @@ class BenchError(Exception):
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CHAR_TOML = os.path.join(ROOT, "char", "char.toml")
+CONFIG = os.path.join(ROOT, "signoff", "onset.toml")
 
-# S is read at its 50% point, Z low below 10% and high above 90% of VDD. The
-# residual is Z's distance from ground, so that an undershoot counts too.
+# S is read at its 50% point, an output low below 10% and high above 90% of
+# VDD. The residual is the output's distance from ground, so that an
+# undershoot counts too.
 SLEEP_SHARE = 0.5
 LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
 RESIDUAL_NS = 50.0
 
+# A register's reset is high from the start and falls 4 ns before S rises.
+RESET_PWL = "pwl(0 {vdd} 1n {vdd} 1.1n 0)"
+
 
 # ---- Cells -------------------------------------------------------------------
 
-def sleep_cells(path=CHAR_TOML):
-    """Sleep-gated cells of the characteriser's list: name to (data inputs, function)."""
+class Cell:
+    """A sleep-gated cell: its data inputs (every input but S and, in a
+    register, the resets), its resets, its outputs and its cases, each a
+    vector of the data inputs and the outputs that it holds high before S
+    rises. A gate's case drives Z high. A register is reset first, then its
+    data inputs are applied, and a case is any vector after which an output
+    is high."""
+
+    def __init__(self, name, entry, path):
+        self.name = name
+        inputs = entry.get("inputs", [])
+        try:
+            if "function" in entry:
+                self.function = logic.Function(entry["function"], inputs)
+                self.latches, self.outputs, self.resets = None, [entry.get("output")], []
+                if not self.outputs[0]:
+                    raise BenchError("%s has a function but no output in %s" % (name, path))
+            elif "latches" in entry:
+                self.function, self.latches = None, kpex_logic.Latches(name, entry)
+                self.outputs = self.latches.outputs
+                self.resets = [pin for pin in inputs if pin != "S" and pin not in self.latches.enables]
+            else:
+                raise BenchError("%s has S but neither a function nor latches in %s" % (name, path))
+        except kpex_logic.BenchError as error:
+            raise BenchError(str(error))
+        self.inputs = [pin for pin in inputs if pin != "S" and pin not in self.resets]
+        self.cases = [(vector, high) for vector, high in map(self.before_sleep, self.vectors()) if high]
+        if not self.cases:
+            raise BenchError("no input vector of %s holds an output high" % name)
+
+    def vectors(self):
+        return [format(number, "0%db" % len(self.inputs)) for number in range(2 ** len(self.inputs))]
+
+    def levels(self, vector, sleep, reset):
+        state = {pin: int(bit) for pin, bit in zip(self.inputs, vector)}
+        state.update({pin: reset for pin in self.resets}, S=sleep)
+        return state
+
+    def before_sleep(self, vector):
+        """The vector and the outputs high just before S rises."""
+        if self.latches is None:
+            return vector, [self.outputs[0]] if self.function.value(self.levels(vector, 0, 0)) else []
+        latches = self.latches
+
+        def word(state):
+            return sum(state[pin] << position for position, pin in enumerate(latches.inputs))
+
+        held = latches.next(word(self.levels(vector, 0, 1)), (None,) * len(self.outputs))
+        if None in held:
+            raise BenchError("the reset of %s leaves %s" % (self.name, kpex_logic.held_levels(self.outputs, held)))
+        held = latches.next(word(self.levels(vector, 0, 0)), held)
+        if any(latches.next(word(self.levels(vector, 1, 0)), held)):
+            raise BenchError("S does not clear every output of %s at %s" % (self.name, vector))
+        return vector, [output for output, level in zip(self.outputs, held) if level]
+
+    def net(self, output, suffix):
+        return "%s_%s_%s" % (output.lower(), self.name, suffix)
+
+
+def library_cells(config):
+    """Cells of the signoff configuration at config, read as kpex_logic reads them."""
+    try:
+        table = kpex_logic.read_toml(config)
+    except kpex_logic.BenchError as error:
+        raise BenchError("signoff configuration: %s" % error)
+    library, entries = table.get("library", {}), table.get("cell", [])
+    listed = library.get("cells", []) if isinstance(library, dict) else None
+    if not isinstance(listed, list) or not isinstance(entries, list) or \
+            not all(isinstance(entry, dict) for entry in entries):
+        raise BenchError("%s: [library] cells must be a list and [[cell]] a list of tables" % config)
+    try:
+        names = kpex_logic.library_cells(table)
+    except kpex_logic.BenchError as error:
+        raise BenchError("%s: %s" % (config, error))
+    if not all(isinstance(name, str) for name in names):
+        raise BenchError("%s: a cell name is not text" % config)
+    return names
+
+
+def sleep_cells(path=CHAR_TOML, config=None):
+    """Sleep-gated cells of the characteriser's list by name, only those of
+    the library of the signoff configuration config when it is given."""
     try:
         with open(path, "rb") as stream:
             cells = tomllib.load(stream)["cell"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise BenchError("cannot read the cell list %s: %s" % (path, error))
-    found = {}
-    for name, cell in sorted(cells.items()):
-        inputs = cell.get("inputs", [])
-        if "S" not in inputs:
-            continue
-        if "function" not in cell:
-            raise BenchError("%s has S but no function in %s" % (name, path))
-        found[name] = ([pin for pin in inputs if pin != "S"], logic.Function(cell["function"], inputs))
-    if not found:
+    names = [name for name, entry in sorted(cells.items()) if "S" in entry.get("inputs", [])]
+    if not names:
         raise BenchError("no sleep-gated cell in %s" % path)
-    return found
 
-
-def high_vectors(inputs, function):
-    """Bit strings, in input order, of the DATA vectors that drive Z high with S low."""
-    vectors = []
-    for number in range(2 ** len(inputs)):
-        bits = format(number, "0%db" % len(inputs))
-        state = dict(zip(inputs, (int(bit) for bit in bits)))
-        state["S"] = 0
-        if function.value(state):
-            vectors.append(bits)
-    return vectors
+    # The decks go to signoff, which extracts only the library's cells, so a
+    # sleep-gated cell that is not drawn yet is left out.
+    if config is not None:
+        library = library_cells(config)
+        if not set(names) & set(library):
+            raise BenchError("the library of %s holds none of the sleep-gated cells of %s (%s)"
+                             % (config, path, " ".join(names)))
+        names = [name for name in names if name in library]
+    return {name: Cell(name, cells[name], path) for name in names}
 
 
 # ---- Decks -------------------------------------------------------------------
@@ -93,7 +170,8 @@ def pin_nets(ports, cell, nets):
 
 def banner(name, about, title):
     return ["* ONSET %s bench" % title, RULE, "* %s.sp   %s" % (name, about), RULE,
-            "* Generated by benches/sleep.py from char/char.toml and the cells' CDL. Do not edit.", ""]
+            "* Generated by benches/sleep.py from the sleep-gated cells of char/char.toml",
+            "* that the signoff library holds, and from their CDL. Do not edit.", ""]
 
 
 def section(title):
@@ -102,25 +180,34 @@ def section(title):
 
 def null_phase_deck(cells, root=ROOT):
     lines = banner("null_phase", "NULL phase of the sleep-gated cells", "null_phase")
-    lines += ["* Each sleep-gated cell sees every input vector that drives Z high, with",
-              "* %d fF on Z. Z of each instance is named z_CELL_VECTOR, the vector's bits in" % LOAD_FF,
-              "* the cell's input order.", ""]
-    lines += section("Supply and sleep")
-    lines += ["Vdd vdd 0 {vdd}", "Vs  s   0 pwl(0 0 5n 0 5.1n {vdd})", ""]
+    lines += ["* Each sleep-gated cell sees every input vector that holds an output high,",
+              "* with %d fF on every output. A register's R is high at the start and falls" % LOAD_FF,
+              "* before its data inputs set it, so that every rail starts from a known",
+              "* level. An output of each instance is named OUTPUT_CELL_VECTOR, the",
+              "* vector's bits in the cell's order of data inputs.", ""]
+    lines += section("Supply, sleep and reset")
+    lines += ["Vdd vdd 0 {vdd}", "Vs  s   0 pwl(0 0 5n 0 5.1n {vdd})"]
+    if any(cell.resets for cell in cells.values()):
+        lines.append("Vr  r   0 " + RESET_PWL)
+    lines.append("")
     probes = []
-    for cell, (inputs, function) in sorted(cells.items()):
-        ports = cdl_ports(cell, root)
-        lines += section(cell)
-        for vector in high_vectors(inputs, function):
-            node = "z_%s_%s" % (cell, vector)
-            nets = {pin: "vdd" if bit == "1" else "0" for pin, bit in zip(inputs, vector)}
-            nets.update({"S": "s", "VDD": "vdd", "VSS": "0", "Z": node})
-            lines.append("X%s_%s %s %s" % (cell, vector, pin_nets(ports, cell, nets), cell))
-            lines.append("C%s_%s %s 0 %df" % (cell, vector, node, LOAD_FF))
-            probes.append("v(%s)" % node)
+    for name, cell in sorted(cells.items()):
+        ports = cdl_ports(name, root)
+        lines += section(name)
+        for vector, high in cell.cases:
+            nets = {pin: "vdd" if bit == "1" else "0" for pin, bit in zip(cell.inputs, vector)}
+            nets.update({pin: "r" for pin in cell.resets})
+            nets.update({output: cell.net(output, vector) for output in cell.outputs})
+            nets.update({"S": "s", "VDD": "vdd", "VSS": "0"})
+            lines.append("X%s_%s %s %s" % (name, vector, pin_nets(ports, name, nets), name))
+            for output in cell.outputs:
+                suffix = "_" + output.lower() if len(cell.outputs) > 1 else ""
+                lines.append("C%s_%s%s %s 0 %df" % (name, vector, suffix, cell.net(output, vector), LOAD_FF))
+            probes += ["v(%s)" % cell.net(output, vector) for output in high]
         lines.append("")
     lines += section("Run")
-    lines += ["* S reaches 50% at 5.05 ns, so Z is read at 55.05 ns and the run stops after.",
+    lines += ["* S reaches 50% at 5.05 ns, so an output is read at 55.05 ns and the run",
+              "* stops after.",
               ".tran 20p 57n", "", ".control", "set wr_vecnames", "set wr_singlescale", "run",
               "wrdata null_phase.txt v(vdd) v(s)"]
     lines += ["+ " + " ".join(probes[index:index + 4]) for index in range(0, len(probes), 4)]
@@ -133,21 +220,29 @@ def sleep_leakage_deck(cells, root=ROOT):
               "* asleep (S high), each on a supply of its own named vdd_CELL_STATE. The",
               "* current is the DC operating point, which is the settled state. At these",
               "* currents a transient needs tens of milliseconds to settle.",
-              "* The supply feeds the PMOS bulk too, so the NWell junctions count.", ""]
+              "* The supply feeds the PMOS bulk too, so the NWell junctions count.",
+              "* A register holds its outputs awake, so a nodeset starts them cleared and",
+              "* their levels are printed with VDD (v(s)) to show that they stayed low.", ""]
     lines += section("Sleep")
     lines += ["Vs s 0 {vdd}", ""]
-    prints = []
-    for cell, (inputs, _) in sorted(cells.items()):
-        ports = cdl_ports(cell, root)
-        lines += section(cell)
+    prints = ["v(s)"]
+    for name, cell in sorted(cells.items()):
+        ports = cdl_ports(name, root)
+        lines += section(name)
         for state, sleep_net in (("awake", "0"), ("sleep", "s")):
-            supply = "vdd_%s_%s" % (cell, state)
-            nets = {pin: "0" for pin in inputs}
-            nets.update({"S": sleep_net, "VDD": supply, "VSS": "0", "Z": "z_%s_%s" % (cell, state)})
+            supply = "vdd_%s_%s" % (name, state)
+            nets = {pin: "0" for pin in cell.inputs + cell.resets}
+            nets.update({output: cell.net(output, state) for output in cell.outputs})
+            nets.update({"S": sleep_net, "VDD": supply, "VSS": "0"})
             lines.append("V%s %s 0 {vdd}" % (supply[1:], supply))
-            lines.append("X%s_%s %s %s" % (cell, state, pin_nets(ports, cell, nets), cell))
+            lines.append("X%s_%s %s %s" % (name, state, pin_nets(ports, name, nets), name))
+            if cell.latches:
+                lines.append(".nodeset " + " ".join("v(%s)=0" % cell.net(output, state) for output in cell.outputs))
         lines.append("")
-        prints.append("i(vdd_%s_awake) i(vdd_%s_sleep)" % (cell, cell))
+        prints.append("i(vdd_%s_awake) i(vdd_%s_sleep)" % (name, name))
+        if cell.latches:
+            prints.append(" ".join("v(%s)" % cell.net(output, state) for state in ("awake", "sleep")
+                                   for output in cell.outputs))
     lines += section("Run")
     lines += [".control", "set numdgt = 8", "op"]
     lines += ["print %s %s sleep_leakage.txt" % (text, ">" if index == 0 else ">>") for index, text in enumerate(prints)]
@@ -218,11 +313,12 @@ def value_at(time, values, moment):
 
 # ---- NULL phase --------------------------------------------------------------
 
-Z_COLUMN = re.compile(r"^v\(z_(\w+?)_([01]+)\)$")
+OUTPUT_COLUMN = re.compile(r"^v\(([a-z][a-z0-9]*)_(\w+?)_([01]+)\)$")
 
 
 def null_phase(columns, cells):
-    """Residual and fall of every case; each case is (cell, vector, residual_pct, fall_ns or None)."""
+    """Residual and fall of every case; each case is (cell, vector, output,
+    residual_pct, fall_ns or None)."""
     for name in ("v(vdd)", "v(s)"):
         if name not in columns:
             raise BenchError("the waveforms hold no %s" % name)
@@ -241,43 +337,49 @@ def null_phase(columns, cells):
     for name in columns:
         if name in ("time", "v(vdd)", "v(s)"):
             continue
-        match = Z_COLUMN.match(name)
+        match = OUTPUT_COLUMN.match(name)
         if not match:
-            raise BenchError("column %s is neither v(vdd), v(s) nor v(z_CELL_VECTOR)" % name)
-        cell, vector = match.groups()
+            raise BenchError("column %s is neither v(vdd), v(s) nor v(output_CELL_VECTOR)" % name)
+        pin, cell, vector = match.groups()
         if cell not in cells:
             raise BenchError("column %s names %s, which is no sleep-gated cell" % (name, cell))
-        if vector not in high_vectors(*cells[cell]):
-            raise BenchError("column %s: %s is no vector of %s that drives Z high" % (name, vector, cell))
+        high = dict(cells[cell].cases)
+        if vector not in high:
+            raise BenchError("column %s: %s is no vector of %s that holds an output high" % (name, vector, cell))
+        output = next((output for output in high[vector] if output.lower() == pin), None)
+        if output is None:
+            raise BenchError("column %s: %s of %s is not high at %s" % (name, pin, cell, vector))
         values = columns[name]
         before = values[start[-1]]
         if before <= HIGH_SHARE * vdd:
-            raise BenchError("%s %s: Z is %.1f%% of VDD before S rises, not high" % (cell, vector, 100 * before / vdd))
+            raise BenchError("%s %s: %s is %.1f%% of VDD before S rises, not high"
+                             % (cell, vector, output, 100 * before / vdd))
         residual = 100.0 * abs(value_at(time, values, sleep + RESIDUAL_NS * 1e-9)) / vdd
         low = crossing(time, values, LOW_SHARE * vdd, rising=False, after=sleep)
-        cases.append((cell, vector, residual, None if low is None else (low - sleep) * 1e9))
+        cases.append((cell, vector, output, residual, None if low is None else (low - sleep) * 1e9))
 
-    for cell, (inputs, function) in sorted(cells.items()):
-        run = {vector for name, vector, _, _ in cases if name == cell}
-        missing = [vector for vector in high_vectors(inputs, function) if vector not in run]
+    run = {case[:3] for case in cases}
+    for cell in sorted(cells.values(), key=lambda cell: cell.name):
+        missing = ["%s at %s" % (output, vector) for vector, high in cell.cases for output in high
+                   if (cell.name, vector, output) not in run]
         if missing:
-            raise BenchError("%s: no waveform for the vectors %s (%s)" % (cell, " ".join(missing), "".join(inputs)))
+            raise BenchError("%s: no waveform for %s (%s)" % (cell.name, ", ".join(missing), "".join(cell.inputs)))
     return cases
 
 
 def report_null_phase(cases, out):
     for cell in sorted({case[0] for case in cases}):
         own = [case for case in cases if case[0] == cell]
-        residual = max(case[2] for case in own)
+        residual = max(case[3] for case in own)
         print("%s_residual = %.4f" % (cell, residual), file=out)
-        falls = [case[3] for case in own]
+        falls = [case[4] for case in own]
         if None in falls:
-            print("# %s: Z stays above %d%% of VDD for %s" % (cell, LOW_SHARE * 100,
-                  " ".join(case[1] for case in own if case[3] is None)), file=out)
+            print("# %s: stays above %d%% of VDD for %s" % (cell, LOW_SHARE * 100,
+                  ", ".join("%s at %s" % (case[2], case[1]) for case in own if case[4] is None)), file=out)
         else:
             print("%s_fall = %.4f" % (cell, max(falls)), file=out)
-    print("residual_pct = %.4f" % max(case[2] for case in cases), file=out)
-    falls = [case[3] for case in cases]
+    print("residual_pct = %.4f" % max(case[3] for case in cases), file=out)
+    falls = [case[4] for case in cases]
     if None in falls:
         print("# fall_ns has no value: some output never fell below %d%% of VDD" % (LOW_SHARE * 100), file=out)
     else:
@@ -286,34 +388,58 @@ def report_null_phase(cases, out):
 
 # ---- Leakage -----------------------------------------------------------------
 
-CURRENT_LINE = re.compile(r"^i\(vdd_(\w+)_(awake|sleep)\)\s*=\s*(\S+)$")
+READING = re.compile(r"^(i\(vdd_(\w+)_(awake|sleep)\)|v\(s\)|v\(([a-z][a-z0-9]*)_(\w+?)_(awake|sleep)\))\s*=\s*(\S+)$")
 
 
 def read_currents(path):
-    """Current into VDD of each cell and state, in A, from the bench's print file."""
-    currents = {}
+    """Currents into VDD of each cell and state in A, keyed (cell, state),
+    and levels in V, keyed (cell, state, output) with VDD under "v(s)"."""
+    currents, levels = {}, {}
     for line in read_lines(path):
-        match = CURRENT_LINE.match(line)
+        match = READING.match(line)
         if not match:
             raise BenchError("%s: cannot read '%s'" % (path, line))
-        cell, state, field = match.groups()
+        field = match.group(7)
         try:
-            value = -float(field)
+            value = float(field)
         except ValueError:
             raise BenchError("%s: '%s' is no number" % (path, field))
         if not math.isfinite(value):
             raise BenchError("%s: %s is not finite" % (path, field))
-        if (cell, state) in currents:
-            raise BenchError("%s: %s %s is given twice" % (path, cell, state))
-        currents[(cell, state)] = value
-    return currents
+        if match.group(2):
+            found, key, value = currents, (match.group(2), match.group(3)), -value
+        elif match.group(4):
+            found, key = levels, (match.group(5), match.group(6), match.group(4))
+        else:
+            found, key = levels, "v(s)"
+        if key in found:
+            raise BenchError("%s: %s is given twice" % (path, match.group(1)))
+        found[key] = value
+    return currents, levels
 
 
-def leakage(currents, cells):
-    """(cell, awake A, asleep A, ratio) of every sleep-gated cell."""
-    unknown = sorted({cell for cell, _ in currents} - set(cells))
+def leakage(readings, cells):
+    """(cell, awake A, asleep A, ratio) of every sleep-gated cell. Every
+    output of a register must be low in both states."""
+    currents, levels = readings
+    unknown = sorted(({cell for cell, _ in currents} | {key[0] for key in levels if key != "v(s)"}) - set(cells))
     if unknown:
-        raise BenchError("currents of %s, which is no sleep-gated cell" % " ".join(unknown))
+        raise BenchError("readings of %s, which is no sleep-gated cell" % " ".join(unknown))
+    registers = [cell for name, cell in sorted(cells.items()) if cell.latches]
+    if registers:
+        vdd = levels.get("v(s)")
+        if vdd is None or vdd <= 0:
+            raise BenchError("no VDD (v(s)) to judge the registers' outputs by")
+    expected = {(cell.name, state, output.lower()) for cell in registers for state in ("awake", "sleep")
+                for output in cell.outputs}
+    stray = sorted(set(key for key in levels if key != "v(s)") - expected)
+    if stray:
+        raise BenchError("levels of %s, which no register has" % " ".join("_".join(key) for key in stray))
+    for key in sorted(expected):
+        if key not in levels:
+            raise BenchError("%s %s: no level of %s" % key)
+        if levels[key] >= LOW_SHARE * vdd:
+            raise BenchError("%s %s: %s is %.1f%% of VDD, not cleared" % (key + (100 * levels[key] / vdd,)))
     rows = []
     for cell in sorted(cells):
         if (cell, "awake") not in currents or (cell, "sleep") not in currents:
@@ -341,17 +467,19 @@ def main(argv=None):
     parser.add_argument("bench", choices=["null_phase", "sleep_leakage"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--cells", default=CHAR_TOML, help="cell list (default char/char.toml)")
+    parser.add_argument("--config", default=CONFIG,
+                        help="signoff configuration whose library holds the cells (default signoff/onset.toml)")
     parser.add_argument("--deck", help="write the bench's deck to this file, and stop")
     arguments = parser.parse_args(argv)
     try:
         if arguments.deck:
-            text = DECKS[arguments.bench](sleep_cells(arguments.cells))
+            text = DECKS[arguments.bench](sleep_cells(arguments.cells, arguments.config))
             with open(arguments.deck, "w") as stream:
                 stream.write(text)
             return 0
         if not arguments.dir:
             raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
-        cells = sleep_cells(arguments.cells)
+        cells = sleep_cells(arguments.cells, arguments.config)
         if arguments.bench == "null_phase":
             cases = null_phase(read_table(os.path.join(arguments.dir, "null_phase.txt")), cells)
             report_null_phase(cases, sys.stdout)

@@ -1,17 +1,11 @@
 # ------------------------------------------------------------------------------
-# check_rows.py   Tie distance, taps and row ends of a placed block
+# check_rows.py   Taps and row ends of a placed block
 # ------------------------------------------------------------------------------
 
 import argparse
-import json
-import math
-import os
 import re
 import sys
 import tomllib
-
-ACTIV         = (1, 0)
-TOLERANCE     = 1.0      # DEF units, of the largest tie distance
 
 # A device keeps two sites from a row's end, where the row's NWell and
 # ThickGateOx end, and a row's end keeps as much from the block's edge and
@@ -19,7 +13,6 @@ TOLERANCE     = 1.0      # DEF units, of the largest tie distance
 END_GAP_UM    = 0.96
 
 ORIENTATIONS  = {"N": ("N", "FN"), "FS": ("FS", "S")}
-RULES         = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
 class InputError(Exception):
@@ -61,7 +54,7 @@ def to_units(value_um, units, what):
     return round(scaled)
 
 
-# ---- Row template and rules --------------------------------------------------
+# ---- Row template ------------------------------------------------------------
 
 def read_template(path):
     try:
@@ -71,7 +64,6 @@ def read_template(path):
             "site_um":        float(template["site"]["width_um"]),
             "height_um":      template["site"]["tracks"] * float(template["metal1"]["pitch_um"]),
             "site":           template["site"]["name"],
-            "nwell_edge_um":  float(template["wells"]["nwell_edge_um"]),
             "tap":            taps["cell"],
             "max_spacing_um": float(taps["max_spacing_um"]),
             "end_cell":       bool(taps["end_cell"]),
@@ -81,16 +73,6 @@ def read_template(path):
         raise InputError("%s does not parse: %s" % (path, error))
     except (KeyError, TypeError, ValueError) as error:
         raise InputError("%s lacks or garbles %s" % (path, error))
-
-
-def read_rules(path):
-    try:
-        rules = json.loads(read_text(path))["drc_rules"]
-        return float(rules["LU_a"]), float(rules["LU_b"])
-    except json.JSONDecodeError as error:
-        raise InputError("%s does not parse: %s" % (path, error))
-    except (KeyError, TypeError, ValueError) as error:
-        raise InputError("%s has no latch-up rule %s" % (path, error))
 
 
 # ---- LEF ---------------------------------------------------------------------
@@ -233,93 +215,6 @@ def read_component(statement, path, line):
     raise InputError("%s line %d: component %s is not placed" % (path, line, instance["name"]))
 
 
-# ---- GDS ---------------------------------------------------------------------
-
-def read_actives(paths, units):
-    import klayout.db as kdb
-
-    actives = {}
-    for path in paths:
-        if not os.path.isfile(path):
-            raise InputError("cannot read %s: No such file" % path)
-        layout = kdb.Layout()
-        try:
-            layout.read(path)
-        except RuntimeError as error:
-            raise InputError("cannot read %s: %s" % (path, str(error).splitlines()[0]))
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise InputError("%s holds %d top cells, not one" % (path, len(tops)))
-        scale = layout.dbu * units
-        if abs(scale - round(scale)) > 1e-9:
-            raise InputError("%s: its database unit is not a whole number of DEF units" % path)
-        scale = round(scale)
-        boxes = []
-        layer = layout.find_layer(*ACTIV)
-        if layer is not None:
-            region = kdb.Region(tops[0].begin_shapes_rec(layer))
-            region.merge()
-            for box in region.decompose_trapezoids_to_region().each():
-                if not box.is_box():
-                    raise InputError("%s: Activ of %s is not Manhattan" % (path, tops[0].name))
-                box = box.bbox()
-                boxes.append((box.left * scale, box.bottom * scale, box.right * scale, box.top * scale))
-        actives[tops[0].name] = boxes
-    return actives
-
-
-# ---- Geometry ----------------------------------------------------------------
-
-# a box of the cell, turned by the instance's orientation and placed
-def place(box, instance, width, height):
-    x0, y0, x1, y1 = box
-    if instance["orient"] in ("FN", "S"):
-        x0, x1 = width - x1, width - x0
-    if instance["orient"] in ("FS", "S"):
-        y0, y1 = height - y1, height - y0
-    return (instance["x"] + x0, instance["y"] + y0, instance["x"] + x1, instance["y"] + y1)
-
-
-def point_gap(x, y, box):
-    return math.hypot(max(box[0] - x, x - box[2], 0), max(box[1] - y, y - box[3], 0))
-
-
-def box_gap(a, b):
-    return math.hypot(max(b[0] - a[2], a[0] - b[2], 0), max(b[1] - a[3], a[1] - b[3], 0))
-
-
-def corners(box):
-    return ((box[0], box[1]), (box[0], box[3]), (box[2], box[1]), (box[2], box[3]))
-
-
-# Largest distance from any point of the active to the nearest tie, with that
-# tie. Branch and bound over the active: the distance to one tie is convex,
-# so its largest value over a box lies at a corner, and the least of those over
-# the ties bounds the box. The result is within TOLERANCE units of the true one.
-def farthest_point(active, ties):
-    reach = min(max(point_gap(x, y, tie[0]) for x, y in corners(active)) for tie in ties)
-    near = [tie for tie in ties if box_gap(active, tie[0]) <= reach]
-
-    def nearest(x, y):
-        return min(((point_gap(x, y, tie[0]), number) for number, tie in enumerate(near)))
-
-    best = max(nearest(x, y) for x, y in corners(active))
-    boxes = [active]
-    while boxes:
-        box = boxes.pop()
-        bound = min(max(point_gap(x, y, tie[0]) for x, y in corners(box)) for tie in near)
-        if bound <= best[0] + TOLERANCE:
-            continue
-        x0, y0, x1, y1 = box
-        middle_x, middle_y = (x0 + x1) / 2, (y0 + y1) / 2
-        best = max(best, nearest(middle_x, middle_y))
-        if x1 - x0 >= y1 - y0:
-            boxes += [(x0, y0, middle_x, y1), (middle_x, y0, x1, y1)]
-        else:
-            boxes += [(x0, y0, x1, middle_y), (x0, middle_y, x1, y1)]
-    return best[0], near[best[1]][1]
-
-
 # ---- Checks ------------------------------------------------------------------
 
 class Report:
@@ -388,73 +283,6 @@ def covers(rows, start, end):
             return False
         reach = max(reach, row["x1"])
     return reach >= end
-
-
-def check_ties(design, masters, actives, template, limits, units, height, report):
-    edge = to_units(template["nwell_edge_um"], units, "the NWell edge")
-    tap = template["tap"]
-    nwell_ties, substrate_ties, devices = [], [], []
-    device_masters = set()
-    for instance in design["instances"]:
-        if "row" not in instance:
-            continue
-        boxes = actives.get(instance["master"])
-        if boxes is None:
-            raise InputError("no GDS of %s, the master of %s" % (instance["master"], instance["name"]))
-
-        # every cell but the tap and the fills holds devices
-        if instance["master"] != tap and "SPACER" not in masters[instance["master"]]["classes"]:
-            if not boxes and instance["master"] not in device_masters:
-                report.fail("%s is placed and its GDS holds no Activ (%d/%d)" % ((instance["master"],) + ACTIV))
-            device_masters.add(instance["master"])
-
-        row = instance["row"]
-        rail = row["y"] + height if row["orient"] == "N" else row["y"]
-        for box in boxes:
-            if box[1] < edge < box[3]:
-                raise InputError("an active of %s crosses the NWell edge" % instance["master"])
-            upper = box[1] >= edge
-            placed = place(box, instance, instance["width"], instance["height"])
-            if instance["master"] == tap:
-                (nwell_ties if upper else substrate_ties).append((placed, instance, rail))
-            else:
-                devices.append((placed, instance, rail, upper))
-    if tap in actives and not any(box[1] >= edge for box in actives[tap]):
-        raise InputError("%s has no active above the NWell edge to tie the NWell" % tap)
-    if tap in actives and not any(box[3] <= edge for box in actives[tap]):
-        raise InputError("%s has no active below the NWell edge to tie the substrate" % tap)
-
-    # LU.a and LU.b bound every portion of an active, so its farthest point
-    # counts and not its nearest edge.
-    print("tie distance: Euclidean, from the farthest point of each active to the nearest tie active, within %g nm"
-          % (TOLERANCE * 1000 / units))
-    worst = {True: None, False: None}
-    for placed, instance, rail, upper in devices:
-        ties = [(tie[0], tie[1]) for tie in nwell_ties if tie[2] == rail] if upper else \
-               [(tie[0], tie[1]) for tie in substrate_ties]
-        if not ties:
-            report.fail("%s %s has no %s tie" % (instance["name"], "PMOS" if upper else "NMOS",
-                                                 "NWell" if upper else "substrate"))
-            continue
-        distance, tie = farthest_point(placed, ties)
-        if worst[upper] is None or distance > worst[upper][0]:
-            worst[upper] = (distance, instance, tie)
-
-    for upper, kind, rule, limit in ((True, "pmos", "LU.a", limits[0]), (False, "nmos", "LU.b", limits[1])):
-        if worst[upper] is None:
-            report.figure(kind + " tie distance", "no %s active" % kind.upper())
-            if device_masters:
-                report.fail("no %s active, though a cell with devices is placed (%s)" % (
-                    kind.upper(), " ".join(sorted(device_masters))))
-            continue
-        distance, instance, tie = worst[upper]
-        report.figure(kind + " tie distance", "%s  %s (%s) to %s, limit %s %s" % (
-            um(distance, units), instance["name"], instance["master"], tie["name"], rule,
-            um(limit * units, units)))
-        if distance > limit * units:
-            report.fail("%s active of %s lies %s from its nearest %s tie, over %s of %s" % (
-                kind.upper(), instance["name"], um(distance, units), "NWell" if upper else "substrate", rule,
-                um(limit * units, units)))
 
 
 # tapcell -distance D gives the rows along the top and bottom of the core
@@ -650,35 +478,25 @@ def check_row_space(design, units, report):
 # ---- Main --------------------------------------------------------------------
 
 def main():
-    arguments = argparse.ArgumentParser(description="Tie distance, taps and row ends of a placed block")
+    arguments = argparse.ArgumentParser(description="Taps and row ends of a placed block")
     arguments.add_argument("--def", dest="def_path", required=True, help="placed DEF")
     arguments.add_argument("--lef", nargs="+", required=True, help="LEF of every master")
-    arguments.add_argument("--gds", nargs="+", required=True, help="GDS of every master, one cell each")
     arguments.add_argument("--row", default="tech/row.toml", help="row template")
-    arguments.add_argument("--rules", default=None, help="the kit's rule values (default from $PDK_ROOT)")
     arguments = arguments.parse_args()
 
     report = Report()
     try:
-        rules = arguments.rules
-        if rules is None:
-            if not os.environ.get("PDK_ROOT"):
-                raise InputError("PDK_ROOT is not set and no --rules is given")
-            rules = os.path.join(os.environ["PDK_ROOT"], RULES)
-        limits = read_rules(rules)
         template = read_template(arguments.row)
         masters = {}
         for path in arguments.lef:
             read_lef(path, masters)
         design = read_def(arguments.def_path)
         units = design["units"]
-        actives = read_actives(arguments.gds, units)
 
         report.figure("rows", "%d %s, %d instances, in %s" % (
             len(design["rows"]), "row" if len(design["rows"]) == 1 else "rows", len(design["instances"]),
             arguments.def_path))
         height = assign_rows(design, masters, template, units, report)
-        check_ties(design, masters, actives, template, limits, units, height, report)
         check_taps(design, template, units, height, report)
         check_row_ends(design, masters, template, units, report)
         check_row_space(design, units, report)
@@ -690,7 +508,7 @@ def main():
         print("FAIL: %d %s in %s" % (report.problems, "problem" if report.problems == 1 else "problems",
                                      arguments.def_path))
         sys.exit(1)
-    print("PASS: ties, taps and row ends of %s" % arguments.def_path)
+    print("PASS: taps and row ends of %s" % arguments.def_path)
 
 
 if __name__ == "__main__":

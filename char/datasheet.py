@@ -93,24 +93,36 @@ def cell_of(library, name, path):
 
 
 def arcs(cell, library):
-    """[(related pin, output, edge, loads, delays at every slew)] of a cell."""
+    """[(related pin, output, edge, loads, delays at every slew)] of a cell's
+    outputs. A register's timing groups each hold one edge, and a gate's both."""
     found = []
+    register = bool(liberty.children(cell, "latch"))
     for pin in liberty.children(cell, "pin"):
+        if pin["attributes"].get("direction") != "output":
+            continue
         for timing in liberty.children(pin, "timing"):
+            edges = 0
             for edge in ("rise", "fall"):
                 tables = liberty.children(timing, "cell_" + edge)
-                if len(tables) != 1:
+                if len(tables) > 1 or not tables and not register:
                     raise DatasheetError("%s %s has %d cell_%s tables" % (cell["name"], pin["name"], len(tables), edge))
+                if not tables:
+                    continue
+                edges += 1
                 loads = liberty.index_of(tables[0], library, "index_2")
                 found.append((timing["attributes"]["related_pin"], pin["name"], edge, loads,
                               liberty.values(tables[0])))
+            if not edges:
+                raise DatasheetError("%s %s has a timing group with no delay table" % (cell["name"], pin["name"]))
     return found
 
 
 def slews_of(cell, library):
     for pin in liberty.children(cell, "pin"):
         for timing in liberty.children(pin, "timing"):
-            return liberty.index_of(liberty.children(timing, "cell_rise")[0], library, "index_1")
+            for edge in ("rise", "fall"):
+                for table_group in liberty.children(timing, "cell_" + edge):
+                    return liberty.index_of(table_group, library, "index_1")
     return []
 
 
@@ -177,7 +189,7 @@ def bench_figure(figures, name, path):
     return figures[name]
 
 
-def sleep_lines(name, spec, bench_run):
+def sleep_lines(name, spec, bench_run, register=False):
     """Sleep and awake currents and the NULL phase, from signoff's bench runs."""
     rows = []
     for corner, temperature, folder in LEAKAGE_RUNS:
@@ -198,9 +210,15 @@ def sleep_lines(name, spec, bench_run):
         residual = bench_figure(figures, name + "_residual", path)
         rows.append([corner, "%.3f" % bench_figure(figures, name + "_fall", path),
                      "%.4f" % residual if residual >= 0.00005 else "under 0.0001"])
-    lines += ["With the inputs held at each DATA vector that drives Z high and 20 fF on Z, S rises. The fall is the "
-              "time from S at 50%% to Z below 10%% of VDD, and the residual is Z 50 ns after S, each the worst of the "
-              "vectors, from the null_phase bench of %s." % bench_run, ""]
+    if register:
+        lines += ["After a reset, the data inputs are held at each vector that leaves an output high, with 20 fF on "
+                  "every output, and S rises. The fall is the time from S at 50%% to that output below 10%% of VDD, "
+                  "and the residual is the output 50 ns after S, each the worst of the vectors and outputs, from the "
+                  "null_phase bench of %s." % bench_run, ""]
+    else:
+        lines += ["With the inputs held at each DATA vector that drives Z high and 20 fF on Z, S rises. The fall is "
+                  "the time from S at 50%% to Z below 10%% of VDD, and the residual is Z 50 ns after S, each the worst "
+                  "of the vectors, from the null_phase bench of %s." % bench_run, ""]
     lines += table("NULL phase", ["Corner", "Fall (ns)", "Residual (% of VDD)"], rows)
     return lines
 
@@ -219,7 +237,136 @@ def constant_leakage_lines(name, libraries, run, floor):
     return lines + table("Leakage (pW)", ["Corner", "Leakage"], rows)
 
 
-def datasheet(name, entry, libraries, lef_path, run, point, out, spec=None, bench_run=None, floor=None):
+# Liberty timing types as the datasheets name them
+KINDS = {"rising_edge": "enable", "falling_edge": "enable", "clear": "clear", "preset": "preset",
+         "combinational_rise": "release", "combinational_fall": "release", "combinational": "combinational"}
+
+
+def arc_kinds(cell):
+    """{(related pin, output, edge): kind} of a cell's timing groups."""
+    found = {}
+    for pin in liberty.children(cell, "pin"):
+        for timing in liberty.children(pin, "timing"):
+            kind = KINDS.get(timing["attributes"].get("timing_type", "combinational"))
+            for edge in ("rise", "fall"):
+                if kind and liberty.children(timing, "cell_" + edge):
+                    found[(timing["attributes"]["related_pin"], pin["name"], edge)] = kind
+    return found
+
+
+def delay_lines(name, libraries, point, run, out, kinds=False):
+    """The delay table at the Verilog model's point and one plot per corner;
+    kinds adds the control that each register arc asserts."""
+    slew_index, load_index = point["slew_index"], point["load_index"]
+    typical = cell_of(libraries[CORNERS[0]], name, CORNERS[0])
+    slew = slews_of(typical, libraries[CORNERS[0]])[slew_index]
+    found = {corner: arcs(cell_of(libraries[corner], name, corner), libraries[corner]) for corner in CORNERS}
+    loads = found[CORNERS[0]][0][3]
+    kind_of = arc_kinds(typical)
+    rows = []
+    # match the corners' arcs by name, not by their order in each file
+    keyed = {corner: {arc[:3]: arc[4] for arc in found[corner]} for corner in CORNERS}
+    for related, output, edge, _, _ in found[CORNERS[0]]:
+        if (related, output, edge) not in keyed[CORNERS[1]]:
+            raise DatasheetError("%s has no %s to %s %s arc at %s" % (name, related, output, edge, CORNERS[1]))
+        rows.append(["%s to %s" % (related, output), "%s %s" % (output, edge)]
+                    + [kind_of[(related, output, edge)]] * kinds
+                    + ["%.1f" % (keyed[corner][(related, output, edge)][slew_index][load_index] * 1000)
+                       for corner in CORNERS])
+    if kinds:
+        lines = ["Each arc's delay is taken at the slowest state from which its edge can be made. An enable arc "
+                 "sets the rail, a clear or preset arc asserts that control, and a release arc lets the rail follow "
+                 "its enable when a clear is taken away. The table gives the delays at %g ns input slew (10%% to "
+                 "90%%) and %g fF load, the point that the Verilog model's specify block takes from the typical "
+                 "Liberty." % (slew, loads[load_index] * 1000), ""]
+    else:
+        lines = ["Each arc's delay is taken at the slowest side state that its Liberty table allows. The table gives "
+                 "the delays at %g ns input slew (10%% to 90%%) and %g fF load, the point that the Verilog model's "
+                 "specify block takes from the typical Liberty." % (slew, loads[load_index] * 1000), ""]
+    lines += table("Delays (ps)", ["Arc", "Edge"] + ["Kind"] * kinds + ["%s" % corner for corner in CORNERS], rows)
+    lines += ["The figures below give the delay of every arc against the load at %g ns input slew. Both were "
+              "drawn from the committed Liberty, made by %s." % (slew, run), ""]
+    for corner in CORNERS:
+        series = [("%s to %s %s" % (related, output, edge), [load * 1000 for load in loads_],
+                   [row * 1000 for row in table_[slew_index]])
+                  for related, output, edge, loads_, table_ in found[corner]]
+        image = "%s_%s.svg" % (name, corner)
+        with open(os.path.join(out, image), "w") as stream:
+            stream.write(svg_plot(series, "%s at %s, input slew %g ns" % (name, corner, slew), "load (fF)",
+                                  "delay (ps)"))
+        lines += [".. figure:: %s" % image, "",
+                  "   Delay against load of %s at %s, from %s." % (name, corner, run), ""]
+    return lines, slew
+
+
+def leakage_lines(name, libraries, text):
+    rows = []
+    for corner in CORNERS:
+        cell = cell_of(libraries[corner], name, corner)
+        values = [float(group["attributes"]["value"]) for group in liberty.children(cell, "leakage_power")]
+        rows.append([corner, "%.3g" % float(cell["attributes"]["cell_leakage_power"]), "%.3g" % min(values),
+                     "%.3g" % max(values)])
+    return [text, ""] + table("Leakage (pW)", ["Corner", "Mean of the states", "Least", "Greatest"], rows)
+
+
+def rail_lines(entry):
+    """The rails of a register as a priority table, from char.toml."""
+    rows = []
+    for latch in entry["latches"]:
+        output = latch["output"]
+        if latch.get("preset"):
+            rows.append([output, latch["preset"], "1"])
+        rows += [[output, latch["clear"], "0"], [output, latch["enable"], "1"], [output, "otherwise", "holds"]]
+    lines = ["Each rail is a latch whose data is 1. For each rail the first row of the table below whose condition "
+             "holds decides the output, so a preset wins over a clear and a clear over the enable. The Liberty gives "
+             "each rail as a latch group and the Verilog model as an always block, and both leave the output unknown "
+             "from power-up until a row other than the last has applied.", ""]
+    return lines + table("Rails", ["Output", "Condition", "Output becomes"], rows)
+
+
+def constraint_lines(name, libraries, resolution):
+    """Recovery and removal of each clear and preset pin at the first slews of
+    the constraint grid, at its lightest and heaviest load."""
+    found = {}
+    for corner in CORNERS:
+        cell = cell_of(libraries[corner], name, corner)
+        for pin in liberty.children(cell, "pin"):
+            for timing in liberty.children(pin, "timing"):
+                kind = timing["attributes"].get("timing_type", "")
+                if not kind.startswith(("recovery", "removal")):
+                    continue
+                for edge in ("rise", "fall"):
+                    for group in liberty.children(timing, edge + "_constraint"):
+                        loads = liberty.index_of(group, libraries[corner], "index_3")
+                        slews = liberty.index_of(group, libraries[corner], "index_1")
+                        rows = liberty.values(group)
+                        count = len(loads)
+                        key = (kind.split("_")[0], pin["name"], edge,
+                               "%s %s" % (timing["attributes"]["related_pin"], kind.split("_")[1]),
+                               timing["attributes"].get("related_output_pin", ""))
+                        found.setdefault(key, {})[corner] = (slews, loads, rows[0][:count])
+    if not found:
+        raise DatasheetError("%s has no recovery or removal" % name)
+    slews, loads, _ = next(iter(found.values()))[CORNERS[0]]
+    rows = []
+    for (kind, pin, edge, related, output), by_corner in found.items():
+        if set(by_corner) != set(CORNERS):
+            raise DatasheetError("%s has no %s of %s against %s at every corner" % (name, kind, pin, related))
+        for at in (0, len(loads) - 1):
+            rows.append([kind, "%s %s" % (pin, edge), related, output, "%g" % (loads[at] * 1000)]
+                        + ["%.1f" % (by_corner[corner][2][at] * 1000) for corner in CORNERS])
+    lines = ["Recovery is the least time from a clear or preset pin's release to the closing edge of the rail's "
+             "enable for the rail to keep the level that its enable gave, and removal the least time from that "
+             "closing edge to the release for the rail to keep its cleared or preset level. A negative removal "
+             "lets the release come that much before the enable closes. Both were bisected in ngspice to %g ps "
+             "and hold the gap found plus a margin. The load is on every output, as the rail's own output "
+             "feeds it back. The table gives them at %g ns slew on both pins." % (resolution, slews[0]), ""]
+    return lines + table("Recovery and removal (ps)", ["Check", "Pin", "Against", "Rail", "Load (fF)"]
+                         + list(CORNERS), rows)
+
+
+def datasheet(name, entry, libraries, lef_path, run, point, out, spec=None, bench_run=None, floor=None,
+              constraint=None):
     width, height = lef.size(lef_path, name)
     title = "%s datasheet" % name
     lines = [
@@ -246,6 +393,8 @@ def datasheet(name, entry, libraries, lef_path, run, point, out, spec=None, benc
         levels = " and ".join("%s = %s" % item for item in entry["outputs"].items())
         lines += ["Its outputs are constant, %s, as in its Liberty and Verilog model. It has no input, so it has no "
                   "timing arcs, no Verilog delays and no delay figure." % levels, ""]
+    elif kind == "register":
+        lines += rail_lines(entry)
     else:
         lines += ["Its function is %s = %s, as in its Liberty and Verilog model." % (entry["output"], entry["function"]),
                   ""]
@@ -264,6 +413,8 @@ def datasheet(name, entry, libraries, lef_path, run, point, out, spec=None, benc
         rows += [[pin, "output", "", ""] for pin in entry["outputs"]]
     elif kind == "logic":
         rows.append([entry["output"], "output", "", ""])
+    elif kind == "register":
+        rows += [[latch["output"], "output", "", ""] for latch in entry["latches"]]
     rows += [["VDD", "supply, 3.3 V", "", ""], ["VSS", "ground", "", ""]]
     lines += ["The ports are listed below with the input capacitance of each corner's Liberty.", ""]
     lines += table("Ports", ["Port", "Direction", "Capacitance, %s (fF)" % CORNERS[0],
@@ -279,54 +430,39 @@ def datasheet(name, entry, libraries, lef_path, run, point, out, spec=None, benc
 
     if kind == "logic":
         lines += rule("4 Delay")
-        slew_index, load_index = point["slew_index"], point["load_index"]
-        typical = cell_of(libraries[CORNERS[0]], name, CORNERS[0])
-        slew = slews_of(typical, libraries[CORNERS[0]])[slew_index]
-        found = {corner: arcs(cell_of(libraries[corner], name, corner), libraries[corner]) for corner in CORNERS}
-        loads = found[CORNERS[0]][0][3]
-        rows = []
-        # match the corners' arcs by name, not by their order in each file
-        keyed = {corner: {arc[:3]: arc[4] for arc in found[corner]} for corner in CORNERS}
-        for related, output, edge, _, _ in found[CORNERS[0]]:
-            if (related, output, edge) not in keyed[CORNERS[1]]:
-                raise DatasheetError("%s has no %s to %s %s arc at %s" % (name, related, output, edge, CORNERS[1]))
-            rows.append(["%s to %s" % (related, output), "%s %s" % (output, edge)]
-                        + ["%.1f" % (keyed[corner][(related, output, edge)][slew_index][load_index] * 1000)
-                           for corner in CORNERS])
-        lines += ["Each arc's delay is taken at the slowest side state that its Liberty table allows. The table gives "
-                  "the delays at %g ns input slew (10%% to 90%%) and %g fF load, the point that the Verilog model's "
-                  "specify block takes from the typical Liberty." % (slew, loads[load_index] * 1000), ""]
-        lines += table("Delays (ps)", ["Arc", "Edge"] + ["%s" % corner for corner in CORNERS], rows)
-        lines += ["The figures below give the delay of every arc against the load at %g ns input slew. Both were "
-                  "drawn from the committed Liberty, made by %s." % (slew, run), ""]
-        for corner in CORNERS:
-            series = [("%s to %s %s" % (related, output, edge), [load * 1000 for load in loads_],
-                       [row * 1000 for row in table_[slew_index]])
-                      for related, output, edge, loads_, table_ in found[corner]]
-            image = "%s_%s.svg" % (name, corner)
-            with open(os.path.join(out, image), "w") as stream:
-                stream.write(svg_plot(series, "%s at %s, input slew %g ns" % (name, corner, slew), "load (fF)",
-                                      "delay (ps)"))
-            lines += [".. figure:: %s" % image, "",
-                      "   Delay against load of %s at %s, from %s." % (name, corner, run), ""]
-
+        delays, slew = delay_lines(name, libraries, point, run, out)
+        lines += delays
         if "S" in entry.get("inputs", []):
             lines += stage_lines(name, libraries[CORNERS[0]], slew, point)
 
         lines += rule("5 Leakage")
-        rows = []
-        for corner in CORNERS:
-            cell = cell_of(libraries[corner], name, corner)
-            values = [float(group["attributes"]["value"]) for group in liberty.children(cell, "leakage_power")]
-            rows.append([corner, "%.3g" % float(cell["attributes"]["cell_leakage_power"]), "%.3g" % min(values),
-                         "%.3g" % max(values)])
         states = "at each input state, with S low and high" if "S" in entry["inputs"] else "at each input state"
-        lines += ["Leakage is the supply power %s, from the same run." % states, ""]
-        lines += table("Leakage (pW)", ["Corner", "Mean of the states", "Least", "Greatest"], rows)
+        lines += leakage_lines(name, libraries, "Leakage is the supply power %s, from the same run." % states)
 
         if "S" in entry.get("inputs", []):
             lines += rule("6 Sleep")
             lines += sleep_lines(name, spec, bench_run)
+
+    if kind == "register":
+        lines += rule("4 Layout")
+        image = name + ".png"
+        if not os.path.exists(os.path.join(out, image)):
+            raise DatasheetError("%s has no layout picture %s in %s" % (name, image, out))
+        lines += ["The layout is shown below.", "",
+                  ".. figure:: %s" % image, "", "   Layout of %s." % name, ""]
+
+        lines += rule("5 Delay")
+        lines += delay_lines(name, libraries, point, run, out, kinds=True)[0]
+
+        lines += rule("6 Recovery and removal")
+        lines += constraint_lines(name, libraries, constraint["resolution_ps"])
+
+        lines += rule("7 Leakage")
+        lines += leakage_lines(name, libraries, "Leakage is the supply power at each input state, and where a "
+                                                "rail holds, at each level that it stores, from the same run.")
+
+        lines += rule("8 Sleep")
+        lines += sleep_lines(name, spec, bench_run, register=True)
     with open(os.path.join(out, name + ".rst"), "w") as stream:
         stream.write("\n".join(lines).rstrip() + "\n")
 
@@ -361,7 +497,7 @@ def main(argv=None):
                 raise DatasheetError("%s is sleep-gated, and no bench run is named (BENCH_RUN=...)" % name)
             datasheet(name, entry, libraries, os.path.join(arguments.lef, name + ".lef"), arguments.run,
                       settings["verilog"], arguments.out, arguments.spec, arguments.bench_run,
-                      settings["run"]["leakage_floor_a"])
+                      settings["run"]["leakage_floor_a"], settings.get("constraint"))
     except (DatasheetError, characterise.CharError, lef.LefError, liberty.LibertyError, KeyError,
             IndexError) as error:
         print("datasheet: %s" % error, file=sys.stderr)

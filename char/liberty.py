@@ -6,6 +6,8 @@ import math
 import os
 import re
 
+import logic
+
 
 class LibertyError(Exception):
     pass
@@ -14,6 +16,10 @@ class LibertyError(Exception):
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 TEMPLATES = ("lu_table_template", "power_lut_template")
+EDGE_TYPES = {"rising_edge": "positive", "falling_edge": "negative"}
+CONTROL_TYPES = ("clear", "preset")
+REGISTER_TYPES = tuple(EDGE_TYPES) + CONTROL_TYPES + ("combinational_rise", "combinational_fall")
+CONSTRAINT_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
 
 
 # ---- Checks ------------------------------------------------------------------
@@ -52,6 +58,9 @@ def check(library):
             if finite(cell.get("leakage"), "%s leakage" % cell["name"]) < 0:
                 raise LibertyError("%s leakage is negative" % cell["name"])
             continue
+        if "latches" in cell:
+            check_register(cell, rows, columns, library.get("constraint"))
+            continue
         pins = [pin["name"] for pin in cell["inputs"]]
         for pin in cell["inputs"]:
             for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -70,6 +79,116 @@ def check(library):
             raise LibertyError("%s has no leakage state" % cell["name"])
         for when, value in cell["leakage"]:
             finite(value, "%s leakage when %s" % (cell["name"], when))
+
+
+def check_cube(values, sizes, where):
+    if values is None or len(values) != sizes[0]:
+        raise LibertyError("%s is not %d by %d by %d" % ((where,) + tuple(sizes)))
+    for plane in values:
+        check_table(plane, sizes[1], sizes[2], where)
+
+
+def latch_function(latch, key, inputs, where):
+    text = latch.get(key)
+    if not isinstance(text, str) or not text.strip():
+        return None
+    try:
+        return logic.Function(text, inputs)
+    except logic.LogicError as error:
+        raise LibertyError("%s %s: %s" % (where, key, error))
+
+
+def check_register(cell, rows, columns, constraint):
+    """A register's latches against its arcs: every pin of an enable, clear
+    or preset has an arc of that kind to the latch's output, in the sense that
+    the function gives, and every arc and constraint comes from such a pin."""
+    name = cell["name"]
+    inputs = [pin["name"] for pin in cell.get("inputs", [])]
+    for pin in cell.get("inputs", []):
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            finite(pin.get(key), "%s/%s %s" % (name, pin["name"], key))
+    latches = {}
+    for latch in cell.get("latches") or []:
+        where = "latch %s of %s" % (latch.get("variable"), name)
+        functions = {key: latch_function(latch, key, inputs, where) for key in ("enable", "clear", "preset")}
+        if functions["enable"] is None:
+            raise LibertyError("%s has no enable" % where)
+        if latch.get("data") not in ("0", "1") and latch_function(latch, "data", inputs, where) is None:
+            raise LibertyError("%s has no data" % where)
+        latches[latch["variable"]] = functions
+    if not latches:
+        raise LibertyError("%s has no latch" % name)
+    outputs = {}
+    for output in cell.get("outputs", []):
+        if output.get("function") not in latches:
+            raise LibertyError("%s/%s has function %s, which is no latch of the cell"
+                               % (name, output["name"], output.get("function")))
+        outputs[output["name"]] = latches[output["function"]]
+    for timing in cell.get("timing", []):
+        where = "%s %s to %s %s arc" % (name, timing.get("related_pin"), timing.get("pin"), timing.get("type"))
+        if timing.get("pin") not in outputs or timing.get("related_pin") not in inputs:
+            raise LibertyError("%s joins no input to an output of the cell" % where)
+        kind = timing.get("type")
+        if kind not in REGISTER_TYPES:
+            raise LibertyError("%s has no timing type of a register" % where)
+        edges = [edge for edge in ("rise", "fall") if timing.get("cell_" + edge) is not None]
+        if kind in EDGE_TYPES or kind == "preset":
+            wanted = ["rise"]
+        elif kind == "clear":
+            wanted = ["fall"]
+        else:
+            wanted = [kind.split("_")[1]]
+        if edges != wanted:
+            raise LibertyError("%s has %s tables, not %s" % (where, " and ".join(edges) or "no", wanted[0]))
+        for name_of in ("cell_", "_transition", "_power"):
+            table = name_of + wanted[0] if name_of == "cell_" else wanted[0] + name_of
+            check_table(timing.get(table), rows, columns, "%s %s table" % (where, table))
+        if kind not in EDGE_TYPES and timing.get("sense") not in ("positive_unate", "negative_unate"):
+            raise LibertyError("%s has no sense" % where)
+        if kind in EDGE_TYPES or kind in CONTROL_TYPES:
+            control = outputs[timing["pin"]]["enable" if kind in EDGE_TYPES else kind]
+            if control is None:
+                raise LibertyError("the latch of %s/%s has no %s, and %s has a %s arc to it"
+                                   % (name, timing["pin"], kind, timing["related_pin"], kind))
+            found = logic.unateness(control, timing["related_pin"])
+            if kind in EDGE_TYPES:
+                expected = EDGE_TYPES[kind]
+            else:
+                # a clear asserted by a rising pin makes the output fall, so
+                # its arc is negative; a preset's arc follows its pin
+                rises = (timing["sense"] == "negative_unate") == (kind == "clear")
+                expected = "positive" if rises else "negative"
+            if found != expected:
+                raise LibertyError("%s is %s, and the latch's %s is %s in %s" % (
+                    where, timing.get("sense") or kind, "enable" if kind in EDGE_TYPES else kind,
+                    found or "independent", timing["related_pin"]))
+    for output, functions in outputs.items():
+        for key, kinds in (("enable", EDGE_TYPES), ("clear", ("clear",)), ("preset", ("preset",))):
+            if functions[key] is None:
+                continue
+            for pin in logic.pins_of(functions[key].text):
+                if not any(timing["pin"] == output and timing["related_pin"] == pin and timing["type"] in kinds
+                           for timing in cell.get("timing", [])):
+                    raise LibertyError("%s has no %s arc from %s to %s" % (name, key, pin, output))
+    for entry in cell.get("constraints", []):
+        where = "%s %s of %s against %s" % (name, entry.get("type"), entry.get("pin"), entry.get("related_pin"))
+        if entry.get("type") not in CONSTRAINT_TYPES or entry.get("edge") not in ("rise", "fall"):
+            raise LibertyError("%s is no recovery or removal of a rising or falling pin" % where)
+        functions = outputs.get(entry.get("related_output"))
+        if functions is None:
+            raise LibertyError("%s names no output of the cell" % where)
+        controls = [pin for key in ("clear", "preset") if functions[key] for pin in logic.pins_of(functions[key].text)]
+        if entry.get("pin") not in controls or entry.get("related_pin") not in logic.pins_of(functions["enable"].text):
+            raise LibertyError("%s does not join a clear or preset of %s's latch to its enable"
+                               % (where, entry["related_output"]))
+        if not constraint:
+            raise LibertyError("%s has no constraint grid" % where)
+        check_cube(entry.get("values"), (len(constraint["slews_ns"]), len(constraint["slews_ns"]),
+                                         len(constraint["loads_pf"])), "%s table" % where)
+    if not cell.get("leakage"):
+        raise LibertyError("%s has no leakage state" % name)
+    for when, value in cell["leakage"]:
+        finite(value, "%s leakage when %s" % (name, when))
 
 
 # ---- Writer ------------------------------------------------------------------
@@ -149,8 +268,23 @@ def write(library, path):
         "    index_2 (%s);" % index(loads),
         "  }",
     ]
+    constraint = library.get("constraint")
+    cube = None
+    if constraint:
+        cube = "constraint_%dx%dx%d" % (len(constraint["slews_ns"]), len(constraint["slews_ns"]),
+                                        len(constraint["loads_pf"]))
+        lines += [
+            "  lu_table_template (%s) {" % cube,
+            "    variable_1 : related_pin_transition;",
+            "    variable_2 : constrained_pin_transition;",
+            "    variable_3 : related_out_total_output_net_capacitance;",
+            "    index_1 (%s);" % index(constraint["slews_ns"]),
+            "    index_2 (%s);" % index(constraint["slews_ns"]),
+            "    index_3 (%s);" % index(constraint["loads_pf"]),
+            "  }",
+        ]
     for cell in library["cells"]:
-        lines += cell_lines(cell, size, loads)
+        lines += register_lines(cell, size, cube) if "latches" in cell else cell_lines(cell, size, loads)
     lines.append("}")
     directory = os.path.dirname(path)
     if directory:
@@ -208,6 +342,78 @@ def cell_lines(cell, size, loads):
         lines.append("      }")
     lines += ["    }", "  }"]
     return lines
+
+
+def leakage_lines(cell):
+    values = [value for _, value in cell["leakage"]]
+    lines = ["    cell_leakage_power : %s;" % number(sum(values) / len(values))]
+    for when, value in cell["leakage"]:
+        lines += ["    leakage_power () {", "      when : \"%s\";" % when, "      value : %s;" % number(value), "    }"]
+    return lines
+
+
+def input_lines(pin):
+    return [
+        "      direction : input;",
+        "      capacitance : %s;" % number(pin["capacitance"]),
+        "      rise_capacitance : %s;" % number(pin["rise_capacitance"]),
+        "      fall_capacitance : %s;" % number(pin["fall_capacitance"]),
+        "      max_transition : %s;" % number(pin["max_transition"]),
+    ]
+
+
+def register_lines(cell, size, cube):
+    """A register: one latch group per rail, the recovery and removal of each
+    clear and preset pin against the enable in that pin's group, and the
+    outputs' arcs typed by the control that each edge asserts."""
+    lines = ["  cell (%s) {" % cell["name"], "    area : %s;" % number(cell["area"])]
+    lines += leakage_lines(cell)
+    for latch in cell["latches"]:
+        lines += ["    latch (%s, %s) {" % (latch["variable"], latch["inverse"]),
+                  "      enable : \"%s\";" % latch["enable"],
+                  "      data_in : \"%s\";" % latch["data"],
+                  "      clear : \"%s\";" % latch["clear"]]
+        if latch.get("preset"):
+            lines.append("      preset : \"%s\";" % latch["preset"])
+        lines.append("    }")
+    for pin in cell["inputs"]:
+        lines += ["    pin (%s) {" % pin["name"]] + input_lines(pin)
+        for entry in cell.get("constraints", []):
+            if entry["pin"] != pin["name"]:
+                continue
+            lines += ["      timing () {",
+                      "        related_pin : \"%s\";" % entry["related_pin"],
+                      "        related_output_pin : \"%s\";" % entry["related_output"],
+                      "        timing_type : %s;" % entry["type"]]
+            rows = [row for plane in entry["values"] for row in plane]
+            lines += table_lines(entry["edge"] + "_constraint", cube, rows, 8)
+            lines.append("      }")
+        lines.append("    }")
+    for output in cell["outputs"]:
+        lines += ["    pin (%s) {" % output["name"],
+                  "      direction : output;",
+                  "      function : \"%s\";" % output["function"],
+                  "      max_capacitance : %s;" % number(output["max_capacitance"])]
+        timings = [timing for timing in cell["timing"] if timing["pin"] == output["name"]]
+        for timing in timings:
+            lines += ["      timing () {", "        related_pin : \"%s\";" % timing["related_pin"]]
+            if timing.get("sense"):
+                lines.append("        timing_sense : %s;" % timing["sense"])
+            lines.append("        timing_type : %s;" % timing["type"])
+            for name in TIMING_TABLES:
+                if timing.get(name) is not None:
+                    lines += table_lines(name, "delay_" + size, timing[name], 8)
+            lines.append("      }")
+        related = list(dict.fromkeys(timing["related_pin"] for timing in timings))
+        for pin in related:
+            lines += ["      internal_power () {", "        related_pin : \"%s\";" % pin]
+            for name in POWER_TABLES:
+                for timing in timings:
+                    if timing["related_pin"] == pin and timing.get(name) is not None:
+                        lines += table_lines(name, "energy_" + size, timing[name], 8)
+            lines.append("      }")
+        lines.append("    }")
+    return lines + ["  }"]
 
 
 # ---- Reader ------------------------------------------------------------------

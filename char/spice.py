@@ -156,6 +156,186 @@ def leakage_deck(title, cell, ports, corner, netlist, inputs, outputs, vectors, 
     return "\n".join(lines) + "\n"
 
 
+# ---- Register decks ----------------------------------------------------------
+
+def level_source(name, pin, points, vdd):
+    """PWL source of pin through points [(time text, level)], each time a
+    number or a {parameter expression}."""
+    pairs = " ".join("%s %g" % (time, vdd if level else 0.0) for time, level in points)
+    return "v%s %s 0 pwl(%s)" % (name, pin, pairs)
+
+
+def nodeset(held, vdd):
+    """The outputs of the rails that hold, which are bistable there, set
+    towards the level that they store. ngspice went into gmin stepping with
+    a nodeset on an output that the inputs set, so those have none."""
+    if not held:
+        return []
+    return [".nodeset " + " ".join("v(%s)=%g" % (output, vdd if level else 0.0) for output, level in held.items())]
+
+
+# Values echoed at each grid point for each output that the measured edge
+# switches, then for the edge, then for each output; and at the capacitance
+# point for the return edge. A measure's result is a vector that shadows a
+# node of the same name, so the charges are not named q1 or c1 here, as a
+# register's outputs may be.
+SWITCH_FIELDS = ["d", "t"]
+EDGE_FIELDS = ["supply_first", "pin_first"]
+LEVEL_FIELDS = ["z0", "z1"]
+RETURN_LEVEL = "z2"
+
+
+def sequence_fields(outputs, switched):
+    return (["%s_%s" % (name, output) for output in switched for name in SWITCH_FIELDS] + EDGE_FIELDS
+            + ["%s_%s" % (name, output) for output in outputs for name in LEVEL_FIELDS])
+
+
+def return_fields(outputs):
+    return ["pin_second"] + ["%s_%s" % (RETURN_LEVEL, output) for output in outputs]
+
+
+def register_options(run, options):
+    return "%s itl1=%d" % (options, run["register_dc_iterations"])
+
+
+def sequence_deck(title, cell, ports, corner, netlist, inputs, outputs, vector, held, pin, switched, grid, run,
+                  thresholds, capacitance):
+    """One transient per grid point of a register, from the operating point
+    of a state (its input vector, and held, the levels of the outputs that
+    hold): pin moves at start_ns. switched gives the level after the edge of
+    each output that it switches. At the capacitance grid point (row,
+    column) pin moves back half a period later, for the charge of its other
+    edge, and elsewhere the run ends there."""
+    vdd = corner.vdd
+    middle = vdd * thresholds["delay_pct"] / 100.0
+    lower = vdd * thresholds["slew_lower_pct"] / 100.0
+    upper = vdd * thresholds["slew_upper_pct"] / 100.0
+    step = run["step_ps"] * 1e-12
+    edge_at = run["start_ns"] * 1e-9
+    first = vector[pin]
+    pin_first = "rise" if first == 0 else "fall"
+
+    lines = header(title, corner, netlist, register_options(run, run["options"]))
+    lines.append(".param ramp=1e-10 load=1e-15 half=1e-9")
+    for name in inputs:
+        points = [("0", vector[name])]
+        if name == pin:
+            points += [("%g" % edge_at, first), ("{%g+ramp}" % edge_at, 1 - first), ("{%g+half}" % edge_at, 1 - first),
+                       ("{%g+half+ramp}" % edge_at, first)]
+        lines.append(level_source("in_" + name, name, points, vdd))
+    lines.append(instance(cell, ports))
+    lines += ["cload_%s %s 0 {load}" % (output, output) for output in outputs]
+    lines += nodeset(held, vdd)
+    lines += [".control", "set noaskquit"]
+    fields = sequence_fields(outputs, switched)
+
+    for row, slew in enumerate(grid["slews_ns"]):
+        for column, load in enumerate(grid["loads_pf"]):
+            half = half_period(run, thresholds, slew, load) * 1e-9
+            second = edge_at + half
+            both = (row, column) == tuple(capacitance)
+            stop = second + half if both else second
+            lines += [
+                "alterparam ramp=%g" % (ramp_time(thresholds, slew) * 1e-9),
+                "alterparam load=%g" % (load * 1e-12),
+                "alterparam half=%g" % half,
+                "reset",
+                "tran %g %g 0 %g" % (step, stop + 10e-12, step),
+            ]
+            for output, level in switched.items():
+                direction = "rise" if level else "fall"
+                first_level, last_level = (lower, upper) if level else (upper, lower)
+                lines += [
+                    "meas tran d_%s trig v(%s) val=%g td=%g %s=1 targ v(%s) val=%g td=%g %s=1"
+                    % (output, pin, middle, edge_at, pin_first, output, middle, edge_at, direction),
+                    "meas tran t_%s trig v(%s) val=%g td=%g %s=1 targ v(%s) val=%g td=%g %s=1"
+                    % (output, output, first_level, edge_at, direction, output, last_level, edge_at, direction),
+                ]
+            lines += [
+                "meas tran supply_first integ i(vvdd) from=%g to=%g" % (edge_at, second),
+                "meas tran pin_first integ i(vin_%s) from=%g to=%g" % (pin, edge_at, second),
+            ]
+            for output in outputs:
+                for name, at in (("z0", edge_at), ("z1", second)):
+                    lines.append("meas tran %s_%s find v(%s) at=%g" % (name, output, output, at))
+            lines.append("echo \"point %d %d %s\" >> results.txt"
+                         % (row, column, " ".join("$&" + name for name in fields)))
+            if both:
+                lines.append("meas tran pin_second integ i(vin_%s) from=%g to=%g" % (pin, second, stop))
+                lines += ["meas tran %s_%s find v(%s) at=%g" % (RETURN_LEVEL, output, output, stop)
+                          for output in outputs]
+                lines.append("echo \"return %d %d %s\" >> results.txt"
+                             % (row, column, " ".join("$&" + name for name in return_fields(outputs))))
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def state_deck(title, cell, ports, corner, netlist, inputs, outputs, vector, levels, run):
+    """The operating point of one register state, with levels, those of
+    the outputs that hold, as nodesets. Several states as copies in one
+    operating point took ngspice into gmin and source stepping, so each state
+    has a deck of its own."""
+    vdd = corner.vdd
+    lines = header(title, corner, netlist, register_options(run, run["options"]))
+    lines += ["vin_%s %s 0 %g" % (name, name, vdd if vector[name] else 0.0) for name in inputs]
+    lines.append(instance(cell, ports))
+    lines += nodeset(levels, vdd)
+    lines += [".control", "set noaskquit", "op", "let supply = -i(vvdd)"]
+    lines += ["let out_%s = v(%s)" % (output, output) for output in outputs]
+    lines.append("echo \"state 0 $&supply %s\" >> results.txt" % " ".join("$&out_" + output for output in outputs))
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Values echoed for each output of every race trial.
+RACE_FIELDS = ["end", "high", "low"]
+
+
+def race_deck(title, cell, ports, corner, netlist, inputs, outputs, vector, held, pin, related, trials, run,
+              thresholds):
+    """One transient per trial (related slew ns, pin slew ns, load pF, gap
+    ns) from the operating point of a state (as in sequence_deck): pin
+    moves, and related moves gap later, each gap measured between the edges'
+    delay thresholds (a negative gap moves related first). Echoes each
+    output's level at the end and its highest and lowest level over the run."""
+    vdd = corner.vdd
+    share = thresholds["delay_pct"] / 100.0
+    step = run["step_ps"] * 1e-12
+    start = run["start_ns"] * 1e-9
+    lines = header(title, corner, netlist, register_options(run, run["options"]))
+    lines.append(".param ramp_pin=1e-10 ramp_related=1e-10 at_pin=1e-9 at_related=1e-9 load=1e-15")
+    for name in inputs:
+        level = vector[name]
+        if name == pin:
+            points = [("0", level), ("{at_pin}", level), ("{at_pin+ramp_pin}", 1 - level)]
+        elif name == related:
+            points = [("0", level), ("{at_related}", level), ("{at_related+ramp_related}", 1 - level)]
+        else:
+            points = [("0", level)]
+        lines.append(level_source("in_" + name, name, points, vdd))
+    lines.append(instance(cell, ports))
+    lines += ["cload_%s %s 0 {load}" % (output, output) for output in outputs]
+    lines += nodeset(held, vdd)
+    lines += [".control", "set noaskquit"]
+    for number, (related_slew, pin_slew, load, gap) in enumerate(trials):
+        ramps = {"pin": ramp_time(thresholds, pin_slew) * 1e-9, "related": ramp_time(thresholds, related_slew) * 1e-9}
+        base = start + max(ramps.values())
+        centres = {"pin": base + max(0.0, -gap * 1e-9), "related": base + max(0.0, gap * 1e-9)}
+        settle = half_period(run, thresholds, max(related_slew, pin_slew), load) * 1e-9
+        stop = max(centres.values()) + max(ramps.values()) + settle
+        lines += ["alterparam ramp_%s=%g" % (name, ramps[name]) for name in ("pin", "related")]
+        lines += ["alterparam at_%s=%g" % (name, centres[name] - share * ramps[name]) for name in ("pin", "related")]
+        lines += ["alterparam load=%g" % (load * 1e-12), "reset", "tran %g %g 0 %g" % (step, stop + 10e-12, step)]
+        for output in outputs:
+            lines += ["meas tran end_%s find v(%s) at=%g" % (output, output, stop),
+                      "meas tran high_%s max v(%s) from=0 to=%g" % (output, output, stop),
+                      "meas tran low_%s min v(%s) from=0 to=%g" % (output, output, stop)]
+        lines.append("echo \"trial %d %s\" >> results.txt"
+                     % (number, " ".join("$&%s_%s" % (name, output) for output in outputs for name in RACE_FIELDS)))
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # ---- Runs --------------------------------------------------------------------
 
 ERROR = re.compile(r"\berror\b|no such variable|out of interval|failed|aborted|singular", re.I)
@@ -241,3 +421,24 @@ def parse_levels(lines, count, outputs, label):
 def parse_states(lines, count, label):
     """results.txt of a one-output leakage deck -> [(supply current, output level)]."""
     return [(current, levels[0]) for current, levels in parse_levels(lines, count, 1, label)]
+
+
+def parse_records(lines, tag, keys, fields, label):
+    """Result lines 'tag KEY... VALUE...' -> {key: {field: value}}, each of
+    keys (tuples of ints) once."""
+    width = len(keys[0]) if keys else 0
+    found = {}
+    for line in lines:
+        parts = line.split()
+        if len(parts) != 1 + width + len(fields) or parts[0] != tag:
+            raise SpiceError("%s: cannot read result line '%s'" % (label, line))
+        try:
+            key = tuple(int(part) for part in parts[1:1 + width])
+        except ValueError:
+            raise SpiceError("%s: cannot read result line '%s'" % (label, line))
+        if key in found or key not in keys:
+            raise SpiceError("%s: %s %s is repeated or unknown" % (label, tag, " ".join(map(str, key))))
+        found[key] = {name: number(text, label) for name, text in zip(fields, parts[1 + width:])}
+    if len(found) != len(keys):
+        raise SpiceError("%s: %d of %d %ss were written" % (label, len(found), len(keys), tag))
+    return found

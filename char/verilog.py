@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import sys
 import tomllib
 
@@ -25,6 +26,46 @@ def table_value(timing, name, row, column, where):
         return rows[row][column]
     except IndexError:
         raise VerilogError("%s %s has no grid point %d %d" % (where, name, row, column))
+
+
+def expression(text):
+    """A Liberty function as a Verilog expression."""
+    text = text.strip()
+    return "1'b" + text if text in ("0", "1") else text.replace("!", "~")
+
+
+def latch_lines(cell):
+    """Declarations and one always block per latch of a register. Each rail
+    starts at x and keeps its level until its preset, clear or enable acts,
+    in that order, so an x on a control gives x wherever it could matter."""
+    latches = liberty.children(cell, "latch")
+    regs = ["    reg %s;" % ", ".join(latch["name"] for latch in latches)]
+    blocks = []
+    for latch in latches:
+        attributes = latch["attributes"]
+        for key in ("enable", "data_in", "clear"):
+            if not attributes.get(key):
+                raise VerilogError("%s latch %s has no %s" % (cell["name"], latch["name"], key))
+        choices = []
+        if attributes.get("preset"):
+            choices.append("(%s) ? 1'b1" % expression(attributes["preset"]))
+        choices += ["(%s) ? 1'b0" % expression(attributes["clear"]),
+                    "(%s) ? %s" % (expression(attributes["enable"]), expression(attributes["data_in"]))]
+        blocks.append("    always @* %s = %s : %s;" % (latch["name"], " : ".join(choices), latch["name"]))
+    return regs, blocks
+
+
+def controls(cell, variable):
+    """The pins of a latch's enable, clear and preset."""
+    for latch in liberty.children(cell, "latch"):
+        if latch["name"] == variable:
+            pins = []
+            for key in ("enable", "clear", "preset"):
+                for pin in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", latch["attributes"].get(key, "")):
+                    if pin not in pins:
+                        pins.append(pin)
+            return pins
+    return None
 
 
 def module(cell, row, column, source):
@@ -53,26 +94,52 @@ def module(cell, row, column, source):
     if inputs:
         lines.append("    input  %s;" % ", ".join(pin["name"] for pin in inputs))
     assigns = []
+    register = bool(liberty.children(cell, "latch"))
     for pin in outputs:
         function = pin["attributes"].get("function")
         if not function:
             raise VerilogError("%s/%s has no function" % (name, pin["name"]))
-        expression = "1'b" + function.strip() if function.strip() in ("0", "1") else function.replace("!", "~")
         lines.append("    output %s;" % pin["name"])
-        assigns.append("    assign %s = %s;" % (pin["name"], expression))
+        assigns.append("    assign %s = %s;" % (pin["name"], expression(function)))
+    if register:
+        regs, blocks = latch_lines(cell)
+        lines += [""] + regs + [""] + blocks
     if assigns:
         lines += [""] + assigns
     arcs = []
     for pin in outputs:
-        for timing in liberty.children(pin, "timing"):
-            related = timing["attributes"].get("related_pin")
-            where = "%s %s to %s" % (name, related, pin["name"])
-            rise = table_value(timing, "cell_rise", row, column, where)
-            fall = table_value(timing, "cell_fall", row, column, where)
-            arcs.append("        (%s => %s) = (%.4f, %.4f);" % (related, pin["name"], rise, fall))
-        if len(liberty.children(pin, "timing")) != len(inputs):
-            raise VerilogError("%s/%s has arcs from %d of %d inputs"
-                               % (name, pin["name"], len(liberty.children(pin, "timing")), len(inputs)))
+        timings = [timing for timing in liberty.children(pin, "timing")
+                   if "constraint" not in " ".join(child["type"] for child in timing["groups"])]
+        related = list(dict.fromkeys(timing["attributes"].get("related_pin") for timing in timings))
+        for pin_name in related:
+            where = "%s %s to %s" % (name, pin_name, pin["name"])
+            delays = {}
+            for timing in timings:
+                if timing["attributes"].get("related_pin") != pin_name:
+                    continue
+                for edge in ("rise", "fall"):
+                    if liberty.children(timing, "cell_" + edge):
+                        if edge in delays:
+                            raise VerilogError("%s has two cell_%s tables" % (where, edge))
+                        delays[edge] = table_value(timing, "cell_" + edge, row, column, where)
+            if not delays or not register and len(delays) != 2:
+                missing = [edge for edge in ("rise", "fall") if edge not in delays]
+                raise VerilogError("%s has no cell_%s table" % (where, missing[0]))
+            if len(delays) == 2:
+                arcs.append("        (%s => %s) = (%.4f, %.4f);" % (pin_name, pin["name"], delays["rise"],
+                                                                  delays["fall"]))
+            else:
+                arcs.append("        (%s => %s) = %.4f;" % (pin_name, pin["name"], list(delays.values())[0]))
+        if register:
+            wanted = controls(cell, pin["attributes"]["function"].strip())
+            if wanted is None:
+                raise VerilogError("%s/%s has function %s, which is no latch" % (name, pin["name"],
+                                                                               pin["attributes"]["function"]))
+            if sorted(related) != sorted(wanted):
+                raise VerilogError("%s/%s has arcs from %s, not from its latch's pins %s"
+                                   % (name, pin["name"], " ".join(related) or "no pin", " ".join(wanted)))
+        elif len(related) != len(inputs):
+            raise VerilogError("%s/%s has arcs from %d of %d inputs" % (name, pin["name"], len(related), len(inputs)))
     if arcs:
         lines += ["", "    specify"] + arcs + ["    endspecify"]
     lines += ["endmodule", "`endcelldefine"]

@@ -26,11 +26,11 @@ limits are listed below.
      - Limit
      - Netlist
    * - null_phase
-     - ``residual_pct``, Z 50 ns after S rises, worst case
+     - ``residual_pct``, an output 50 ns after S rises, worst case
      - at most 5% of VDD
      - Magic (``signoff extract``)
    * - null_phase
-     - ``fall_ns``, S at 50% to Z below 10% of VDD, worst case
+     - ``fall_ns``, S at 50% to the output below 10% of VDD, worst case
      - at most 1.0 ns
      - Magic
    * - sleep_leakage
@@ -51,10 +51,39 @@ limits are listed below.
      - klayout-pex 2.5D
 
 The sleep-gated cells are those whose inputs in ``char/char.toml`` hold S.
+They are the threshold gates, each with a ``function``, and the register
+bits hvreg_null_x1 and hvreg_data_x1, each with ``latches``.
 ``benches/sleep.py`` writes both decks from that list and from the port
 order of each cell's CDL (``make decks``), and a test fails when a
 committed deck differs from the one it writes. Its post scripts fail when
-a deck's output lacks a cell or one of its vectors.
+a deck's output lacks a cell, one of its vectors or one of its outputs.
+
+Both the decks and the post scripts take only the sleep-gated cells of the
+library in ``signoff/onset.toml`` (``--config``), because signoff extracts
+no other cell, and a configuration that is missing, garbled or holds none
+of them stops the script. The registers are not drawn yet, so they join the
+committed decks when they join the library and ``make decks`` is run again.
+
+The latch description of a register gives each output Qr an enable (Dr), a
+clear and, in hvreg_data_x1, a preset. The benches read it as follows: a
+preset sets Qr, otherwise a clear takes it low, otherwise a high enable sets
+it, and otherwise Qr holds. The ports of both registers are listed below.
+
+.. list-table:: Register ports and latches in ``char/char.toml``
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Q0
+     - Q1
+   * - hvreg_null_x1
+     - D0 D1 S R
+     - set by D0, cleared by S or R
+     - set by D1, cleared by S or R
+   * - hvreg_data_x1
+     - D0 D1 S R
+     - set by D0, cleared by S, preset by R
+     - set by D1, cleared by S or R
 
 2 NULL phase
 ============
@@ -69,6 +98,57 @@ then takes the fall from S at 50% to Z below 10% and the residual as the
 distance of Z from ground 50 ns after S, as a share of VDD. The transient
 runs to 57 ns with a 20 ps step. In two scratch runs a 5 ps step moved
 the worst fall by 0.4% and took four to six times as long.
+
+A register holds its levels, so its rails must first be brought to known
+levels. R is high from the start and falls at 1.05 ns, 4 ns before S
+rises, while D0 and D1 hold one of the four vectors of the data inputs for
+the whole run. R must be low when S rises, because in hvreg_data_x1 R wins
+over S and would keep Q0 high. The latch description gives the outputs
+that are high just before S, and each of them is judged as Z is. A vector
+is placed when it holds at least one output high. The instances are named
+after the vector in the order D0 D1, and each output net OUTPUT_CELL_VECTOR
+(``q1_hvreg_data_x1_01``). The cases are listed below.
+
+.. list-table:: Register outputs judged in the NULL phase, 20 fF on each output
+   :header-rows: 1
+
+   * - Cell
+     - D0 D1
+     - Outputs high before S
+   * - hvreg_null_x1
+     - 01, 10, 11
+     - Q1, Q0, Q0 and Q1
+   * - hvreg_data_x1
+     - 00, 01, 10, 11
+     - Q0, Q0 and Q1, Q0, Q0 and Q1
+
+In hvreg_data_x1 the reset leaves Q0 high through its own feedback at
+every vector, so the vectors 00 and 01 also show that S takes a rail low
+that no data input holds. The post script fails when a deck's output
+lacks one of these outputs, holds an output that is low before S, or
+names an unknown cell, vector or output.
+
+The registers are not drawn, so the committed decks do not hold them. The
+figures below come from a scratch run of the deck that the bench tests
+write with the registers, on the registers' CDL with ``pre_layout=0`` on
+every device, on the tree of this work before its commit. Each is the
+worst output of its cell.
+
+.. list-table:: NULL phase of the registers, CDL, 20 fF on each output
+   :header-rows: 1
+
+   * - Cell
+     - Fall, typ_3p30V_25C (ns)
+     - Fall, slow_3p00V_125C (ns)
+     - Residual, both corners (% of VDD)
+   * - hvreg_null_x1
+     - 0.260
+     - 0.374
+     - 0.0002 or less
+   * - hvreg_data_x1
+     - 0.260
+     - 0.374
+     - 0.0002 or less
 
 The figures below come from the ``signoff run`` of the ``.ci/run`` of
 commit df5b0cf (*ONSET CI budget*, section 2). Each is the worst vector of
@@ -170,6 +250,58 @@ capacitance, but that junction's leakage is too small to move the ratio.
 hvthxor_x1 keeps the finger order of its layout source, and the fingers of
 hvth12_x1 and hvth22_x1 are ordered by the synthesiser's model.
 
+A register holds its outputs with S low, so the operating point of an
+awake register has more than one solution. A ``.nodeset`` of 0 V on every
+output of both placements starts the solution cleared, and the deck prints
+each output with VDD (``v(s)``). The post script fails unless every
+register output is below 10% of VDD, both awake and asleep. In a scratch
+run without the nodeset, the awake outputs settled at 1.57 V, a balance
+point of the loop, or at VDD, and the post script stopped.
+
+With NULL inputs and cleared outputs Xr is high, so the Xr-gated PMOS of
+each output pull-up is off with VDD across it while the register is awake,
+and the S-gated PMOS adds a second off device while it sleeps. The input
+NMOS of each Xr stage leak alike awake and asleep. In hvreg_data_x1 the
+NMOS of the reset inverter and the RN-gated PMOS of Q0 do not depend on S
+either, so that register saves the least. The figures below come from
+a scratch run of the bench tests' own deck on the registers' CDL with
+``pre_layout=0`` on every device, on the tree of this work before its
+commit. The CDL
+has no junction areas and no wiring, so the extracted figures will differ.
+
+.. list-table:: Register supply current with NULL inputs (pA) and ratio, CDL
+   :header-rows: 1
+
+   * - Cell
+     - tt, 25 C
+     - tt, 125 C
+     - ss, 25 C
+     - ss, 125 C
+   * - hvreg_null_x1 awake / asleep
+     - 1.94 / 1.36
+     - 777 / 461
+     - 0.268 / 0.155
+     - 251 / 163
+   * - hvreg_null_x1 ratio
+     - 0.700
+     - 0.593
+     - 0.577
+     - 0.648
+   * - hvreg_data_x1 awake / asleep
+     - 2.03 / 1.55
+     - 805 / 546
+     - 0.284 / 0.191
+     - 254 / 182
+   * - hvreg_data_x1 ratio
+     - 0.764
+     - 0.678
+     - 0.673
+     - 0.716
+
+The worst ratio, 0.764, is closer to the limit of 0.8 than any gate's, and
+the largest current asleep, 0.546 nA at the typical corner and 125 C, is
+about three times that of hvth12_x1.
+
 The ff section of the kit's model is no corner of the library. In a
 scratch run on the same netlists it gave a ratio of 0.83 for hvth12_x1 at
 25 C, above the specification's 0.8, so a fast part is expected to save
@@ -187,8 +319,8 @@ therefore writes ``pre_layout=0`` on every device.
 4 Logic on klayout-pex netlists
 ===============================
 
-klayout-pex 0.6.12 extracts every library cell that has a function or
-constant outputs in ``char/char.toml`` from its GDS with the 2.5D engine in CC mode
+klayout-pex 0.6.12 extracts every library cell that has a function,
+constant outputs or latches in ``char/char.toml`` from its GDS with the 2.5D engine in CC mode
 (``make kpex``, two cells at a time, into ``build/kpex/CELL.spice``). The bench
 prepares each netlist for ngspice and for a placed row. Inner nets such as
 ``\$3`` are renamed ``n3``. ngspice takes a bare ``$`` after a space as
@@ -228,14 +360,55 @@ every node starting at 0 V, as at power-up, and each output, loaded with
 10 fF, is sampled 10 ns later against the Verilog model, whose value must
 also equal the one in ``char/char.toml``.
 
+A register's outputs depend on what it holds, so its walk goes through
+states, each made of the input levels and the levels that Q0 and Q1 hold.
+The latch description (section 1) gives every state that the register can
+reach and the levels after every input edge. The walk starts with every
+input low and both outputs unknown, as each rail of the Verilog model
+starts at X. Its first step raises S, the first input that takes both
+outputs to a known level. From there the description reaches 21 states of
+each register: 8 with R high and 4 with S high and R low, which hold both
+outputs at their reset or sleep levels, and 9 with S and R low. These
+nine include all four held pairs with D0 and D1 low. Every input edge is
+taken at least once from every state, 84 edges in all, among them D0 and
+D1 falling with S and R low, where the rail must hold. The walk takes an
+edge not yet taken from the state at hand when there is one, and otherwise
+the shortest way to the nearest state that still has one. Six states
+of each register have more edges out than in, 12 more in all, so the walk
+must enter them again over edges already taken. It is 119 steps long for
+hvreg_null_x1 and 117 for hvreg_data_x1, the first step included, of which
+34 and 32 repeat an edge.
+
+Both outputs drive 10 fF and are sampled at the end of every step, and
+each sample that differs from the model counts as one mismatch. The model
+must follow the latch description at every sample, else the bench stops
+and names the first step where it departs, as it does for a constant cell
+that disagrees with ``char/char.toml``. An edge counts as applied only when
+ngspice and the model both held the levels of its state at the end of the
+step before it. The bench prints, for each register, the count of edges
+not applied (``CELL_unapplied``), every state never held and every edge
+not applied. A register with any edge not applied counts as unchecked. A
+register in the Magic reference is run along the same walk, and its label
+``CELL_magic`` counts as unchecked in the same way.
+
+The sample is taken 4.95 ns after the middle of the input ramp, so every
+delay of a model must be shorter than that, and a test shows a delay of
+4.96 ns in the model giving mismatches. The 5 ns step was kept for the
+registers. In scratch runs along the walk on their CDL, with
+``pre_layout=0`` and 10 fF on each output, the slowest output came within
+10% of its rail 0.42 ns after the middle of the ramp at the typical corner
+and 0.64 ns after it at the slow corner, both for R rising to Q0 of
+hvreg_data_x1, which passes the reset inverter first.
+
 signoff hands a command bench the Magic netlist of the cell that its
 entry names, and discards the figures of a command that never reads it.
 The entry names hvthxor_x1, and the bench runs that Magic netlist along
 the same walk as a reference and adds its mismatches to the total. The
 figure ``unchecked`` counts the cells of ``signoff/onset.toml`` that have a
-function or constant outputs in ``char/char.toml`` but no complete run, together with cells
-that have no entry there or an entry with neither a function nor
-``physical = true``.
+function, constant outputs or latches in ``char/char.toml`` but no complete
+run, together with cells that have no entry there or an entry with none of
+these and no ``physical = true``. A register's run is complete when every
+edge of its description was applied.
 
 The figures below come from the ``.ci/run`` of commit df5b0cf.
 
@@ -294,6 +467,30 @@ corners, and on hvthxor_x1 the klayout-pex and Magic netlists agreed
 within 0.1 mV at every step. Each of those runs took 16 s to 18 s,
 signoff's own extraction of hvthxor_x1 included. In the CI run of
 df5b0cf the extraction of the five cells took 23 s, two at a time.
+
+Before the registers had layouts, their walks were run in scratch runs on
+their CDL, with the behavioural models of ``tests/cases/kpex_logic_reg/``
+standing in for the generated ones. The results are listed below. Every
+sample lay within 0.4 mV of its rail, and each walk took about 6 s.
+
+.. list-table:: Register walks on the CDL against the stand-in models
+   :header-rows: 1
+
+   * - Netlist
+     - Steps
+     - Samples
+     - Mismatches, both corners
+     - Edges not applied, both corners
+   * - hvreg_null_x1, CDL
+     - 119
+     - 238
+     - 0
+     - 0
+   * - hvreg_data_x1, CDL
+     - 117
+     - 234
+     - 0
+     - 0
 
 5 Checks of the benches
 =======================
@@ -363,3 +560,49 @@ mismatches, and the bench finds 20. The Magic netlist of hvth12_x1 from
 sleep pull-down removed from the klayout-pex netlist of hvth12_x1, Z
 stayed near 3.47 V with S high at four steps, and the bench counted four
 mismatches.
+
+The register tests run on the registers' CDL, with every M line written as
+an X line, and on the stand-in models of ``tests/cases/kpex_logic_reg/``.
+Both registers run along their walks with no mismatch and every edge
+applied, and the whole bench on a list of the two registers (with the CDL
+standing in for the layout whose age is compared) gives 0 mismatches and
+0 unchecked. The deliberate test bug ``tests/faults/reg_null_hold_cut.patch``
+ties the gates of the Q0 feedback devices of the X0 stage of a copy of
+hvreg_null_x1's CDL to VSS, so that X0 inverts D0 alone and Q0 follows
+D0 & !S & !R. The test expects a mismatch exactly at the Q0 samples where
+the description holds Q0 high with D0 low, 14 of them, none at Q1, and
+edges not applied only from states that hold Q0 high with D0 low. The
+bench finds 14 mismatches and 12 edges not applied, from three states, and
+counts the register as unchecked. A model of hvreg_data_x1 in which S
+wins over R differs from the netlist only at Q0 with S and R both high,
+and the bench stops because the model departs from the description. With
+R clearing Q0 in the description instead of presetting it, the netlist and
+the model agree but depart from the description, and states with R high
+are never held. A walk without its last step leaves exactly that edge not
+applied, and a sample lost or read as X before an edge that the walk takes
+once leaves that edge not applied. A model delay of 4.94 ns is sampled
+settled and one of 4.96 ns is not. The walk is checked to take every edge
+of the description, to include the holds of D0 and D1 falling with S and
+R low, and to reach all four held pairs with D0 and D1 low. Latch
+descriptions without an enable or an output, with an unknown key, an
+unknown pin, a garbled or non-text clear, an output that is an input or
+is named twice, with no latches, with a function as well, or that no
+input sequence takes from X to a level, a garbled or truncated register
+netlist, a missing or extra port and a missing model must each fail.
+
+``test_sleep.py`` checks the registers' cases and the deck lines of the
+reset, the instances, the loads, the nodesets and the printed levels,
+with the port order taken from a CDL of another order. Q1 at 89.9% and
+90.1% of VDD before S, a floor of Q0 at 10.1% and 9.9%, the worse of Q0
+and Q1 in either order, a register against a gate in either order for the
+fall and for the ratio and current of leakage, and either register first,
+are each tried. The leakage file of ``tests/cases/sleep_reg/`` holds every
+sleep-gated cell and the registers' levels, and a register output in it
+passes at 9.9% of VDD and fails at 10.1%, awake and asleep. A missing
+register output, a column of an output that is low before S or of a
+vector that holds none high, and a missing level or VDD, a level of an
+unknown output or cell, a repeated level, a level of a gate and a garbled
+line must each fail, as must a register entry whose S clears no output,
+whose reset leaves an output unknown, that holds no output high or that
+has neither function nor latches. Both decks also run at the typical
+corner with the registers on their CDL.

@@ -214,14 +214,15 @@ violation.
 5 Flow checks
 =============
 
-``block/check_rows.py`` reads the DEF, the cells' LEF and GDS and the row
-template. The tie distance is the Euclidean distance from the farthest
-point of each active to the nearest tie of its well. Tap spacings are
-taken between tap origins, and the pattern that it holds is the one of
-*ONSET row template*, section 7. The end gap runs from a row's end to
-its nearest cell that is neither a tap nor a fill, and the row-end space
-from a row's end to the die's edge or to the next row end on its line.
-The figures of the CI run are given below.
+``block/check_rows.py`` reads the DEF, the cells' LEF and the row
+template. Tap spacings are taken between tap origins, and the pattern
+that it holds is the one of *ONSET row template*, section 7. The end gap
+runs from a row's end to its nearest cell that is neither a tap nor a
+fill, and the row-end space from a row's end to the die's edge or to the
+next row end on its line. The distance from an active to its tie (LU.a
+and LU.b) is a rule of the kit's deck, which ``signoff`` runs on the
+routed block's GDS, so the script does not measure it. The figures of the
+CI run are given below.
 
 .. list-table::
    :header-rows: 1
@@ -229,12 +230,6 @@ The figures of the CI run are given below.
    * - Figure
      - Value
      - Limit
-   * - PMOS active to its NWell tie, largest
-     - 9.006 um (inverter_14)
-     - 20 um (LU.a)
-   * - NMOS active to its substrate tie, largest
-     - 8.813 um (th22_4)
-     - 20 um (LU.b)
    * - Taps of an inner row, largest spacing
      - 35.52 um
      - 36 um
@@ -386,7 +381,7 @@ through a copy of the configuration under another name.
      - passed, 1,032 devices
 
 ``check_antennas`` found no violation in any of them, and the 80% block
-passed both flow checks with the same tie distances as section 5. At
+passed both flow checks. At
 89.2% use, and at 78.9% with an aspect of 6 (21 rows of 42 sites),
 detailed placement failed for 6 instances and the flow stopped. The range
 that has routed is therefore up to 84.5% at an aspect of 1.

@@ -36,7 +36,9 @@ fourth reading of the plan, which moved the model's choices into
 Booleans (the plan numbers them R53 to R57), R97 to R100 come from the
 runs that built that model, and R101 to R104 from a reading of that work
 by a reader who had no part in it, who also ran generated cells through
-the kit's DRC.
+the kit's DRC. R105 to R109 come from the runs of the register bits, and
+R110 onwards from a reading of that work by a reader who had no part in
+it.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -942,6 +944,60 @@ A finding whose part is not built yet is open, and its part is a row of
        leaves two Via1 closer than V1.b is refused
      - ``bad_input.rules_without_v1_b``, ``bad_input.v1_b_past_pitch`` and
        ``v1_b_at_pitch``
+   * - R105
+     - A layout source with ``pulldown = "A & B"`` and ``pullup = "A & B"``,
+       and one with two inverter stages of A and of B both driving Z, were
+       taken without an error (probe on cdd2218)
+     - high
+     - The source is refused, with the stage named, where for some
+       assignment of a stage's gate nets both networks or neither conduct,
+       and where two stages drive one net; a stage that has its own output
+       among its gates, and a pull-up of parallel copies of one stack, are
+       taken
+     - ``bad_input.not_dual``, ``bad_input.dual_one_literal``,
+       ``bad_input.two_drivers``, ``bad_input.gates_past_limit``,
+       ``solve.self_feedback``, ``accepted.parallel_copies``
+   * - R106
+     - ``block/check_rows.py`` measured the distance from each active to
+       its tie against LU.a and LU.b, a rule of the kit's deck that
+       signoff's drc already runs on the routed block
+     - low
+     - The tie distance is dropped from the flow checks, with its tests and
+       the cases that only they used (``hand.def``, ``ties_order.def``,
+       ``tie_probe.def``, ``probe.lef``, cited by earlier rows); the tap
+       spacing, tap offset and row-end checks stay
+     - signoff's drc on ``onset_core``; ``test_check_rows``
+   * - R107
+     - A register rail whose pull-up of three series PMOS is folded into
+       fingers, with its inner nodes strapped on Metal1, was unsat at every
+       width with its order given (47 sites for the bit, d015612)
+     - high
+     - A series pull-up wider than one finger is drawn as parallel stacks,
+       whose inner nodes stay uncontacted, and the CDL lists each stack; one
+       rail so drawn routes at 22 sites
+     - ``reg_one_rail`` in ``make cases-signoff`` (drc, lvs, abutment, lef)
+   * - R108
+     - Two register rails in one cell, sharing S and R, route in no order
+       that was tried, with stacks folded or parallel, three or two stacks,
+       or with sleep and reset joined by a NOR; one rail alone routes, and
+       two rails sharing only S route (*onset-synth*, section 6.3)
+     - high
+     - None in this work: the model gives each net one Metal1 trunk and one
+       Metal2 bridge, and leaving out M1.b makes the bit sat. The register
+       bits stay undrawn
+     - open: ``library:cell:hvreg_null_x1``, ``library:cell:hvreg_data_x1``;
+       listed miss ``solve.reg_two_rails``
+   * - R109
+     - On the register schematics with the kit's own junction estimates
+       (pre_layout=1), the ratio of sleep to awake supply current was 0.82
+       to 0.85, over the 0.8 of the specification; with the junctions left
+       out (pre_layout=0, as the extraction draws them) it was 0.700
+       (hvreg_null_x1) and 0.764 (hvreg_data_x1) at tt and 25 C
+     - medium
+     - None yet: the figure that counts is the one of the extracted layout,
+       which does not exist; the reset inverter of hvreg_data_x1 and the
+       RN-gated PMOS of its Q0 leak alike asleep and awake
+     - open: ``library:cell:hvreg_data_x1``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the
@@ -955,7 +1011,10 @@ A finding whose part is not built yet is open, and its part is a row of
      - The logic bench passes a register without feedback, because no
        vector lets D fall while S and R are low and Q is 1
      - high
-     - Registers are to be driven through every input edge from every
-       reachable stored state, and a state and edge left out counts as
-       unchecked
-     - open: ``library:bench:kpex_logic_registers``
+     - kpex_logic drives a register through every input edge from every
+       reachable stored state, and a state or edge left out counts as
+       unchecked; a copy of hvreg_null_x1's schematic with its hold cut
+       gives mismatches
+     - ``test_kpex_logic`` (the planted hold cut
+       ``tests/faults/reg_null_hold_cut.patch``); open in signoff:
+       ``library:bench:kpex_logic_registers``

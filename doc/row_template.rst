@@ -232,9 +232,9 @@ cell's side edges.
 The block flow places the taps with ``tapcell -distance 18``, half of
 ``taps.max_spacing_um``. The table below gives the pattern that OpenROAD
 places, with every pitch rounded down to whole tap widths (0.96 um).
-``block/check_rows.py`` holds a placed block to this pattern and reports
-the largest distance from any active to its tie against LU.a and LU.b
-(``doc/block.rst``).
+``block/check_rows.py`` holds a placed block to this pattern
+(``doc/block.rst``). The distance from any active to its tie (LU.a and
+LU.b) is judged by the kit's deck in signoff's drc on the routed block.
 
 .. list-table:: Tap pattern of a block
    :header-rows: 1

@@ -89,9 +89,26 @@ devices), a device or finger under the kit's least width, a width that does
 not divide into equal fingers on the 5 nm grid, an NMOS on VDD or a PMOS on
 VSS, a gate on a rail, a row order without the other row's, an order that
 names a gate more often than the row has fingers on it or that leaves a
-finger out, orders that pair poly columns in crossing order, and a routing
-list that names no signal net of the cell, and a net held to one
-diffusion that lies on more than two terminals of one row.
+finger out, orders that pair poly columns in crossing order, a routing list
+that names no signal net of the cell, a net held to one diffusion that lies
+on more than two terminals of one row, a stage whose pull-up is not the dual
+of its pull-down, and two stages that drive one net.
+
+The dual is judged on the functions of the two networks, not on their
+shapes. An NMOS conducts when its gate is 1 and a PMOS when its gate is 0,
+and for every assignment of the stage's gate nets exactly one of the two
+networks must conduct. The error names the stage by its index and output
+and gives the first assignment at which both or neither conduct. A pull-up
+drawn as parallel copies of one series stack, as in hvreg_null_x1 and
+hvreg_data_x1, is therefore taken, and so is a stage that has its own
+output among its gates. The assignments are enumerated, so a stage with
+more than 16 gate nets is refused. The ctest cases ``bad_input.not_dual``,
+``bad_input.dual_one_literal``, ``bad_input.two_drivers`` and
+``bad_input.gates_past_limit`` must be refused, and
+``solve.self_feedback``, ``accepted.parallel_copies`` and
+``accepted.gates_at_limit`` must load. Every layout source under
+``cells/`` and ``tests/cases/`` that loaded before these checks were added
+still loads.
 
 A fill holds no device and no pin, so nothing is solved for it. It is drawn
 at the width that its source gives, with the rails, NWell, ThickGateOx,
@@ -953,6 +970,93 @@ encoding of the width are still needed there. All four structures stay
 listed misses (``solve.CASE`` in ``tests/misses``), each with a pending
 row.
 
+6.3 Register bit
+----------------
+
+The register bit holds two rails, each a TH12 gate whose second input is
+its own output, sharing S and R. Its layout source (hvreg_null_x1) draws
+each series pull-up wider than one finger as parallel stacks, whose inner
+nodes stay uncontacted and need no Metal1. One rail routes, but no order
+of two rails that was tried routes, because the model gives each net one
+Metal1 trunk and at most one Metal2 bridge. The runs below were made on
+one core with the default seed and budgets of 800 million units, on
+commit d015612 and on two scratch copies of it that are not committed: one
+pairs the k-th NMOS and PMOS finger of a gate within one stage rather than
+within the cell, and one also leaves the flips of a given order to the
+model. "Unsat at every width" means an unsat core without the width
+literal, which ends the search.
+
+.. list-table:: Register structures with their order given
+   :header-rows: 1
+   :widths: 34 26 16 24
+
+   * - Structure
+     - Order
+     - Synthesiser
+     - Result
+   * - one rail of parallel stacks (``reg_one_rail``)
+     - X stage left of the Q stage
+     - d015612
+     - 22 sites, lower bound 21, 15.9 million units
+   * - the same
+     - Q stage left of the X stage
+     - d015612
+     - 25 sites, 63.7 million units
+   * - two rails, each pull-up folded into fingers with strapped inner
+       nodes
+     - rail 1 turned round
+     - d015612
+     - unsat at every width at 47 sites (hvreg_null_x1) and 43 sites
+       (hvreg_data_x1)
+   * - two rails of parallel stacks (``reg_two_rails``)
+     - rail 1 turned round
+     - d015612
+     - unsat at every width at 43 sites
+   * - the same
+     - both Q stages in the middle
+     - d015612
+     - unsat at every width at 46 sites
+   * - the same
+     - rail 1 turned round, or both Q stages in the middle
+     - pairing in a stage
+     - unsat at every width at 44, 45 and 47 sites
+   * - the same, Q pull-up of two stacks at 2.0 um
+     - rail 1 turned round
+     - pairing in a stage
+     - unsat at every width at 35 sites after 7.6 million units; with
+       M1.b left out, 33 sites after 16.3 million; with pin.access, M2.b
+       or M2.d left out, still unsat
+   * - the same without R
+     - rail 1 turned round
+     - pairing in a stage
+     - 27 sites, 50.6 million units
+   * - the same with S and R apart for each rail (eight pins)
+     - rail 1 turned round
+     - pairing in a stage
+     - unsat at 43 and 44 sites with the width in the core (87.1 million
+       at 44), stopped there
+   * - one rail whose sleep and reset are joined by its own NOR, with an
+       output inverter
+     - NOR right of the rail
+     - pairing in a stage
+     - 18 sites, 31.7 million units
+   * - two such rails, with one NOR or one NOR each
+     - six orders
+     - pairing in a stage, and free flips
+     - unsat at every width in every order
+
+The free order of the bit of parallel stacks was also started. Its
+placement check at the lower bound was still running after about 20
+minutes of one core and was stopped, so its units were not recorded.
+
+The runs point at Metal1. Leaving M1.b out makes the two-stack case sat,
+and leaving out the pin access or the Metal2 rules does not. With one
+trunk and one bridge per net, the nine Metal1 tracks of the row do not
+hold the nets that two rails share together with the nets of each rail,
+so a net needs more trunks or bridges, or the shared gates another layer,
+before the register bits can be drawn. They are not drawn. They are rows of
+``signoff/pending``, and ``reg_two_rails`` is a listed miss.
+
 7 Not built yet
 ===============
 
@@ -960,7 +1064,8 @@ No net takes a Metal2 bridge or a contact towards the other row unless the
 layout source names it. A net has at most two trunks. hvthxor_x1 keeps the
 order of its layout source, so its wiring is not bisected, and hvth22_x1
 takes more units than its goal. The structures of the register bits and of
-TH23 and TH44 do not solve within their budgets. These are rows of
+TH23 and TH44 do not solve within their budgets, and no order of the
+register bits routes (section 6.3). These are rows of
 ``signoff/pending``. Only hvth12_x1 holds Z to one diffusion. The other
 gates meet the sleep-leakage ratio without it (``doc/benches.rst``
 section 3).

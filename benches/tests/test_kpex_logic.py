@@ -7,6 +7,7 @@ import io
 import os
 import re
 import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -21,6 +22,8 @@ import logic  # noqa: E402
 import spice  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "kpex_logic")
+REGISTERS = os.path.join(ROOT, "tests", "cases", "kpex_logic_reg")
+HOLD_CUT = os.path.join(ROOT, "tests", "faults", "reg_null_hold_cut.patch")
 KPEX = os.path.join(ROOT, "build", "kpex")
 TYPICAL = "typ_3p30V_25C"
 
@@ -64,6 +67,57 @@ def run(test, cell, text, inputs, output, model, prepared=True):
         stream.write(text)
     path, vdd = header(folder)
     return kpex_logic.compare(cell, cell, netlist, ports, inputs, output, path, vdd, model, folder)
+
+
+def schematic(cell, patch=None):
+    """A cell's CDL as an ngspice netlist, from a patched copy if patch is
+    given. The kit's devices are subcircuits, so each M line becomes an X line."""
+    path = os.path.join(ROOT, "cells", cell, cell + ".cdl")
+    if patch:
+        folder = tempfile.mkdtemp(prefix="kpex_logic_patch_")
+        try:
+            copy = os.path.join(folder, "cells", cell, cell + ".cdl")
+            os.makedirs(os.path.dirname(copy))
+            shutil.copy(path, copy)
+            subprocess.run(["git", "apply", patch], cwd=folder, check=True, capture_output=True)
+            text = read(copy)
+        finally:
+            shutil.rmtree(folder, True)
+    else:
+        text = read(path)
+    return "".join(("X" + line if line[:1] in ("M", "m") else line) for line in text.splitlines(True))
+
+
+def run_register(test, cell, text, model=None):
+    """One register netlist along its walk at the typical corner."""
+    folder = tempfile.mkdtemp(prefix="kpex_logic_")
+    test.addCleanup(shutil.rmtree, folder, True)
+    text, ports = kpex_logic.prepare(text, cell)
+    netlist = os.path.join(folder, cell + ".spice")
+    with open(netlist, "w") as stream:
+        stream.write(text)
+    path, vdd = header(folder)
+    return kpex_logic.compare_latches(cell, cell, netlist, ports, register(cell), path, vdd,
+                                      model or os.path.join(REGISTERS, cell + ".v"), folder)
+
+
+def register(cell):
+    return kpex_logic.Latches(cell, char_table()[cell])
+
+
+def held_along(latches, sequence):
+    """Levels that latches give at the end of every step of sequence, from
+    unknown levels at its start, output by output."""
+    state, found = (None,) * len(latches.outputs), []
+    for step in sequence:
+        vector = sum(level << position for position, level in enumerate(step.levels[pin] for pin in latches.inputs))
+        state = latches.next(vector, state)
+        found += ["X" if held is None else str(held) for held in state]
+    return found
+
+
+def voltages_of(levels, vdd=3.3):
+    return [{"0": 0.0, "1": vdd}.get(level, vdd / 2) for level in levels]
 
 
 def swap(text, first, second):
@@ -234,18 +288,21 @@ class UncheckedTest(unittest.TestCase):
 
     def test_counting(self):
         table = {"inv": {"function": "!A"}, "nand": {"function": "!(A & B)"}, "tap": {"physical": True},
-                 "bare": {"about": "no function and not physical"}, "tie": {"outputs": {"H": "1"}}}
-        names = ["inv", "nand", "tap", "bare", "nowhere", "tie"]
+                 "bare": {"about": "no function and not physical"}, "tie": {"outputs": {"H": "1"}},
+                 "reg": {"latches": [{"output": "Q", "enable": "D", "clear": "S"}]}}
+        names = ["inv", "nand", "tap", "bare", "nowhere", "tie", "reg"]
         self.assertEqual(kpex_logic.logic_cells(names, table), ["inv", "nand"])
         self.assertEqual(kpex_logic.constant_cells(names, table), ["tie"])
-        self.assertEqual(kpex_logic.unchecked(names, table, ["inv"]), ["nand", "bare", "nowhere", "tie"])
-        self.assertEqual(kpex_logic.unchecked(names, table, ["nand", "inv", "tie"]), ["bare", "nowhere"])
+        self.assertEqual(kpex_logic.latch_cells(names, table), ["reg"])
+        self.assertEqual(kpex_logic.unchecked(names, table, ["inv"]), ["nand", "bare", "nowhere", "tie", "reg"])
+        self.assertEqual(kpex_logic.unchecked(names, table, ["nand", "inv", "tie", "reg"]), ["bare", "nowhere"])
         self.assertEqual(kpex_logic.unchecked(["inv", "tap"], table, ["inv"]), [])
 
     def test_library(self):
         cells = kpex_logic.library_cells(kpex_logic.read_toml(os.path.join(ROOT, "signoff", "onset.toml")))
         table = char_table()
-        simulated = kpex_logic.logic_cells(cells, table) + kpex_logic.constant_cells(cells, table)
+        simulated = (kpex_logic.logic_cells(cells, table) + kpex_logic.constant_cells(cells, table)
+                     + kpex_logic.latch_cells(cells, table))
         self.assertEqual(kpex_logic.unchecked(cells, table, simulated), [])
         self.assertNotIn("hvtap", simulated)
         self.assertEqual(kpex_logic.constant_cells(cells, table), ["hvtie"])
@@ -273,7 +330,7 @@ class SimulationTest(unittest.TestCase):
                 sequence = kpex_logic.steps(inputs)
                 with tempfile.TemporaryDirectory() as folder:
                     printed = kpex_logic.run_icarus(folder, cell, os.path.join(ROOT, "verilog", cell + ".v"),
-                                                    kpex_logic.testbench(cell, inputs, output, sequence), cell)
+                                                    kpex_logic.testbench(cell, inputs, [output], sequence), cell)
                 values = kpex_logic.parse_display(printed, len(sequence), cell)
                 self.assertEqual(values, [str(int(function.value(step.levels))) for step in sequence])
 
@@ -390,11 +447,254 @@ class ConstantTest(unittest.TestCase):
             self.run_tie(kpex_netlist(self, "hvtie"), outputs={"H": "1", "Q": "0"})
 
 
+# ---- Registers ---------------------------------------------------------------
+
+class LatchesTest(unittest.TestCase):
+
+    def test_description(self):
+        data = register("hvreg_data_x1")
+        self.assertEqual(data.inputs, ["D0", "D1", "S", "R"])
+        self.assertEqual(data.outputs, ["Q0", "Q1"])
+        # vectors: bit 0 D0, bit 1 D1, bit 2 S, bit 3 R
+        self.assertEqual(data.next(0b1100, (None, None)), (1, 0))
+        self.assertEqual(data.next(0b0100, (1, 1)), (0, 0))
+        self.assertEqual(data.next(0b0000, (1, 0)), (1, 0))
+        self.assertEqual(data.next(0b0000, (None, None)), (None, None))
+        self.assertEqual(data.next(0b0011, (None, None)), (1, 1))
+        null = register("hvreg_null_x1")
+        self.assertEqual(null.next(0b1100, (1, 1)), (0, 0))
+        self.assertEqual(null.next(0b1011, (1, 1)), (0, 0))
+        self.assertEqual(null.next(0b0000, (0, 1)), (0, 1))
+
+    def test_bad_descriptions(self):
+        table = kpex_logic.read_toml(os.path.join(REGISTERS, "latches_bad.toml"))["cell"]
+        for name, message in (("no_enable", "no enable"), ("unknown_key", "unknown keys reset"),
+                              ("unknown_pin", "names R, which is not an input"), ("garbled_clear", "ends early"),
+                              ("output_is_input", "the output 'D'"), ("output_twice", "the output 'Q'"),
+                              ("no_output", "the output None"), ("empty", "no list of latches"),
+                              ("not_a_list", "no list of latches"), ("no_inputs", "no list of distinct inputs"),
+                              ("with_function", "latches and a function"), ("clear_not_text", "the clear 1")):
+            with self.subTest(name=name), self.assertRaisesRegex(kpex_logic.BenchError, re.escape(message)):
+                kpex_logic.Latches(name, table[name])
+        latches = kpex_logic.Latches("never_known", table["never_known"])
+        with self.assertRaisesRegex(kpex_logic.BenchError, "no input sequence takes every output"):
+            kpex_logic.latch_steps(latches)
+
+    def test_walk(self):
+        for cell, count in (("hvreg_null_x1", 119), ("hvreg_data_x1", 117)):
+            with self.subTest(cell=cell):
+                latches = register(cell)
+                sequence, edges = kpex_logic.latch_steps(latches)
+                self.assertEqual(len(sequence), count)
+                self.assertEqual(len({node for node, _ in edges}), 21)
+                self.assertEqual(len(edges), 84)
+                taken = set()
+                for before, step in zip(sequence, sequence[1:]):
+                    self.assertEqual(step.node[1], before.held)
+                    self.assertEqual(step.node[0], before.node[0] ^ (1 << latches.inputs.index(before.pin)))
+                    taken.add((step.node, latches.inputs.index(step.pin)))
+                self.assertEqual(sequence[0].node, (0, (None, None)))
+                self.assertEqual(edges - taken, set())
+                self.assertEqual(held_along(latches, sequence),
+                                 [str(held) for step in sequence for held in step.held])
+
+    def test_stored_states(self):
+        """Every held pair at NULL inputs, and D falling with S and R low
+        leaves the level it set."""
+        for cell in ("hvreg_null_x1", "hvreg_data_x1"):
+            with self.subTest(cell=cell):
+                _, edges = kpex_logic.latch_steps(register(cell))
+                self.assertEqual({state for (vector, state), _ in edges if vector == 0},
+                                 {(0, 0), (0, 1), (1, 0), (1, 1)})
+                for output, data in ((0, 0b01), (1, 0b10)):
+                    holds = [(node, position) for node, position in edges
+                             if node[0] == data and node[1][output] == 1 and position == output]
+                    self.assertEqual(len(holds), 2)
+                    for node, position in holds:
+                        self.assertEqual(register(cell).edge(node, position)[1][output], 1)
+        _, edges = kpex_logic.latch_steps(register("hvreg_data_x1"))
+        self.assertEqual({state for (vector, state), _ in edges if vector & 0b1000}, {(1, 0)})
+
+    def result(self, latches, sequence, edges, levels, values=None):
+        return kpex_logic.LatchResult("t", latches, sequence, edges, voltages_of(levels), values or levels, 3.3)
+
+    def test_clean(self):
+        latches = register("hvreg_null_x1")
+        sequence, edges = kpex_logic.latch_steps(latches)
+        levels = held_along(latches, sequence)
+        result = self.result(latches, sequence, edges, levels)
+        self.assertEqual((result.mismatches, result.unapplied, result.departures), ([], [], []))
+        result.check_model()
+        self.assertEqual(result.report()[:3], ["t_steps = 119", "t_mismatches = 0", "t_unapplied = 0"])
+
+    def once(self, sequence, wanted):
+        """Index of the first step after which wanted holds and whose next
+        edge the walk takes only once."""
+        edges = [(step.node, step.pin) for step in sequence]
+        return next(step.index for step in sequence[:-1]
+                    if wanted(step) and edges.count(edges[step.index + 1]) == 1)
+
+    def test_lost_hold(self):
+        """Q0 reads 0 at one sample where it holds 1: one mismatch, and the
+        next edge, which the walk takes once, is not applied."""
+        latches = register("hvreg_null_x1")
+        sequence, edges = kpex_logic.latch_steps(latches)
+        levels = held_along(latches, sequence)
+        step = self.once(sequence, lambda step: step.held[0] == 1 and not step.levels["D0"])
+        found = list(levels)
+        found[2 * step] = "0"
+        result = self.result(latches, sequence, edges, found, levels)
+        self.assertEqual(result.mismatches, [2 * step])
+        following = sequence[step + 1]
+        edge = (following.node, latches.inputs.index(following.pin))
+        self.assertEqual(result.unapplied, [edge])
+        self.assertIn("t did not apply %s" % kpex_logic.describe_edge(latches, edge), result.report())
+
+    def test_unknown_before_edge(self):
+        """A sample that reads X leaves the next edge unapplied."""
+        latches = register("hvreg_data_x1")
+        sequence, edges = kpex_logic.latch_steps(latches)
+        levels = held_along(latches, sequence)
+        step = self.once(sequence, lambda step: step.index >= 40)
+        found = list(levels)
+        found[2 * step + 1] = "X"
+        result = self.result(latches, sequence, edges, found, levels)
+        self.assertEqual(result.mismatches, [2 * step + 1])
+        self.assertEqual(result.unapplied, [(sequence[step + 1].node, latches.inputs.index(sequence[step + 1].pin))])
+
+    def test_missing_step(self):
+        """The walk without its last step leaves exactly that edge and no
+        other unapplied."""
+        latches = register("hvreg_data_x1")
+        sequence, edges = kpex_logic.latch_steps(latches)
+        levels = held_along(latches, sequence[:-1])
+        result = self.result(latches, sequence[:-1], edges, levels)
+        self.assertEqual(result.unapplied, [(sequence[-1].node, latches.inputs.index(sequence[-1].pin))])
+        self.assertEqual(result.mismatches, [])
+
+    def test_wrong_description(self):
+        """char.toml's description of hvreg_data_x1 with R clearing Q0 instead
+        of setting it, against a netlist and a model that both follow the
+        real one: no mismatch, but the model leaves the description and some
+        of the description's states with R high are never held."""
+        table = char_table()
+        wrong = dict(table["hvreg_data_x1"], latches=[{"output": "Q0", "enable": "D0", "clear": "S | R"},
+                                                      {"output": "Q1", "enable": "D1", "clear": "S | R"}])
+        latches = kpex_logic.Latches("hvreg_data_x1", wrong)
+        sequence, edges = kpex_logic.latch_steps(latches)
+        levels = held_along(register("hvreg_data_x1"), sequence)
+        result = self.result(latches, sequence, edges, levels)
+        self.assertEqual(result.mismatches, [])
+        self.assertTrue(result.departures)
+        self.assertTrue(result.unapplied)
+        self.assertTrue(any(node[0] & 0b1000 for node in result.unreached))
+        with self.assertRaisesRegex(kpex_logic.BenchError, "the Verilog model gives Q0 = 1, char.toml's latches 0"):
+            result.check_model()
+
+    def test_models_against_description(self):
+        """The Icarus side alone: each stand-in model holds the description's
+        levels at every step, and the one with S over R departs only with
+        S and R both high."""
+        for cell, folder in (("hvreg_null_x1", REGISTERS), ("hvreg_data_x1", REGISTERS),
+                             ("hvreg_data_x1", os.path.join(REGISTERS, "s_wins"))):
+            with self.subTest(cell=cell, folder=folder):
+                latches = register(cell)
+                sequence, edges = kpex_logic.latch_steps(latches)
+                with tempfile.TemporaryDirectory() as run:
+                    printed = kpex_logic.run_icarus(run, cell, os.path.join(folder, cell + ".v"),
+                                                    kpex_logic.testbench(cell, latches.inputs, latches.outputs,
+                                                                         sequence), cell)
+                values = kpex_logic.parse_display(printed, 2 * len(sequence), cell)
+                expected = held_along(latches, sequence)
+                wrong = [index for index, (value, level) in enumerate(zip(values, expected)) if value != level]
+                if folder == REGISTERS:
+                    self.assertEqual(wrong, [])
+                else:
+                    self.assertTrue(wrong)
+                    for index in wrong:
+                        step = sequence[index // 2]
+                        self.assertEqual((index % 2, step.levels["S"], step.levels["R"]), (0, 1, 1))
+
+    def test_settle(self):
+        """A model delay of 4.94 ns settles before the sample 4.95 ns after
+        the middle of the edge, and one of 4.96 ns does not."""
+        latches = register("hvreg_null_x1")
+        sequence, _ = kpex_logic.latch_steps(latches)
+        expected = held_along(latches, sequence)
+        source = read(os.path.join(REGISTERS, "hvreg_null_x1.v"))
+        for delay, settled in (("4.9400", True), ("4.9600", False)):
+            with self.subTest(delay=delay), tempfile.TemporaryDirectory() as run:
+                model = os.path.join(run, "model.v")
+                with open(model, "w") as stream:
+                    stream.write(source.replace("(D0 => Q0) = (0.3000, 0.3000)",
+                                                "(D0 => Q0) = (%s, %s)" % (delay, delay)))
+                printed = kpex_logic.run_icarus(run, "hvreg_null_x1", model,
+                                                kpex_logic.testbench("hvreg_null_x1", latches.inputs,
+                                                                     latches.outputs, sequence), "t")
+                values = kpex_logic.parse_display(printed, 2 * len(sequence), "t")
+                wrong = [index for index, (value, level) in enumerate(zip(values, expected)) if value != level]
+                self.assertEqual(wrong == [], settled)
+                for index in wrong:
+                    self.assertEqual(sequence[index // 2].pin, "D0")
+
+
+class RegisterSimulationTest(unittest.TestCase):
+    """The registers' CDL stands in for their klayout-pex netlists."""
+
+    def test_schematics(self):
+        for cell, count in (("hvreg_null_x1", 119), ("hvreg_data_x1", 117)):
+            with self.subTest(cell=cell):
+                result = run_register(self, cell, schematic(cell))
+                self.assertEqual(len(result.voltages), 2 * count)
+                self.assertEqual((result.mismatches, result.unapplied), ([], []))
+                result.check_model()
+
+    def test_hold_cut(self):
+        """With the patch of tests/faults, X0 is an inverter of D0 and Q0 is
+        D0 & !S & !R, so Q0 mismatches exactly where the description holds
+        it high with D0 low, Q1 never, and the edges from those held levels
+        are not applied."""
+        latches = register("hvreg_null_x1")
+        result = run_register(self, "hvreg_null_x1", schematic("hvreg_null_x1", HOLD_CUT))
+        sequence, _ = kpex_logic.latch_steps(latches)
+        expected = [2 * step.index for step in sequence if step.held[0] == 1 and not step.levels["D0"]]
+        self.assertGreater(len(expected), 0)
+        self.assertEqual(result.mismatches, expected)
+        self.assertTrue(result.unapplied)
+        for node, _ in result.unapplied:
+            self.assertEqual((node[1][0], node[0] & 1), (1, 0))
+        result.check_model()
+
+    def test_reset_not_winning(self):
+        """A model of hvreg_data_x1 with S over R differs from the netlist at
+        Q0 wherever S and R are both high, and leaves the description."""
+        result = run_register(self, "hvreg_data_x1", schematic("hvreg_data_x1"),
+                              model=os.path.join(REGISTERS, "s_wins", "hvreg_data_x1.v"))
+        self.assertTrue(result.mismatches)
+        for index in result.mismatches:
+            sample = result.sequence[index]
+            self.assertEqual((sample.output, sample.step.levels["S"], sample.step.levels["R"]), ("Q0", 1, 1))
+        with self.assertRaisesRegex(kpex_logic.BenchError, "the Verilog model gives Q0 = 0, char.toml's latches 1"):
+            result.check_model()
+
+    def test_bad_netlists(self):
+        text = schematic("hvreg_null_x1")
+        for name, changed, message in (
+                ("garbled", text.replace("XMN7 Q1 X1 VSS VSS", "XMN7 Q1 X1 VSS"), "four nets"),
+                ("truncated", text[:text.index("XMN5")], "no complete subcircuit"),
+                ("no Q1 port", text.replace("R Q0 Q1 VDD", "R Q0 VDD"), "the netlist has no port Q1"),
+                ("extra port", text.replace("R Q0 Q1 VDD", "R Q0 Q1 E VDD"), "ports outside char.toml: E")):
+            with self.subTest(name=name), self.assertRaisesRegex(kpex_logic.BenchError, re.escape(message)):
+                run_register(self, "hvreg_null_x1", changed)
+        with self.assertRaisesRegex(kpex_logic.BenchError, "no Verilog model"):
+            run_register(self, "hvreg_null_x1", text, model=os.path.join(REGISTERS, "no_such_model.v"))
+
+
 # ---- Whole bench -------------------------------------------------------------
 
 class MainTest(unittest.TestCase):
 
-    def main(self, netlists, reference, root=ROOT, config="library.toml"):
+    def main(self, netlists, reference, root=ROOT, config="library.toml", verilog=None):
         folder = tempfile.mkdtemp(prefix="kpex_logic_")
         self.addCleanup(shutil.rmtree, folder, True)
         path, _ = header(folder)
@@ -402,8 +702,55 @@ class MainTest(unittest.TestCase):
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
             status = kpex_logic.main(["--config", os.path.join(CASES, config), "--netlists", netlists,
                                       "--header", path, "--reference", reference, "--run", folder, "--root", root,
-                                      "--verilog", os.path.join(ROOT, "verilog")])
+                                      "--verilog", verilog or os.path.join(ROOT, "verilog")])
         return status, output.getvalue().splitlines(), errors.getvalue()
+
+    def registers(self, patch=None, reference_cell="hvreg_null_x1"):
+        """A netlists folder with both registers from their CDL, hvreg_null_x1
+        patched if patch is given, and the unpatched CDL of reference_cell as
+        the reference."""
+        folder = tempfile.mkdtemp(prefix="kpex_netlists_")
+        self.addCleanup(shutil.rmtree, folder, True)
+        for cell in ("hvreg_null_x1", "hvreg_data_x1"):
+            with open(os.path.join(folder, cell + ".spice"), "w") as stream:
+                stream.write(schematic(cell, patch if cell == "hvreg_null_x1" else None))
+        reference = os.path.join(folder, "reference.spice")
+        with open(reference, "w") as stream:
+            stream.write(schematic(reference_cell))
+        return folder, reference
+
+    def test_registers(self):
+        netlists, reference = self.registers()
+        status, lines, errors = self.main(netlists, reference, config=os.path.join(REGISTERS, "library.toml"),
+                                          verilog=REGISTERS)
+        self.assertEqual(status, 0, errors)
+        for line in ("hvreg_null_x1_steps = 119", "hvreg_null_x1_mismatches = 0", "hvreg_null_x1_unapplied = 0",
+                     "hvreg_data_x1_steps = 117", "hvreg_data_x1_mismatches = 0", "hvreg_data_x1_unapplied = 0",
+                     "hvreg_null_x1_magic_steps = 119", "hvreg_null_x1_magic_mismatches = 0"):
+            self.assertIn(line, lines)
+        self.assertEqual(lines[-2:], ["mismatches = 0", "unchecked = 0"])
+
+    def test_register_hold_cut(self):
+        """The hold cut in the klayout-pex stand-in of hvreg_null_x1 gives
+        mismatches and leaves the register unchecked."""
+        netlists, reference = self.registers(HOLD_CUT)
+        status, lines, errors = self.main(netlists, reference, config=os.path.join(REGISTERS, "library_null.toml"),
+                                          verilog=REGISTERS)
+        self.assertEqual(status, 0, errors)
+        count = [int(line.split("=")[1]) for line in lines if line.startswith("hvreg_null_x1_mismatches =")]
+        self.assertEqual(len(count), 1)
+        self.assertGreater(count[0], 0)
+        self.assertIn("hvreg_null_x1_magic_mismatches = 0", lines)
+        self.assertIn("not simulated: hvreg_null_x1", lines)
+        self.assertEqual(lines[-2:], ["mismatches = %d" % count[0], "unchecked = 1"])
+
+    def test_register_model_departs(self):
+        netlists, reference = self.registers(reference_cell="hvreg_data_x1")
+        status, lines, errors = self.main(netlists, reference, config=os.path.join(REGISTERS, "library_data.toml"),
+                                          verilog=os.path.join(REGISTERS, "s_wins"))
+        self.assertEqual(status, 1)
+        self.assertIn("the Verilog model gives Q0 = 0, char.toml's latches 1", errors)
+        self.assertFalse([line for line in lines if line.startswith(("mismatches", "unchecked"))])
 
     def test_missing_from_char(self):
         kpex_netlist(self, "hvinv_x1")

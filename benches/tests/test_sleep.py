@@ -6,6 +6,7 @@ import contextlib
 import io
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -20,6 +21,16 @@ import sleep  # noqa: E402
 import spice  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "sleep")
+REGISTER_CASES = os.path.join(ROOT, "tests", "cases", "sleep_reg")
+REGISTER_LIBRARY = os.path.join(REGISTER_CASES, "library.toml")
+GATES = ("hvth12_x1", "hvth22_x1", "hvthxor_x1")
+REGISTER_ENTRIES = {
+    "sleep_keeps": {"inputs": ["D", "S", "R"], "latches": [{"output": "Q", "enable": "D", "clear": "R"}]},
+    "reset_unknown": {"inputs": ["D", "S", "R"], "latches": [{"output": "Q", "enable": "D", "clear": "S"}]},
+    "no_logic": {"inputs": ["D", "S"]},
+    "garbled": {"inputs": ["D", "S", "R"], "latches": [{"output": "Q", "enable": "D", "clear": "S |"}]},
+    "never_high": {"inputs": ["D", "S", "R"], "latches": [{"output": "Q", "enable": "D & !D", "clear": "S | R"}]},
+}
 TYPICAL = "typ_3p30V_25C"
 VDD = 3.3
 SLEEP_NS = 5.05
@@ -28,28 +39,33 @@ SLEEP_NS = 5.05
 # ---- Synthetic waveforms -----------------------------------------------------
 
 def waveforms(changes=None, end_ns=57.0, extra=()):
-    """wrdata text with every case of every sleep-gated cell. Z falls from
-    'before' times VDD as an exponential of time constant tau_ns, S at 50%
-    on, towards 'floor' times VDD. changes maps (cell, vector) to a dict
-    that overrides tau_ns, floor and before, or to None to leave it out."""
+    """wrdata text with every case of every sleep-gated cell. An output falls
+    from 'before' times VDD as an exponential of time constant tau_ns, S at
+    50% on, towards 'floor' times VDD. changes maps (cell, vector) or, for
+    one output alone, (cell, vector, output) to a dict that overrides tau_ns,
+    floor and before, or to None to leave the output out. extra adds
+    (cell, vector, output) columns that fall as the default."""
+    default, changes = {"tau_ns": 0.1, "floor": 0.0, "before": 1.0}, changes or {}
     cases = []
-    for cell, (inputs, function) in sorted(sleep.sleep_cells().items()):
-        for vector in sleep.high_vectors(inputs, function):
-            shape = {"tau_ns": 0.1, "floor": 0.0, "before": 1.0}
-            change = (changes or {}).get((cell, vector), {})
-            if change is None:
-                continue
-            shape.update(change)
-            cases.append((cell, vector, shape))
-    cases += [(cell, vector, {"tau_ns": 0.1, "floor": 0.0, "before": 1.0}) for cell, vector in extra]
-    names = ["time", "v(vdd)", "v(s)"] + ["v(z_%s_%s)" % (cell, vector) for cell, vector, _ in cases]
+    for name, cell in sorted(sleep.sleep_cells().items()):
+        for vector, high in cell.cases:
+            for output in high:
+                found = [changes[key] for key in ((name, vector), (name, vector, output)) if key in changes]
+                if None in found:
+                    continue
+                shape = dict(default)
+                for change in found:
+                    shape.update(change)
+                cases.append((cell.net(output, vector), shape))
+    cases += [("%s_%s_%s" % (output.lower(), name, vector), dict(default)) for name, vector, output in extra]
+    names = ["time", "v(vdd)", "v(s)"] + ["v(%s)" % net for net, _ in cases]
     lines = [" ".join(names)]
     steps = int(round(end_ns / 0.01))
     for step in range(steps + 1):
         time = min(step * 0.01, end_ns)
         sleep_share = min(max((time - 5.0) / 0.1, 0.0), 1.0)
         row = [time * 1e-9, VDD, sleep_share * VDD]
-        for _, _, shape in cases:
+        for _, shape in cases:
             if time <= SLEEP_NS:
                 share = shape["before"]
             else:
@@ -86,11 +102,30 @@ class VectorTest(unittest.TestCase):
 
     def test_high_vectors(self):
         cells = sleep.sleep_cells()
-        self.assertEqual(sorted(cells), ["hvth12_x1", "hvth22_x1", "hvthxor_x1"])
-        self.assertEqual(sleep.high_vectors(*cells["hvth12_x1"]), ["01", "10", "11"])
-        self.assertEqual(sleep.high_vectors(*cells["hvth22_x1"]), ["11"])
-        self.assertEqual(sleep.high_vectors(*cells["hvthxor_x1"]),
+        self.assertEqual(sorted(cells), ["hvreg_data_x1", "hvreg_null_x1", "hvth12_x1", "hvth22_x1", "hvthxor_x1"])
+        self.assertEqual(cells["hvth12_x1"].cases, [("01", ["Z"]), ("10", ["Z"]), ("11", ["Z"])])
+        self.assertEqual(cells["hvth22_x1"].cases, [("11", ["Z"])])
+        self.assertEqual([vector for vector, _ in cells["hvthxor_x1"].cases],
                          ["0011", "0111", "1011", "1100", "1101", "1110", "1111"])
+
+    def test_register_cases(self):
+        """After the reset, DATA on a rail sets it, and hvreg_data_x1 also
+        holds Q0 from its reset at every vector."""
+        cells = sleep.sleep_cells()
+        for name in ("hvreg_null_x1", "hvreg_data_x1"):
+            self.assertEqual((cells[name].inputs, cells[name].resets, cells[name].outputs),
+                             (["D0", "D1"], ["R"], ["Q0", "Q1"]))
+        self.assertEqual(cells["hvreg_null_x1"].cases, [("01", ["Q1"]), ("10", ["Q0"]), ("11", ["Q0", "Q1"])])
+        self.assertEqual(cells["hvreg_data_x1"].cases,
+                         [("00", ["Q0"]), ("01", ["Q0", "Q1"]), ("10", ["Q0"]), ("11", ["Q0", "Q1"])])
+
+    def test_bad_registers(self):
+        for name, message in (("sleep_keeps", "S does not clear every output of sleep_keeps at 1"),
+                              ("reset_unknown", "the reset of reset_unknown leaves Q X"),
+                              ("no_logic", "neither a function nor latches"), ("garbled", "ends early"),
+                              ("never_high", "no input vector of never_high holds an output high")):
+            with self.subTest(name=name), self.assertRaisesRegex(sleep.BenchError, re.escape(message)):
+                sleep.Cell(name, REGISTER_ENTRIES[name], "t")
 
     def test_cell_list_missing(self):
         with self.assertRaises(sleep.BenchError):
@@ -102,10 +137,40 @@ class VectorTest(unittest.TestCase):
 class DeckTest(unittest.TestCase):
 
     def test_committed_decks_current(self):
-        cells = sleep.sleep_cells()
+        cells = sleep.sleep_cells(config=sleep.CONFIG)
         for bench, write in sleep.DECKS.items():
             with self.subTest(bench=bench), open(os.path.join(ROOT, "benches", bench + ".sp")) as stream:
                 self.assertEqual(stream.read(), write(cells), "make decks rewrites benches/%s.sp" % bench)
+
+    def test_default_library_no_register(self):
+        """The registers are not drawn yet, so signoff/onset.toml leaves them
+        out of its library and the committed decks hold the gates alone."""
+        self.assertEqual(sorted(sleep.sleep_cells(config=sleep.CONFIG)), list(GATES))
+        for bench in sleep.DECKS:
+            with self.subTest(bench=bench), open(os.path.join(ROOT, "benches", bench + ".sp")) as stream:
+                self.assertNotIn("hvreg", stream.read())
+
+    def test_one_register(self):
+        config = os.path.join(REGISTER_CASES, "library_data.toml")
+        self.assertEqual(sorted(sleep.sleep_cells(config=config)), ["hvreg_data_x1"] + list(GATES))
+        with tempfile.TemporaryDirectory() as folder:
+            for bench in sleep.DECKS:
+                path = os.path.join(folder, bench + ".sp")
+                self.assertEqual(sleep.main([bench, "--deck", path, "--config", config]), 0)
+                with self.subTest(bench=bench), open(path) as stream:
+                    text = stream.read()
+                    self.assertIn("Xhvreg_data_x1_", text)
+                    self.assertNotIn("hvreg_null_x1", text)
+                    self.assertNotIn("hvinv_x1", text)
+
+    def test_bad_library(self):
+        for name, message in (("library_none.toml", "holds none of the sleep-gated cells"),
+                              ("no_such_library.toml", "no file"),
+                              ("library_garbled.toml", "cannot read"),
+                              ("library_text.toml", "[library] cells must be a list")):
+            config = os.path.join(REGISTER_CASES, name)
+            with self.subTest(name=name), self.assertRaisesRegex(sleep.BenchError, re.escape(message)):
+                sleep.sleep_cells(config=config)
 
     def test_wiring(self):
         cells = sleep.sleep_cells()
@@ -123,6 +188,34 @@ class DeckTest(unittest.TestCase):
         cells = {"hvth22_x1": sleep.sleep_cells()["hvth22_x1"]}
         self.assertIn("Xhvth22_x1_11 0 vdd z_hvth22_x1_11 s vdd vdd hvth22_x1",
                       sleep.null_phase_deck(cells, CASES).splitlines())
+
+    def test_register_wiring(self):
+        cells = sleep.sleep_cells()
+        null_phase = sleep.null_phase_deck(cells).splitlines()
+        self.assertIn("Vr  r   0 pwl(0 {vdd} 1n {vdd} 1.1n 0)", null_phase)
+        self.assertIn("Xhvreg_data_x1_01 0 vdd s r q0_hvreg_data_x1_01 q1_hvreg_data_x1_01 vdd 0 hvreg_data_x1",
+                      null_phase)
+        self.assertIn("Chvreg_data_x1_01_q1 q1_hvreg_data_x1_01 0 20f", null_phase)
+        self.assertIn("+ v(q0_hvreg_data_x1_00) v(q0_hvreg_data_x1_01) v(q1_hvreg_data_x1_01) v(q0_hvreg_data_x1_10)",
+                      null_phase)
+        leakage = sleep.sleep_leakage_deck(cells).splitlines()
+        self.assertIn("Xhvreg_null_x1_awake 0 0 0 0 q0_hvreg_null_x1_awake q1_hvreg_null_x1_awake "
+                      "vdd_hvreg_null_x1_awake 0 hvreg_null_x1", leakage)
+        self.assertIn("Xhvreg_null_x1_sleep 0 0 s 0 q0_hvreg_null_x1_sleep q1_hvreg_null_x1_sleep "
+                      "vdd_hvreg_null_x1_sleep 0 hvreg_null_x1", leakage)
+        self.assertIn(".nodeset v(q0_hvreg_null_x1_awake)=0 v(q1_hvreg_null_x1_awake)=0", leakage)
+        self.assertIn("print v(q0_hvreg_null_x1_awake) v(q1_hvreg_null_x1_awake) v(q0_hvreg_null_x1_sleep) "
+                      "v(q1_hvreg_null_x1_sleep) >> sleep_leakage.txt", leakage)
+        self.assertIn("print v(s) > sleep_leakage.txt", leakage)
+
+    def test_register_port_order(self):
+        # the case's CDL gives hvreg_null_x1 as VSS Q1 Q0 R VDD S D1 D0
+        cells = {"hvreg_null_x1": sleep.sleep_cells()["hvreg_null_x1"]}
+        self.assertIn("Xhvreg_null_x1_10 0 q1_hvreg_null_x1_10 q0_hvreg_null_x1_10 r vdd s 0 vdd hvreg_null_x1",
+                      sleep.null_phase_deck(cells, REGISTER_CASES).splitlines())
+        self.assertIn("Xhvreg_null_x1_sleep 0 q1_hvreg_null_x1_sleep q0_hvreg_null_x1_sleep 0 "
+                      "vdd_hvreg_null_x1_sleep s 0 0 hvreg_null_x1",
+                      sleep.sleep_leakage_deck(cells, REGISTER_CASES).splitlines())
 
     def test_bad_cdl(self):
         cells = sleep.sleep_cells()
@@ -204,7 +297,46 @@ class NullPhaseTest(unittest.TestCase):
     def test_extra_vector(self):
         # every vector is there, and one more that leaves hvth22_x1's Z low
         with self.assertRaisesRegex(sleep.BenchError, "10 is no vector of hvth22_x1"):
-            run_null_phase(waveforms(extra=[("hvth22_x1", "10")]))
+            run_null_phase(waveforms(extra=[("hvth22_x1", "10", "Z")]))
+
+    def test_register_worst_both_orders(self):
+        """The worst of Q0 and Q1 at one vector, and of a register and a
+        gate, whichever order they come in."""
+        for first, second in (("Q0", "Q1"), ("Q1", "Q0")):
+            with self.subTest(first=first):
+                found = run_null_phase(waveforms({("hvreg_null_x1", "11", first): {"floor": 0.02},
+                                                  ("hvreg_null_x1", "11", second): {"floor": 0.03}}))
+                self.assertAlmostEqual(found["hvreg_null_x1_residual"], 3.0, delta=0.01)
+                self.assertAlmostEqual(found["residual_pct"], 3.0, delta=0.01)
+        for slow, fast in ((("hvreg_data_x1", "00", "Q0"), ("hvth12_x1", "01")),
+                           (("hvth12_x1", "01"), ("hvreg_data_x1", "00", "Q0"))):
+            with self.subTest(slow=slow):
+                found = run_null_phase(waveforms({slow: {"tau_ns": 0.3}, fast: {"tau_ns": 0.2}}))
+                self.assertAlmostEqual(found["fall_ns"], 0.3 * math.log(10), delta=0.005)
+        found = run_null_phase(waveforms({("hvreg_data_x1", "01", "Q1"): {"tau_ns": 0.25},
+                                          ("hvreg_data_x1", "01", "Q0"): {"tau_ns": 0.15}}))
+        self.assertAlmostEqual(found["hvreg_data_x1_fall"], 0.25 * math.log(10), delta=0.005)
+
+    def test_register_high_just_past(self):
+        with self.assertRaisesRegex(sleep.BenchError, "hvreg_data_x1 01: Q1 is 89.9% of VDD before S rises"):
+            run_null_phase(waveforms({("hvreg_data_x1", "01", "Q1"): {"before": 0.899}}))
+        run_null_phase(waveforms({("hvreg_data_x1", "01", "Q1"): {"before": 0.901}}))
+
+    def test_register_stuck(self):
+        stuck = run_null_phase(waveforms({("hvreg_data_x1", "00", "Q0"): {"floor": 0.101}}))
+        self.assertNotIn("fall_ns", stuck)
+        self.assertNotIn("hvreg_data_x1_fall", stuck)
+        self.assertAlmostEqual(stuck["hvreg_data_x1_residual"], 10.1, delta=0.01)
+        low = run_null_phase(waveforms({("hvreg_data_x1", "00", "Q0"): {"floor": 0.099}}))
+        self.assertIn("hvreg_data_x1_fall", low)
+
+    def test_register_columns(self):
+        with self.assertRaisesRegex(sleep.BenchError, "no waveform for Q1 at 01"):
+            run_null_phase(waveforms({("hvreg_data_x1", "01", "Q1"): None}))
+        with self.assertRaisesRegex(sleep.BenchError, "q1 of hvreg_null_x1 is not high at 10"):
+            run_null_phase(waveforms(extra=[("hvreg_null_x1", "10", "Q1")]))
+        with self.assertRaisesRegex(sleep.BenchError, "00 is no vector of hvreg_null_x1"):
+            run_null_phase(waveforms(extra=[("hvreg_null_x1", "00", "Q0")]))
 
     def test_garbled_files(self):
         for name in ("garbled_number.txt", "short_row.txt", "no_names.txt", "empty.txt", "time_still.txt",
@@ -216,9 +348,14 @@ class NullPhaseTest(unittest.TestCase):
 # ---- Leakage -----------------------------------------------------------------
 
 class LeakageTest(unittest.TestCase):
+    """The files of tests/cases/sleep hold the gates alone."""
+
+    def gates(self):
+        cells = sleep.sleep_cells()
+        return {name: cells[name] for name in GATES}
 
     def rows(self, name):
-        return sleep.leakage(sleep.read_currents(os.path.join(CASES, name)), sleep.sleep_cells())
+        return sleep.leakage(sleep.read_currents(os.path.join(CASES, name)), self.gates())
 
     def test_good(self):
         out = io.StringIO()
@@ -230,14 +367,14 @@ class LeakageTest(unittest.TestCase):
 
     def test_worst_both_orders(self):
         # one cell holds the worst ratio, the other the largest sleep current
-        currents = sleep.read_currents(os.path.join(CASES, "leakage_good.txt"))
+        currents, levels = sleep.read_currents(os.path.join(CASES, "leakage_good.txt"))
         for ratio_cell, current_cell in (("hvth22_x1", "hvthxor_x1"), ("hvthxor_x1", "hvth22_x1")):
             changed = dict(currents)
             changed[("hvth12_x1", "awake")], changed[("hvth12_x1", "sleep")] = 1e-12, 0.5e-12
             changed[(ratio_cell, "awake")], changed[(ratio_cell, "sleep")] = 10e-12, 7.6e-12
             changed[(current_cell, "awake")], changed[(current_cell, "sleep")] = 20e-12, 9e-12
             out = io.StringIO()
-            sleep.report_leakage(sleep.leakage(changed, sleep.sleep_cells()), out)
+            sleep.report_leakage(sleep.leakage((changed, levels), self.gates()), out)
             found = figures(out.getvalue())
             with self.subTest(ratio_cell=ratio_cell):
                 self.assertAlmostEqual(found["worst_ratio"], 0.76, places=4)
@@ -248,6 +385,94 @@ class LeakageTest(unittest.TestCase):
                      "leakage_unknown.txt", "leakage_error.txt", "no_such_file.txt"):
             with self.subTest(name=name), self.assertRaises(sleep.BenchError):
                 self.rows(name)
+
+    def test_registers_missing(self):
+        with self.assertRaisesRegex(sleep.BenchError, "no VDD"):
+            sleep.leakage(sleep.read_currents(os.path.join(CASES, "leakage_good.txt")), sleep.sleep_cells())
+
+
+class RegisterLeakageTest(unittest.TestCase):
+    """Every sleep-gated cell, the registers with the levels of their outputs."""
+
+    def readings(self, changes=()):
+        with open(os.path.join(REGISTER_CASES, "leakage_good.txt")) as stream:
+            text = stream.read()
+        for old, new in changes:
+            self.assertIn(old, text)
+            text = text.replace(old, new)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sleep_leakage.txt")
+            with open(path, "w") as stream:
+                stream.write(text)
+            return sleep.read_currents(path)
+
+    def figures(self, readings):
+        out = io.StringIO()
+        sleep.report_leakage(sleep.leakage(readings, sleep.sleep_cells()), out)
+        return figures(out.getvalue())
+
+    def test_good(self):
+        found = self.figures(self.readings())
+        self.assertAlmostEqual(found["hvreg_data_x1_ratio"], 1.5511507 / 2.0305498, places=4)
+        self.assertAlmostEqual(found["hvreg_null_x1_ratio"], 1.3608533 / 1.9446855, places=4)
+        self.assertAlmostEqual(found["worst_ratio"], found["hvreg_data_x1_ratio"], places=4)
+        self.assertAlmostEqual(found["worst_na"], 1.5511507e-3, places=6)
+
+    def test_worst_both_orders(self):
+        """The worst ratio and current from a register or a gate, and from
+        either register, whichever order they come in."""
+        currents, levels = self.readings()
+        for first, second in (("hvreg_null_x1", "hvth22_x1"), ("hvth22_x1", "hvreg_null_x1"),
+                              ("hvreg_data_x1", "hvreg_null_x1"), ("hvreg_null_x1", "hvreg_data_x1")):
+            changed = dict(currents)
+            for name in sleep.sleep_cells():
+                changed[(name, "awake")], changed[(name, "sleep")] = 10e-12, 5e-12
+            changed[(first, "awake")], changed[(first, "sleep")] = 10e-12, 7.9e-12
+            changed[(second, "awake")], changed[(second, "sleep")] = 20e-12, 15.6e-12
+            with self.subTest(first=first, second=second):
+                found = self.figures((changed, levels))
+                self.assertAlmostEqual(found["worst_ratio"], 0.79, places=4)
+                self.assertAlmostEqual(found["worst_na"], 0.0156, places=6)
+
+    def test_level_just_past(self):
+        """An output at 10.1% of VDD is not cleared, one at 9.9% is."""
+        for state in ("awake", "sleep"):
+            line = "v(q1_hvreg_data_x1_%s) = " % state
+            with open(os.path.join(REGISTER_CASES, "leakage_good.txt")) as stream:
+                old = [row for row in stream if row.startswith(line)][0]
+            with self.subTest(state=state):
+                with self.assertRaisesRegex(sleep.BenchError, "hvreg_data_x1 %s: q1 is 10.1%% of VDD" % state):
+                    self.figures(self.readings([(old, line + "%.6e\n" % (0.101 * 3.3))]))
+                self.figures(self.readings([(old, line + "%.6e\n" % (0.099 * 3.3))]))
+
+    def test_bad_readings(self):
+        for name, changes, message in (
+                ("no level", [("v(q0_hvreg_null_x1_sleep) = 3.27241637e-10\n", "")], "no level of q0"),
+                ("no vdd", [("v(s) = 3.30000000e+00\n", "")], "no VDD"),
+                ("stray output", [("v(q0_hvreg_null_x1_sleep)", "v(q2_hvreg_null_x1_sleep)")], "q2"),
+                ("gate level", [("v(s) =", "v(z_hvth12_x1_awake) = 0\nv(s) =")], "hvth12_x1_awake_z"),
+                ("unknown cell", [("v(q0_hvreg_null_x1_sleep)", "v(q0_hvreg_half_x1_sleep)")], "hvreg_half_x1"),
+                ("twice", [("v(s) =", "v(q1_hvreg_null_x1_sleep) = 0\nv(s) =")], "given twice"),
+                ("garbled", [("v(q1_hvreg_null_x1_sleep) = 3.27241637e-10", "v(q1_hvreg_null_x1_sleep) 3.2e-10")],
+                 "cannot read"),
+                ("not a number", [("3.27241637e-10", "low")], "no number")):
+            with self.subTest(name=name), self.assertRaisesRegex(sleep.BenchError, re.escape(message)):
+                self.figures(self.readings(changes))
+
+
+# ---- Register decks ----------------------------------------------------------
+
+class RegisterDeckTest(unittest.TestCase):
+    """Both decks with every sleep-gated cell at the typical corner, the
+    registers on their CDL: every register output that is high falls, and
+    every register draws less asleep than awake with its outputs cleared."""
+
+    def test_decks(self):
+        null_phase, _ = bench_figures("null_phase")
+        leakage, _ = bench_figures("sleep_leakage")
+        for name in ("hvreg_null_x1", "hvreg_data_x1"):
+            self.assertIn(name + "_fall", null_phase)
+            self.assertLess(leakage[name + "_sleep_pa"], leakage[name + "_awake_pa"])
 
 
 # ---- Command -----------------------------------------------------------------
@@ -260,6 +485,36 @@ class CommandTest(unittest.TestCase):
                 with self.subTest(bench=bench), contextlib.redirect_stderr(io.StringIO()):
                     self.assertEqual(sleep.main([bench, "--dir", folder]), 1)
 
+    def test_bad_library_fails(self):
+        """The deck and the post step both stop on a library without a
+        sleep-gated cell, a missing one and a garbled one."""
+        with tempfile.TemporaryDirectory() as folder:
+            for name, message in (("library_none.toml", "holds none of the sleep-gated cells"),
+                                  ("no_such_library.toml", "no file"),
+                                  ("library_garbled.toml", "cannot read")):
+                config = os.path.join(REGISTER_CASES, name)
+                for bench in sleep.DECKS:
+                    for options in (["--deck", os.path.join(folder, bench + ".sp")], ["--dir", folder]):
+                        error = io.StringIO()
+                        with contextlib.redirect_stderr(error):
+                            status = sleep.main([bench, "--config", config] + options)
+                        with self.subTest(name=name, bench=bench, step=options[0]):
+                            self.assertEqual(status, 1)
+                            self.assertIn(message, error.getvalue())
+                            self.assertIn(name, error.getvalue())
+            self.assertEqual(os.listdir(folder), [])
+
+    def test_unlisted_cell_fails(self):
+        """A run with a register whose library leaves it out is refused."""
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sleep_leakage.txt")
+            with open(path, "w") as stream, open(os.path.join(REGISTER_CASES, "leakage_good.txt")) as source:
+                stream.write(source.read())
+            error = io.StringIO()
+            with contextlib.redirect_stderr(error):
+                self.assertEqual(sleep.main(["sleep_leakage", "--dir", folder]), 1)
+            self.assertIn("hvreg_data_x1 hvreg_null_x1, which is no sleep-gated cell", error.getvalue())
+
     def test_no_folder_fails(self):
         environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
         result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "sleep.py"), "null_phase"],
@@ -269,16 +524,31 @@ class CommandTest(unittest.TestCase):
 
 # ---- Against hand calculations -----------------------------------------------
 
-def run_deck(bench, folder, extra=""):
-    """Runs a bench deck on the Magic netlists of build/extracted at the
-    typical corner, as signoff runs it, and returns the post script's figures."""
-    corner = characterise.read_corner(os.path.join(ROOT, "signoff", "onset.limits.toml"), TYPICAL)
-    netlists = [os.path.join(ROOT, "build", "extracted", cell + ".spice") for cell in sorted(sleep.sleep_cells())]
+def schematic(cell, folder):
+    """A register's CDL as an ngspice netlist in folder. The kit's devices are
+    subcircuits, so each M line becomes an X line, drawn with pre_layout=0
+    as the extraction draws them."""
+    path = os.path.join(folder, cell + ".spice")
+    with open(os.path.join(ROOT, "cells", cell, cell + ".cdl")) as source, open(path, "w") as stream:
+        for line in source:
+            stream.write("X%s pre_layout=0\n" % line.rstrip("\n") if line[:1] in ("M", "m") else line)
+    return path
+
+
+def run_deck(bench, folder, extra="", corner_name=TYPICAL):
+    """Writes a bench deck with every sleep-gated cell and runs it as signoff
+    runs the committed one, the gates on their Magic netlists of
+    build/extracted and the registers on their CDL. The post script reads it
+    with a library that holds the registers, and its figures are returned."""
+    corner = characterise.read_corner(os.path.join(ROOT, "signoff", "onset.limits.toml"), corner_name)
+    cells = sleep.sleep_cells()
+    netlists = [os.path.join(ROOT, "build", "extracted", name + ".spice") for name in sorted(cells)
+                if not cells[name].latches]
     for netlist in netlists:
         if not os.path.exists(netlist):
             raise AssertionError("no extracted netlist %s; make extract builds it" % netlist)
-    with open(os.path.join(ROOT, "benches", bench + ".sp")) as stream:
-        body = stream.read().splitlines()[1:]
+    netlists += [schematic(name, folder) for name in sorted(cells) if cells[name].latches]
+    body = sleep.DECKS[bench](cells).splitlines()[1:]
     deck = ["* %s at %s" % (bench, corner.name),
             ".lib '%s' mos_%s" % (spice.pdk_file("models", "cornerMOShv.lib"), corner.process),
             ".temp %g" % corner.temp,
@@ -293,10 +563,22 @@ def run_deck(bench, folder, extra=""):
         raise AssertionError("ngspice failed on %s:\n%s" % (bench, result.stdout[-2000:]))
     out = io.StringIO()
     with contextlib.redirect_stdout(out):
-        status = sleep.main([bench, "--dir", folder])
+        status = sleep.main([bench, "--dir", folder, "--config", REGISTER_LIBRARY])
     if status != 0:
         raise AssertionError("sleep.py failed on the %s run in %s" % (bench, folder))
     return figures(out.getvalue()), corner
+
+
+RUNS = {}
+
+
+def bench_figures(bench):
+    """Figures of one run of a deck with every sleep-gated cell at the typical
+    corner, made once for all the tests that read them."""
+    if bench not in RUNS:
+        with tempfile.TemporaryDirectory() as folder:
+            RUNS[bench] = run_deck(bench, folder)
+    return RUNS[bench]
 
 
 def dc_lines(folder, corner, devices, analysis, vectors):
@@ -333,8 +615,8 @@ class HandTest(unittest.TestCase):
     def setUpClass(cls):
         # one 1 um NMOS and one 1 um PMOS off with VDD across them, and a
         # stack of two off 3.4 um PMOS with its lower end at ground
+        cls.leakage, corner = bench_figures("sleep_leakage")
         with tempfile.TemporaryDirectory() as folder:
-            cls.leakage, corner = run_deck("sleep_leakage", folder)
             rows = dc_lines(folder, corner, [
                 "vn vn 0 %g" % corner.vdd, "vp vp 0 %g" % corner.vdd, "vs vs 0 %g" % corner.vdd,
                 "xn vn 0 0 0 sg13_hv_nmos w=1u l=0.45u pre_layout=0",
@@ -369,8 +651,8 @@ class HandTest(unittest.TestCase):
         # half of S's 0.1 ns ramp. C is the 20 fF load and the wiring of Z
         # and of the pull-up's middle node, whose charge drains through Z.
         # Junction capacitance is left out, so the bench is expected slower.
+        found, corner = bench_figures("null_phase")
         with tempfile.TemporaryDirectory() as folder:
-            found, corner = run_deck("null_phase", folder)
             rows = dc_lines(folder, corner, [
                 "vd d 0 %g" % corner.vdd, "vg g 0 %g" % corner.vdd,
                 "xn d g 0 0 sg13_hv_nmos w=1u l=0.45u pre_layout=0"],

@@ -1,9 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_check_rows.py   Ties, taps and row ends of small placements
+# test_check_rows.py   Taps and row ends of small placements
 # ------------------------------------------------------------------------------
 
 import glob
-import json
 import os
 import re
 import subprocess
@@ -15,16 +14,15 @@ ROOT   = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 CASES  = os.path.join(ROOT, "tests", "cases", "block")
 PYTHON = os.environ.get("PYTHON_EXE", "python3")
 LEF    = sorted(glob.glob(os.path.join(ROOT, "build", "lef", "*.lef")))
-GDS    = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "*.gds")))
 
 
 def case(name):
     return os.path.join(CASES, name)
 
 
-def check(def_path, row=None, lef=(), gds=None):
+def check(def_path, row=None, lef=()):
     command = [PYTHON, "-B", os.path.join(ROOT, "block", "check_rows.py"), "--def", def_path,
-               "--lef"] + LEF + list(lef) + ["--gds"] + (GDS if gds is None else gds)
+               "--lef"] + LEF + list(lef)
     if row:
         command += ["--row", row]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
@@ -36,17 +34,6 @@ def figure(output, label):
     if not match:
         raise AssertionError("no %r line in:\n%s" % (label, output))
     return float(match.group(1)), match.group(2)
-
-
-# Activ boxes of a built cell, in nm
-def actives(cell):
-    script = ("import klayout.db as k, sys\n"
-              "layout = k.Layout(); layout.read(sys.argv[1])\n"
-              "region = k.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(1, 0)))\n"
-              "for box in region.each(): b = box.bbox(); print(b.left, b.bottom, b.right, b.top)\n")
-    done = subprocess.run([PYTHON, "-c", script, os.path.join(ROOT, "build", "gds", cell + ".gds")],
-                          capture_output=True, text=True, check=True)
-    return sorted(tuple(int(value) for value in line.split()) for line in done.stdout.splitlines())
 
 
 class Edited:
@@ -79,107 +66,6 @@ class Edited:
         if old not in text:
             raise AssertionError("%r is not in %s" % (old, name))
         return self.write(name, text.replace(old, new))
-
-
-# ---- Tie distance ------------------------------------------------------------
-
-class HandTest(unittest.TestCase):
-
-    def test_two_taps_and_an_inverter(self):
-        # The hand calculation below takes these actives of the built cells.
-        self.assertEqual(actives("hvtap"), [(330, 420, 630, 1060), (330, 3980, 630, 4620)])
-        self.assertEqual(actives("hvinv_x1"), [(110, 270, 1240, 1270), (180, 2640, 1260, 4640)])
-
-        # Taps at x 0 and 36.00 um, the inverter at 17.28 um. The ties of the
-        # two taps face each other from x 0.63 to 36.33 um. Halfway, at x
-        # 18.48 um, a point lies 17.85 um from both, and both actives of the
-        # inverter reach it (NMOS 17.39 to 18.52 um, PMOS 17.46 to 18.54 um).
-        # The PMOS active starts at y 2.64 um, 1.34 um under the NWell ties
-        # (3.98 to 4.62 um): hypot(17.85, 1.34) = 17.900 um. The NMOS active
-        # ends at y 1.27 um, 0.21 um over the substrate ties (0.42 to 1.06 um):
-        # hypot(17.85, 0.21) = 17.851 um. The largest is the PMOS one.
-        code, output = check(case("hand.def"))
-        pmos, where = figure(output, "pmos tie distance")
-        self.assertAlmostEqual(pmos, 17.900, places=3)
-        self.assertIn("inverter (hvinv_x1)", where)
-        nmos, _ = figure(output, "nmos tie distance")
-        self.assertAlmostEqual(nmos, 17.851, places=3)
-        self.assertIn("Euclidean, from the farthest point of each active", output)
-
-
-class TieTest(unittest.TestCase):
-
-    def test_worst_in_both_orders(self):
-        edited = Edited(self)
-        for path in (case("ties_order.def"), edited.reversed("ties_order.def")):
-            code, output = check(path)
-            for label in ("pmos tie distance", "nmos tie distance"):
-                _, where = figure(output, label)
-                self.assertTrue(where.startswith("far (hvinv_x1)"), output)
-
-    # A probe cell at x 19.20 um, three sites wide, whose NMOS and PMOS actives
-    # lie within the height of the tap's two ties and end 20 um from them, or
-    # 1 nm more.
-    def probe(self, nmos_past, pmos_past):
-        substrate, nwell = actives("hvtap")
-        folder = Edited(self).folder
-        path = os.path.join(folder, "probe.gds")
-        boxes = []
-        for tie, past in ((substrate, nmos_past), (nwell, pmos_past)):
-            end = 20000 + tie[2] - 19200 + past
-            self.assertLessEqual(end, 1440)
-            boxes.append((500, tie[1], end, tie[3]))
-        script = ("import klayout.db as k, sys, json\n"
-                  "layout = k.Layout(); layout.dbu = 0.001\n"
-                  "cell = layout.create_cell('probe'); layer = layout.layer(1, 0)\n"
-                  "for box in json.loads(sys.argv[2]): cell.shapes(layer).insert(k.Box(*box))\n"
-                  "layout.write(sys.argv[1])\n")
-        subprocess.run([PYTHON, "-c", script, path, json.dumps(boxes)], check=True)
-        return check(case("tie_probe.def"), lef=[case("probe.lef")], gds=GDS + [path])
-
-    def test_at_limit(self):
-        code, output = self.probe(0, 0)
-        self.assertEqual(figure(output, "pmos tie distance")[0], 20.0)
-        self.assertEqual(figure(output, "nmos tie distance")[0], 20.0)
-        self.assertNotIn("from its nearest", output)
-
-    def test_nmos_past(self):
-        code, output = self.probe(1, 0)
-        self.assertEqual(code, 1)
-        self.assertIn("FAIL: NMOS active of probe lies 20.001 um from its nearest substrate tie, over LU.b of "
-                      "20.000 um", output)
-        self.assertNotIn("FAIL: PMOS", output)
-
-    def test_pmos_past(self):
-        code, output = self.probe(0, 1)
-        self.assertEqual(code, 1)
-        self.assertIn("FAIL: PMOS active of probe lies 20.001 um from its nearest NWell tie, over LU.a of "
-                      "20.000 um", output)
-        self.assertNotIn("FAIL: NMOS", output)
-
-
-class MissingActiveTest(unittest.TestCase):
-    """A device cell whose GDS holds its Activ on another layer has nothing
-    to measure, and must not pass as a block without devices."""
-
-    def test_activ_on_another_datatype(self):
-        folder = Edited(self).folder
-        path = os.path.join(folder, "hvinv_x1.gds")
-        script = ("import klayout.db as k, sys\n"
-                  "layout = k.Layout(); layout.read(sys.argv[1])\n"
-                  "activ = layout.find_layer(1, 0)\n"
-                  "layout.move_layer(activ, layout.layer(1, 1)); layout.delete_layer(activ)\n"
-                  "layout.write(sys.argv[2])\n")
-        subprocess.run([PYTHON, "-c", script, os.path.join(ROOT, "build", "gds", "hvinv_x1.gds"), path], check=True)
-        self.assertEqual(actives("hvinv_x1"), [(110, 270, 1240, 1270), (180, 2640, 1260, 4640)])
-
-        code, output = check(case("ends_096.def"))
-        self.assertEqual(code, 0, output)
-        code, output = check(case("ends_096.def"), gds=[gds for gds in GDS if "hvinv_x1" not in gds] + [path])
-        self.assertEqual(code, 1, output)
-        self.assertIn("FAIL: hvinv_x1 is placed and its GDS holds no Activ (1/0)", output)
-        self.assertIn("FAIL: no PMOS active, though a cell with devices is placed", output)
-        self.assertIn("FAIL: no NMOS active, though a cell with devices is placed", output)
 
 
 # ---- Taps --------------------------------------------------------------------
@@ -241,7 +127,6 @@ class OffsetTest(unittest.TestCase):
         with open(case("row_offset.toml"), "rb") as stream:
             copy = tomllib.load(stream)
         self.assertEqual(copy["site"]["width_um"], template["site"]["width_um"])
-        self.assertEqual(copy["wells"]["nwell_edge_um"], template["wells"]["nwell_edge_um"])
         for x, passes in ((27360, True), (27840, True), (28320, False)):
             code, output = self.offset(x, row=case("row_offset.toml"))
             self.assertIn("limit 17.760 um +- 0.480 um", output)
@@ -270,7 +155,7 @@ class RowEndTest(unittest.TestCase):
         code, output = check(case("ends_096.def"))
         self.assertEqual(code, 0, output)
         self.assertEqual(figure(output, "least end gap")[0], 0.96)
-        self.assertTrue(output.rstrip().endswith("PASS: ties, taps and row ends of " + case("ends_096.def")))
+        self.assertTrue(output.rstrip().endswith("PASS: taps and row ends of " + case("ends_096.def")))
 
     def test_past(self):
         code, output = check(case("ends_048.def"))
@@ -310,11 +195,6 @@ class InputTest(unittest.TestCase):
         code, output = check(case("absent.def"))
         self.assertEqual(code, 1)
         self.assertIn("FAIL: cannot read %s: No such file" % case("absent.def"), output)
-
-    def test_missing_gds(self):
-        code, output = check(case("ends_096.def"), gds=[path for path in GDS if "hvinv_x1" not in path])
-        self.assertEqual(code, 1)
-        self.assertIn("FAIL: no GDS of hvinv_x1, the master of inverter", output)
 
     def test_missing_lef(self):
         code, output = check(case("ends_096.def"), lef=[case("absent.lef")])

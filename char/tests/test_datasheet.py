@@ -12,6 +12,7 @@ import unittest
 import datasheet
 import liberty
 import test_liberty
+import test_verilog
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
@@ -170,6 +171,79 @@ class ConstantAndFillTest(unittest.TestCase):
         status, errors, _ = self.run_writer("hvtie", settings)
         self.assertEqual(status, 1)
         self.assertIn("output L is 'A'", errors)
+
+
+class RegisterTest(unittest.TestCase):
+    """The sheet of hvreg_data_x1 from Liberty and LEF written here."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        for corner in ("typ_3p30V_25C", "slow_3p00V_125C"):
+            data = test_liberty.library()
+            data["name"] = "onset_" + corner
+            data["cells"].append(test_verilog.data_register())
+            data["constraint"] = {"slews_ns": [0.02, 0.3], "loads_pf": [0.001, 0.1]}
+            liberty.write(data, os.path.join(self.folder.name, "lib", "onset_%s.lib" % corner))
+        os.makedirs(os.path.join(self.folder.name, "lef"))
+        with open(os.path.join(self.folder.name, "lef", "hvreg_data_x1.lef"), "w") as stream:
+            stream.write("MACRO hvreg_data_x1\n  SIZE 16.32 BY 5.04 ;\nEND hvreg_data_x1\n")
+        self.out = os.path.join(self.folder.name, "out")
+        os.makedirs(self.out)
+
+    def run_writer(self, bench_run="bench run"):
+        spec = os.path.join(self.folder.name, "spec")
+        figures = {"sleep_leakage": "hvreg_data_x1_awake_pa = 12\nhvreg_data_x1_sleep_pa = 6\n"
+                                    "hvreg_data_x1_ratio = 0.5\n",
+                   "null_phase": "hvreg_data_x1_residual = 0.0003\nhvreg_data_x1_fall = 0.25\n"}
+        for bench, text in figures.items():
+            for _, _, folder in datasheet.LEAKAGE_RUNS if bench == "sleep_leakage" else [(0, 0, corner)
+                                                                                      for corner in datasheet.CORNERS]:
+                os.makedirs(os.path.join(spec, bench, folder), exist_ok=True)
+                with open(os.path.join(spec, bench, folder, "post.log"), "w") as stream:
+                    stream.write(text)
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            status = datasheet.main(["--cells", "hvreg_data_x1", "--run", "test run", "--out", self.out,
+                                     "--bench-run", bench_run, "--spec", spec,
+                                     "--lib", os.path.join(self.folder.name, "lib"),
+                                     "--lef", os.path.join(self.folder.name, "lef")])
+        return status, errors.getvalue()
+
+    def test_sheet(self):
+        with open(os.path.join(self.out, "hvreg_data_x1.png"), "wb") as stream:
+            stream.write(b"\x89PNG\r\n\x1a\n")
+        status, errors = self.run_writer()
+        self.assertEqual(status, 0, errors)
+        with open(os.path.join(self.out, "hvreg_data_x1.rst")) as stream:
+            text = stream.read()
+        for title in ("1 Function", "2 Ports", "3 Area", "4 Layout", "5 Delay", "6 Recovery and removal",
+                      "7 Leakage", "8 Sleep"):
+            self.assertIn("\n%s\n%s\n" % (title, "=" * len(title)), text)
+        self.assertIn("every output, and S rises", text)
+        self.assertRegex(text, r"- slow_3p00V_125C\n     - 0.250\n     - 0.0003\n")
+        # rail 0: R first, then S, then D0, then hold
+        self.assertRegex(text, r"- Q0\n     - R\n     - 1\n   \* - Q0\n     - S\n     - 0\n   \* - Q0\n     - D0\n"
+                               r"     - 1\n   \* - Q0\n     - otherwise\n     - holds\n")
+        self.assertRegex(text, r"   \* - Q1\n     - output\n")
+        self.assertIn(".. figure:: hvreg_data_x1.png", text)
+        # the delay table at the Verilog point, index 1 of both axes
+        self.assertRegex(text, r"- S to Q0\n     - Q0 fall\n     - clear\n     - 800.0\n     - 800.0\n")
+        self.assertRegex(text, r"- S to Q0\n     - Q0 rise\n     - release\n")
+        self.assertRegex(text, r"- D0 to Q0\n     - Q0 rise\n     - enable\n")
+        self.assertRegex(text, r"- recovery\n     - S fall\n     - D0 falling\n     - Q0\n     - 100\n     - 300.0\n")
+        self.assertRegex(text, r"- removal\n     - S fall\n     - D0 falling\n     - Q0\n     - 1\n     - -20.0\n")
+        self.assertTrue(os.path.exists(os.path.join(self.out, "hvreg_data_x1_slow_3p00V_125C.svg")))
+
+    def test_no_layout_picture(self):
+        status, errors = self.run_writer()
+        self.assertEqual(status, 1)
+        self.assertIn("hvreg_data_x1 has no layout picture hvreg_data_x1.png", errors)
+
+    def test_no_bench_run(self):
+        status, errors = self.run_writer(bench_run=" ")
+        self.assertEqual(status, 1)
+        self.assertIn("no bench run is named", errors)
 
 
 class TicksTest(unittest.TestCase):

@@ -210,5 +210,166 @@ class ReaderTest(unittest.TestCase):
             liberty.values(liberty.children(group, "t")[0])
 
 
+# ---- Registers ---------------------------------------------------------------
+
+def register_arc(pin, output, kind, sense, edge):
+    timing = {"related_pin": pin, "pin": output, "type": kind, "sense": sense}
+    for name in ("cell_", "_transition", "_power"):
+        timing[name + edge if name == "cell_" else edge + name] = [[0.1, 0.2], [0.3, 0.4]]
+    return timing
+
+
+def register():
+    """hvreg_data_x1's rail 0 alone, with R presetting over S."""
+    cube = [[[0.02, 0.3], [0.03, 0.31]], [[0.01, 0.29], [0.02, 0.3]]]
+    return {
+        "name": "hvreg_data_x1", "area": 16.0,
+        "inputs": [{"name": pin, "capacitance": 0.005, "rise_capacitance": 0.005, "fall_capacitance": 0.005,
+                    "max_transition": 0.1} for pin in ("D0", "S", "R")],
+        "latches": [{"variable": "IQ0", "inverse": "IQ0N", "enable": "D0", "data": "1", "clear": "S & !R",
+                     "preset": "R"}],
+        "outputs": [{"name": "Q0", "function": "IQ0", "max_capacitance": 0.005}],
+        "timing": [register_arc("D0", "Q0", "rising_edge", None, "rise"),
+                   register_arc("S", "Q0", "clear", "negative_unate", "fall"),
+                   register_arc("S", "Q0", "combinational_rise", "negative_unate", "rise"),
+                   register_arc("R", "Q0", "preset", "positive_unate", "rise"),
+                   register_arc("R", "Q0", "clear", "positive_unate", "fall")],
+        "constraints": [{"pin": "S", "related_pin": "D0", "related_output": "Q0", "type": kind, "edge": "fall",
+                         "values": copy.deepcopy(cube) if kind.startswith("recovery") else
+                         [[[-value for value in row] for row in plane] for plane in cube]}
+                        for kind in ("recovery_falling", "removal_falling")],
+        "leakage": [("!D0 & !S & !R & Q0", 2.1), ("D0 & S & !R", 1.7)],
+    }
+
+
+class RegisterTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "out.lib")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def data(self, cell=None):
+        data = library()
+        data["cells"].append(cell or register())
+        data["constraint"] = {"slews_ns": [0.02, 0.3], "loads_pf": [0.001, 0.1]}
+        return data
+
+    def refused(self, cell, pattern, data=None):
+        with self.assertRaisesRegex(liberty.LibertyError, pattern):
+            liberty.write(data or self.data(cell), self.path)
+        self.assertFalse(os.path.exists(self.path), "a refused library must write no file")
+
+    def test_round_trip(self):
+        liberty.write(self.data(), self.path)
+        group = liberty.read(self.path)
+        template = [child for child in group["groups"] if child["name"] == "constraint_2x2x2"][0]
+        self.assertEqual(template["attributes"]["variable_3"], "related_out_total_output_net_capacitance")
+        cell = [cell for cell in liberty.children(group, "cell") if cell["name"] == "hvreg_data_x1"][0]
+        latch = liberty.children(cell, "latch")[0]
+        self.assertEqual(latch["name"], "IQ0")
+        self.assertEqual(latch["attributes"], {"enable": "D0", "data_in": "1", "clear": "S & !R", "preset": "R"})
+        pins = {pin["name"]: pin for pin in liberty.children(cell, "pin")}
+        self.assertEqual(pins["Q0"]["attributes"]["function"], "IQ0")
+        kinds = [(timing["attributes"]["related_pin"], timing["attributes"]["timing_type"],
+                  timing["attributes"].get("timing_sense")) for timing in liberty.children(pins["Q0"], "timing")]
+        self.assertEqual(kinds, [("D0", "rising_edge", None), ("S", "clear", "negative_unate"),
+                                 ("S", "combinational_rise", "negative_unate"), ("R", "preset", "positive_unate"),
+                                 ("R", "clear", "positive_unate")])
+        recovery = liberty.children(pins["S"], "timing")[0]
+        self.assertEqual(recovery["attributes"], {"related_pin": "D0", "related_output_pin": "Q0",
+                                                  "timing_type": "recovery_falling"})
+        self.assertEqual(liberty.values(liberty.children(recovery, "fall_constraint")[0]),
+                         [[0.02, 0.3], [0.03, 0.31], [0.01, 0.29], [0.02, 0.3]])
+        powers = liberty.children(pins["Q0"], "internal_power")
+        self.assertEqual([power["attributes"]["related_pin"] for power in powers], ["D0", "S", "R"])
+        self.assertEqual([child["type"] for child in powers[1]["groups"]], ["rise_power", "fall_power"])
+        self.assertEqual(cell["attributes"]["cell_leakage_power"], "1.9")
+
+    def test_missing_clear(self):
+        cell = register()
+        cell["latches"][0]["clear"] = ""
+        self.refused(cell, "the latch of hvreg_data_x1/Q0 has no clear, and S has a clear arc to it")
+
+    def test_clear_of_wrong_sense(self):
+        cell = register()
+        cell["latches"][0]["clear"] = "!S & !R"
+        self.refused(cell, "S to Q0 clear arc is negative_unate, and the latch's clear is negative in S")
+
+    def test_clear_without_its_arc(self):
+        cell = register()
+        cell["latches"][0]["clear"] = "(S | D0) & !R"
+        self.refused(cell, "no clear arc from D0 to Q0")
+
+    def test_preset_of_wrong_sense(self):
+        cell = register()
+        cell["latches"][0]["preset"] = "!R"
+        cell["latches"][0]["clear"] = "S & R"
+        self.refused(cell, "R to Q0 preset arc is positive_unate, and the latch's preset is negative in R")
+
+    def test_enable_arc_missing(self):
+        cell = register()
+        cell["timing"] = cell["timing"][1:]
+        self.refused(cell, "no enable arc from D0 to Q0")
+
+    def test_enable_of_wrong_sense(self):
+        cell = register()
+        cell["latches"][0]["enable"] = "!D0"
+        self.refused(cell, "D0 to Q0 rising_edge arc is rising_edge, and the latch's enable is negative in D0")
+
+    def test_missing_enable(self):
+        cell = register()
+        cell["latches"][0]["enable"] = " "
+        self.refused(cell, "latch IQ0 of hvreg_data_x1 has no enable")
+
+    def test_garbled_latch(self):
+        cell = register()
+        cell["latches"][0]["clear"] = "S & & R"
+        self.refused(cell, "latch IQ0 of hvreg_data_x1 clear")
+
+    def test_output_not_a_latch(self):
+        cell = register()
+        cell["outputs"][0]["function"] = "IQ1"
+        self.refused(cell, "Q0 has function IQ1, which is no latch")
+
+    def test_arc_with_both_edges(self):
+        cell = register()
+        cell["timing"][1]["cell_rise"] = [[0.1, 0.2], [0.3, 0.4]]
+        self.refused(cell, "S to Q0 clear arc has rise and fall tables, not fall")
+
+    def test_arc_table_short(self):
+        cell = register()
+        cell["timing"][0]["rise_power"] = [[0.1, 0.2]]
+        self.refused(cell, "D0 to Q0 rising_edge arc rise_power table is not 2 by 2")
+
+    def test_constraint_of_an_enable(self):
+        cell = register()
+        cell["constraints"][0]["pin"] = "D0"
+        cell["constraints"][0]["related_pin"] = "S"
+        self.refused(cell, "does not join a clear or preset of Q0's latch to its enable")
+
+    def test_constraint_cube(self):
+        for change, pattern in (([[[0.1, 0.2], [0.3, 0.4]]], "is not 2 by 2 by 2"),
+                                ([[[0.1, 0.2], [0.3]], [[0.1, 0.2], [0.3, 0.4]]], "is not 2 by 2"),
+                                ([[[0.1, 0.2], [0.3, float("inf")]], [[0.1, 0.2], [0.3, 0.4]]],
+                                 "missing or not a number")):
+            with self.subTest(change=change):
+                cell = register()
+                cell["constraints"][1]["values"] = change
+                self.refused(cell, pattern)
+
+    def test_constraint_without_grid(self):
+        data = self.data()
+        del data["constraint"]
+        self.refused(None, "has no constraint grid", data)
+
+    def test_missing_leakage(self):
+        cell = register()
+        cell["leakage"] = []
+        self.refused(cell, "hvreg_data_x1 has no leakage state")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -102,6 +102,70 @@ class ParseStatesTest(unittest.TestCase):
         self.assertIn("echo \"state 0 $&supply $&out_H $&out_L\" >> results.txt", deck)
 
 
+class RegisterDeckTest(unittest.TestCase):
+
+    def setUp(self):
+        self.corner = type("Corner", (), {"process": "tt", "vdd": 3.3, "temp": 25.0, "params": {}})()
+        self.run = {"start_ns": 0.2, "half_ns": 1.0, "half_slew_factor": 1.5, "half_ns_per_ff": 0.1, "step_ps": 100,
+                    "options": "reltol=1e-6", "register_dc_iterations": 300}
+        self.thresholds = {"delay_pct": 50, "slew_lower_pct": 10, "slew_upper_pct": 90}
+        self.ports = ["D0", "D1", "S", "R", "Q0", "Q1", "VDD", "VSS"]
+        self.vector = {"D0": 1, "D1": 0, "S": 1, "R": 0}
+
+    def test_race_order(self):
+        """A positive gap moves the pin first, by the gap between the two
+        edges' 50% points, and a negative one moves related first."""
+        deck = spice.race_deck("t", "hvreg_null_x1", self.ports, self.corner, "c.spice", ["D0", "D1", "S", "R"],
+                               ["Q0", "Q1"], self.vector, {}, "S", "D0", [(0.3, 0.02, 0.001, 0.05),
+                                                                           (0.3, 0.02, 0.001, -0.05)],
+                               self.run, self.thresholds)
+        self.assertIn("itl1=300", deck)
+        self.assertNotIn(".nodeset", deck)
+        self.assertIn("vin_S S 0 pwl(0 3.3 {at_pin} 3.3 {at_pin+ramp_pin} 0)", deck)
+        self.assertIn("vin_D1 D1 0 pwl(0 0)", deck)
+        values = [dict(line.split()[1].split("=") for line in block.splitlines() if line.startswith("alterparam"))
+                  for block in deck.split("reset")[:2]]
+        for found, gap in zip(values, (0.05, -0.05)):
+            centre = {name: float(found["at_" + name]) + float(found["ramp_" + name]) / 2
+                      for name in ("pin", "related")}
+            self.assertAlmostEqual((centre["related"] - centre["pin"]) * 1e9, gap)
+            self.assertGreater(min(float(found["at_pin"]), float(found["at_related"])), 0)
+
+    def test_return_edge_at_one_point(self):
+        grid = {"slews_ns": [0.02, 0.3], "loads_pf": [0.001, 0.04]}
+        deck = spice.sequence_deck("t", "hvreg_null_x1", self.ports, self.corner, "c.spice", ["D0", "D1", "S", "R"],
+                                   ["Q0", "Q1"], dict(self.vector, S=0, D0=0), {"Q0": 1, "Q1": 0}, "S",
+                                   {"Q0": 0}, grid, self.run, self.thresholds, (1, 0))
+        self.assertIn(".nodeset v(Q0)=3.3 v(Q1)=0", deck)
+        self.assertEqual(deck.count("echo \"point"), 4)
+        self.assertEqual(deck.count("echo \"return 1 0 $&pin_second $&z2_Q0 $&z2_Q1\""), 1)
+        self.assertIn("targ v(Q0) val=1.65 td=2e-10 fall=1", deck)
+
+    def test_state_deck(self):
+        deck = spice.state_deck("t", "hvreg_null_x1", self.ports, self.corner, "c.spice", ["D0", "D1", "S", "R"],
+                                ["Q0", "Q1"], self.vector, {}, self.run)
+        self.assertNotIn(".nodeset", deck)
+        self.assertIn("vin_S S 0 3.3", deck)
+        self.assertIn("echo \"state 0 $&supply $&out_Q0 $&out_Q1\" >> results.txt", deck)
+
+
+class ParseRecordsTest(unittest.TestCase):
+
+    def test_records(self):
+        found = spice.parse_records(["trial 1 2 3", "trial 0 4 5"], "trial", [(0,), (1,)], ["a", "b"], "race")
+        self.assertEqual(found[(1,)], {"a": 2.0, "b": 3.0})
+
+    def test_refused(self):
+        for lines, words in ((["trial 0 4 5"], "1 of 2 trials"),
+                             (["trial 0 4 5", "trial 2 4 5"], "repeated or unknown"),
+                             (["trial 0 4 5", "trial 0 4 5"], "repeated or unknown"), (["trial 0 4"], "cannot read"),
+                             (["trial x 4 5"], "cannot read"), (["point 0 4 5"], "cannot read"),
+                             (["trial 0 4 inf", "trial 1 4 5"], "not finite")):
+            with self.subTest(lines=lines):
+                with self.assertRaisesRegex(spice.SpiceError, "race: .*" + words):
+                    spice.parse_records(lines, "trial", [(0,), (1,)], ["a", "b"], "race")
+
+
 class RunTest(unittest.TestCase):
 
     def setUp(self):

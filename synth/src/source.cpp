@@ -4,6 +4,7 @@
 #include "source.hpp"
 
 #include <cctype>
+#include <map>
 #include <memory>
 #include <set>
 
@@ -140,6 +141,53 @@ void emit(const Node& node, char type, const std::string& supply_side, const std
     }
 }
 
+// ---- Stage function ----------------------------------------------------------
+
+void collect_gates(const Node& node, std::set<std::string>& nets) {
+    if (node.op == 0) nets.insert(node.net);
+    for (const auto& part : node.parts) collect_gates(*part, nets);
+}
+
+// an NMOS literal conducts at 1, a PMOS literal at 0
+bool conducts(const Node& node, const std::map<std::string, bool>& level, char type) {
+    if (node.op == 0) return level.at(node.net) == (type == 'n');
+    bool parallel = node.op == '|';
+    for (const auto& part : node.parts)
+        if (conducts(*part, level, type) == parallel) return parallel;
+    return !parallel;
+}
+
+// Exactly one network must conduct for every assignment of the stage's gate
+// nets. The check compares functions, so a pull-up drawn as parallel copies
+// of one series stack is taken as the dual it is.
+void check_dual(const std::string& pulldown, const std::string& pullup, const std::string& where) {
+    const size_t most_gates = 16;
+    Parser down_parser(pulldown);
+    Parser up_parser(pullup);
+    auto down = down_parser.parse();
+    auto up = up_parser.parse();
+
+    std::set<std::string> nets;
+    collect_gates(*down, nets);
+    collect_gates(*up, nets);
+    if (nets.size() > most_gates)
+        throw Error(where + ": " + std::to_string(nets.size()) + " gate nets, more than the " +
+                    std::to_string(most_gates) + " whose assignments are checked for a dual pull-up");
+
+    std::vector<std::string> names(nets.begin(), nets.end());
+    std::map<std::string, bool> level;
+    for (unsigned long mask = 0; mask < (1UL << names.size()); ++mask) {
+        for (size_t i = 0; i < names.size(); ++i) level[names[i]] = (mask >> i) & 1;
+        bool n = conducts(*down, level, 'n');
+        if (n != conducts(*up, level, 'p')) continue;
+        std::string assignment;
+        for (size_t i = 0; i < names.size(); ++i)
+            assignment += (i ? " " : "") + names[i] + "=" + (level[names[i]] ? "1" : "0");
+        throw Error(where + ": pullup \"" + pullup + "\" is not the dual of pulldown \"" + pulldown + "\", as " +
+                    (n ? "both networks conduct" : "neither network conducts") + " at " + assignment);
+    }
+}
+
 // ---- Layout source fields ----------------------------------------------------
 
 const toml::node& need(const toml::table& table, const std::string& key, const std::string& where) {
@@ -231,23 +279,29 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
 
     if (auto* stages = doc["stage"].as_array()) {
         int index = 0;
+        std::map<std::string, int> drivers;
         for (const auto& entry : *stages) {
             auto* stage = entry.as_table();
             std::string at = "layout source " + path + " stage " + std::to_string(index++);
             if (!stage) throw Error(at + " is not a table");
             std::string output = text(*stage, "output", at);
             if (!is_name(output)) throw Error(at + ": output \"" + output + "\" is not a net name");
+            auto [driver, first] = drivers.emplace(output, index - 1);
+            if (!first)
+                throw Error("layout source " + path + " stages " + std::to_string(driver->second) + " and " +
+                            std::to_string(index - 1) + " both drive " + output);
             long wn = to_nm(number(*stage, "wn_um", at), grid, at + " wn_um");
             long wp = to_nm(number(*stage, "wp_um", at), grid, at + " wp_um");
+            std::string pulldown = text(*stage, "pulldown", at);
+            std::string pullup = text(*stage, "pullup", at);
             std::vector<Device> down, up;
             try {
-                down = expand_network(text(*stage, "pulldown", at), 'n', "VSS", output, wn, length_n,
-                                      output + "n", count_n);
-                up = expand_network(text(*stage, "pullup", at), 'p', "VDD", output, wp, length_p,
-                                    output + "p", count_p);
+                down = expand_network(pulldown, 'n', "VSS", output, wn, length_n, output + "n", count_n);
+                up = expand_network(pullup, 'p', "VDD", output, wp, length_p, output + "p", count_p);
             } catch (const Error& e) {
                 throw Error(at + ": " + e.what());
             }
+            check_dual(pulldown, pullup, at + " (output " + output + ")");
             for (auto* part : {&down, &up})
                 for (auto& device : *part) {
                     device.stage = index - 1;

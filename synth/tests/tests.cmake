@@ -134,6 +134,41 @@ synth_test(bad_input.sites_on_logic ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/sites_on_logic.layout.toml
   --expect "sites is given for a fill only")
 
+# ---- Stage networks ----------------------------------------------------------
+
+# A pull-up must conduct exactly when its pull-down does not. The probe's
+# series pull-up under a series pull-down leaves Z floating, and the
+# register's output stage with one literal changed fights its pull-down.
+synth_test(bad_input.not_dual ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/not_dual.layout.toml
+  --expect "not_dual.layout.toml stage 0 (output Z): pullup \"A & B\" is not the dual of pulldown \"A & B\""
+  --expect "neither network conducts at A=1 B=0")
+synth_test(bad_input.dual_one_literal ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/dual_one_literal.layout.toml
+  --expect "dual_one_literal.layout.toml stage 0 (output Q0): pullup"
+  --expect "both networks conduct at R=0 S=0 X0=1")
+synth_test(bad_input.two_drivers ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/two_drivers.layout.toml
+  --expect "two_drivers.layout.toml stages 0 and 1 both drive Z")
+synth_test(bad_input.gates_past_limit ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/gates_past_limit.layout.toml
+  --expect "stage 0 (output Z): 17 gate nets, more than the 16")
+synth_test(bad_input.stage_without_pullup ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/stage_without_pullup.layout.toml
+  --expect "stage_without_pullup.layout.toml stage 0 has no pullup")
+
+# A stage on its own output solves at its lower bound. The register's
+# parallel copies and a stage of 16 gate nets are taken too. Their solves are
+# large, so each is cut at 1000 units and must stop undecided, which only a
+# source that loads can reach.
+synth_test(solve.self_feedback ${Python3_EXECUTABLE} solve.py
+  --cell tests/cases/self_feedback.layout.toml --max-sites 7 --least)
+foreach(case IN ITEMS parallel_copies gates_at_limit)
+  synth_test(accepted.${case} ${Python3_EXECUTABLE} check_failure.py
+    --cell tests/cases/${case}.layout.toml --rlimit 1000
+    --expect "cell ${case}: placement check at" --expect "undecided")
+endforeach()
+
 # ---- Bad row templates -------------------------------------------------------
 
 synth_test(bad_row.tracks_twice ${Python3_EXECUTABLE} check_failure.py
@@ -255,7 +290,8 @@ set_tests_properties(solve.aoi22 PROPERTIES LABELS "synth;miss")
 
 # The structures of the cells to come, each from its lower bound within the
 # units of its layout source: a register rail, a register bit, TH44 and TH23.
-foreach(case IN ITEMS reg_rail reg_bit th44_case th23_case)
+# reg_two_rails is a register bit of parallel stacks with its order given.
+foreach(case IN ITEMS reg_rail reg_bit th44_case th23_case reg_two_rails)
   synth_test(solve.${case} ${Python3_EXECUTABLE} solve.py
     --cell tests/cases/${case}.layout.toml --max-sites 64 --least)
   set_tests_properties(solve.${case} PROPERTIES LABELS "synth;miss" TIMEOUT 900)

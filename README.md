@@ -32,13 +32,24 @@ section 6). Each central cell has a datasheet under `doc/cells/`.
 
 The synthesiser decides each cell by satisfiability checks on one z3
 solver, under one rlimit budget per cell, and every solve of one CI run
-together is held under 800 million units. Thirteen test cases under
+together is held under 800 million units. Fourteen test cases under
 `tests/cases/` solve within the default budget and pass the kit's DRC and
 LVS, the abutment check and the LEF check in `make cases-signoff`
 (`doc/synthesiser.rst` section 5). The case aoi22 solves one site above
 its lower bound, and the structures of the cells still to come (a register
 rail, a register bit, TH44 and TH23) do not solve within their budgets, so
-they are listed misses. The request's independent checker, which
+they are listed misses. The layout source is refused where a stage's
+pull-up is not the dual of its pull-down and where two stages drive one
+net.
+
+The register bits `hvreg_null_x1` and `hvreg_data_x1` have their
+schematics and layout sources, and the characteriser and the benches take
+them: a latch per rail in Liberty with its recovery and removal, a
+Verilog model, and kpex_logic through every input edge from every stored
+state, all run so far on the schematics only. They are not drawn,
+because the synthesiser routes one register rail (`reg_one_rail`, 22
+sites) but no order of two rails in one cell (`doc/synthesiser.rst`
+section 6.3), so both stay rows of `signoff/pending`. The request's independent checker, which
 re-measures width, spacing and enclosure on the emitted GDS without the
 solver's model, is signoff's drc: it runs the kit's own deck on every GDS
 and never reads the model, and the project writes no checker of its own
@@ -49,8 +60,9 @@ built with every view, and every signal pin of the LEF carries its antenna
 areas. OpenROAD places and routes the block `onset_core` from the cells
 (`make block`), with `hvtap` as tap and end cell, fills in every gap and
 routing on Metal1 to Metal5, and KLayout streams its GDS. signoff's
-`routed` check passes on it, and the project's flow checks hold its ties,
-taps, row ends and Via1 access points to the row template
+`routed` check passes on it, and the project's flow checks hold its taps,
+row ends and Via1 access points to the row template, while the distance
+from each active to its tie is left to the kit's deck in signoff's drc
 (`doc/block.rst`).
 
 Three benches show the sleep-gated gates working after extraction, and
