@@ -40,11 +40,14 @@ RESET_PWL = "pwl(0 {vdd} 1n {vdd} 1.1n 0)"
 
 class Cell:
     """A sleep-gated cell: its data inputs (every input but S and, in a
-    register, the resets), its resets, its outputs and its cases, each a
-    vector of the data inputs and the outputs that it holds high before S
-    rises. A gate's case drives Z high. A register is reset first, then its
-    data inputs are applied, and a case is any vector after which an output
-    is high."""
+    register, the resets), its resets, its outputs, its cases and its awake
+    states. A case is a vector of the data inputs and the outputs that it
+    holds high before S rises. A gate's case drives Z high. A register is
+    reset first, then its data inputs are applied, and a case is any vector
+    after which an output is high. An awake state pairs the suffix of a
+    copy in the leakage deck with the outputs that the copy holds high, S
+    low and the inputs NULL: one for a gate, and one for each level that a
+    register can hold."""
 
     def __init__(self, name, entry, path):
         self.name = name
@@ -67,6 +70,9 @@ class Cell:
         self.cases = [(vector, high) for vector, high in map(self.before_sleep, self.vectors()) if high]
         if not self.cases:
             raise BenchError("no input vector of %s holds an output high" % name)
+        self.awake = [("awake", [])] if self.latches is None else \
+            [("awake_" + ("_".join(output.lower() for output in high) or "cleared"), high)
+             for high in self.held_states()]
 
     def vectors(self):
         return [format(number, "0%db" % len(self.inputs)) for number in range(2 ** len(self.inputs))]
@@ -76,22 +82,44 @@ class Cell:
         state.update({pin: reset for pin in self.resets}, S=sleep)
         return state
 
+    def word(self, state):
+        return sum(state[pin] << position for position, pin in enumerate(self.latches.inputs))
+
+    def high(self, held):
+        return [output for output, level in zip(self.outputs, held) if level]
+
     def before_sleep(self, vector):
         """The vector and the outputs high just before S rises."""
         if self.latches is None:
             return vector, [self.outputs[0]] if self.function.value(self.levels(vector, 0, 0)) else []
         latches = self.latches
-
-        def word(state):
-            return sum(state[pin] << position for position, pin in enumerate(latches.inputs))
-
-        held = latches.next(word(self.levels(vector, 0, 1)), (None,) * len(self.outputs))
+        held = latches.next(self.word(self.levels(vector, 0, 1)), (None,) * len(self.outputs))
         if None in held:
             raise BenchError("the reset of %s leaves %s" % (self.name, kpex_logic.held_levels(self.outputs, held)))
-        held = latches.next(word(self.levels(vector, 0, 0)), held)
-        if any(latches.next(word(self.levels(vector, 1, 0)), held)):
+        held = latches.next(self.word(self.levels(vector, 0, 0)), held)
+        if any(latches.next(self.word(self.levels(vector, 1, 0)), held)):
             raise BenchError("S does not clear every output of %s at %s" % (self.name, vector))
-        return vector, [output for output, level in zip(self.outputs, held) if level]
+        return vector, self.high(held)
+
+    def held_states(self):
+        """Outputs that a register holds high awake with NULL inputs, first as
+        S leaves them, then after a pulse on any one data input or reset.
+        Pulses are applied only to the first state because the handshake
+        brings one DATA or reset between two sleeps. Both rails of a bit
+        high is no dual-rail code word and is left out."""
+        latches, null = self.latches, "0" * len(self.inputs)
+        awake = self.word(self.levels(null, 0, 0))
+        held = latches.next(awake, latches.next(self.word(self.levels(null, 1, 0)), (None,) * len(self.outputs)))
+        if None in held:
+            raise BenchError("S leaves %s of %s" % (kpex_logic.held_levels(self.outputs, held), self.name))
+        states = [self.high(held)]
+        for pin in self.inputs + self.resets:
+            pulse = self.levels(null, 0, 0)
+            pulse[pin] = 1
+            high = self.high(latches.next(awake, latches.next(self.word(pulse), held)))
+            if high not in states:
+                states.append(high)
+        return states
 
     def net(self, output, suffix):
         return "%s_%s_%s" % (output.lower(), self.name, suffix)
@@ -220,16 +248,22 @@ def sleep_leakage_deck(cells, root=ROOT):
               "* asleep (S high), each on a supply of its own named vdd_CELL_STATE. The",
               "* current is the DC operating point, which is the settled state. At these",
               "* currents a transient needs tens of milliseconds to settle.",
-              "* The supply feeds the PMOS bulk too, so the NWell junctions count.",
-              "* A register holds its outputs awake, so a nodeset starts them cleared and",
-              "* their levels are printed with VDD (v(s)) to show that they stayed low.", ""]
+              "* The supply feeds the PMOS bulk too, so the NWell junctions count."]
+    if any(cell.latches for cell in cells.values()):
+        lines += ["* A register has one awake copy for each level that it holds with NULL",
+                  "* inputs: cleared, and each rail that one DATA sets alone (STATE awake_q0",
+                  "* for Q0). A nodeset starts every copy at its levels, the asleep one",
+                  "* cleared, and the levels are printed with VDD (v(s)) to show that they",
+                  "* stayed there."]
+    lines += [""]
     lines += section("Sleep")
     lines += ["Vs s 0 {vdd}", ""]
     prints = ["v(s)"]
     for name, cell in sorted(cells.items()):
         ports = cdl_ports(name, root)
         lines += section(name)
-        for state, sleep_net in (("awake", "0"), ("sleep", "s")):
+        states = [(state, "0", high) for state, high in cell.awake] + [("sleep", "s", [])]
+        for state, sleep_net, high in states:
             supply = "vdd_%s_%s" % (name, state)
             nets = {pin: "0" for pin in cell.inputs + cell.resets}
             nets.update({output: cell.net(output, state) for output in cell.outputs})
@@ -237,11 +271,13 @@ def sleep_leakage_deck(cells, root=ROOT):
             lines.append("V%s %s 0 {vdd}" % (supply[1:], supply))
             lines.append("X%s_%s %s %s" % (name, state, pin_nets(ports, name, nets), name))
             if cell.latches:
-                lines.append(".nodeset " + " ".join("v(%s)=0" % cell.net(output, state) for output in cell.outputs))
+                lines.append(".nodeset " + " ".join("v(%s)=%s" % (cell.net(output, state),
+                                                                  "{vdd}" if output in high else "0")
+                                                    for output in cell.outputs))
         lines.append("")
-        prints.append("i(vdd_%s_awake) i(vdd_%s_sleep)" % (name, name))
+        prints.append(" ".join("i(vdd_%s_%s)" % (name, state) for state, _, _ in states))
         if cell.latches:
-            prints.append(" ".join("v(%s)" % cell.net(output, state) for state in ("awake", "sleep")
+            prints.append(" ".join("v(%s)" % cell.net(output, state) for state, _, _ in states
                                    for output in cell.outputs))
     lines += section("Run")
     lines += [".control", "set numdgt = 8", "op"]
@@ -388,7 +424,8 @@ def report_null_phase(cases, out):
 
 # ---- Leakage -----------------------------------------------------------------
 
-READING = re.compile(r"^(i\(vdd_(\w+)_(awake|sleep)\)|v\(s\)|v\(([a-z][a-z0-9]*)_(\w+?)_(awake|sleep)\))\s*=\s*(\S+)$")
+READING = re.compile(r"^(i\(vdd_(\w+?)_(awake(?:_\w+)?|sleep)\)|v\(s\)"
+                     r"|v\(([a-z][a-z0-9]*)_(\w+?)_(awake(?:_\w+)?|sleep)\))\s*=\s*(\S+)$")
 
 
 def read_currents(path):
@@ -418,45 +455,77 @@ def read_currents(path):
     return currents, levels
 
 
+def check_levels(levels, cells):
+    """Every register output must stay where its nodeset started it: high
+    above 90% of VDD, cleared below 10%."""
+    expected = {}
+    for cell in cells.values():
+        if cell.latches:
+            for state, high in cell.awake + [("sleep", [])]:
+                expected.update({(cell.name, state, output.lower()): output in high for output in cell.outputs})
+    stray = sorted(set(key for key in levels if key != "v(s)") - set(expected))
+    if stray:
+        raise BenchError("levels of %s, which no register has"
+                         % " ".join("v(%s_%s_%s)" % (output, cell, state) for cell, state, output in stray))
+    if not expected:
+        return
+    vdd = levels.get("v(s)")
+    if vdd is None or vdd <= 0:
+        raise BenchError("no VDD (v(s)) to judge the registers' outputs by")
+    for key, high in sorted(expected.items()):
+        if key not in levels:
+            raise BenchError("%s %s: no level of %s" % key)
+        share = 100 * levels[key] / vdd
+        if high and levels[key] <= HIGH_SHARE * vdd:
+            raise BenchError("%s %s: %s is %.1f%% of VDD, not held high" % (key + (share,)))
+        if not high and levels[key] >= LOW_SHARE * vdd:
+            raise BenchError("%s %s: %s is %.1f%% of VDD, not cleared" % (key + (share,)))
+
+
 def leakage(readings, cells):
-    """(cell, awake A, asleep A, ratio) of every sleep-gated cell. Every
-    output of a register must be low in both states."""
+    """Rows (cell, awake A, asleep A, ratio, state, states) of every
+    sleep-gated cell, where states lists (state, awake A, ratio) of each
+    awake copy and the row takes the one of the largest ratio."""
     currents, levels = readings
     unknown = sorted(({cell for cell, _ in currents} | {key[0] for key in levels if key != "v(s)"}) - set(cells))
     if unknown:
         raise BenchError("readings of %s, which is no sleep-gated cell" % " ".join(unknown))
-    registers = [cell for name, cell in sorted(cells.items()) if cell.latches]
-    if registers:
-        vdd = levels.get("v(s)")
-        if vdd is None or vdd <= 0:
-            raise BenchError("no VDD (v(s)) to judge the registers' outputs by")
-    expected = {(cell.name, state, output.lower()) for cell in registers for state in ("awake", "sleep")
-                for output in cell.outputs}
-    stray = sorted(set(key for key in levels if key != "v(s)") - expected)
+    check_levels(levels, cells)
+    stray = sorted("%s_%s" % key for key in currents
+                   if key[1] != "sleep" and key[1] not in dict(cells[key[0]].awake))
     if stray:
-        raise BenchError("levels of %s, which no register has" % " ".join("_".join(key) for key in stray))
-    for key in sorted(expected):
-        if key not in levels:
-            raise BenchError("%s %s: no level of %s" % key)
-        if levels[key] >= LOW_SHARE * vdd:
-            raise BenchError("%s %s: %s is %.1f%% of VDD, not cleared" % (key + (100 * levels[key] / vdd,)))
+        raise BenchError("currents of %s, which no cell is placed as" % " ".join(stray))
     rows = []
-    for cell in sorted(cells):
-        if (cell, "awake") not in currents or (cell, "sleep") not in currents:
-            raise BenchError("%s lacks its awake or its asleep current" % cell)
-        awake, asleep = currents[(cell, "awake")], currents[(cell, "sleep")]
-        if awake <= 0 or asleep <= 0:
-            raise BenchError("%s draws %g A awake and %g A asleep; both must flow into VDD" % (cell, awake, asleep))
-        rows.append((cell, awake, asleep, asleep / awake))
+    for name, cell in sorted(cells.items()):
+        missing = [state for state, _ in cell.awake + [("sleep", [])] if (name, state) not in currents]
+        if missing:
+            raise BenchError("%s lacks its current %s" % (name, " ".join(missing)))
+        asleep = currents[(name, "sleep")]
+        states = []
+        for state, _ in cell.awake:
+            awake = currents[(name, state)]
+            if awake <= 0 or asleep <= 0:
+                raise BenchError("%s draws %g A %s and %g A asleep; both must flow into VDD"
+                                 % (name, awake, state, asleep))
+            states.append((state, awake, asleep / awake))
+        state, awake, ratio = max(states, key=lambda entry: entry[2])
+        rows.append((name, awake, asleep, ratio, state, states))
     return rows
 
 
 def report_leakage(rows, out):
-    for cell, awake, asleep, ratio in rows:
+    for cell, awake, asleep, ratio, state, states in rows:
+        if len(states) > 1:
+            for other, other_awake, other_ratio in states:
+                print("%s_%s_pa = %.4f" % (cell, other, other_awake * 1e12), file=out)
+                print("%s_%s_ratio = %.4f" % (cell, other, other_ratio), file=out)
+            print("# %s: worst %s" % (cell, state), file=out)
         print("%s_awake_pa = %.4f" % (cell, awake * 1e12), file=out)
         print("%s_sleep_pa = %.4f" % (cell, asleep * 1e12), file=out)
         print("%s_ratio = %.4f" % (cell, ratio), file=out)
-    print("worst_ratio = %.4f" % max(row[3] for row in rows), file=out)
+    worst = max(rows, key=lambda row: row[3])
+    print("# worst_ratio: %s %s" % (worst[0], worst[4]), file=out)
+    print("worst_ratio = %.4f" % worst[3], file=out)
     print("worst_na = %.6f" % (max(row[2] for row in rows) * 1e9), file=out)
 
 

@@ -20,6 +20,7 @@ EDGE_TYPES = {"rising_edge": "positive", "falling_edge": "negative"}
 CONTROL_TYPES = ("clear", "preset")
 REGISTER_TYPES = tuple(EDGE_TYPES) + CONTROL_TYPES + ("combinational_rise", "combinational_fall")
 CONSTRAINT_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
+CONSTRAINT_EDGES = {"rising": "rise", "falling": "fall"}
 
 
 # ---- Checks ------------------------------------------------------------------
@@ -98,10 +99,74 @@ def latch_function(latch, key, inputs, where):
         raise LibertyError("%s %s: %s" % (where, key, error))
 
 
+def latch_level(functions, vector, level):
+    """The latch's level under vector from level, the preset winning over the
+    clear and the clear over the enable."""
+    for key, result in (("preset", 1), ("clear", 0)):
+        if functions[key] and functions[key].value(vector):
+            return result
+    if functions["enable"].value(vector):
+        return int(functions["data"].value(vector))
+    return level
+
+
+def deciding(functions, vector, before):
+    """The control that sets the latch under vector, and whether it already
+    acted under before, a clear only where no preset overrode it."""
+    preset = bool(functions["preset"] and functions["preset"].value(before))
+    if functions["preset"] and functions["preset"].value(vector):
+        return "preset", preset
+    if functions["clear"] and functions["clear"].value(vector):
+        return "clear", functions["clear"].value(before) and not preset
+    return "enable", functions["enable"].value(before)
+
+
+def latch_arcs(functions, inputs):
+    """{(pin, timing type): senses} of every move of one pin that switches
+    the latch from a settled state. A control that already acted before the
+    move, such as the enable under a clear that the move releases, makes a
+    combinational edge."""
+    found = {}
+    for vector in logic.states(inputs):
+        for level in (0, 1):
+            if latch_level(functions, vector, level) != level:
+                continue
+            for pin in inputs:
+                after = dict(vector, **{pin: 1 - vector[pin]})
+                new = latch_level(functions, after, level)
+                if new == level:
+                    continue
+                control, acted = deciding(functions, after, vector)
+                if acted:
+                    kind = "combinational_" + ("rise" if new else "fall")
+                elif control == "enable":
+                    kind = "rising_edge" if after[pin] else "falling_edge"
+                else:
+                    kind = control
+                sense = "positive_unate" if after[pin] == new else "negative_unate"
+                found.setdefault((pin, kind), set()).add(sense)
+    return found
+
+
+def closing_edges(function, pin):
+    """The edges of pin that can take function from true to false."""
+    return {"positive": {"fall"}, "negative": {"rise"},
+            "binate": {"rise", "fall"}}.get(logic.unateness(function, pin), set())
+
+
+def edge_words(edges, pin):
+    if not edges:
+        return "no edge of %s" % pin
+    words = ["rising" if edge == "rise" else "falling" for edge in sorted(edges, reverse=True)]
+    return "%s %s" % (pin, " or ".join(words))
+
+
 def check_register(cell, rows, columns, constraint):
     """A register's latches against its arcs: every pin of an enable, clear
     or preset has an arc of that kind to the latch's output, in the sense that
-    the function gives, and every arc and constraint comes from such a pin."""
+    the function gives, every arc is one that the latch makes, and every
+    constraint times the release of a clear or preset against the closing of
+    the enable."""
     name = cell["name"]
     inputs = [pin["name"] for pin in cell.get("inputs", [])]
     for pin in cell.get("inputs", []):
@@ -110,11 +175,10 @@ def check_register(cell, rows, columns, constraint):
     latches = {}
     for latch in cell.get("latches") or []:
         where = "latch %s of %s" % (latch.get("variable"), name)
-        functions = {key: latch_function(latch, key, inputs, where) for key in ("enable", "clear", "preset")}
-        if functions["enable"] is None:
-            raise LibertyError("%s has no enable" % where)
-        if latch.get("data") not in ("0", "1") and latch_function(latch, "data", inputs, where) is None:
-            raise LibertyError("%s has no data" % where)
+        functions = {key: latch_function(latch, key, inputs, where) for key in ("enable", "data", "clear", "preset")}
+        for key in ("enable", "data"):
+            if functions[key] is None:
+                raise LibertyError("%s has no %s" % (where, key))
         latches[latch["variable"]] = functions
     if not latches:
         raise LibertyError("%s has no latch" % name)
@@ -170,6 +234,15 @@ def check_register(cell, rows, columns, constraint):
                 if not any(timing["pin"] == output and timing["related_pin"] == pin and timing["type"] in kinds
                            for timing in cell.get("timing", [])):
                     raise LibertyError("%s has no %s arc from %s to %s" % (name, key, pin, output))
+    arcs = {output: latch_arcs(functions, inputs) for output, functions in outputs.items()}
+    for timing in cell.get("timing", []):
+        where = "%s %s to %s %s arc" % (name, timing["related_pin"], timing["pin"], timing["type"])
+        made = arcs[timing["pin"]].get((timing["related_pin"], timing["type"]))
+        if made is None:
+            raise LibertyError("%s is one that the latch of %s never makes" % (where, timing["pin"]))
+        if timing["type"] not in EDGE_TYPES and timing["sense"] not in made:
+            raise LibertyError("%s is %s, and the latch of %s makes it only %s"
+                               % (where, timing["sense"], timing["pin"], " or ".join(sorted(made))))
     for entry in cell.get("constraints", []):
         where = "%s %s of %s against %s" % (name, entry.get("type"), entry.get("pin"), entry.get("related_pin"))
         if entry.get("type") not in CONSTRAINT_TYPES or entry.get("edge") not in ("rise", "fall"):
@@ -181,6 +254,16 @@ def check_register(cell, rows, columns, constraint):
         if entry.get("pin") not in controls or entry.get("related_pin") not in logic.pins_of(functions["enable"].text):
             raise LibertyError("%s does not join a clear or preset of %s's latch to its enable"
                                % (where, entry["related_output"]))
+        closing = closing_edges(functions["enable"], entry["related_pin"])
+        timed = entry["type"].split("_")[1]
+        if CONSTRAINT_EDGES[timed] not in closing:
+            raise LibertyError("%s is timed on %s %s, and the latch's enable closes on %s"
+                               % (where, entry["related_pin"], timed, edge_words(closing, entry["related_pin"])))
+        either = " | ".join("(%s)" % functions[key].text for key in ("clear", "preset") if functions[key])
+        released = closing_edges(logic.Function(either, inputs), entry["pin"])
+        if entry["edge"] not in released:
+            raise LibertyError("%s is a %s_constraint, and the latch's clear and preset are released on %s"
+                               % (where, entry["edge"], edge_words(released, entry["pin"])))
         if not constraint:
             raise LibertyError("%s has no constraint grid" % where)
         check_cube(entry.get("values"), (len(constraint["slews_ns"]), len(constraint["slews_ns"]),

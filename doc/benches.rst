@@ -250,57 +250,149 @@ capacitance, but that junction's leakage is too small to move the ratio.
 hvthxor_x1 keeps the finger order of its layout source, and the fingers of
 hvth12_x1 and hvth22_x1 are ordered by the synthesiser's model.
 
-A register holds its outputs with S low, so the operating point of an
-awake register has more than one solution. A ``.nodeset`` of 0 V on every
-output of both placements starts the solution cleared, and the deck prints
-each output with VDD (``v(s)``). The post script fails unless every
-register output is below 10% of VDD, both awake and asleep. In a scratch
-run without the nodeset, the awake outputs settled at 1.57 V, a balance
-point of the loop, or at VDD, and the post script stopped.
+A register holds its outputs with S low, so with NULL inputs it can wait
+for S in more than one state. It is cleared when S or R cleared it, and it
+holds DATA on one rail (Q0 or Q1) when one DATA set it, which is normal
+operation. hvreg_data_x1 also holds Q0 after its reset. Both rails high is
+no dual-rail code word, and the handshake brings one DATA or reset between
+two sleeps, so that state is not placed. The bench places each register
+awake once for each of the three states and asleep once, where S clears
+it. A ``.nodeset`` starts each output at 0 V or at VDD as its state
+requires, and the deck prints every output with VDD (``v(s)``). The post
+script fails unless every held output is above 90% of VDD and every
+cleared one below 10%. In a scratch run without the nodeset, the awake
+outputs settled at 1.57 V, a balance point of the loop, or at VDD, and
+the post script stopped.
+
+The ratio of a register is its asleep current over the awake current of
+each state, and the largest of the three is taken. The post script prints
+``CELL_STATE_pa`` and ``CELL_STATE_ratio`` for each state (STATE is
+``awake_cleared``, ``awake_q0`` or ``awake_q1``) and names the worst state
+in a comment line. ``CELL_awake_pa``, ``CELL_ratio`` and ``worst_ratio``
+are those of the worst state, and ``worst_na`` is unchanged.
 
 With NULL inputs and cleared outputs Xr is high, so the Xr-gated PMOS of
 each output pull-up is off with VDD across it while the register is awake,
 and the S-gated PMOS adds a second off device while it sleeps. The input
 NMOS of each Xr stage leak alike awake and asleep. In hvreg_data_x1 the
 NMOS of the reset inverter and the RN-gated PMOS of Q0 do not depend on S
-either, so that register saves the least. The figures below come from
-a scratch run of the bench tests' own deck on the registers' CDL with
-``pre_layout=0`` on every device, on the tree of this work before its
-commit. The CDL
-has no junction areas and no wiring, so the extracted figures will differ.
+either, so that register saves the least. A rail that holds DATA has Xr
+low and Qr high. Its off devices are then the three 1 um pull-down NMOS
+and the 3.4 um of Qr-gated PMOS in the Xr stage, in place of 5.4 um of
+Xr-gated PMOS and the two input NMOS. These leak less, so the awake
+current falls by about 0.15 pA at the typical corner and 25 C while the
+asleep copy stays cleared, and the ratio rises. Rail 0 of hvreg_data_x1
+has four off pull-down NMOS when it holds Q0, and its current barely
+changes, so Q1 held is that register's worst state.
 
-.. list-table:: Register supply current with NULL inputs (pA) and ratio, CDL
+The figures below come from scratch runs of the bench tests' own deck on
+the registers' CDL with ``pre_layout=0`` on every device, on the tree of
+this work before its commit, at each corner's supply with the temperature
+set by ``.temp``. The CDL has no junction areas and no wiring, so the
+extracted figures will differ. The supply currents of each state are
+listed below.
+
+.. list-table:: Register supply current with NULL inputs (pA), CDL
    :header-rows: 1
 
-   * - Cell
+   * - Cell and state
      - tt, 25 C
      - tt, 125 C
      - ss, 25 C
      - ss, 125 C
-   * - hvreg_null_x1 awake / asleep
-     - 1.94 / 1.36
-     - 777 / 461
-     - 0.268 / 0.155
-     - 251 / 163
-   * - hvreg_null_x1 ratio
+   * - hvreg_null_x1 awake, cleared
+     - 1.94
+     - 777
+     - 0.268
+     - 251
+   * - hvreg_null_x1 awake, Q0 held
+     - 1.80
+     - 708
+     - 0.254
+     - 220
+   * - hvreg_null_x1 awake, Q1 held
+     - 1.80
+     - 708
+     - 0.254
+     - 220
+   * - hvreg_null_x1 asleep
+     - 1.36
+     - 461
+     - 0.155
+     - 163
+   * - hvreg_data_x1 awake, cleared
+     - 2.03
+     - 805
+     - 0.284
+     - 254
+   * - hvreg_data_x1 awake, Q0 held
+     - 2.04
+     - 792
+     - 0.294
+     - 237
+   * - hvreg_data_x1 awake, Q1 held
+     - 1.88
+     - 737
+     - 0.270
+     - 223
+   * - hvreg_data_x1 asleep
+     - 1.55
+     - 546
+     - 0.191
+     - 182
+
+The ratios of each state are listed below.
+
+.. list-table:: Register ratio asleep over awake in each state, CDL
+   :header-rows: 1
+
+   * - Cell and state
+     - tt, 25 C
+     - tt, 125 C
+     - ss, 25 C
+     - ss, 125 C
+   * - hvreg_null_x1, cleared
      - 0.700
      - 0.593
      - 0.577
      - 0.648
-   * - hvreg_data_x1 awake / asleep
-     - 2.03 / 1.55
-     - 805 / 546
-     - 0.284 / 0.191
-     - 254 / 182
-   * - hvreg_data_x1 ratio
+   * - hvreg_null_x1, Q0 held
+     - 0.757
+     - 0.650
+     - 0.609
+     - 0.739
+   * - hvreg_null_x1, Q1 held
+     - 0.757
+     - 0.650
+     - 0.609
+     - 0.739
+   * - hvreg_data_x1, cleared
      - 0.764
      - 0.678
-     - 0.673
+     - 0.672
      - 0.716
+   * - hvreg_data_x1, Q0 held
+     - 0.762
+     - 0.689
+     - 0.650
+     - 0.767
+   * - hvreg_data_x1, Q1 held
+     - 0.824
+     - 0.741
+     - 0.707
+     - 0.815
 
-The worst ratio, 0.764, is closer to the limit of 0.8 than any gate's, and
-the largest current asleep, 0.546 nA at the typical corner and 125 C, is
-about three times that of hvth12_x1.
+The worst ratio is 0.824 (hvreg_data_x1 with Q1 held, typical corner,
+25 C), and 0.815 at the slow corner and 125 C. Both are above the limit
+of 0.8, so on these figures the registers would fail
+``sleep_leakage_ratio`` at both corners of signoff once they join the
+library. Cleared, the same register gives 0.764 and 0.716. In
+hvreg_null_x1, whose rails are alike, Q0 held and Q1 held agree within
+0.001, and its worst is 0.757. The largest current asleep, 0.546 nA at the
+typical corner and 125 C, is about three times that of hvth12_x1. In a
+scratch run that also placed both rails held, hvreg_data_x1 gave up to
+0.881 at the slow corner and 125 C, a state that is never reached in
+operation.
 
 The ff section of the kit's model is no corner of the library. In a
 scratch run on the same netlists it gave a ratio of 0.83 for hvth12_x1 at

@@ -61,6 +61,28 @@ NWell, pSD, ThickGateOx and DigiBnd of a row and no device.
      - row fill of one and two sites
      - none
 
+The register bits below hold one dual-rail bit of an MTNCL pipeline. Each
+rail is a TH12 gate whose second input is its own output: DATA on Dr pulls
+the inner node Xr low, Qr rises and holds Xr low through the feedback,
+and S or R clears it. R wins over S. In hvreg_data_x1 a reset inverter
+gives RN, whose low level pulls Q0 high whatever S is, so R sets Q0 and
+clears Q1 and the bit resets to DATA0. Their schematics, layout sources,
+Liberty model and bench support exist, but they are not drawn yet
+(section 3), so they have no LEF, GDS, committed Liberty or datasheet.
+
+.. list-table:: Register bits, not drawn yet
+   :header-rows: 1
+
+   * - Cell
+     - Function of each rail
+     - Ports
+   * - hvreg_null_x1
+     - Qr set by Dr, held, cleared by S or R
+     - D0 D1 S R Q0 Q1
+   * - hvreg_data_x1
+     - as hvreg_null_x1, but R sets Q0
+     - D0 D1 S R Q0 Q1
+
 Every cell also has VDD and VSS. Each CDL under ``cells/CELL/`` is written
 by hand, apart from the cell's layout source.
 
@@ -107,6 +129,59 @@ signoff's LVS merges the fingers into the CDL's single devices. The ctest
 fingers on each of its four stacked devices, with the strapped inner nodes
 n1 and p1 of the CDL.
 
+A register's series pull-up wider than one PMOS finger is drawn as
+parallel stacks rather than folded fingers, so that its inner nodes stay
+uncontacted and need no Metal1, and the CDL lists each stack. Its widths
+are given below. The parallel stacks of a path add up, so every path lies
+within 20% of the inverter: three stacks of three 1.8 um PMOS give 1.8 um
+against the inverter's 2.0 um, and two stacks of two 1.7 um devices give
+1.7 um.
+
+.. list-table:: Register device widths (um)
+   :header-rows: 1
+
+   * - Rail
+     - Xr pull-down (Dr, Qr in parallel)
+     - Xr pull-up
+     - Qr pull-down
+     - Qr pull-up
+   * - both rails of hvreg_null_x1, rail 1 of hvreg_data_x1
+     - 1.0 each
+     - two stacks of Dr and Qr, 1.7 each
+     - 1.0 each (Xr, S, R in parallel)
+     - three stacks of R, S and Xr, 1.8 each, so 1.8 in all
+   * - rail 0 of hvreg_data_x1
+     - 1.0 each
+     - two stacks of D0 and Q0, 1.7 each
+     - four stacks of two, 1.0 each: RN with X0 twice, RN with S twice
+     - RN 1.7, and two stacks of S and X0, 1.7 each
+
+The reset inverter of hvreg_data_x1 is the x1 inverter (1.0 and 2.0 um).
+
+The rule takes a stack's strength as W over the number of devices in
+series. Measured as current at an output of VDD/2, at tt and 25 C on the
+schematics, in a scratch ngspice run of the review of this work, the paths
+give the shares of the inverter's current below. Two devices in series
+carry more than half of one device's current, so on current the pull-down
+of Q0 in hvreg_data_x1 is 29% stronger than the inverter while it meets
+the rule on W.
+
+.. list-table:: Register drive beside the x1 inverter, current at VDD/2
+   :header-rows: 1
+
+   * - Path
+     - tt, 25 C
+   * - Q0 pull-down of hvreg_data_x1 (two stacks of two 1.0 um NMOS)
+     - 1.29 (1.20 at ss and 125 C)
+   * - Qr pull-up (three stacks of three 1.8 um PMOS)
+     - 0.99
+   * - Xr pull-up (two stacks of two 1.7 um PMOS)
+     - 0.91
+   * - RN-gated pull-up of Q0 in hvreg_data_x1 (1.7 um)
+     - 0.86
+   * - Z pull-up of hvth12_x1 (two 3.4 um PMOS in series), for comparison
+     - 0.88
+
 3 Layouts
 =========
 
@@ -127,6 +202,13 @@ crosses no other net's strap. Every layout source names the nets that may
 take a Metal2 bridge or a contact towards the other row, and the
 synthesiser turns the fingers, pairs the poly columns, places every
 coordinate and routes the cell (``doc/synthesiser.rst`` sections 3 and 4).
+
+The register bits are not drawn. One register rail with its order given
+routes at 22 sites (the test case ``reg_one_rail``, 15.9 million units),
+but two rails in one cell, sharing S and R, routed in no order that was
+tried, because each net has one Metal1 trunk and at most one Metal2 bridge
+(``doc/synthesiser.rst`` section 6.3). Their rows in ``signoff/pending``
+stay until the model routes them.
 
 The table below is from the ``.ci/run`` of commit df5b0cf on a fresh clone
 under ``taskset -c 0,1`` (two cells solved at a time on the two cores),

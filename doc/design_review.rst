@@ -36,9 +36,11 @@ fourth reading of the plan, which moved the model's choices into
 Booleans (the plan numbers them R53 to R57), R97 to R100 come from the
 runs that built that model, and R101 to R104 from a reading of that work
 by a reader who had no part in it, who also ran generated cells through
-the kit's DRC. R105 to R109 come from the runs of the register bits, and
-R110 onwards from a reading of that work by a reader who had no part in
-it.
+the kit's DRC. R105 to R109 come from the runs of the register bits,
+R110 to R113 from a reading of that work by a reader who had no part in
+it, who also ran the schematics through ngspice and a register rail
+through the kit's DRC and LVS, and R114 from the first CI run of that
+work.
 A finding whose part is not built yet is open, and its part is a row of
 ``signoff/pending``.
 
@@ -997,7 +999,55 @@ A finding whose part is not built yet is open, and its part is a row of
      - None yet: the figure that counts is the one of the extracted layout,
        which does not exist; the reset inverter of hvreg_data_x1 and the
        RN-gated PMOS of its Q0 leak alike asleep and awake
-     - open: ``library:cell:hvreg_data_x1``
+     - open: ``library:cell:hvreg_null_x1`` and
+       ``library:cell:hvreg_data_x1``
+   * - R110
+     - sleep_leakage started each awake register cleared, but with NULL
+       inputs and S low a register may hold DATA; on the schematics
+       hvreg_data_x1 holding DATA1 gave 0.824 at tt and 25 C against 0.764
+       cleared, and 0.815 against 0.716 at ss and 125 C
+     - medium
+     - Each register is placed awake once for every state it can hold with
+       NULL inputs and S low, each checked to have kept its level, and the
+       worst ratio is reported with its state
+     - ``test_sleep`` (held states); open in signoff with the registers'
+       rows, since the figure over 0.8 stands on the schematics
+   * - R111
+     - The Liberty writer's own check took a ``recovery_rising``
+       constraint, a ``rise_constraint`` on S, a ``combinational_rise``
+       from S marked ``positive_unate`` and a ``combinational_fall`` from
+       the enable D0 on a register
+     - low
+     - Each constraint must pair the enable's closing edge with the
+       control's release edge, each arc's sense must follow its pin's
+       unateness in the latch, and an arc the latch cannot make is refused
+     - ``test_liberty`` (one refusal case and one passing case for each)
+   * - R112
+     - The sizing rule takes a stack's strength as W over the devices in
+       series; by current at VDD/2 the Q0 pull-down of hvreg_data_x1 is
+       1.29 times the inverter's at tt and 25 C
+     - low
+     - None: the rule of *ONSET cells* section 2 is met on W, and the
+       currents are given beside it there
+     - the table of register drive in *ONSET cells* section 2
+   * - R113
+     - An explicit device with its drain on a stage's output loaded without
+       an error, a second driver that the stage refusal of R105 missed
+     - low
+     - An explicit device with a source or drain on a stage's output is
+       refused with the device and the stage named; one that only takes
+       the output as its gate is taken
+     - ``bad_input.device_drives_stage``
+   * - R114
+     - The planted fault ``th12_no_sleep_pulldown`` drew hvth12_x1's output
+       stage without its S pull-down as a stage, which the refusal of R105
+       now stops, so the fault's build failed and caught nothing (CI run of
+       66dfabf)
+     - high
+     - The patch writes the output inverter as explicit devices, which are
+       not judged as a stage, so the cell is built without its sleep
+       pull-down and the NULL-phase row must catch it
+     - the fault ``th12_no_sleep_pulldown`` in ``signoff run``
    * - S1
      - A release can be cut while the die fails the kit's DRC or LVS, or
        was never run through them, because both run outside CI and the

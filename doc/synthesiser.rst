@@ -92,7 +92,10 @@ names a gate more often than the row has fingers on it or that leaves a
 finger out, orders that pair poly columns in crossing order, a routing list
 that names no signal net of the cell, a net held to one diffusion that lies
 on more than two terminals of one row, a stage whose pull-up is not the dual
-of its pull-down, and two stages that drive one net.
+of its pull-down, two stages that drive one net, and an explicit device with
+its drain or source on a stage's output. Explicit devices can share nets
+with one another, and a stage's output can be the gate of an explicit
+device.
 
 The dual is judged on the functions of the two networks, not on their
 shapes. An NMOS conducts when its gate is 1 and a PMOS when its gate is 0,
@@ -103,12 +106,12 @@ drawn as parallel copies of one series stack, as in hvreg_null_x1 and
 hvreg_data_x1, is therefore taken, and so is a stage that has its own
 output among its gates. The assignments are enumerated, so a stage with
 more than 16 gate nets is refused. The ctest cases ``bad_input.not_dual``,
-``bad_input.dual_one_literal``, ``bad_input.two_drivers`` and
-``bad_input.gates_past_limit`` must be refused, and
-``solve.self_feedback``, ``accepted.parallel_copies`` and
-``accepted.gates_at_limit`` must load. Every layout source under
-``cells/`` and ``tests/cases/`` that loaded before these checks were added
-still loads.
+``bad_input.dual_one_literal``, ``bad_input.two_drivers``,
+``bad_input.device_drives_stage`` and ``bad_input.gates_past_limit`` must
+be refused, and ``solve.self_feedback``, ``accepted.parallel_copies``,
+``accepted.gates_at_limit`` and ``accepted.device_gated_by_stage`` must
+load. Every layout source under ``cells/`` and ``tests/cases/`` that
+loaded before these checks were added still loads.
 
 A fill holds no device and no pin, so nothing is solved for it. It is drawn
 at the width that its source gives, with the rails, NWell, ThickGateOx,

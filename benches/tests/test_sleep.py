@@ -30,6 +30,12 @@ REGISTER_ENTRIES = {
     "no_logic": {"inputs": ["D", "S"]},
     "garbled": {"inputs": ["D", "S", "R"], "latches": [{"output": "Q", "enable": "D", "clear": "S |"}]},
     "never_high": {"inputs": ["D", "S", "R"], "latches": [{"output": "Q", "enable": "D & !D", "clear": "S | R"}]},
+    "sleep_leaves": {"inputs": ["D", "E", "S", "R"], "latches": [{"output": "Q", "enable": "D", "clear": "S | R"},
+                                                               {"output": "P", "enable": "E & !E", "clear": "R"}]},
+    "one_rail": {"inputs": ["D", "S", "R"], "latches": [{"output": "Q", "enable": "D", "clear": "S | R"}]},
+    "preset_both": {"inputs": ["D0", "D1", "S", "R"],
+                    "latches": [{"output": "Q0", "enable": "D0", "clear": "S", "preset": "R"},
+                                {"output": "Q1", "enable": "D1", "clear": "S", "preset": "R"}]},
 }
 TYPICAL = "typ_3p30V_25C"
 VDD = 3.3
@@ -119,11 +125,27 @@ class VectorTest(unittest.TestCase):
         self.assertEqual(cells["hvreg_data_x1"].cases,
                          [("00", ["Q0"]), ("01", ["Q0", "Q1"]), ("10", ["Q0"]), ("11", ["Q0", "Q1"])])
 
+    def test_awake_states(self):
+        """A gate has one awake state. A register holds each rail alone
+        after one DATA and nothing after a sleep, never both rails, but a
+        reset that presets both is a state of its own."""
+        cells = sleep.sleep_cells()
+        for name in GATES:
+            self.assertEqual(cells[name].awake, [("awake", [])])
+        for name in ("hvreg_null_x1", "hvreg_data_x1"):
+            self.assertEqual(cells[name].awake, [("awake_cleared", []), ("awake_q0", ["Q0"]), ("awake_q1", ["Q1"])])
+        self.assertEqual(sleep.Cell("one_rail", REGISTER_ENTRIES["one_rail"], "t").awake,
+                         [("awake_cleared", []), ("awake_q", ["Q"])])
+        self.assertEqual(sleep.Cell("preset_both", REGISTER_ENTRIES["preset_both"], "t").awake,
+                         [("awake_cleared", []), ("awake_q0", ["Q0"]), ("awake_q1", ["Q1"]),
+                          ("awake_q0_q1", ["Q0", "Q1"])])
+
     def test_bad_registers(self):
         for name, message in (("sleep_keeps", "S does not clear every output of sleep_keeps at 1"),
                               ("reset_unknown", "the reset of reset_unknown leaves Q X"),
                               ("no_logic", "neither a function nor latches"), ("garbled", "ends early"),
-                              ("never_high", "no input vector of never_high holds an output high")):
+                              ("never_high", "no input vector of never_high holds an output high"),
+                              ("sleep_leaves", "S leaves Q 0 P X of sleep_leaves")):
             with self.subTest(name=name), self.assertRaisesRegex(sleep.BenchError, re.escape(message)):
                 sleep.Cell(name, REGISTER_ENTRIES[name], "t")
 
@@ -199,14 +221,35 @@ class DeckTest(unittest.TestCase):
         self.assertIn("+ v(q0_hvreg_data_x1_00) v(q0_hvreg_data_x1_01) v(q1_hvreg_data_x1_01) v(q0_hvreg_data_x1_10)",
                       null_phase)
         leakage = sleep.sleep_leakage_deck(cells).splitlines()
-        self.assertIn("Xhvreg_null_x1_awake 0 0 0 0 q0_hvreg_null_x1_awake q1_hvreg_null_x1_awake "
-                      "vdd_hvreg_null_x1_awake 0 hvreg_null_x1", leakage)
+        self.assertIn("Xhvreg_null_x1_awake_q1 0 0 0 0 q0_hvreg_null_x1_awake_q1 q1_hvreg_null_x1_awake_q1 "
+                      "vdd_hvreg_null_x1_awake_q1 0 hvreg_null_x1", leakage)
         self.assertIn("Xhvreg_null_x1_sleep 0 0 s 0 q0_hvreg_null_x1_sleep q1_hvreg_null_x1_sleep "
                       "vdd_hvreg_null_x1_sleep 0 hvreg_null_x1", leakage)
-        self.assertIn(".nodeset v(q0_hvreg_null_x1_awake)=0 v(q1_hvreg_null_x1_awake)=0", leakage)
-        self.assertIn("print v(q0_hvreg_null_x1_awake) v(q1_hvreg_null_x1_awake) v(q0_hvreg_null_x1_sleep) "
-                      "v(q1_hvreg_null_x1_sleep) >> sleep_leakage.txt", leakage)
+        self.assertIn("print i(vdd_hvreg_null_x1_awake_cleared) i(vdd_hvreg_null_x1_awake_q0) "
+                      "i(vdd_hvreg_null_x1_awake_q1) i(vdd_hvreg_null_x1_sleep) >> sleep_leakage.txt", leakage)
+        self.assertIn("print v(q0_hvreg_null_x1_awake_cleared) v(q1_hvreg_null_x1_awake_cleared) "
+                      "v(q0_hvreg_null_x1_awake_q0) v(q1_hvreg_null_x1_awake_q0) "
+                      "v(q0_hvreg_null_x1_awake_q1) v(q1_hvreg_null_x1_awake_q1) "
+                      "v(q0_hvreg_null_x1_sleep) v(q1_hvreg_null_x1_sleep) >> sleep_leakage.txt", leakage)
         self.assertIn("print v(s) > sleep_leakage.txt", leakage)
+
+    def test_held_states_placed(self):
+        """Each register is placed awake cleared, with Q0 held and with Q1
+        held, each on its own supply and started by its own nodeset, and
+        asleep once, cleared."""
+        leakage = sleep.sleep_leakage_deck(sleep.sleep_cells()).splitlines()
+        for name in ("hvreg_null_x1", "hvreg_data_x1"):
+            for state, sleep_net, q0, q1 in (("awake_cleared", "0", "0", "0"), ("awake_q0", "0", "{vdd}", "0"),
+                                             ("awake_q1", "0", "0", "{vdd}"), ("sleep", "s", "0", "0")):
+                copy = "%s_%s" % (name, state)
+                with self.subTest(copy=copy):
+                    index = leakage.index("Vdd_%s vdd_%s 0 {vdd}" % (copy, copy))
+                    instance = "X%s 0 0 %s 0 q0_%s q1_%s vdd_%s 0 %s" % (copy, sleep_net, copy, copy, copy, name)
+                    self.assertEqual(leakage[index + 1:index + 3],
+                                     [instance, ".nodeset v(q0_%s)=%s v(q1_%s)=%s" % (copy, q0, copy, q1)])
+            placed = [line.split()[0] for line in leakage if line.startswith("X%s_" % name)]
+            self.assertEqual(placed, ["X%s_%s" % (name, state)
+                                      for state in ("awake_cleared", "awake_q0", "awake_q1", "sleep")])
 
     def test_register_port_order(self):
         # the case's CDL gives hvreg_null_x1 as VSS Q1 Q0 R VDD S D1 D0
@@ -392,10 +435,13 @@ class LeakageTest(unittest.TestCase):
 
 
 class RegisterLeakageTest(unittest.TestCase):
-    """Every sleep-gated cell, the registers with the levels of their outputs."""
+    """Every sleep-gated cell, the registers in each awake state and with
+    the levels of their outputs, from a run at the typical corner."""
 
-    def readings(self, changes=()):
-        with open(os.path.join(REGISTER_CASES, "leakage_good.txt")) as stream:
+    STATES = ("awake_cleared", "awake_q0", "awake_q1")
+
+    def readings(self, changes=(), name="leakage_held.txt"):
+        with open(os.path.join(REGISTER_CASES, name)) as stream:
             text = stream.read()
         for old, new in changes:
             self.assertIn(old, text)
@@ -406,51 +452,115 @@ class RegisterLeakageTest(unittest.TestCase):
                 stream.write(text)
             return sleep.read_currents(path)
 
-    def figures(self, readings):
+    def report(self, readings):
         out = io.StringIO()
         sleep.report_leakage(sleep.leakage(readings, sleep.sleep_cells()), out)
-        return figures(out.getvalue())
+        return out.getvalue()
+
+    def figures(self, readings):
+        return figures(self.report(readings))
 
     def test_good(self):
-        found = self.figures(self.readings())
-        self.assertAlmostEqual(found["hvreg_data_x1_ratio"], 1.5511507 / 2.0305498, places=4)
-        self.assertAlmostEqual(found["hvreg_null_x1_ratio"], 1.3608533 / 1.9446855, places=4)
+        text = self.report(self.readings())
+        found = figures(text)
+        self.assertAlmostEqual(found["hvreg_data_x1_awake_cleared_ratio"], 1.5511260 / 2.0306539, places=4)
+        self.assertAlmostEqual(found["hvreg_data_x1_awake_q0_ratio"], 1.5511260 / 2.0352203, places=4)
+        self.assertAlmostEqual(found["hvreg_data_x1_awake_q1_ratio"], 1.5511260 / 1.8829725, places=4)
+        self.assertAlmostEqual(found["hvreg_data_x1_awake_q1_pa"], 1.8829725, places=4)
+        self.assertAlmostEqual(found["hvreg_data_x1_ratio"], 1.5511260 / 1.8829725, places=4)
+        self.assertAlmostEqual(found["hvreg_data_x1_awake_pa"], 1.8829725, places=4)
+        self.assertAlmostEqual(found["hvreg_null_x1_ratio"], 1.3607724 / 1.7969916, places=4)
         self.assertAlmostEqual(found["worst_ratio"], found["hvreg_data_x1_ratio"], places=4)
-        self.assertAlmostEqual(found["worst_na"], 1.5511507e-3, places=6)
+        self.assertAlmostEqual(found["worst_na"], 1.5511260e-3, places=6)
+        self.assertIn("# hvreg_data_x1: worst awake_q1\n", text)
+        self.assertIn("# worst_ratio: hvreg_data_x1 awake_q1\n", text)
+        self.assertNotIn("hvth12_x1_awake_cleared", text)
+
+    def test_worst_state_both_orders(self):
+        """The smallest awake current of a register's states sets its ratio,
+        whichever two states hold the smallest and the next."""
+        currents, levels = self.readings()
+        for name in ("hvreg_null_x1", "hvreg_data_x1"):
+            for worst in self.STATES:
+                for middle in self.STATES:
+                    if middle == worst:
+                        continue
+                    changed = dict(currents)
+                    for state in self.STATES:
+                        changed[(name, state)] = 20e-12
+                    changed[(name, worst)], changed[(name, middle)] = 12e-12, 16e-12
+                    changed[(name, "sleep")] = 10.8e-12
+                    with self.subTest(name=name, worst=worst, middle=middle):
+                        text = self.report((changed, levels))
+                        found = figures(text)
+                        self.assertAlmostEqual(found[name + "_ratio"], 0.9, places=4)
+                        self.assertAlmostEqual(found[name + "_awake_pa"], 12.0, places=4)
+                        self.assertAlmostEqual(found["%s_%s_ratio" % (name, middle)], 0.675, places=4)
+                        self.assertAlmostEqual(found["worst_ratio"], 0.9, places=4)
+                        self.assertIn("# %s: worst %s\n" % (name, worst), text)
+                        self.assertIn("# worst_ratio: %s %s\n" % (name, worst), text)
 
     def test_worst_both_orders(self):
         """The worst ratio and current from a register or a gate, and from
         either register, whichever order they come in."""
         currents, levels = self.readings()
+        cells = sleep.sleep_cells()
         for first, second in (("hvreg_null_x1", "hvth22_x1"), ("hvth22_x1", "hvreg_null_x1"),
                               ("hvreg_data_x1", "hvreg_null_x1"), ("hvreg_null_x1", "hvreg_data_x1")):
             changed = dict(currents)
-            for name in sleep.sleep_cells():
-                changed[(name, "awake")], changed[(name, "sleep")] = 10e-12, 5e-12
-            changed[(first, "awake")], changed[(first, "sleep")] = 10e-12, 7.9e-12
-            changed[(second, "awake")], changed[(second, "sleep")] = 20e-12, 15.6e-12
+            for name, awake, asleep in [(name, 10e-12, 5e-12) for name in cells] + \
+                    [(first, 10e-12, 7.9e-12), (second, 20e-12, 15.6e-12)]:
+                changed.update({(name, state): awake for state, _ in cells[name].awake})
+                changed[(name, "sleep")] = asleep
             with self.subTest(first=first, second=second):
                 found = self.figures((changed, levels))
                 self.assertAlmostEqual(found["worst_ratio"], 0.79, places=4)
                 self.assertAlmostEqual(found["worst_na"], 0.0156, places=6)
 
-    def test_level_just_past(self):
-        """An output at 10.1% of VDD is not cleared, one at 9.9% is."""
-        for state in ("awake", "sleep"):
-            line = "v(q1_hvreg_data_x1_%s) = " % state
-            with open(os.path.join(REGISTER_CASES, "leakage_good.txt")) as stream:
-                old = [row for row in stream if row.startswith(line)][0]
+    def level(self, state, output, share):
+        line = "v(%s_hvreg_data_x1_%s) = " % (output, state)
+        with open(os.path.join(REGISTER_CASES, "leakage_held.txt")) as stream:
+            old = [row for row in stream if row.startswith(line)][0]
+        return self.readings([(old, line + "%.6e\n" % (share * 3.3))])
+
+    def test_cleared_just_past(self):
+        """A cleared output at 10.1% of VDD has risen, one at 9.9% has not,
+        in every copy that holds it low."""
+        for state, output in (("awake_cleared", "q0"), ("awake_cleared", "q1"), ("awake_q0", "q1"),
+                              ("awake_q1", "q0"), ("sleep", "q0"), ("sleep", "q1")):
+            with self.subTest(state=state, output=output):
+                with self.assertRaisesRegex(sleep.BenchError, re.escape(
+                        "hvreg_data_x1 %s: %s is 10.1%% of VDD, not cleared" % (state, output))):
+                    self.figures(self.level(state, output, 0.101))
+                self.figures(self.level(state, output, 0.099))
+
+    def test_held_just_past(self):
+        """A held output at 89.9% of VDD has drifted, one at 90.1% has not."""
+        for state, output in (("awake_q0", "q0"), ("awake_q1", "q1")):
             with self.subTest(state=state):
-                with self.assertRaisesRegex(sleep.BenchError, "hvreg_data_x1 %s: q1 is 10.1%% of VDD" % state):
-                    self.figures(self.readings([(old, line + "%.6e\n" % (0.101 * 3.3))]))
-                self.figures(self.readings([(old, line + "%.6e\n" % (0.099 * 3.3))]))
+                with self.assertRaisesRegex(sleep.BenchError, re.escape(
+                        "hvreg_data_x1 %s: %s is 89.9%% of VDD, not held high" % (state, output))):
+                    self.figures(self.level(state, output, 0.899))
+                self.figures(self.level(state, output, 0.901))
 
     def test_bad_readings(self):
         for name, changes, message in (
                 ("no level", [("v(q0_hvreg_null_x1_sleep) = 3.27241637e-10\n", "")], "no level of q0"),
+                ("no held level", [("v(q1_hvreg_data_x1_awake_q1) = 3.30000000e+00\n", "")],
+                 "hvreg_data_x1 awake_q1: no level of q1"),
+                ("no state", [("i(vdd_hvreg_data_x1_awake_q1) = -1.8829725e-12\n", "")],
+                 "hvreg_data_x1 lacks its current awake_q1"),
+                ("no cleared state", [("i(vdd_hvreg_null_x1_awake_cleared) = -1.9447547e-12\n", "")],
+                 "hvreg_null_x1 lacks its current awake_cleared"),
+                ("no asleep", [("i(vdd_hvreg_null_x1_sleep) = -1.3607724e-12\n", "")],
+                 "hvreg_null_x1 lacks its current sleep"),
+                ("state not placed", [("i(vdd_hvreg_data_x1_awake_q1)", "i(vdd_hvreg_data_x1_awake_q0_q1)")],
+                 "currents of hvreg_data_x1_awake_q0_q1"),
+                ("gate state", [("i(vdd_hvth22_x1_awake)", "i(vdd_hvth22_x1_awake_cleared)")],
+                 "currents of hvth22_x1_awake_cleared"),
                 ("no vdd", [("v(s) = 3.30000000e+00\n", "")], "no VDD"),
                 ("stray output", [("v(q0_hvreg_null_x1_sleep)", "v(q2_hvreg_null_x1_sleep)")], "q2"),
-                ("gate level", [("v(s) =", "v(z_hvth12_x1_awake) = 0\nv(s) =")], "hvth12_x1_awake_z"),
+                ("gate level", [("v(s) =", "v(z_hvth12_x1_awake) = 0\nv(s) =")], "v(z_hvth12_x1_awake)"),
                 ("unknown cell", [("v(q0_hvreg_null_x1_sleep)", "v(q0_hvreg_half_x1_sleep)")], "hvreg_half_x1"),
                 ("twice", [("v(s) =", "v(q1_hvreg_null_x1_sleep) = 0\nv(s) =")], "given twice"),
                 ("garbled", [("v(q1_hvreg_null_x1_sleep) = 3.27241637e-10", "v(q1_hvreg_null_x1_sleep) 3.2e-10")],
@@ -459,20 +569,32 @@ class RegisterLeakageTest(unittest.TestCase):
             with self.subTest(name=name), self.assertRaisesRegex(sleep.BenchError, re.escape(message)):
                 self.figures(self.readings(changes))
 
+    def test_cleared_copy_alone(self):
+        """A run with one cleared awake copy of each register, as the deck
+        placed them before the held states, is refused."""
+        with self.assertRaisesRegex(sleep.BenchError, re.escape("v(q0_hvreg_data_x1_awake)")):
+            self.figures(self.readings(name="leakage_good.txt"))
+
 
 # ---- Register decks ----------------------------------------------------------
 
 class RegisterDeckTest(unittest.TestCase):
     """Both decks with every sleep-gated cell at the typical corner, the
     registers on their CDL: every register output that is high falls, and
-    every register draws less asleep than awake with its outputs cleared."""
+    every register draws less asleep than awake in each state that it
+    holds, the worst of which gives its ratio."""
 
     def test_decks(self):
         null_phase, _ = bench_figures("null_phase")
         leakage, _ = bench_figures("sleep_leakage")
         for name in ("hvreg_null_x1", "hvreg_data_x1"):
             self.assertIn(name + "_fall", null_phase)
-            self.assertLess(leakage[name + "_sleep_pa"], leakage[name + "_awake_pa"])
+            ratios = []
+            for state in RegisterLeakageTest.STATES:
+                with self.subTest(name=name, state=state):
+                    self.assertLess(leakage[name + "_sleep_pa"], leakage["%s_%s_pa" % (name, state)])
+                    ratios.append(leakage["%s_%s_ratio" % (name, state)])
+            self.assertEqual(leakage[name + "_ratio"], max(ratios))
 
 
 # ---- Command -----------------------------------------------------------------
@@ -508,7 +630,7 @@ class CommandTest(unittest.TestCase):
         """A run with a register whose library leaves it out is refused."""
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "sleep_leakage.txt")
-            with open(path, "w") as stream, open(os.path.join(REGISTER_CASES, "leakage_good.txt")) as source:
+            with open(path, "w") as stream, open(os.path.join(REGISTER_CASES, "leakage_held.txt")) as source:
                 stream.write(source.read())
             error = io.StringIO()
             with contextlib.redirect_stderr(error):

@@ -242,6 +242,18 @@ def register():
     }
 
 
+def active_low():
+    """register() with S clearing while low."""
+    cell = register()
+    cell["latches"][0]["clear"] = "!S & !R"
+    cell["timing"][1]["sense"] = "positive_unate"
+    cell["timing"][2]["sense"] = "positive_unate"
+    cell["timing"][4]["sense"] = "positive_unate"
+    for entry in cell["constraints"]:
+        entry["edge"] = "rise"
+    return cell
+
+
 class RegisterTest(unittest.TestCase):
 
     def setUp(self):
@@ -349,6 +361,81 @@ class RegisterTest(unittest.TestCase):
         cell["constraints"][0]["pin"] = "D0"
         cell["constraints"][0]["related_pin"] = "S"
         self.refused(cell, "does not join a clear or preset of Q0's latch to its enable")
+
+    def test_missing_or_garbled_data(self):
+        for data, pattern in (("", "latch IQ0 of hvreg_data_x1 has no data"), (None, "has no data"),
+                              ("1 &", "latch IQ0 of hvreg_data_x1 data")):
+            with self.subTest(data=data):
+                cell = register()
+                cell["latches"][0]["data"] = data
+                self.refused(cell, pattern)
+
+    def test_garbled_constraint(self):
+        for change in ({"type": "recovery_sideways"}, {"edge": "high"}, {"type": None}):
+            with self.subTest(change=change):
+                cell = register()
+                cell["constraints"][0].update(change)
+                self.refused(cell, "is no recovery or removal of a rising or falling pin")
+
+    # ---- Edges and senses from the latch
+
+    def test_constraint_on_the_enable_opening(self):
+        cell = register()
+        cell["constraints"][0]["type"] = "recovery_rising"
+        self.refused(cell, "recovery_rising of S against D0 is timed on D0 rising, "
+                           "and the latch's enable closes on D0 falling")
+
+    def test_constraint_on_an_enable_active_low(self):
+        cell = register()
+        cell["latches"][0]["enable"] = "!D0"
+        cell["timing"][0]["type"] = "falling_edge"
+        for entry in cell["constraints"]:
+            entry["type"] = entry["type"].replace("falling", "rising")
+        liberty.write(self.data(cell), self.path)
+
+    def test_constraint_on_the_clear_asserting(self):
+        cell = register()
+        cell["constraints"][0]["edge"] = "rise"
+        self.refused(cell, "recovery_falling of S against D0 is a rise_constraint, "
+                           "and the latch's clear and preset are released on S falling")
+
+    def test_clear_active_low(self):
+        liberty.write(self.data(active_low()), self.path)
+        cell = liberty.children(liberty.read(self.path), "cell")[-1]
+        pin = [pin for pin in liberty.children(cell, "pin") if pin["name"] == "S"][0]
+        self.assertEqual([child["type"] for child in liberty.children(pin, "timing")[0]["groups"]],
+                         ["rise_constraint"])
+
+    def test_constraint_of_a_clear_active_low_on_its_fall(self):
+        cell = active_low()
+        cell["constraints"][1]["edge"] = "fall"
+        self.refused(cell, "removal_falling of S against D0 is a fall_constraint, "
+                           "and the latch's clear and preset are released on S rising")
+
+    def test_release_of_wrong_sense(self):
+        cell = register()
+        cell["timing"][2]["sense"] = "positive_unate"
+        self.refused(cell, "S to Q0 combinational_rise arc is positive_unate, "
+                           "and the latch of Q0 makes it only negative_unate")
+
+    def test_release_of_a_clear_active_low_of_wrong_sense(self):
+        cell = active_low()
+        cell["timing"][2]["sense"] = "negative_unate"
+        self.refused(cell, "S to Q0 combinational_rise arc is negative_unate, "
+                           "and the latch of Q0 makes it only positive_unate")
+
+    def test_arc_the_latch_never_makes(self):
+        cell = register()
+        cell["timing"].append(register_arc("D0", "Q0", "combinational_fall", "positive_unate", "fall"))
+        self.refused(cell, "D0 to Q0 combinational_fall arc is one that the latch of Q0 never makes")
+
+    def test_combinational_fall_of_a_data_pin(self):
+        # with data A the enable passes A, so A falling under it lowers Q0
+        cell = register()
+        cell["inputs"].append(dict(cell["inputs"][0], name="A"))
+        cell["latches"][0]["data"] = "A"
+        cell["timing"].append(register_arc("A", "Q0", "combinational_fall", "positive_unate", "fall"))
+        liberty.write(self.data(cell), self.path)
 
     def test_constraint_cube(self):
         for change, pattern in (([[[0.1, 0.2], [0.3, 0.4]]], "is not 2 by 2 by 2"),

@@ -276,10 +276,10 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
     const long grid = rules.grid_nm();
     int count_n = 0;
     int count_p = 0;
+    std::map<std::string, int> drivers;  // stage output, stage index
 
     if (auto* stages = doc["stage"].as_array()) {
         int index = 0;
-        std::map<std::string, int> drivers;
         for (const auto& entry : *stages) {
             auto* stage = entry.as_table();
             std::string at = "layout source " + path + " stage " + std::to_string(index++);
@@ -421,6 +421,21 @@ CellSource CellSource::load(const std::string& path, const Rules& rules) {
             throw Error("layout source " + path + ": the gate of " + d.name + " is on " + d.gate +
                         ", and tie-offs are not modelled");
     }
+
+    // explicit devices share nets among themselves, but never a stage's output
+    int explicit_index = 0;
+    for (const auto& d : cell.devices) {
+        if (d.stage >= 0) continue;
+        for (auto [terminal, net] : {std::make_pair("drain", &d.drain), std::make_pair("source", &d.source)}) {
+            auto driver = drivers.find(*net);
+            if (driver != drivers.end())
+                throw Error("layout source " + path + ": device " + std::to_string(explicit_index) + " (" + d.name +
+                            ") has its " + terminal + " on " + *net + ", which stage " +
+                            std::to_string(driver->second) + " already drives");
+        }
+        ++explicit_index;
+    }
+
     std::set<std::string> nets(known);
     for (const auto& d : cell.devices) nets.insert(d.gate);
     for (auto [key, list] : {std::make_pair("metal2", &cell.metal2), std::make_pair("inner", &cell.inner),

@@ -150,6 +150,9 @@ synth_test(bad_input.dual_one_literal ${Python3_EXECUTABLE} check_failure.py
 synth_test(bad_input.two_drivers ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/two_drivers.layout.toml
   --expect "two_drivers.layout.toml stages 0 and 1 both drive Z")
+synth_test(bad_input.device_drives_stage ${Python3_EXECUTABLE} check_failure.py
+  --cell tests/cases/device_drives_stage.layout.toml
+  --expect "device 0 (MN1) has its drain on Z, which stage 0 already drives")
 synth_test(bad_input.gates_past_limit ${Python3_EXECUTABLE} check_failure.py
   --cell tests/cases/gates_past_limit.layout.toml
   --expect "stage 0 (output Z): 17 gate nets, more than the 16")
@@ -158,12 +161,12 @@ synth_test(bad_input.stage_without_pullup ${Python3_EXECUTABLE} check_failure.py
   --expect "stage_without_pullup.layout.toml stage 0 has no pullup")
 
 # A stage on its own output solves at its lower bound. The register's
-# parallel copies and a stage of 16 gate nets are taken too. Their solves are
-# large, so each is cut at 1000 units and must stop undecided, which only a
-# source that loads can reach.
+# parallel copies, a stage of 16 gate nets and explicit devices gated by a
+# stage's output are taken too. Each of their solves is cut at 1000 units and
+# must stop undecided, which only a source that loads can reach.
 synth_test(solve.self_feedback ${Python3_EXECUTABLE} solve.py
   --cell tests/cases/self_feedback.layout.toml --max-sites 7 --least)
-foreach(case IN ITEMS parallel_copies gates_at_limit)
+foreach(case IN ITEMS parallel_copies gates_at_limit device_gated_by_stage)
   synth_test(accepted.${case} ${Python3_EXECUTABLE} check_failure.py
     --cell tests/cases/${case}.layout.toml --rlimit 1000
     --expect "cell ${case}: placement check at" --expect "undecided")
