@@ -210,7 +210,7 @@ tried, because each net has one Metal1 trunk and at most one Metal2 bridge
 (``doc/synthesiser.rst`` section 6.3). Their rows in ``signoff/pending``
 stay until the model routes them.
 
-The table below is from the ``.ci/run`` of commit df5b0cf on a fresh clone
+The table below is from the ``.ci/run`` of commit 2c705d1 on a fresh clone
 under ``taskset -c 0,1`` (two cells solved at a time on the two cores),
 with the budgets of the layout sources. The bridges were counted on the Metal2 layer of the GDS built by
 ``make`` from the same commit. The lower bound is the column count of
@@ -236,7 +236,7 @@ with the budgets of the layout sources. The bridges were counted on the Metal2 l
      - none
      - 0
      - 0.17 of 20 million
-     - 0.1
+     - 0.2
    * - hvtap
      - 2
      - 0.96
@@ -245,7 +245,7 @@ with the budgets of the layout sources. The bridges were counted on the Metal2 l
      - 1
      - 0
      - 0.001 of 20 million
-     - 0.0
+     - 0.1
    * - hvth12_x1
      - 17
      - 8.16
@@ -254,7 +254,7 @@ with the budgets of the layout sources. The bridges were counted on the Metal2 l
      - 15 and 16
      - 1
      - 22.5 of 40 million
-     - 28.0
+     - 30.3
    * - hvth22_x1
      - 13
      - 6.24
@@ -263,7 +263,7 @@ with the budgets of the layout sources. The bridges were counted on the Metal2 l
      - 12
      - 1
      - 52.2 of 100 million
-     - 73.4
+     - 82.7
    * - hvthxor_x1, order given
      - 25
      - 12.00
@@ -272,17 +272,19 @@ with the budgets of the layout sources. The bridges were counted on the Metal2 l
      - 21 to 24 for its order
      - 4
      - 38.4 of 60 million
-     - 60.2
+     - 61.5
 
 The areas are the sites times 0.48 um by 5.04 um, and signoff's lvs
 reports the same figures (CELL.area_um2). Against the integer model
 (``.ci/run`` of commit d18bc85), hvth22_x1 lost 5 of its 18 sites and
 hvthxor_x1 7 of its 32. In the faults of signoff in the same run,
 hvthxor_x1 with B and C swapped solved twice at 25 sites with 38.8 million
-units each, hvth12_x1 without its sleep pull-down with 3.7 million, and
-hvinv_x1 without Cnt.f with 0.13 million. The three gates together took
-113.1 million units, and every solve of the run 501.5 million of the 800
-million allowed (``doc/ci_budget.rst``).
+units each, hvth12_x1 without its sleep pull-down (its output inverter
+drawn as explicit devices) at 15 sites with 11.2 million, and hvinv_x1
+without Cnt.f with 0.13 million. The three gates together took 113.1
+million units, and every solve of the run 587.3 million of the 800 million
+allowed (``doc/ci_budget.rst``). The units and widths of the gates are
+those of the run of commit df5b0cf.
 
 4 Context
 =========

@@ -19,6 +19,19 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
 class FailedRunTest(unittest.TestCase):
 
+    def edited_settings(self, *edits):
+        """A copy of char.toml in a scratch folder, with each (old, new) text replaced."""
+        with open(os.path.join(ROOT, "char", "char.toml")) as stream:
+            text = stream.read()
+        for old, new in edits:
+            text = text.replace(old, new)
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        settings = os.path.join(folder.name, "char.toml")
+        with open(settings, "w") as stream:
+            stream.write(text)
+        return settings
+
     def run_case(self, extracted, cells, corner="typ_3p30V_25C", lef=os.path.join(ROOT, "lef"), settings=None):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
@@ -89,13 +102,7 @@ class FailedRunTest(unittest.TestCase):
 
     def test_garbled_entry(self):
         # hvtie with an output that is no constant, in a copy of char.toml
-        with open(os.path.join(ROOT, "char", "char.toml")) as stream:
-            text = stream.read()
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        settings = os.path.join(folder.name, "char.toml")
-        with open(settings, "w") as stream:
-            stream.write(text.replace('outputs  = {H = "1", L = "0"}', 'outputs  = {H = "1", L = "A"}'))
+        settings = self.edited_settings(('outputs  = {H = "1", L = "0"}', 'outputs  = {H = "1", L = "A"}'))
         status, errors, written = self.run_case(os.path.join(ROOT, "build", "extracted"), ["hvtie"],
                                                 lef=os.path.join(ROOT, "build", "lef"), settings=settings)
         self.assertEqual(status, 1)
@@ -105,16 +112,10 @@ class FailedRunTest(unittest.TestCase):
     def test_register_that_cannot_hold(self):
         # rail 0 of the case has no feedback, so the state that holds Q0 high
         # with D0 low settles at Q0 low; a one-point grid keeps the run short
-        with open(os.path.join(ROOT, "char", "char.toml")) as stream:
-            text = stream.read()
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        settings = os.path.join(folder.name, "char.toml")
-        with open(settings, "w") as stream:
-            stream.write(text.replace("slews_ns = [0.02, 0.1, 0.3, 0.8, 2.0]", "slews_ns = [0.1]")
-                         .replace("loads_pf = [0.001, 0.005, 0.015, 0.04, 0.1]", "loads_pf = [0.005]")
-                         .replace("slew_index = 2", "slew_index = 0").replace("slew_index = 1", "slew_index = 0")
-                         .replace("load_index = 1", "load_index = 0"))
+        settings = self.edited_settings(("slews_ns = [0.02, 0.1, 0.3, 0.8, 2.0]", "slews_ns = [0.1]"),
+                                        ("loads_pf = [0.001, 0.005, 0.015, 0.04, 0.1]", "loads_pf = [0.005]"),
+                                        ("slew_index = 2", "slew_index = 0"), ("slew_index = 1", "slew_index = 0"),
+                                        ("load_index = 1", "load_index = 0"))
         case = os.path.join(ROOT, "tests", "cases", "char_reg_no_hold")
         status, errors, written = self.run_case(case, ["hvreg_null_x1"], lef=case, settings=settings)
         self.assertEqual(status, 1)
