@@ -80,6 +80,16 @@ def half_period(run, thresholds, slew_ns, load_pf):
     return run["half_ns"] + run["half_slew_factor"] * ramp + run["half_ns_per_ff"] * load_pf * 1000.0
 
 
+def grid_point(thresholds, slew_ns, load_pf, half, step, stop):
+    """Control lines that set one grid point's ramp, load and half period
+    and run its transient."""
+    return ["alterparam ramp=%g" % (ramp_time(thresholds, slew_ns) * 1e-9),
+            "alterparam load=%g" % (load_pf * 1e-12),
+            "alterparam half=%g" % half,
+            "reset",
+            "tran %g %g 0 %g" % (step, stop + 10e-12, step)]
+
+
 def arc_deck(title, cell, ports, corner, netlist, pin, state, output, out_first, grid, run, thresholds):
     """One transient per grid point: pin rises at start_ns and falls half a
     period later, the other inputs held at state. out_first is the output's
@@ -111,12 +121,7 @@ def arc_deck(title, cell, ports, corner, netlist, pin, state, output, out_first,
             half = half_period(run, thresholds, slew, load) * 1e-9
             stop = start + 2 * half
             second = start + half
-            lines += [
-                "alterparam ramp=%g" % (ramp_time(thresholds, slew) * 1e-9),
-                "alterparam load=%g" % (load * 1e-12),
-                "alterparam half=%g" % half,
-                "reset",
-                "tran %g %g 0 %g" % (step, stop + 10e-12, step),
+            lines += grid_point(thresholds, slew, load, half, step, stop) + [
                 "meas tran d1 trig v(%s) val=%g rise=1 targ v(%s) val=%g %s=1" % (pin, middle, output, middle, out_first),
                 slew_measure("t1", out_first, start),
                 "meas tran d2 trig v(%s) val=%g td=%g fall=1 targ v(%s) val=%g td=%g %s=1"
@@ -235,13 +240,7 @@ def sequence_deck(title, cell, ports, corner, netlist, inputs, outputs, vector, 
             second = edge_at + half
             both = (row, column) == tuple(capacitance)
             stop = second + half if both else second
-            lines += [
-                "alterparam ramp=%g" % (ramp_time(thresholds, slew) * 1e-9),
-                "alterparam load=%g" % (load * 1e-12),
-                "alterparam half=%g" % half,
-                "reset",
-                "tran %g %g 0 %g" % (step, stop + 10e-12, step),
-            ]
+            lines += grid_point(thresholds, slew, load, half, step, stop)
             for output, level in switched.items():
                 direction = "rise" if level else "fall"
                 first_level, last_level = (lower, upper) if level else (upper, lower)
