@@ -813,14 +813,12 @@ A finding whose part is not built yet is open, and its part is a row of
      - ``doc/block.rst`` section 8
    * - R88
      - hvtie forced into the wrong state (H at 0 V, L at VDD) stays there
-       for 0.89 ms at the typical corner and 10.6 us at the slow corner
-       before leakage turns it
+       until leakage turns it
      - low
      - No change: from power-up, with every node at 0 V or with the loads
        on VDD, it reaches H = 1 and L = 0; only an outside force on both
        outputs holds the wrong state. The datasheet states it
-     - kpex_logic (power-up); the wrong start in a scratch ngspice run of
-       the review
+     - kpex_logic (power-up)
    * - R89
      - The antenna test took the gate area from the CDL, the source that
        onset-synth itself uses
